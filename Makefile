@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------
+# Makefile : gridrail products, one target each
+# ------------------------------------------------------------------
+
+PYTHON  ?= python3
+VENV    := .venv
+BIN     := $(VENV)/bin
+BUILD   := build
+CORNERS := tt_025C_1v80 tt_025C_1v80_1v20
+JOBS    ?= $(shell nproc)
+
+export PDK_ROOT ?= /opt/pdk
+CELLS   := $(wildcard cells/*.toml)
+SOURCES := $(wildcard gridrail/*.py templates/*/*)
+
+# The package runs from this folder, never from an installed copy, so a
+# patched copy of the project runs its own code.
+GRIDRAIL := $(BIN)/python -m gridrail --build $(BUILD)
+
+.PHONY: all venv netlists lib merge samples check-netlists check-pending test bench clean
+
+all: lib
+
+# ------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------
+
+venv: $(BIN)/.ready
+
+$(BIN)/.ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------
+# Products
+# ------------------------------------------------------------------
+
+netlists: $(BUILD)/netlists/.done
+
+$(BUILD)/netlists/.done: $(BIN)/.ready $(CELLS) gridrail/netlist.py
+	$(GRIDRAIL) netlist
+	touch $@
+
+lib: netlists
+	$(GRIDRAIL) lib $(foreach corner,$(CORNERS),--corner $(corner)) --jobs $(JOBS)
+
+merge: $(BIN)/.ready
+	$(GRIDRAIL) merge $(foreach corner,$(CORNERS),--corner $(corner))
+
+# Committed samples under libs/ are these files, copied as they are.
+samples: lib
+	$(foreach corner,$(CORNERS),mkdir -p libs/$(corner) && cp $(BUILD)/cells/$(corner)/*.lib libs/$(corner)/ &&) true
+
+# ------------------------------------------------------------------
+# Checks and tests
+# ------------------------------------------------------------------
+
+check-netlists: netlists
+	$(GRIDRAIL) check-netlists
+
+check-pending: $(BIN)/.ready
+	$(GRIDRAIL) check-pending
+
+test: lib check-netlists
+	$(BIN)/pytest -q
+	$(GRIDRAIL) check-pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,310 @@
+# ------------------------------------------------------------------
+# cells.py : cell descriptions read from cells/CELL.toml
+# ------------------------------------------------------------------
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from gridrail.corners import Corner
+from gridrail.errors import GridrailError
+
+PG_TYPES    = ("primary_power", "primary_ground", "backup_power", "nwell", "pwell")
+SENSES      = ("positive_unate", "negative_unate")
+DIRECTIONS  = ("input", "output")
+VOLTAGES    = ("VPWR", "VGND", "VPB", "VNB", "LOWLVPWR", "VPWRIN", "KAPWR")
+
+
+# ------------------------------------------------------------------
+# Boolean functions
+# ------------------------------------------------------------------
+
+_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<op>[!&|()+*^'])|(?P<constant>[01]))")
+
+
+def _tokens(text: str) -> list[str]:
+    tokens, position = [], 0
+    text = text.rstrip()
+    while position < len(text):
+        match = _TOKEN.match(text, position)
+        if match is None:
+            raise GridrailError(f"function {text!r}: cannot read at {text[position:]!r}")
+        tokens.append(match["name"] or match["op"] or match["constant"])
+        position = match.end()
+    return tokens
+
+
+def evaluate(function: str, values: dict[str, int]) -> int:
+    """Value of a Liberty function: ! and postfix ' negate, & * or a
+    space AND, | + OR, ^ XOR."""
+    tokens = _tokens(function)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def primary():
+        token = take() if peek() is not None else None
+        if token == "!":
+            return 1 - primary()
+        if token == "(":
+            value = expression()
+            if take() != ")":
+                raise GridrailError(f"function {function!r}: unbalanced parenthesis")
+            result = value
+        elif token in ("0", "1"):
+            result = int(token)
+        elif token is not None and re.fullmatch(r"[A-Za-z_]\w*", token):
+            if token not in values:
+                raise GridrailError(f"function {function!r}: no value for pin {token}")
+            result = values[token]
+        else:
+            raise GridrailError(f"function {function!r}: unexpected {token!r}")
+        while peek() == "'":
+            take()
+            result = 1 - result
+        return result
+
+    def term():
+        value = primary()
+        while peek() in ("&", "*") or (peek() not in (None, "|", "+", "^", ")")):
+            if peek() in ("&", "*"):
+                take()
+            value &= primary()
+        return value
+
+    def xor_term():
+        value = term()
+        while peek() == "^":
+            take()
+            value ^= term()
+        return value
+
+    def expression():
+        value = xor_term()
+        while peek() in ("|", "+"):
+            take()
+            value |= xor_term()
+        return value
+
+    result = expression()
+    if position != len(tokens):
+        raise GridrailError(f"function {function!r}: unexpected {tokens[position]!r}")
+    return result
+
+
+# ------------------------------------------------------------------
+# Description
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class PgPin:
+    name:             str
+    pg_type:          str
+    voltage:          str
+    related_bias_pin: str | None = None
+    main_rail:        bool = False
+
+
+@dataclass(frozen=True)
+class Pin:
+    name:                str
+    direction:           str
+    related_power_pin:   str
+    related_ground_pin:  str
+    function:            str | None = None
+    power_down_function: str | None = None
+    attributes:          dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    output:  str
+    sense:   str
+    side:    dict
+
+    @property
+    def label(self) -> str:
+        return f"{self.related}-{self.output}"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name:       str
+    path:       Path
+    ports:      tuple
+    footprint:  str
+    attributes: dict
+    joins:      dict
+    law_floor:  float
+    pg_pins:    tuple
+    pins:       tuple
+    arcs:       tuple
+
+    def pin(self, name: str) -> Pin:
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise GridrailError(f"{self.path}: no pin {name}")
+
+    def pg_pin(self, name: str) -> PgPin:
+        for pg_pin in self.pg_pins:
+            if pg_pin.name == name:
+                return pg_pin
+        raise GridrailError(f"{self.path}: no pg_pin {name}")
+
+    @property
+    def inputs(self) -> list[Pin]:
+        return [pin for pin in self.pins if pin.direction == "input"]
+
+    @property
+    def law_rail(self) -> str:
+        """The input-side rail: related_power_pin of the first arc's input."""
+        return self.pin(self.arcs[0].related).related_power_pin
+
+    def pin_volts(self, pin: Pin, corner: Corner) -> float:
+        """Logic-high level of a signal pin: its related power rail."""
+        return corner.rails[self.pg_pin(pin.related_power_pin).voltage]
+
+    def absent_reason(self, corner: Corner) -> str | None:
+        """Why the cell is left out of a corner's library, or None."""
+        if self.attributes.get("level_shifter_type") == "LH" and corner.vin > corner.vpwr:
+            return (f"low-to-high shifter; VIN {corner.vin:.2f} V is above "
+                    f"VPWR {corner.vpwr:.2f} V")
+        return None
+
+    def output_levels(self, arc: Arc, edge: str) -> tuple[int, int]:
+        """Output before and after an input edge, from the function."""
+        function = self.pin(arc.output).function
+        before = dict(arc.side, **{arc.related: 0 if edge == "rise" else 1})
+        after  = dict(arc.side, **{arc.related: 1 if edge == "rise" else 0})
+        return evaluate(function, before), evaluate(function, after)
+
+
+# ------------------------------------------------------------------
+# Loading
+# ------------------------------------------------------------------
+
+def _require(table: dict, key: str, path: Path, where: str):
+    if key not in table:
+        raise GridrailError(f"{path}: {where} has no {key}")
+    return table[key]
+
+
+def load_cell(path: Path) -> Cell:
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise GridrailError(f"{path}: no such cell description") from None
+    except tomllib.TOMLDecodeError as error:
+        raise GridrailError(f"{path}: {error}") from None
+
+    name = _require(data, "name", path, "the cell")
+    if path.stem != name:
+        raise GridrailError(f"{path}: file name differs from cell name {name}")
+
+    # pg pins
+    pg_pins = []
+    for entry in _require(data, "pg_pin", path, "the cell"):
+        pg_pin = PgPin(name=_require(entry, "name", path, "a pg_pin"),
+                       pg_type=_require(entry, "pg_type", path, "a pg_pin"),
+                       voltage=_require(entry, "voltage", path, "a pg_pin"),
+                       related_bias_pin=entry.get("related_bias_pin"),
+                       main_rail=entry.get("main_rail", False))
+        if pg_pin.pg_type not in PG_TYPES:
+            raise GridrailError(f"{path}: pg_pin {pg_pin.name} has pg_type {pg_pin.pg_type!r}")
+        if pg_pin.voltage not in VOLTAGES:
+            raise GridrailError(f"{path}: pg_pin {pg_pin.name} has voltage {pg_pin.voltage!r}, "
+                                f"not one of {', '.join(VOLTAGES)}")
+        pg_pins.append(pg_pin)
+    pg_names = {pg_pin.name for pg_pin in pg_pins}
+    for pg_pin in pg_pins:
+        if pg_pin.related_bias_pin and pg_pin.related_bias_pin not in pg_names:
+            raise GridrailError(f"{path}: pg_pin {pg_pin.name} names bias pin "
+                                f"{pg_pin.related_bias_pin}, which is no pg_pin")
+
+    # signal pins
+    pins = []
+    for entry in _require(data, "pin", path, "the cell"):
+        pin = Pin(name=_require(entry, "name", path, "a pin"),
+                  direction=_require(entry, "direction", path, "a pin"),
+                  related_power_pin=_require(entry, "related_power_pin", path, "a pin"),
+                  related_ground_pin=_require(entry, "related_ground_pin", path, "a pin"),
+                  function=entry.get("function"),
+                  power_down_function=entry.get("power_down_function"),
+                  attributes=entry.get("attributes", {}))
+        if pin.direction not in DIRECTIONS:
+            raise GridrailError(f"{path}: pin {pin.name} has direction {pin.direction!r}")
+        for rail in (pin.related_power_pin, pin.related_ground_pin):
+            if rail not in pg_names:
+                raise GridrailError(f"{path}: pin {pin.name} is related to {rail}, which is no pg_pin")
+        if pin.direction == "output" and not pin.function:
+            raise GridrailError(f"{path}: output {pin.name} has no function")
+        pins.append(pin)
+
+    ports = tuple(_require(data, "ports", path, "the cell"))
+    declared = pg_names | {pin.name for pin in pins}
+    if set(ports) != declared or len(ports) != len(declared):
+        raise GridrailError(f"{path}: ports {sorted(ports)} differ from pins and pg_pins "
+                            f"{sorted(declared)}")
+
+    cell = Cell(name=name, path=path, ports=ports,
+                footprint=_require(data, "footprint", path, "the cell"),
+                attributes=data.get("attributes", {}),
+                joins=data.get("netlist", {}).get("join", {}),
+                law_floor=float(_require(_require(data, "law", path, "the cell"),
+                                         "floor", path, "[law]")),
+                pg_pins=tuple(pg_pins), pins=tuple(pins), arcs=())
+
+    # arcs
+    arcs = []
+    input_names = {pin.name for pin in cell.inputs}
+    for entry in _require(data, "arc", path, "the cell"):
+        arc = Arc(related=_require(entry, "from", path, "an arc"),
+                  output=_require(entry, "to", path, "an arc"),
+                  sense=_require(entry, "sense", path, "an arc"),
+                  side=dict(entry.get("side", {})))
+        if arc.related not in input_names:
+            raise GridrailError(f"{path}: arc {arc.label} starts at {arc.related}, which is no input")
+        if cell.pin(arc.output).direction != "output":
+            raise GridrailError(f"{path}: arc {arc.label} ends at {arc.output}, which is no output")
+        if arc.sense not in SENSES:
+            raise GridrailError(f"{path}: arc {arc.label} has sense {arc.sense!r}")
+        if set(arc.side) != input_names - {arc.related}:
+            raise GridrailError(f"{path}: arc {arc.label} side state {arc.side} must hold every "
+                                f"other input: {sorted(input_names - {arc.related})}")
+        arcs.append(arc)
+    cell = Cell(**{**cell.__dict__, "arcs": tuple(arcs)})
+
+    # senses against the function
+    for arc in cell.arcs:
+        rise = cell.output_levels(arc, "rise")
+        fall = cell.output_levels(arc, "fall")
+        expected = {((0, 1), (1, 0)): "positive_unate",
+                    ((1, 0), (0, 1)): "negative_unate"}.get((rise, fall))
+        if expected is None:
+            raise GridrailError(f"{path}: arc {arc.label} does not switch {arc.output} "
+                                f"under side state {arc.side}")
+        if expected != arc.sense:
+            raise GridrailError(f"{path}: arc {arc.label} is {arc.sense} but the function "
+                                f"makes it {expected}")
+    return cell
+
+
+def load_cells(folder: Path, names: list[str] | None = None) -> list[Cell]:
+    folder = Path(folder)
+    if names:
+        paths = [folder / f"{name}.toml" for name in names]
+    else:
+        paths = sorted(folder.glob("*.toml"))
+    if not paths:
+        raise GridrailError(f"{folder}: no cell descriptions")
+    return [load_cell(path) for path in paths]

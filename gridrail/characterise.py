@@ -1,0 +1,135 @@
+# ------------------------------------------------------------------
+# characterise.py : rounds of decks for every table of a corner
+# ------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from gridrail import kit
+from gridrail.cells import Arc, Cell
+from gridrail.corners import Corner
+from gridrail.decks import Setting, arc_deck, capacitance_deck, models_path, output_edge
+from gridrail.errors import GridrailError
+from gridrail.runner import run_decks
+from gridrail.tables import Grid, finished, judge, pin_capacitance, wanted_points
+
+EDGES = ("rise", "fall")
+
+
+# ------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------
+
+@dataclass
+class ArcResult:
+    """Both output edges of one arc, keyed by the output's edge."""
+    arc:   Arc
+    grids: dict = field(default_factory=dict)
+
+    @property
+    def misses(self) -> list:
+        return [miss for grid in self.grids.values() for miss in grid.misses]
+
+
+@dataclass
+class CellResult:
+    cell:        Cell
+    corner:      Corner
+    header:      object
+    area:        float
+    arcs:        list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+
+    @property
+    def kept_arcs(self) -> list[ArcResult]:
+        return [result for result in self.arcs if not result.misses]
+
+    @property
+    def dropped_arcs(self) -> list[ArcResult]:
+        return [result for result in self.arcs if result.misses]
+
+
+# ------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------
+
+def setting_for(cell: Cell, corner: Corner, pdk_root: Path, net_dir: Path):
+    """Deck setting and kit header of a cell at a corner."""
+    path = kit.select_liberty("sky130A", corner.process, corner.temperature,
+                              corner.vpwr, pdk_root)
+    header = kit.read_header(path)
+    if tuple(header.capacitive_load_unit) != (1.0, "pf"):
+        raise GridrailError(f"{path}: capacitive_load_unit {header.capacitive_load_unit}, "
+                            "the decks take pF")
+    netlist = Path(net_dir) / f"{cell.name}.spice"
+    if not netlist.is_file():
+        raise GridrailError(f"{netlist}: no netlist; run the netlist stage first")
+    setting = Setting(cell=cell, corner=corner, header=header, netlist=netlist.resolve(),
+                      models=models_path(pdk_root))
+    return setting, path
+
+
+def middle(index) -> float:
+    return index[len(index) // 2]
+
+
+# ------------------------------------------------------------------
+# Rounds
+# ------------------------------------------------------------------
+
+def characterise(cells: list[Cell], corner: Corner, pdk_root: Path, net_dir: Path,
+                 build_dir: Path, jobs: int) -> list[CellResult]:
+    """Every table and pin capacitance of the cells at one corner.
+
+    Each round runs one deck per table that still has points to run,
+    all tables of all cells through one pool, then judges the new
+    intervals; tables whose grids gained points go on to the next round.
+    """
+    results, tables, first = [], [], []
+    for cell in cells:
+        setting, path = setting_for(cell, corner, pdk_root, net_dir)
+        result = CellResult(cell=cell, corner=corner, header=setting.header,
+                            area=kit.read_area("sky130A", cell.name, pdk_root))
+        grids = kit.read_grids(path, cell.name)
+        for arc in cell.arcs:
+            arc_result = ArcResult(arc=arc)
+            for edge in EDGES:
+                edge_out = output_edge(cell, arc, edge)
+                key = (arc.related, arc.output, f"cell_{edge_out}")
+                if key not in grids:
+                    raise GridrailError(f"{path}: no {key[2]} table of {cell.name} {arc.label}")
+                index_1, index_2 = grids[key]
+                grid = Grid(index_1=list(index_1), index_2=list(index_2))
+                arc_result.grids[edge_out] = grid
+                tables.append((setting, arc, edge, grid))
+            result.arcs.append(arc_result)
+
+        # pin capacitance at the middle of the first arc's grid
+        grid = result.arcs[0].grids["rise"]
+        deck, order = capacitance_deck(setting, middle(grid.index_1), middle(grid.index_2))
+        first.append((result, setting, deck, order))
+        results.append(result)
+
+    round_number = 0
+    while True:
+        round_number += 1
+        work = [(setting, arc, edge, grid, wanted_points(grid))
+                for setting, arc, edge, grid in tables if not finished(grid)]
+        decks = [arc_deck(setting, arc, edge, points, round_number)
+                 for setting, arc, edge, grid, points in work]
+        extra = [deck for _, _, deck, _ in first] if round_number == 1 else []
+        if not decks and not extra:
+            break
+        outputs = run_decks(decks + extra, jobs, build_dir)
+
+        for (setting, arc, edge, grid, points), rows in zip(work, outputs):
+            grid.measured.update(zip(points, rows))
+            judge(grid)
+
+        for (result, setting, deck, order), rows in zip(first, outputs[len(decks):]):
+            for (pin_name, edge), row in zip(order, rows):
+                pin = result.cell.pin(pin_name)
+                volts = result.cell.pin_volts(pin, corner)
+                result.capacitance.setdefault(pin_name, {})[edge] = pin_capacitance(
+                    row["charge"], edge, volts, f"{deck.name} {pin_name} {edge}")
+    return results

@@ -1,0 +1,215 @@
+# ------------------------------------------------------------------
+# decks.py : ngspice decks of a cell, corner and grid
+# ------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy
+
+from gridrail.cells import Arc, Cell
+from gridrail.corners import Corner
+from gridrail.errors import GridrailError
+from gridrail.runner import Deck
+
+TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates" / "decks"
+
+# Ramp start; the cell settles from its operating point before it.
+EDGE_START_S = 50e-12
+
+# Time after the edge for the output to cross; the settle per pF of
+# load covers the weakest output stage of the five cells about ten
+# times over.
+SETTLE_BASE_S    = 1e-9
+SETTLE_PER_PF_S  = 25e-9
+
+# Transient step limit as a share of the run.
+STEPS_PER_RUN = 2000
+
+_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
+                                  undefined=jinja2.StrictUndefined,
+                                  keep_trailing_newline=True)
+
+
+# ------------------------------------------------------------------
+# Deck context
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Setting:
+    """What every deck of one cell at one corner shares."""
+    cell:    Cell
+    corner:  Corner
+    header:  object
+    netlist: Path
+    models:  Path
+
+
+def models_path(pdk_root: Path) -> Path:
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise GridrailError(f"{path}: kit model library not found")
+    return path
+
+
+def unit_seconds(time_unit: str) -> float:
+    """Seconds in a Liberty time_unit such as "1ns"."""
+    prefixes = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12}
+    for suffix in sorted(prefixes, key=len, reverse=True):
+        if time_unit.endswith(suffix):
+            try:
+                return float(time_unit[:-len(suffix)]) * prefixes[suffix]
+            except ValueError:
+                break
+    raise GridrailError(f"time_unit {time_unit!r} is not a number of s, ms, us, ns or ps")
+
+
+def edge_times(header, slew: float) -> list[float]:
+    """Knot times in seconds of the library's driver waveform at a slew."""
+    waveform = header.driver_waveform
+    slews = numpy.asarray(waveform.index_1, dtype=float)
+    if not slews[0] <= slew <= slews[-1]:
+        raise GridrailError(f"{header.path}: slew {slew} ns lies outside the driver "
+                            f"waveform's index_1 {slews[0]} to {slews[-1]} ns")
+    rows = numpy.asarray(waveform.values, dtype=float)
+    scale = unit_seconds(header.time_unit)
+    return [float(numpy.interp(slew, slews, rows[:, column])) * scale
+            for column in range(rows.shape[1])]
+
+
+def run_length(times: list[float], load: float) -> tuple[float, float]:
+    """Stop time and step limit of a transient for an edge and a load in pF."""
+    stop = EDGE_START_S + times[-1] + SETTLE_BASE_S + SETTLE_PER_PF_S * load
+    return stop, stop / STEPS_PER_RUN
+
+
+def _rails(setting: Setting) -> list[dict]:
+    return [{"name": pg_pin.name, "volts": setting.corner.rails[pg_pin.voltage]}
+            for pg_pin in setting.cell.pg_pins]
+
+
+def _title(setting: Setting, what: str) -> str:
+    return f"* gridrail {setting.cell.name} {setting.corner.name} {what}"
+
+
+def _common(setting: Setting, output: str, inputs: list[dict]) -> dict:
+    return {
+        "models":  setting.models,
+        "netlist": setting.netlist,
+        "corner":  setting.corner,
+        "rails":   _rails(setting),
+        "knots":   [f"{value:.6f}" for value in setting.header.driver_waveform.index_2],
+        "start":   f"{EDGE_START_S:.3e}",
+        "inputs":  inputs,
+        "output":  output,
+        "ports":   setting.cell.ports,
+        "cell":    setting.cell.name,
+    }
+
+
+# ------------------------------------------------------------------
+# Arc decks
+# ------------------------------------------------------------------
+
+def arc_deck(setting: Setting, arc: Arc, edge: str,
+             points: list[tuple[float, float]], round_number: int) -> Deck:
+    """One deck of an arc and input edge over (slew, load) points."""
+    cell, header = setting.cell, setting.header
+    edge_out = output_edge(cell, arc, edge)
+    related_volts = cell.pin_volts(cell.pin(arc.related), setting.corner)
+    output_volts  = cell.pin_volts(cell.pin(arc.output), setting.corner)
+
+    # input levels
+    inputs = []
+    for pin in cell.inputs:
+        volts = cell.pin_volts(pin, setting.corner)
+        if pin.name == arc.related:
+            low, high = (0.0, volts) if edge == "rise" else (volts, 0.0)
+        else:
+            low = high = volts * arc.side[pin.name]
+        inputs.append({"name": pin.name, "v0": low, "v1": high})
+
+    # thresholds
+    threshold_in_pct  = header.thresholds[f"input_threshold_pct_{edge}"]
+    threshold_out_pct = header.thresholds[f"output_threshold_pct_{edge_out}"]
+    lower = header.thresholds[f"slew_lower_threshold_pct_{edge_out}"]
+    upper = header.thresholds[f"slew_upper_threshold_pct_{edge_out}"]
+    slew_from_pct, slew_to_pct = (lower, upper) if edge_out == "rise" else (upper, lower)
+
+    # points
+    rows = []
+    for slew, load in points:
+        times = edge_times(header, slew)
+        stop, step = run_length(times, load)
+        rows.append({"knots": times, "load": load, "stop": stop, "step": step})
+
+    context = _common(setting, arc.output, inputs)
+    context.update({
+        "title":             _title(setting, f"{arc.label} input {edge} round {round_number}"),
+        "points":            rows,
+        "related":           arc.related,
+        "related_rail":      cell.pin(arc.related).related_power_pin,
+        "output_rail":       cell.pin(arc.output).related_power_pin,
+        "edge_in":           edge,
+        "edge_out":          edge_out,
+        "threshold_in_pct":  f"{threshold_in_pct:g}",
+        "threshold_out_pct": f"{threshold_out_pct:g}",
+        "threshold_in":      related_volts * threshold_in_pct / 100.0,
+        "threshold_out":     output_volts * threshold_out_pct / 100.0,
+        "slew_from_pct":     f"{slew_from_pct:g}",
+        "slew_to_pct":       f"{slew_to_pct:g}",
+        "slew_from":         output_volts * slew_from_pct / 100.0,
+        "slew_to":           output_volts * slew_to_pct / 100.0,
+    })
+    text = _environment.get_template("arc.sp.j2").render(context)
+    name = f"{cell.name}/{setting.corner.name}/{arc.label}-{edge}/round{round_number}"
+    return Deck(name=name, text=text, measures=("delay", "transition"), points=len(rows))
+
+
+def output_edge(cell: Cell, arc: Arc, edge: str) -> str:
+    before, after = cell.output_levels(arc, edge)
+    return "rise" if after > before else "fall"
+
+
+# ------------------------------------------------------------------
+# Pin capacitance deck
+# ------------------------------------------------------------------
+
+def capacitance_deck(setting: Setting, slew: float, load: float) -> tuple[Deck, list[tuple[str, str]]]:
+    """One deck of every input pin's rising and falling edge.
+
+    Each pin switches under the side state of the first arc it drives,
+    with the output loaded, so that the charge includes the Miller
+    share the pin sees in use.
+    """
+    cell = setting.cell
+    output = cell.arcs[0].output
+    inputs = [{"name": pin.name, "v0": 0.0, "v1": 0.0} for pin in cell.inputs]
+    times = edge_times(setting.header, slew)
+    stop, step = run_length(times, load)
+
+    rows, order = [], []
+    for pin in cell.inputs:
+        arc = next((arc for arc in cell.arcs if arc.related == pin.name), None)
+        if arc is None:
+            raise GridrailError(f"{cell.path}: input {pin.name} drives no arc")
+        for edge in ("rise", "fall"):
+            levels = {}
+            for other in cell.inputs:
+                volts = cell.pin_volts(other, setting.corner)
+                if other.name == pin.name:
+                    low, high = (0.0, volts) if edge == "rise" else (volts, 0.0)
+                else:
+                    low = high = volts * arc.side[other.name]
+                levels[f"{other.name}_v0"] = low
+                levels[f"{other.name}_v1"] = high
+            rows.append({"knots": times, "levels": levels, "load": load,
+                         "stop": stop, "step": step, "pin": pin.name})
+            order.append((pin.name, edge))
+
+    context = _common(setting, output, inputs)
+    context.update({"title": _title(setting, "pin capacitance"), "points": rows})
+    text = _environment.get_template("capacitance.sp.j2").render(context)
+    name = f"{cell.name}/{setting.corner.name}/capacitance"
+    return Deck(name=name, text=text, measures=("charge",), points=len(rows)), order

@@ -1,0 +1,156 @@
+# ------------------------------------------------------------------
+# liberty.py : Liberty writer, one rail a supply
+# ------------------------------------------------------------------
+
+from pathlib import Path
+
+import jinja2
+
+from gridrail.characterise import CellResult
+from gridrail.corners import Corner
+
+TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates" / "liberty"
+
+THRESHOLDS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+)
+
+VOLTAGE_ORDER = ("VPWR", "VGND", "VPB", "VNB", "LOWLVPWR", "VPWRIN", "KAPWR")
+
+
+# ------------------------------------------------------------------
+# Formatting
+# ------------------------------------------------------------------
+
+def number(value: float) -> str:
+    """A Liberty number: seven decimals, trailing zeros dropped."""
+    text = f"{float(value):.7f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def numbers(values) -> str:
+    return ", ".join(number(value) for value in values)
+
+
+def _value(value) -> str:
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return number(value)
+    return f'"{value}"'
+
+
+_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
+                                  undefined=jinja2.StrictUndefined,
+                                  keep_trailing_newline=True)
+_environment.filters["number"] = number
+_environment.filters["numbers"] = numbers
+
+
+# ------------------------------------------------------------------
+# Cell context
+# ------------------------------------------------------------------
+
+def _attribute_lines(attributes: dict) -> list[str]:
+    lines = []
+    for name, value in attributes.items():
+        if isinstance(value, list):
+            lines.append(f"{name} ({numbers(value)})")
+        else:
+            lines.append(f"{name} : {_value(value)}")
+    return lines
+
+
+def cell_context(result: CellResult) -> dict:
+    cell = result.cell
+    kept = result.kept_arcs
+
+    inputs = []
+    for pin in cell.inputs:
+        rise = result.capacitance[pin.name]["rise"]
+        fall = result.capacitance[pin.name]["fall"]
+        slews = [value for arc in result.arcs if arc.arc.related == pin.name
+                 for grid in arc.grids.values() for value in grid.index_1]
+        inputs.append({
+            "name":               pin.name,
+            "related_power_pin":  pin.related_power_pin,
+            "related_ground_pin": pin.related_ground_pin,
+            "capacitance":        0.5 * (rise + fall),
+            "rise_capacitance":   rise,
+            "fall_capacitance":   fall,
+            "max_transition":     max(slews),
+            "attributes":         [(name, _value(value)) for name, value in pin.attributes.items()],
+        })
+
+    outputs = []
+    for pin in cell.pins:
+        if pin.direction != "output":
+            continue
+        timings, loads = [], []
+        for arc_result in kept:
+            if arc_result.arc.output != pin.name:
+                continue
+            tables = []
+            for edge in ("rise", "fall"):
+                grid = arc_result.grids[edge]
+                loads.extend(grid.index_2)
+                for quantity, table_name in (("delay", f"cell_{edge}"),
+                                             ("transition", f"{edge}_transition")):
+                    tables.append({"name": table_name, "index_1": grid.index_1,
+                                   "index_2": grid.index_2, "values": grid.table(quantity)})
+            tables.sort(key=lambda table: table["name"])
+            timings.append({"related_pin": arc_result.arc.related,
+                            "timing_sense": arc_result.arc.sense, "tables": tables})
+        loads = loads or [value for arc_result in result.arcs
+                          for grid in arc_result.grids.values() for value in grid.index_2]
+        outputs.append({
+            "name":                pin.name,
+            "function":            pin.function,
+            "power_down_function": pin.power_down_function,
+            "related_power_pin":   pin.related_power_pin,
+            "related_ground_pin":  pin.related_ground_pin,
+            "max_capacitance":     max(loads),
+            "timings":             timings,
+        })
+
+    return {
+        "name":       cell.name,
+        "area":       result.area,
+        "footprint":  cell.footprint,
+        "attributes": _attribute_lines(cell.attributes),
+        "pg_pins":    cell.pg_pins,
+        "inputs":     inputs,
+        "outputs":    outputs,
+    }
+
+
+# ------------------------------------------------------------------
+# Library
+# ------------------------------------------------------------------
+
+def library_name(corner: Corner) -> str:
+    return f"gridrail__{corner.name}"
+
+
+def render(results: list[CellResult], corner: Corner, header, header_file: str) -> str:
+    """Library text of a corner holding the given cells."""
+    cells = [cell_context(result) for result in results]
+    voltages = [(name, corner.rails[name]) for name in VOLTAGE_ORDER]
+    context = {
+        "library":     library_name(corner),
+        "corner":      corner,
+        "header":      header,
+        "header_file": header_file,
+        "thresholds":  [(name, header.thresholds[name]) for name in THRESHOLDS],
+        "voltages":    voltages,
+        "waveform":    header.driver_waveform,
+        "cells":       cells,
+    }
+    return _environment.get_template("library.lib.j2").render(context)

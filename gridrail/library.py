@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------
+# library.py : per-cell Liberty files and the corner library
+# ------------------------------------------------------------------
+
+from pathlib import Path
+
+from gridrail import liberty, pending
+from gridrail.cells import Cell
+from gridrail.characterise import characterise
+from gridrail.corners import Corner
+from gridrail.errors import GridrailError
+from gridrail.tables import BOUND_NS, BOUND_PCT
+
+CELL_MARK = "    cell ("
+
+
+def cell_folder(build: Path, corner: Corner) -> Path:
+    return Path(build) / "cells" / corner.name
+
+
+def library_path(build: Path, corner: Corner) -> Path:
+    return Path(build) / "lib" / corner.name / f"{liberty.library_name(corner)}.lib"
+
+
+# ------------------------------------------------------------------
+# Characterise and write
+# ------------------------------------------------------------------
+
+def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
+                 jobs: int) -> None:
+    """Characterise the cells at a corner, write one file a cell, merge them."""
+    rows = []
+    present = []
+    for cell in cells:
+        reason = cell.absent_reason(corner)
+        if reason:
+            rows.append((f"gridrail:liberty:{cell.name}/{corner.name}/present", reason))
+        else:
+            present.append(cell)
+
+    results = characterise(present, corner, pdk_root, build / "netlists", build, jobs)
+
+    folder = cell_folder(build, corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.lib"):
+        stale.unlink()
+    report = [("cell", "arc", "edge", "rows", "columns", "added_rows", "added_columns",
+               "worst_miss_ratio")]
+    for result in results:
+        header_file = Path(result.header.path).name
+        text = liberty.render([result], corner, result.header, header_file)
+        (folder / f"{result.cell.name}.lib").write_text(text)
+
+        for arc_result in result.arcs:
+            for edge, grid in arc_result.grids.items():
+                worst = max((miss.ratio for miss in grid.misses), default=0.0)
+                report.append((result.cell.name, arc_result.arc.label, edge,
+                               len(grid.index_1), len(grid.index_2),
+                               grid.added[1], grid.added[2], f"{worst:.3f}"))
+        for arc_result in result.dropped_arcs:
+            worst = max(arc_result.misses, key=lambda miss: miss.ratio)
+            rows.append((f"arc:{result.cell.name}/{corner.name}/{arc_result.arc.label}",
+                         f"left out: {worst.quantity} between grid points misses ngspice by "
+                         f"{worst.error_ns * 1000:.2f} ps at slew {worst.point[0]:.4f} ns, "
+                         f"load {worst.point[1]:.5f} pF, against {BOUND_PCT:g}% or "
+                         f"{BOUND_NS * 1000:g} ps"))
+
+    reports = Path(build) / "reports" / corner.name
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / "tables.csv").write_text("".join(",".join(map(str, row)) + "\n" for row in report))
+    pending.write(Path(build) / "pending" / corner.name, rows)
+    merge_corner(corner, build)
+
+
+# ------------------------------------------------------------------
+# Merge
+# ------------------------------------------------------------------
+
+def split_library(text: str, path: Path) -> tuple[str, str]:
+    """Header and cell groups of a per-cell file, at its first cell."""
+    start = text.find("\n" + CELL_MARK)
+    end = text.rstrip().rfind("}")
+    if start < 0 or end < start:
+        raise GridrailError(f"{path}: no cell group found")
+    return text[:start + 1], text[start + 1:end]
+
+
+def merge_corner(corner: Corner, build: Path) -> Path:
+    """One library of a corner from its per-cell files, which must share a header."""
+    paths = sorted(cell_folder(build, corner).glob("*.lib"))
+    if not paths:
+        raise GridrailError(f"{cell_folder(build, corner)}: no per-cell Liberty to merge")
+    header, bodies = None, []
+    for path in paths:
+        this_header, body = split_library(path.read_text(), path)
+        if header is None:
+            header = this_header
+        elif this_header != header:
+            raise GridrailError(f"{path}: header differs from {paths[0].name}; "
+                                "files of one corner must share it")
+        bodies.append(body)
+    target = library_path(build, corner)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(header + "".join(bodies) + "}\n")
+    return target

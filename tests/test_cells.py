@@ -1,0 +1,96 @@
+# ------------------------------------------------------------------
+# test_cells.py : cell descriptions and functions
+# ------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from gridrail.cells import evaluate, load_cell, load_cells
+from gridrail.corners import parse_corner
+from gridrail.errors import GridrailError
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+ISOBUFSRC = CELLS / "sky130_fd_sc_hd__lpflow_isobufsrc_4.toml"
+
+
+def test_five_cells_load():
+    cells = {cell.name: cell for cell in load_cells(CELLS)}
+    assert len(cells) == 5
+    assert cells["sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"].law_rail == "LOWLVPWR"
+    assert cells["sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"].law_rail == "VPWRIN"
+    assert cells["sky130_fd_sc_hd__lpflow_clkbufkapwr_1"].law_rail == "KAPWR"
+    assert cells["sky130_fd_sc_hd__lpflow_isobufsrc_4"].law_rail == "VPWR"
+    assert all(cell.law_floor == 1.2 for cell in cells.values())
+
+
+def test_functions():
+    assert evaluate("(A&!SLEEP)", {"A": 1, "SLEEP": 0}) == 1
+    assert evaluate("(A&!SLEEP)", {"A": 1, "SLEEP": 1}) == 0
+    assert evaluate("(A) | (!SLEEP_B)", {"A": 0, "SLEEP_B": 0}) == 1
+    assert evaluate("(A) | (!SLEEP_B)", {"A": 0, "SLEEP_B": 1}) == 0
+    assert evaluate("A B", {"A": 1, "B": 1}) == 1
+    assert evaluate("A' + B", {"A": 1, "B": 0}) == 0
+    assert evaluate("A ^ B", {"A": 1, "B": 1}) == 0
+
+
+@pytest.mark.parametrize("function", ["(A&", "A && B", "A # B", "C"])
+def test_garbled_function_fails(function):
+    with pytest.raises(GridrailError):
+        evaluate(function, {"A": 1, "B": 0})
+
+
+def test_enable_arcs_switch_the_output_the_right_way():
+    cell = load_cell(ISOBUFSRC)
+    sleep = next(arc for arc in cell.arcs if arc.related == "SLEEP")
+    assert cell.output_levels(sleep, "rise") == (1, 0)
+    assert cell.output_levels(sleep, "fall") == (0, 1)
+
+
+def test_lh_shifter_left_out_only_above_vpwr():
+    cell = load_cell(CELLS / "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4.toml")
+    assert cell.absent_reason(parse_corner("tt_025C_1v80_1v20")) is None
+    assert cell.absent_reason(parse_corner("tt_025C_1v80")) is None
+    assert "above" in cell.absent_reason(parse_corner("tt_025C_1v60_1v80"))
+    two_way = load_cell(CELLS / "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1.toml")
+    assert two_way.absent_reason(parse_corner("tt_025C_1v60_1v80")) is None
+
+
+def edited(tmp_path, old, new):
+    text = ISOBUFSRC.read_text()
+    assert old in text
+    path = tmp_path / ISOBUFSRC.name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_sense_against_function_fails(tmp_path):
+    path = edited(tmp_path, 'sense = "negative_unate"', 'sense = "positive_unate"')
+    with pytest.raises(GridrailError, match="function makes it negative_unate"):
+        load_cell(path)
+
+
+def test_side_state_that_blocks_the_output_fails(tmp_path):
+    path = edited(tmp_path, "side  = { SLEEP = 0 }", "side  = { SLEEP = 1 }")
+    with pytest.raises(GridrailError, match="does not switch"):
+        load_cell(path)
+
+
+def test_missing_side_pin_fails(tmp_path):
+    path = edited(tmp_path, "side  = { A = 1 }\n", "")
+    with pytest.raises(GridrailError, match="side state"):
+        load_cell(path)
+
+
+def test_unknown_rail_and_port_mismatch_fail(tmp_path):
+    with pytest.raises(GridrailError, match="no pg_pin"):
+        load_cell(edited(tmp_path, 'related_power_pin  = "VPWR"', 'related_power_pin  = "VDD"'))
+    with pytest.raises(GridrailError, match="ports"):
+        load_cell(edited(tmp_path, '"SLEEP", "VGND"', '"SLEEP_B", "VGND"'))
+
+
+def test_garbled_and_missing_description_fail(tmp_path):
+    with pytest.raises(GridrailError):
+        load_cell(edited(tmp_path, "[[arc]]", "[[arc]"))
+    with pytest.raises(GridrailError, match="no such"):
+        load_cell(tmp_path / "sky130_fd_sc_hd__nokit.toml")
