@@ -131,10 +131,10 @@ def arc_deck(setting: Setting, arc: Arc, edge: str,
         inputs.append({"name": pin.name, "v0": low, "v1": high})
 
     # thresholds
-    threshold_in_pct  = header.thresholds[f"input_threshold_pct_{edge}"]
-    threshold_out_pct = header.thresholds[f"output_threshold_pct_{edge_out}"]
-    lower = header.thresholds[f"slew_lower_threshold_pct_{edge_out}"]
-    upper = header.thresholds[f"slew_upper_threshold_pct_{edge_out}"]
+    threshold_in_pct  = getattr(header, f"input_threshold_pct_{edge}")
+    threshold_out_pct = getattr(header, f"output_threshold_pct_{edge_out}")
+    lower = getattr(header, f"slew_lower_threshold_pct_{edge_out}")
+    upper = getattr(header, f"slew_upper_threshold_pct_{edge_out}")
     slew_from_pct, slew_to_pct = (lower, upper) if edge_out == "rise" else (upper, lower)
 
     # points

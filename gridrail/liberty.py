@@ -148,7 +148,7 @@ def render(results: list[CellResult], corner: Corner, header, header_file: str) 
         "corner":      corner,
         "header":      header,
         "header_file": header_file,
-        "thresholds":  [(name, header.thresholds[name]) for name in THRESHOLDS],
+        "thresholds":  [(name, getattr(header, name)) for name in THRESHOLDS],
         "voltages":    voltages,
         "waveform":    header.driver_waveform,
         "cells":       cells,

@@ -8,7 +8,7 @@
 V{{ rail.name }} {{ rail.name }} 0 {{ "%.4f" | format(rail.volts) }}
 {% endfor %}
 * input edges, normalized driver waveform of the library
-.param {% for knot in knots %}t{{ loop.index0 }}=0 {% endfor %}load=0
+.param {% for knot in points[0].knots %}t{{ loop.index0 }}={{ "%.6e" | format(knot) }} {% endfor %}load={{ "%.7f" | format(points[0].load) }}
 {% for pin in inputs -%}
 .param {{ pin.name }}_v0={{ "%.4f" | format(pin.v0) }} {{ pin.name }}_v1={{ "%.4f" | format(pin.v1) }}
 V{{ pin.name }} {{ pin.name }} 0 pwl(0 {{ '{' }}{{ pin.name }}_v0{{ '}' }}
