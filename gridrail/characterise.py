@@ -8,7 +8,8 @@ from pathlib import Path
 from gridrail import kit
 from gridrail.cells import Arc, Cell
 from gridrail.corners import Corner
-from gridrail.decks import Setting, arc_deck, capacitance_deck, models_path, output_edge
+from gridrail.decks import (Setting, arc_deck, capacitance_deck, models_path, output_edge,
+                            unit_seconds)
 from gridrail.errors import GridrailError
 from gridrail.runner import run_decks
 from gridrail.tables import Grid, finished, judge, pin_capacitance, wanted_points
@@ -73,6 +74,17 @@ def middle(index) -> float:
     return index[len(index) // 2]
 
 
+def library_units(header, row: dict) -> dict:
+    """Delay and transition of a run in the library's time unit.
+
+    A table's transition multiplied by slew_derate_from_library is the
+    time between the slew thresholds, so the measured time is divided by it.
+    """
+    scale = unit_seconds(header.time_unit)
+    return {"delay":      row["delay"] / scale,
+            "transition": row["transition"] / scale / header.slew_derate_from_library}
+
+
 # ------------------------------------------------------------------
 # Rounds
 # ------------------------------------------------------------------
@@ -123,7 +135,7 @@ def characterise(cells: list[Cell], corner: Corner, pdk_root: Path, net_dir: Pat
         outputs = run_decks(decks + extra, jobs, build_dir)
 
         for (setting, arc, edge, grid, points), rows in zip(work, outputs):
-            grid.measured.update(zip(points, rows))
+            grid.measured.update(zip(points, (library_units(setting.header, row) for row in rows)))
             judge(grid)
 
         for (result, setting, deck, order), rows in zip(first, outputs[len(decks):]):

@@ -104,7 +104,7 @@ def cell_context(result: CellResult) -> dict:
                 for quantity, table_name in (("delay", f"cell_{edge}"),
                                              ("transition", f"{edge}_transition")):
                     tables.append({"name": table_name, "index_1": grid.index_1,
-                                   "index_2": grid.index_2, "values": grid.table(quantity)})
+                                   "index_2": grid.index_2, "rows": grid.table(quantity)})
             tables.sort(key=lambda table: table["name"])
             timings.append({"related_pin": arc_result.arc.related,
                             "timing_sense": arc_result.arc.sense, "tables": tables})

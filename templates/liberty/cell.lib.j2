@@ -35,7 +35,7 @@
 {% for table in timing.tables %}                {{ table.name }} ("delay_template") {
                     index_1 ("{{ table.index_1 | numbers }}");
                     index_2 ("{{ table.index_2 | numbers }}");
-                    values ({% for row in table.values %}"{{ row | numbers }}"{% if not loop.last %}, \
+                    values ({% for row in table.rows %}"{{ row | numbers }}"{% if not loop.last %}, \
                             {% endif %}{% endfor %});
                 }
 {% endfor %}            }

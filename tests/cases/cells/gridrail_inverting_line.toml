@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------
+# gridrail_inverting_line : test cell, inverter and 100 ps line
+# ------------------------------------------------------------------
+
+name      = "gridrail_inverting_line"
+ports     = ["A", "VGND", "VPWR", "X"]
+footprint = "gridrail_inverting_line"
+
+[law]
+floor = 1.20
+
+[[pg_pin]]
+name    = "VGND"
+pg_type = "primary_ground"
+voltage = "VGND"
+
+[[pg_pin]]
+name      = "VPWR"
+pg_type   = "primary_power"
+voltage   = "VPWR"
+main_rail = true
+
+[[pin]]
+name               = "A"
+direction          = "input"
+related_power_pin  = "VPWR"
+related_ground_pin = "VGND"
+
+[[pin]]
+name                = "X"
+direction           = "output"
+function            = "(!A)"
+power_down_function = "(!VPWR+VGND)"
+related_power_pin   = "VPWR"
+related_ground_pin  = "VGND"
+
+[[arc]]
+from  = "A"
+to    = "X"
+sense = "negative_unate"

@@ -1,0 +1,44 @@
+# ------------------------------------------------------------------
+# test_lib_failures.py : a failed run stops gridrail lib
+# ------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FAKE = ROOT / "tests" / "cases" / "fake_ngspice"
+CELL = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1"
+
+
+def gridrail(build: Path, *arguments, mode: str = "") -> subprocess.CompletedProcess:
+    environment = dict(os.environ, PATH=f"{FAKE}{os.pathsep}{os.environ['PATH']}",
+                       GRIDRAIL_FAKE=mode)
+    return subprocess.run([sys.executable, "-m", "gridrail", "--build", str(build),
+                           "--cell", CELL, *arguments],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("mode, reason", [("failed-measure", "failed"),
+                                          ("garbled", "delay"),
+                                          ("exit", "exit")])
+def test_failed_run_stops_lib_and_names_the_deck(tmp_path, mode, reason):
+    assert gridrail(tmp_path, "netlist").returncode == 0
+    result = gridrail(tmp_path, "lib", "--corner", "tt_025C_1v80", "--jobs", "1", mode=mode)
+    assert result.returncode != 0
+    assert f"{CELL}/tt_025C_1v80/" in result.stderr
+    assert reason in result.stderr
+    assert not list((tmp_path / "cells").glob("*/*.lib"))
+    assert not (tmp_path / "lib").exists()
+
+
+def test_stand_in_without_fault_writes_a_library(tmp_path):
+    # The same stand-in with no fault runs to the end, so the failures
+    # above come from the fault alone.
+    assert gridrail(tmp_path, "netlist").returncode == 0
+    result = gridrail(tmp_path, "lib", "--corner", "tt_025C_1v80", "--jobs", "1")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "lib" / "tt_025C_1v80" / "gridrail__tt_025C_1v80.lib").is_file()

@@ -1,0 +1,211 @@
+# ------------------------------------------------------------------
+# test_liberty.py : Liberty writer, merge and pending rows
+# ------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from gridrail import kit, pending
+from gridrail.cells import load_cell
+from gridrail.characterise import ArcResult, CellResult
+from gridrail.corners import parse_corner
+from gridrail.errors import GridrailError
+from gridrail.liberty import render
+from gridrail.library import cell_folder, library_path, merge_corner
+from gridrail.tables import Grid, Miss
+
+ROOT     = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+HEADER   = kit.read_header(kit.select_liberty("sky130A", "tt", 25.0, 1.8, PDK_ROOT))
+
+
+def cell(name: str):
+    return load_cell(ROOT / "cells" / f"sky130_fd_sc_hd__lpflow_{name}.toml")
+
+
+def grid(offset: float) -> Grid:
+    """A 2 x 3 table whose entries all differ; delay = offset + slew + 10 load."""
+    index_1, index_2 = [0.01, 0.5], [0.001, 0.01, 0.1]
+    result = Grid(index_1=index_1, index_2=index_2)
+    for x in index_1:
+        for y in index_2:
+            result.measured[(x, y)] = {"delay": offset + x + 10 * y,
+                                       "transition": 0.5 * offset + x + 20 * y}
+    return result
+
+
+def result_of(cell_, corner: str, dropped: str | None = None) -> CellResult:
+    result = CellResult(cell=cell_, corner=parse_corner(corner), header=HEADER, area=12.5)
+    for number, arc in enumerate(cell_.arcs):
+        arc_result = ArcResult(arc=arc, grids={"rise": grid(0.1 + number), "fall": grid(0.2 + number)})
+        if arc.related == dropped:
+            arc_result.grids["rise"].misses.append(Miss(1, 0.01, 0.5, "delay", 0.01, 0.005, (0.255, 0.001)))
+        result.arcs.append(arc_result)
+    for pin in cell_.inputs:
+        result.capacitance[pin.name] = {"rise": 0.0021, "fall": 0.0019}
+    return result
+
+
+def parsed(results, corner: str):
+    text = render(results, parse_corner(corner), HEADER, "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    return text, parse_liberty(text)
+
+
+def strip(value) -> str:
+    return str(value).strip('"')
+
+
+def group(parent, kind: str, name: str):
+    for item in parent.get_groups(kind):
+        if strip(item.args[0]) == name:
+            return item
+    raise AssertionError(f"no {kind} {name}")
+
+
+# ------------------------------------------------------------------
+# Writer
+# ------------------------------------------------------------------
+
+def test_rails_of_a_rail_pair_corner():
+    text, library = parsed([result_of(cell("lsbuf_lh_isowell_4"), "tt_025C_1v80_1v20")],
+                           "tt_025C_1v80_1v20")
+    assert 'voltage_map ("LOWLVPWR", 1.2);' in text
+    assert 'voltage_map ("VPWR", 1.8);' in text
+    assert 'voltage_map ("KAPWR", 1.8);' in text
+    conditions = group(library, "operating_conditions", "tt_025C_1v80_1v20")
+    assert float(conditions["voltage"]) == 1.8
+    assert "sky130_fd_sc_hd__tt_025C_1v80.lib" in text.split("*/")[0]
+
+
+def test_level_shifter_attributes_and_pg_pins():
+    _, library = parsed([result_of(cell("lsbuf_lh_isowell_4"), "tt_025C_1v80_1v20")],
+                        "tt_025C_1v80_1v20")
+    shifter = group(library, "cell", "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4")
+    assert strip(shifter["level_shifter_type"]) == "LH"
+    assert strip(shifter["is_level_shifter"]) == "true"
+    data = group(shifter, "pin", "A")
+    assert strip(data["related_power_pin"]) == "LOWLVPWR"
+    assert strip(data["input_signal_level"]) == "LOWLVPWR"
+    assert strip(data["level_shifter_data_pin"]) == "true"
+    output = group(shifter, "pin", "X")
+    assert strip(output["related_power_pin"]) == "VPWR"
+    assert strip(output["power_down_function"]) == "(!LOWLVPWR+!VPWR+VGND)"
+    main = group(shifter, "pg_pin", "VPWR")
+    assert strip(main["std_cell_main_rail"]) == "true"
+    assert strip(main["related_bias_pin"]) == "VPB"
+    assert strip(group(shifter, "pg_pin", "LOWLVPWR")["pg_type"]) == "primary_power"
+
+
+def test_always_on_buffer_holds_its_well_at_kapwr():
+    _, library = parsed([result_of(cell("clkbufkapwr_1"), "tt_025C_1v80")], "tt_025C_1v80")
+    buffer = group(library, "cell", "sky130_fd_sc_hd__lpflow_clkbufkapwr_1")
+    assert strip(buffer["always_on"]) == "true"
+    assert strip(group(buffer, "pg_pin", "VPB")["voltage_name"]) == "KAPWR"
+    assert strip(group(buffer, "pg_pin", "KAPWR")["pg_type"]) == "backup_power"
+    assert strip(group(buffer, "pg_pin", "KAPWR")["related_bias_pin"]) == "VPB"
+
+
+def test_enable_arc_sense_tables_and_capacitance():
+    _, library = parsed([result_of(cell("isobufsrc_4"), "tt_025C_1v80")], "tt_025C_1v80")
+    isolation = group(library, "cell", "sky130_fd_sc_hd__lpflow_isobufsrc_4")
+    assert strip(isolation["is_isolation_cell"]) == "true"
+    assert strip(group(isolation, "pin", "SLEEP")["isolation_cell_enable_pin"]) == "true"
+    assert strip(group(isolation, "pin", "A")["isolation_cell_data_pin"]) == "true"
+    sleep = group(isolation, "pin", "SLEEP")
+    assert float(sleep["rise_capacitance"]) == pytest.approx(0.0021)
+    assert float(sleep["fall_capacitance"]) == pytest.approx(0.0019)
+    assert float(sleep["capacitance"]) == pytest.approx(0.0020)
+    timings = {strip(timing["related_pin"]): timing
+               for timing in group(isolation, "pin", "X").get_groups("timing")}
+    assert strip(timings["SLEEP"]["timing_sense"]) == "negative_unate"
+    assert strip(timings["A"]["timing_sense"]) == "positive_unate"
+
+    # SLEEP is the second arc, so its rise table starts at 1.1 and its
+    # fall table at 1.2; entry [1][2] is offset + 0.5 + 10 * 0.1.
+    rise = timings["SLEEP"].get_groups("cell_rise")[0].get_array("values")
+    fall = timings["SLEEP"].get_groups("cell_fall")[0].get_array("values")
+    assert rise[0][0] == pytest.approx(1.1 + 0.01 + 0.01)
+    assert rise[1][2] == pytest.approx(1.1 + 0.5 + 1.0)
+    assert fall[1][2] == pytest.approx(1.2 + 0.5 + 1.0)
+    slew = timings["SLEEP"].get_groups("fall_transition")[0].get_array("values")
+    assert slew[1][0] == pytest.approx(0.6 + 0.5 + 0.02)
+
+
+def test_arc_that_misses_is_left_out():
+    _, library = parsed([result_of(cell("isobufsrc_4"), "tt_025C_1v80", dropped="SLEEP")],
+                        "tt_025C_1v80")
+    isolation = group(library, "cell", "sky130_fd_sc_hd__lpflow_isobufsrc_4")
+    related = [strip(timing["related_pin"]) for timing in group(isolation, "pin", "X").get_groups("timing")]
+    assert related == ["A"]
+
+
+# ------------------------------------------------------------------
+# Merge
+# ------------------------------------------------------------------
+
+def write_cells(build: Path, corner: str, names):
+    folder = cell_folder(build, parse_corner(corner))
+    folder.mkdir(parents=True)
+    for name in names:
+        text, _ = parsed([result_of(cell(name), corner)], corner)
+        (folder / f"sky130_fd_sc_hd__lpflow_{name}.lib").write_text(text)
+    return folder
+
+
+def test_merge_keeps_every_cell(tmp_path):
+    write_cells(tmp_path, "tt_025C_1v80", ["isobufsrc_4", "clkbufkapwr_1"])
+    path = merge_corner(parse_corner("tt_025C_1v80"), tmp_path)
+    assert path == library_path(tmp_path, parse_corner("tt_025C_1v80"))
+    library = parse_liberty(path.read_text())
+    assert sorted(strip(item.args[0]) for item in library.get_groups("cell")) == [
+        "sky130_fd_sc_hd__lpflow_clkbufkapwr_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4"]
+
+
+def test_merge_of_unlike_headers_fails(tmp_path):
+    folder = write_cells(tmp_path, "tt_025C_1v80", ["isobufsrc_4"])
+    text, _ = parsed([result_of(cell("clkbufkapwr_1"), "tt_025C_1v80_1v20")], "tt_025C_1v80_1v20")
+    (folder / "sky130_fd_sc_hd__lpflow_clkbufkapwr_1.lib").write_text(text)
+    with pytest.raises(GridrailError, match="header differs"):
+        merge_corner(parse_corner("tt_025C_1v80"), tmp_path)
+
+
+def test_merge_of_nothing_or_garbage_fails(tmp_path):
+    with pytest.raises(GridrailError, match="no per-cell"):
+        merge_corner(parse_corner("tt_025C_1v80"), tmp_path)
+    folder = cell_folder(tmp_path, parse_corner("tt_025C_1v80"))
+    folder.mkdir(parents=True)
+    (folder / "broken.lib").write_text("library (x) {\n")
+    with pytest.raises(GridrailError, match="no cell group"):
+        merge_corner(parse_corner("tt_025C_1v80"), tmp_path)
+
+
+# ------------------------------------------------------------------
+# Pending rows
+# ------------------------------------------------------------------
+
+def test_pending_rows_must_be_listed(tmp_path):
+    committed = tmp_path / "committed"
+    committed.write_text("# comment\narc:X/tt/A-X  left out\n")
+    built = tmp_path / "pending"
+    pending.write(built / "tt", [("arc:X/tt/A-X", "left out: 7%")])
+    pending.check(built, committed)
+    pending.write(built / "ss", [("arc:Y/ss/A-X", "left out: 9%")])
+    with pytest.raises(GridrailError, match="arc:Y/ss/A-X"):
+        pending.check(built, committed)
+
+
+def test_pending_without_rows_or_files_fails(tmp_path):
+    committed = tmp_path / "committed"
+    committed.write_text("arc:X  reason\n")
+    with pytest.raises(GridrailError, match="run gridrail lib"):
+        pending.check(tmp_path / "pending", committed)
+    with pytest.raises(GridrailError, match="not found"):
+        pending.check(tmp_path / "pending", tmp_path / "absent")
+    committed.write_text("arc:X\n")
+    (tmp_path / "pending").mkdir()
+    pending.write(tmp_path / "pending" / "tt", [])
+    with pytest.raises(GridrailError, match="no reason"):
+        pending.check(tmp_path / "pending", committed)

@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------
+# test_measure.py : deck measures against circuits of known answer
+# ------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+import pytest
+
+from gridrail import kit
+from gridrail.cells import load_cell
+from gridrail.characterise import library_units
+from gridrail.corners import parse_corner
+from gridrail.decks import Setting, arc_deck, capacitance_deck, models_path
+from gridrail.runner import run_decks
+from gridrail.tables import pin_capacitance
+
+CASES    = Path(__file__).resolve().parent / "cases"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+# The test cells put 5 fF on A and delay X by a matched 100 ps line.
+LINE_DELAY_NS = 0.100
+INPUT_PF      = 0.005
+
+
+def setting(name: str, corner: str = "tt_025C_1v80") -> Setting:
+    corner = parse_corner(corner)
+    path = kit.select_liberty("sky130A", corner.process, corner.temperature, corner.vpwr,
+                              PDK_ROOT)
+    return Setting(cell=load_cell(CASES / "cells" / f"{name}.toml"), corner=corner,
+                   header=kit.read_header(path),
+                   netlist=(CASES / "netlists" / f"{name}.spice").resolve(),
+                   models=models_path(PDK_ROOT))
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """One run of each test deck, shared by the tests below."""
+    build = tmp_path_factory.mktemp("build")
+    buffer, inverter = setting("gridrail_delay_line"), setting("gridrail_inverting_line")
+    points = [(0.1224745, 0.0005), (1.5, 0.0005)]
+    decks = [arc_deck(buffer, buffer.cell.arcs[0], "rise", points, 1),
+             arc_deck(buffer, buffer.cell.arcs[0], "fall", points, 1),
+             arc_deck(inverter, inverter.cell.arcs[0], "rise", points, 1)]
+    capacitance, order = capacitance_deck(buffer, 0.1224745, 0.0005)
+    results = run_decks(decks + [capacitance], 2, build)
+    return {"header": buffer.header, "buffer_rise": results[0], "buffer_fall": results[1],
+            "inverter_rise": results[2], "capacitance": (order, results[3])}
+
+
+@pytest.mark.parametrize("key", ["buffer_rise", "buffer_fall", "inverter_rise"])
+def test_delay_is_the_line_delay(runs, key):
+    for row in runs[key]:
+        assert library_units(runs["header"], row)["delay"] == pytest.approx(LINE_DELAY_NS, abs=2e-4)
+
+
+@pytest.mark.parametrize("key", ["buffer_rise", "buffer_fall", "inverter_rise"])
+def test_transition_is_the_input_slew(runs, key):
+    # The line copies the ramp, whose 20% to 80% time is the slew.
+    for (slew, _), row in zip([(0.1224745, 0), (1.5, 0)], runs[key]):
+        assert library_units(runs["header"], row)["transition"] == pytest.approx(slew, rel=2e-3)
+
+
+def test_capacitance_is_the_input_capacitor(runs):
+    order, rows = runs["capacitance"]
+    assert order == [("A", "rise"), ("A", "fall")]
+    for (pin, edge), row in zip(order, rows):
+        assert pin_capacitance(row["charge"], edge, 1.8, pin) == pytest.approx(INPUT_PF, rel=1e-3)
