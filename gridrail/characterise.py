@@ -8,8 +8,8 @@ from pathlib import Path
 from gridrail import kit
 from gridrail.cells import Arc, Cell
 from gridrail.corners import Corner
-from gridrail.decks import (Setting, arc_deck, capacitance_deck, models_path, output_edge,
-                            unit_seconds)
+from gridrail.decks import (RETRIES, STRETCH, Setting, arc_deck, capacitance_deck, models_path,
+                            output_edge, output_target, unit_seconds)
 from gridrail.errors import GridrailError
 from gridrail.runner import run_decks
 from gridrail.tables import Grid, finished, judge, pin_capacitance, wanted_points
@@ -74,6 +74,63 @@ def middle(index) -> float:
     return index[len(index) // 2]
 
 
+def settled(setting: Setting, arc: Arc, edge: str, row: dict, where: str) -> bool:
+    """Whether a point measured; False when its output was still on its way.
+
+    A failed delay or transition whose output had already passed its
+    last slew threshold at the stop time is a fault of the cell or the
+    deck, and stops gridrail.
+    """
+    if row["delay"] is not None and row["transition"] is not None:
+        return True
+    edge_out, target = output_target(setting, arc, edge)
+    short = row["final"] < target if edge_out == "rise" else row["final"] > target
+    if not short:
+        raise GridrailError(f"{where}: delay or transition failed although the output "
+                            f"reached {row['final']:.3f} V, past {target:.3f} V")
+    return False
+
+
+def run_round(work: list, round_number: int, extra: list, jobs: int, build_dir: Path):
+    """Rows of every table's points in one round, and of the extra decks.
+
+    Points whose output had not crossed run again with a longer
+    transient, RETRIES times at most.
+    """
+    rows = [[None] * len(points) for *_, points in work]
+    waiting = {index: list(range(len(points))) for index, (*_, points) in enumerate(work)}
+    extra_rows = []
+    for retry in range(RETRIES + 1):
+        order = list(waiting)
+        decks = []
+        for index in order:
+            setting, arc, edge, grid, points = work[index]
+            decks.append(arc_deck(setting, arc, edge, [points[k] for k in waiting[index]],
+                                  round_number, retry))
+        outputs = run_decks(decks + (extra if retry == 0 else []), jobs, build_dir)
+        if retry == 0:
+            extra_rows = outputs[len(decks):]
+
+        still = {}
+        for index, deck, deck_rows in zip(order, decks, outputs):
+            setting, arc, edge, grid, points = work[index]
+            for position, row in zip(waiting[index], deck_rows):
+                where = f"deck {deck.name}, point {position}"
+                if settled(setting, arc, edge, row, where):
+                    rows[index][position] = library_units(setting.header, row)
+                else:
+                    still.setdefault(index, []).append(position)
+        waiting = still
+        if not waiting:
+            return rows, extra_rows
+
+    index, positions = next(iter(waiting.items()))
+    setting, arc, edge, grid, points = work[index]
+    raise GridrailError(f"{setting.cell.name} {setting.corner.name} {arc.label} input {edge}: "
+                        f"output had not crossed at {points[positions[0]]} (slew ns, load pF) "
+                        f"after {RETRIES} retries, each {STRETCH} times longer")
+
+
 def library_units(header, row: dict) -> dict:
     """Delay and transition of a run in the library's time unit.
 
@@ -127,19 +184,17 @@ def characterise(cells: list[Cell], corner: Corner, pdk_root: Path, net_dir: Pat
         round_number += 1
         work = [(setting, arc, edge, grid, wanted_points(grid))
                 for setting, arc, edge, grid in tables if not finished(grid)]
-        decks = [arc_deck(setting, arc, edge, points, round_number)
-                 for setting, arc, edge, grid, points in work]
         extra = [deck for _, _, deck, _ in first] if round_number == 1 else []
-        if not decks and not extra:
+        if not work and not extra:
             break
-        outputs = run_decks(decks + extra, jobs, build_dir)
+        rows, extra_rows = run_round(work, round_number, extra, jobs, build_dir)
 
-        for (setting, arc, edge, grid, points), rows in zip(work, outputs):
-            grid.measured.update(zip(points, (library_units(setting.header, row) for row in rows)))
+        for (setting, arc, edge, grid, points), table_rows in zip(work, rows):
+            grid.measured.update(zip(points, table_rows))
             judge(grid)
 
-        for (result, setting, deck, order), rows in zip(first, outputs[len(decks):]):
-            for (pin_name, edge), row in zip(order, rows):
+        for (result, setting, deck, order), deck_rows in zip(first, extra_rows):
+            for (pin_name, edge), row in zip(order, deck_rows):
                 pin = result.cell.pin(pin_name)
                 volts = result.cell.pin_volts(pin, corner)
                 result.capacitance.setdefault(pin_name, {})[edge] = pin_capacitance(

@@ -18,11 +18,13 @@ TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates" / "decks"
 # Ramp start; the cell settles from its operating point before it.
 EDGE_START_S = 50e-12
 
-# Time after the edge for the output to cross; the settle per pF of
-# load covers the weakest output stage of the five cells about ten
-# times over.
+# Time after the edge for the output to cross at full rails. A point
+# whose output has not passed its last threshold by then runs again
+# with the time stretched, a counted number of times.
 SETTLE_BASE_S    = 1e-9
 SETTLE_PER_PF_S  = 25e-9
+STRETCH          = 4
+RETRIES          = 3
 
 # Transient step limit as a share of the run.
 STEPS_PER_RUN = 2000
@@ -78,9 +80,9 @@ def edge_times(header, slew: float) -> list[float]:
             for column in range(rows.shape[1])]
 
 
-def run_length(times: list[float], load: float) -> tuple[float, float]:
+def run_length(times: list[float], load: float, stretch: int = 1) -> tuple[float, float]:
     """Stop time and step limit of a transient for an edge and a load in pF."""
-    stop = EDGE_START_S + times[-1] + SETTLE_BASE_S + SETTLE_PER_PF_S * load
+    stop = EDGE_START_S + times[-1] + stretch * (SETTLE_BASE_S + SETTLE_PER_PF_S * load)
     return stop, stop / STEPS_PER_RUN
 
 
@@ -112,9 +114,13 @@ def _common(setting: Setting, output: str, inputs: list[dict]) -> dict:
 # Arc decks
 # ------------------------------------------------------------------
 
-def arc_deck(setting: Setting, arc: Arc, edge: str,
-             points: list[tuple[float, float]], round_number: int) -> Deck:
-    """One deck of an arc and input edge over (slew, load) points."""
+def arc_deck(setting: Setting, arc: Arc, edge: str, points: list[tuple[float, float]],
+             round_number: int, retry: int = 0) -> Deck:
+    """One deck of an arc and input edge over (slew, load) points.
+
+    Delay and transition may fail, and come back as None; the output's
+    level at the stop time, `final`, tells a slow output from a wrong one.
+    """
     cell, header = setting.cell, setting.header
     edge_out = output_edge(cell, arc, edge)
     related_volts = cell.pin_volts(cell.pin(arc.related), setting.corner)
@@ -141,12 +147,13 @@ def arc_deck(setting: Setting, arc: Arc, edge: str,
     rows = []
     for slew, load in points:
         times = edge_times(header, slew)
-        stop, step = run_length(times, load)
+        stop, step = run_length(times, load, STRETCH ** retry)
         rows.append({"knots": times, "load": load, "stop": stop, "step": step})
 
     context = _common(setting, arc.output, inputs)
     context.update({
-        "title":             _title(setting, f"{arc.label} input {edge} round {round_number}"),
+        "title":             _title(setting, f"{arc.label} input {edge} round {round_number}"
+                                             + (f" retry {retry}" if retry else "")),
         "points":            rows,
         "related":           arc.related,
         "related_rail":      cell.pin(arc.related).related_power_pin,
@@ -164,7 +171,20 @@ def arc_deck(setting: Setting, arc: Arc, edge: str,
     })
     text = _environment.get_template("arc.sp.j2").render(context)
     name = f"{cell.name}/{setting.corner.name}/{arc.label}-{edge}/round{round_number}"
-    return Deck(name=name, text=text, measures=("delay", "transition"), points=len(rows))
+    if retry:
+        name += f"/retry{retry}"
+    return Deck(name=name, text=text, measures=("delay", "transition", "final"),
+                points=len(rows), may_fail=("delay", "transition"))
+
+
+def output_target(setting: Setting, arc: Arc, edge: str) -> tuple[str, float]:
+    """Output edge and the level in volts of its last slew threshold."""
+    cell, header = setting.cell, setting.header
+    edge_out = output_edge(cell, arc, edge)
+    volts = cell.pin_volts(cell.pin(arc.output), setting.corner)
+    if edge_out == "rise":
+        return edge_out, volts * header.slew_upper_threshold_pct_rise / 100.0
+    return edge_out, volts * header.slew_lower_threshold_pct_fall / 100.0
 
 
 def output_edge(cell: Cell, arc: Arc, edge: str) -> str:

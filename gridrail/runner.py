@@ -20,15 +20,17 @@ from gridrail.errors import GridrailError
 
 SPICEINIT_TEMPLATE = Path(__file__).resolve().parent.parent / "templates" / "decks" / "spiceinit"
 
-MEASURE_NAME  = re.compile(r"[a-z][a-z0-9_]*")
-POINT_LINE    = re.compile(r"^@@point\s+(\S+)\s*$")
-MEASURE_LINE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-FAILED_LINE   = re.compile(r"^\s*meas(?:ure)?\s+\S+\s+(\S+).*\bfailed!", re.IGNORECASE)
-ERROR_LINE    = re.compile(r"\b(?:error|fatal|aborted|interrupted)\b|timestep too small|ignored!",
-                           re.IGNORECASE)
-REFERENCE     = re.compile(r"""^(?P<head>[ \t]*\.(?P<card>inc\w*|lib)[ \t]+)"""
-                           r"""(?P<path>"[^"]*"|'[^']*'|[^\s"']\S*)(?P<rest>.*)$""",
-                           re.IGNORECASE | re.DOTALL)
+MEASURE_NAME     = re.compile(r"[a-z][a-z0-9_]*")
+POINT_LINE       = re.compile(r"^@@point\s+(\S+)\s*$")
+MEASURE_LINE     = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+MEASURE_INTERVAL = re.compile(r"^Error: measure\s+(\S+)\s+(?:trig|targ)\(\w+\)\s*: "
+                              r"out of interval$", re.IGNORECASE)
+FAILED_LINE      = re.compile(r"^\s*meas(?:ure)?\s+\S+\s+(\S+).*\bfailed!", re.IGNORECASE)
+ERROR_LINE       = re.compile(r"\b(?:error|fatal|aborted|interrupted)\b|timestep too small|ignored!",
+                              re.IGNORECASE)
+REFERENCE        = re.compile(r"""^(?P<head>[ \t]*\.(?P<card>inc\w*|lib)[ \t]+)"""
+                              r"""(?P<path>"[^"]*"|'[^']*'|[^\s"']\S*)(?P<rest>.*)$""",
+                              re.IGNORECASE | re.DOTALL)
 
 
 # ------------------------------------------------------------------
@@ -37,12 +39,17 @@ REFERENCE     = re.compile(r"""^(?P<head>[ \t]*\.(?P<card>inc\w*|lib)[ \t]+)"""
 
 @dataclass(frozen=True)
 class Deck:
-    """One ngspice input that runs `points` points and prints `measures` at each."""
+    """One ngspice input that runs `points` points and prints `measures` at each.
+
+    A measure named in `may_fail` that ngspice reports as failed comes
+    back as None, for the caller to judge; any other failure raises.
+    """
 
     name:     str
     text:     str
     measures: tuple[str, ...]
     points:   int
+    may_fail: tuple[str, ...] = ()
 
     def __post_init__(self):
         if not isinstance(self.measures, tuple) or not self.measures:
@@ -55,6 +62,9 @@ class Deck:
                                     "lower-case ngspice name")
         if len(set(self.measures)) != len(self.measures):
             raise GridrailError(f"deck {self.name}: measure names repeat in {self.measures}")
+        if not isinstance(self.may_fail, tuple) or not set(self.may_fail) < set(self.measures):
+            raise GridrailError(f"deck {self.name}: may_fail {self.may_fail!r} must name some, "
+                                "not all, of its measures")
 
         # point count
         if isinstance(self.points, bool) or not isinstance(self.points, int) or self.points < 1:
@@ -86,10 +96,13 @@ def _failure(deck, point, reason):
     return GridrailError(f"deck {deck.name}, {where}: {reason}")
 
 
-def _is_error_line(line, title):
+def _is_error_line(line, title, may_fail=()):
     # ngspice echoes the title, which may hold any word
     stripped = line.strip()
     if stripped in (f"Circuit: {title}", f"Reset re-loads circuit {title}"):
+        return False
+    interval = MEASURE_INTERVAL.match(stripped)
+    if interval and interval.group(1).lower() in may_fail:
         return False
     return ERROR_LINE.search(line) is not None
 
@@ -141,9 +154,17 @@ def parse_output(deck, stdout_text, stderr_text="", returncode=0):
 
         failed = FAILED_LINE.match(line)
         if failed:
-            raise _failure(deck, point, f"measure {failed.group(1).lower()} failed")
+            name = failed.group(1).lower()
+            if name not in deck.may_fail:
+                raise _failure(deck, point, f"measure {name} failed")
+            if current is None:
+                raise _failure(deck, point, f"measure {name} failed before any point marker")
+            if name in current:
+                raise _failure(deck, point, f"measure {name} printed twice")
+            current[name] = None
+            continue
 
-        if _is_error_line(line, title):
+        if _is_error_line(line, title, deck.may_fail):
             raise _failure(deck, point, f"ngspice error: {line.strip()}")
 
         measure = MEASURE_LINE.match(line)
@@ -171,7 +192,7 @@ def parse_output(deck, stdout_text, stderr_text="", returncode=0):
 
     # error lines on stderr
     for line in stderr_text.splitlines():
-        if _is_error_line(line, title):
+        if _is_error_line(line, title, deck.may_fail):
             raise _failure(deck, "stderr", f"ngspice error: {line.strip()}")
 
     return results
@@ -370,8 +391,11 @@ def _cached(deck, path):
     for point in values:
         if not isinstance(point, dict) or set(point) != set(deck.measures):
             return None
-        if not all(isinstance(value, float) and math.isfinite(value) for value in point.values()):
-            return None
+        for name, value in point.items():
+            if value is None and name in deck.may_fail:
+                continue
+            if not (isinstance(value, float) and math.isfinite(value)):
+                return None
     return values
 
 

@@ -42,3 +42,17 @@ def test_stand_in_without_fault_writes_a_library(tmp_path):
     result = gridrail(tmp_path, "lib", "--corner", "tt_025C_1v80", "--jobs", "1")
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "lib" / "tt_025C_1v80" / "gridrail__tt_025C_1v80.lib").is_file()
+
+
+def test_slow_output_runs_again_with_a_longer_transient(tmp_path):
+    assert gridrail(tmp_path, "netlist").returncode == 0
+    result = gridrail(tmp_path, "lib", "--corner", "tt_025C_1v80", "--jobs", "1", mode="slow")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "lib" / "tt_025C_1v80" / "gridrail__tt_025C_1v80.lib").is_file()
+
+
+def test_output_that_never_crosses_stops_lib_after_the_retries(tmp_path):
+    assert gridrail(tmp_path, "netlist").returncode == 0
+    result = gridrail(tmp_path, "lib", "--corner", "tt_025C_1v80", "--jobs", "1", mode="never")
+    assert result.returncode != 0
+    assert "had not crossed" in result.stderr and "after 3 retries" in result.stderr

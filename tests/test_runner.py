@@ -73,6 +73,43 @@ def test_failed_measure():
         parse_output(PARSED, HEADER + POINT_0 + failed + FOOTER, stderr)
 
 
+# A deck that lets tau fail, for the caller to judge.
+MAY_FAIL = Deck(name     = "rc/tt_025C_1v80/x-rise",
+                text     = "rc parse deck\n.end\n",
+                measures = ("delay", "tau"),
+                points   = 2,
+                may_fail = ("tau",))
+
+FAILED_TAU = POINT_1.replace(
+    "tau                 =  2.000021e-09 targ=  3.000521e-09 trig=  1.000500e-09",
+    " meas tran tau trig v(a) val=0.5 rise=1 targ v(x) val=0.632 rise=1 failed!")
+
+
+def test_measure_that_may_fail_comes_back_as_none():
+    stderr = "\nError: measure  tau  targ(TARG) : out of interval\n"
+    values = parse_output(MAY_FAIL, HEADER + POINT_0 + FAILED_TAU + FOOTER, stderr)
+    assert values[1] == {"delay": 1.386289e-09, "tau": None}
+    assert values[0]["tau"] == 1.000012e-09
+
+
+def test_measure_that_may_fail_still_fails_on_other_errors():
+    stderr = "\nError: measure  delay  targ(TARG) : out of interval\n"
+    with pytest.raises(GridrailError, match="ngspice error"):
+        parse_output(MAY_FAIL, HEADER + POINT_0 + FAILED_TAU + FOOTER, stderr)
+    silent = POINT_1.replace(
+        "tau                 =  2.000021e-09 targ=  3.000521e-09 trig=  1.000500e-09\n", "")
+    with pytest.raises(GridrailError, match="measure tau missing"):
+        parse_output(MAY_FAIL, HEADER + POINT_0 + silent + FOOTER)
+
+
+def test_may_fail_must_leave_one_measure():
+    with pytest.raises(GridrailError, match="may_fail"):
+        Deck(name="rc/all", text="rc\n.end\n", measures=("delay",), points=1, may_fail=("delay",))
+    with pytest.raises(GridrailError, match="may_fail"):
+        Deck(name="rc/other", text="rc\n.end\n", measures=("delay", "tau"), points=1,
+             may_fail=("slew",))
+
+
 def test_missing_name():
     missing = POINT_0.replace("tau                 =  1.000012e-09", "other = 1.0e-9")
     with pytest.raises(GridrailError, match=r"point 0: measure tau missing"):

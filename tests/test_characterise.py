@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------
+# test_characterise.py : judging a point whose output was slow
+# ------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+import pytest
+
+from gridrail import kit
+from gridrail.cells import load_cell
+from gridrail.characterise import library_units, settled
+from gridrail.corners import parse_corner
+from gridrail.decks import Setting, models_path
+from gridrail.errors import GridrailError
+
+ROOT     = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+HEADER   = kit.read_header(kit.select_liberty("sky130A", "tt", 25.0, 1.8, PDK_ROOT))
+SETTING  = Setting(cell=load_cell(ROOT / "cells" / "sky130_fd_sc_hd__lpflow_isobufsrc_4.toml"),
+                   corner=parse_corner("tt_025C_1v80"), header=HEADER,
+                   netlist=Path("/nowhere/cell.spice"), models=models_path(PDK_ROOT))
+DATA     = SETTING.cell.arcs[0]
+
+
+def test_measured_point_is_settled():
+    assert settled(SETTING, DATA, "rise", {"delay": 1e-10, "transition": 5e-11, "final": 1.8}, "p")
+
+
+@pytest.mark.parametrize("edge, final, expected", [
+    # a rising output must pass 80% of 1.8 V, 1.44 V
+    ("rise", 1.43, False),
+    ("rise", 1.45, "raise"),
+    # a falling output must pass 20% of 1.8 V, 0.36 V
+    ("fall", 0.37, False),
+    ("fall", 0.35, "raise"),
+])
+def test_failed_point_is_slow_only_while_short_of_its_threshold(edge, final, expected):
+    row = {"delay": 1e-10, "transition": None, "final": final}
+    if expected == "raise":
+        with pytest.raises(GridrailError, match="although the output reached"):
+            settled(SETTING, DATA, edge, row, "p")
+    else:
+        assert settled(SETTING, DATA, edge, row, "p") is expected
+
+
+def test_enable_arc_judges_the_output_edge_not_the_input_edge():
+    sleep = SETTING.cell.arcs[1]
+    # SLEEP rising makes X fall, so 1.0 V is still short of 0.36 V
+    assert settled(SETTING, sleep, "rise", {"delay": None, "transition": None, "final": 1.0}, "p") is False
+    with pytest.raises(GridrailError):
+        settled(SETTING, sleep, "fall", {"delay": None, "transition": None, "final": 1.5}, "p")
+
+
+def test_library_units_are_nanoseconds():
+    row = library_units(HEADER, {"delay": 1.5e-10, "transition": 4.0e-11, "final": 1.8})
+    assert row == {"delay": pytest.approx(0.15), "transition": pytest.approx(0.04)}

@@ -1,0 +1,70 @@
+# gridrail
+
+gridrail characterises the multi-supply low-power cells of sky130_fd_sc_hd in ngspice 45 with the sky130A device models. Every rail of a cell is driven by a source of its own, named after the netlist pin, and the Liberty it writes keeps each rail as a supply with its pg_pin group, related_power_pin and level-shifter or isolation attributes. The plan is the architecture document of the group; its section numbers are cited below.
+
+## 1. Set-up
+
+Two commands set up a fresh machine. Both run from the project's root.
+
+| command | does |
+|---|---|
+| `make` | makes the virtual environment .venv, writes the netlists and characterises the CI corners into build/lib/CORNER/ |
+| `make test` | everything `make` does, then the tests, check-netlists and check-pending |
+
+`.ci/run` installs the Debian packages it needs, checks the tools below, runs `make test` and then `signoff run signoff/gridrail.toml`. It prints signoff/pending and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN.
+
+The tools below come with the machine and are not installed by the project. A missing one stops `.ci/run` with a message that names it.
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every measurement |
+| netgen | check-netlists |
+| sta (OpenSTA) and yosys | read by signoff |
+| signoff | the project's sign-off |
+| sky130A in $PDK_ROOT | models, SPICE and CDL netlists, shipped Liberty headers and grids, LEF areas |
+
+The Python packages are those of requirements.txt, installed from PyPI into .venv. All eight packages the plan names are served there, so none is replaced. The package runs from the project folder as `python -m gridrail` and is not installed, so a patched copy of the project runs its own code.
+
+## 2. Sign-off
+
+`signoff` is a tool the project needs and does not write. Only a last line SIGNOFF PASS is signed off. CI runs `signoff run signoff/gridrail.toml` whole on the libraries it has just built. The configuration includes signoff/gridrail.limits.toml, a copy of the locked limits that signoff compares with the lock itself.
+
+Open items stand in signoff/pending, one row each, and CI prints them. The list holds every part of the plan not built yet. gridrail writes a row to build/pending for each cell left out of a corner and each arc whose table misses the bound of section 7 after refinement, and `make test` fails when build/pending holds a row that signoff/pending lacks.
+
+## 3. Products
+
+Each product has a make target.
+
+| target | writes |
+|---|---|
+| `make netlists` | build/netlists/CELL.spice, the kit subcircuit with the lower-rail join of lsbuf_lh_isowell_4 |
+| `make lib` | build/cells/CORNER/CELL.lib, one file per cell, merged into build/lib/CORNER/gridrail__CORNER.lib |
+| `make samples` | copies build/cells into libs/, the committed samples that signoff's rebuilt check compares |
+| `make check-netlists` | netgen against the kit CDL, reports in build/netgen |
+| `make check-pending` | build/pending against signoff/pending |
+
+The CI corners are tt_025C_1v80 and tt_025C_1v80_1v20. A corner name gives the process, the temperature and VPWR, then VIN for LOWLVPWR and VPWRIN where it differs from VPWR, then KAPWR after `ka` where it differs from VPWR. So tt_025C_1v80_1v20 has LOWLVPWR and VPWRIN at 1.20 V and VPWR and KAPWR at 1.80 V, and tt_025C_1v80_1v20_ka1v20 has KAPWR at 1.20 V too.
+
+## 4. Method
+
+Decks are the jinja2 templates in templates/decks. One deck runs every point of a table in one ngspice process, so the model library loads once per table. Delay runs from the input's 50% of its own rail to the output's 50% of its own rail. Transition is the 20% to 80% time divided by slew_derate_from_library. The input edge is the library's driver waveform named ramp. Thresholds, units and the waveform come from the header of the kit's shipped Liberty of the same process at the nearest voltage, and the grids start from the same file's index_1 and index_2 of the cell and arc. No table value of a shipped Liberty is read.
+
+A table's grid gains the midpoint of an interval where bilinear interpolation misses a direct run by more than half of the bound of section 7 (5% or 2 ps, the larger). Each axis gains at most three points. build/reports/CORNER/tables.csv gives every table's size and the points it gained.
+
+Runs are cached in build/cache under the SHA-256 of the deck, with the path of each included file replaced by the key of that file, and with the .spiceinit and the ngspice version string. A failed measure, a garbled output or an ngspice error stops gridrail with a message that names the deck, and saves the deck and its output under build/failed.
+
+## 5. Layout
+
+The files of the project lie as the plan's section 10 gives them.
+
+| path | holds |
+|---|---|
+| gridrail/ | the package |
+| cells/ | one description per cell |
+| templates/decks, templates/liberty | jinja2 templates |
+| signoff/ | gridrail.toml, the locked gridrail.limits.toml, pending |
+| libs/ | committed Liberty samples, one file per cell and corner, generated by `make samples` |
+| doc/ | design_review.rst, results.md |
+| tests/ | pytest; tests/cases for inputs the project writes, tests/faults for the planted faults |
+
+doc/results.md reports the figures of the CI corners and the runs that made them.
