@@ -1,0 +1,164 @@
+..
+   ------------------------------------------------------------------
+   design_review.rst : review findings and what covers each
+   ------------------------------------------------------------------
+
+======================
+gridrail design review
+======================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed once before design work began. The table below gives
+each finding of that review in the project's words, the change made, and the
+test or run that covers it. Findings 2, 3 and 8 concern the supply law, which
+is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - 1
+     - A failed deck of one cell left the cell out of the library and wrote
+       a pending row, so signoff ended OPEN and CI passed. A crashed
+       ngspice took the same path.
+     - high
+     - Any failed measure, missing name, garbled value, ngspice error line
+       or non-zero exit stops gridrail with a message naming the deck and
+       point. Only an arc whose table misses the bound after refinement is
+       left out, with a row in build/pending, and check-pending fails on a
+       row that signoff/pending lacks.
+     - tests/test_lib_failures.py runs ``gridrail lib`` against a stand-in
+       ngspice that fails a measure, garbles a value or exits non-zero;
+       tests/test_runner.py covers each parser failure;
+       tests/test_liberty.py covers the pending comparison; ``make test``
+       runs check-pending.
+   * - 2
+     - The law's range could shrink to a near-threshold window with no
+       held-out point inside, so check-law judged nothing.
+     - high
+     - Not built yet. The law, its range grown from the top and the
+       committed floors of 1.20 V (``[law] floor`` in each cell
+       description) belong to the law stage.
+     - signoff/pending rows plan:law:per-arc and plan:law:check-law.
+   * - 3
+     - Below about 0.9 V the level shifters never switch, so every sweep
+       deck failed.
+     - high
+     - Not built yet for the sweeps. The arc decks already tell an output
+       still on its way from a wrong one by its level at the stop time, and
+       rerun a slow point with a longer transient a counted number of times;
+       the sweeps will use the same measure to record a point as not
+       switching.
+     - signoff/pending row plan:law:per-arc; tests/test_characterise.py and
+       tests/test_lib_failures.py cover the slow-output judgement.
+   * - 4
+     - signoff re-simulated the kit netlist of lsbuf_lh_isowell_4, whose
+       lower ground rail a_424_82# floats, and would drive KAPWR at vdd.
+     - high
+     - The signoff configuration names the joined netlist for that cell
+       alone, and sets bias on LOWLVPWR and VPWRIN from the corner
+       parameter vin and on KAPWR and the buffer's VPB from kapwr.
+     - signoff logic and arcs at both CI corners; check-netlists; the
+       unjoined netlist fails in tests/test_netlist.py.
+   * - 5
+     - One configuration named every corner while CI built two, so CI always
+       failed on missing files, and building all of them overran the budget.
+     - high
+     - signoff/gridrail.toml names only tt_025C_1v80 and tt_025C_1v80_1v20.
+       The release configuration comes with the other corners.
+     - The CI time in doc/results.md.
+   * - 6
+     - One library holds one voltage_map value per name, yet VPB and the
+       output rails varied between cells, and the LH shifter could run with
+       its input above its output.
+     - medium
+     - VIN is one value for LOWLVPWR and VPWRIN, VPWR is the output rail and
+       the operating voltage, clkbufkapwr_1's VPB takes voltage_name KAPWR,
+       and lsbuf_lh_isowell_4 is left out with a pending row where VIN is
+       above VPWR. KAPWR has a value of its own (section 2, case 1).
+     - tests/test_liberty.py, tests/test_cells.py, tests/test_decks.py;
+       signoff liberty at tt_025C_1v80_1v20.
+   * - 7
+     - The cache key replaced a whole .lib line, so decks differing only in
+       the section word shared a key, and .spiceinit was outside the key.
+     - medium
+     - Only the path is replaced by the file's key; the section word,
+       .spiceinit and the ngspice version are hashed.
+     - tests/test_runner.py (section change, included-file edit two levels
+       deep, .spiceinit edit, version change, copied project).
+   * - 8
+     - The 10 pF inverter chain spans microseconds at low VDD, so one fixed
+       window either failed or wasted time.
+     - medium
+     - Not built yet. The chain will run from the top rail down, each
+       point's stop time set from the point above.
+     - signoff/pending row plan:law:inverter-chain.
+   * - 9
+     - The doubled-length fault in the level shifter could not fail on value,
+       since every check simulates the patched netlist.
+     - medium
+     - Two fault entries for the one patch: check-netlists (netgen finds l
+       0.3 against 0.15) and rebuilt against the committed samples.
+     - signoff faults lsbuf_long_input_nmos_netgen and
+       lsbuf_long_input_nmos_rebuilt; tests/test_netlist.py applies the
+       patch to a copy.
+   * - 10
+     - Rail-pair corners have no shipped Liberty at their voltage.
+     - low
+     - The header and grids come from the same process at the nearest
+       shipped voltage, and the written header names that file.
+     - tests/test_kit.py (tt at 1.20 V selects tt_025C_1v80, ties in both
+       orders).
+
+2. Cases of the second review
+=============================
+
+The second review was a reading of the plan with nothing simulated. Its one
+case held, and the table below records it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 1
+     - KAPWR was tied to the shifters' input rail, so a design with
+       LOWLVPWR at 1.20 V and VPWR and KAPWR at 1.80 V had no correct
+       library. The run below shows the size of the error.
+     - high
+     - KAPWR has its own value in every corner, equal to VPWR unless the
+       name gives it after ``ka`` (tt_025C_1v80_1v20_ka1v20). It reaches the
+       decks, voltage_map and the signoff bias through the parameter kapwr.
+       SDF selection by supply set comes with the views.
+     - tests/test_corners.py, tests/test_decks.py (KAPWR and VPB at 1.40 V);
+       signoff arcs of clkbufkapwr_1 at tt_025C_1v80_1v20 with kapwr 1.80.
+
+The run that shows case 1 is ``gridrail --cell
+sky130_fd_sc_hd__lpflow_clkbufkapwr_1 lib --corner tt_025C_1v80_1v20_ka1v20``
+beside the CI corner tt_025C_1v80_1v20. The table gives clkbufkapwr_1's delay
+at slew 0.1224745 ns and load 0.0080911 pF, read from the two libraries by
+bilinear interpolation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - KAPWR (V)
+     - cell_rise (ns)
+     - cell_fall (ns)
+   * - 1.80
+     - 0.1359
+     - 0.1310
+   * - 1.20
+     - 0.3956
+     - 0.2831
