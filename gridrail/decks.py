@@ -6,7 +6,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
-import numpy
 
 from gridrail.cells import Arc, Cell
 from gridrail.corners import Corner
@@ -69,15 +68,8 @@ def unit_seconds(time_unit: str) -> float:
 
 def edge_times(header, slew: float) -> list[float]:
     """Knot times in seconds of the library's driver waveform at a slew."""
-    waveform = header.driver_waveform
-    slews = numpy.asarray(waveform.index_1, dtype=float)
-    if not slews[0] <= slew <= slews[-1]:
-        raise GridrailError(f"{header.path}: slew {slew} ns lies outside the driver "
-                            f"waveform's index_1 {slews[0]} to {slews[-1]} ns")
-    rows = numpy.asarray(waveform.values, dtype=float)
-    scale = unit_seconds(header.time_unit)
-    return [float(numpy.interp(slew, slews, rows[:, column])) * scale
-            for column in range(rows.shape[1])]
+    return [time * unit_seconds(header.time_unit)
+            for time in header.driver_waveform.knot_times(slew)]
 
 
 def run_length(times: list[float], load: float, stretch: int = 1) -> tuple[float, float]:
@@ -89,6 +81,19 @@ def run_length(times: list[float], load: float, stretch: int = 1) -> tuple[float
 def _rails(setting: Setting) -> list[dict]:
     return [{"name": pg_pin.name, "volts": setting.corner.rails[pg_pin.voltage]}
             for pg_pin in setting.cell.pg_pins]
+
+
+def input_levels(setting: Setting, arc: Arc, edge: str) -> dict[str, tuple[float, float]]:
+    """Start and end volts of every input: the arc's input takes the
+    edge, the others hold their side state at their own rail."""
+    levels = {}
+    for pin in setting.cell.inputs:
+        volts = setting.cell.pin_volts(pin, setting.corner)
+        if pin.name == arc.related:
+            levels[pin.name] = (0.0, volts) if edge == "rise" else (volts, 0.0)
+        else:
+            levels[pin.name] = (volts * arc.side[pin.name],) * 2
+    return levels
 
 
 def _title(setting: Setting, what: str) -> str:
@@ -126,15 +131,8 @@ def arc_deck(setting: Setting, arc: Arc, edge: str, points: list[tuple[float, fl
     related_volts = cell.pin_volts(cell.pin(arc.related), setting.corner)
     output_volts  = cell.pin_volts(cell.pin(arc.output), setting.corner)
 
-    # input levels
-    inputs = []
-    for pin in cell.inputs:
-        volts = cell.pin_volts(pin, setting.corner)
-        if pin.name == arc.related:
-            low, high = (0.0, volts) if edge == "rise" else (volts, 0.0)
-        else:
-            low = high = volts * arc.side[pin.name]
-        inputs.append({"name": pin.name, "v0": low, "v1": high})
+    inputs = [{"name": name, "v0": low, "v1": high}
+              for name, (low, high) in input_levels(setting, arc, edge).items()]
 
     # thresholds
     threshold_in_pct  = getattr(header, f"input_threshold_pct_{edge}")
@@ -216,14 +214,9 @@ def capacitance_deck(setting: Setting, slew: float, load: float) -> tuple[Deck, 
             raise GridrailError(f"{cell.path}: input {pin.name} drives no arc")
         for edge in ("rise", "fall"):
             levels = {}
-            for other in cell.inputs:
-                volts = cell.pin_volts(other, setting.corner)
-                if other.name == pin.name:
-                    low, high = (0.0, volts) if edge == "rise" else (volts, 0.0)
-                else:
-                    low = high = volts * arc.side[other.name]
-                levels[f"{other.name}_v0"] = low
-                levels[f"{other.name}_v1"] = high
+            for name, (low, high) in input_levels(setting, arc, edge).items():
+                levels[f"{name}_v0"] = low
+                levels[f"{name}_v1"] = high
             rows.append({"knots": times, "levels": levels, "load": load,
                          "stop": stop, "step": step, "pin": pin.name})
             order.append((pin.name, edge))

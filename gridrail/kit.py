@@ -8,9 +8,11 @@ import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
-from typing import NoReturn
 
 import numpy as np
+from liberty.parser import ExceptionWithLineNum, parse_multi_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+from liberty.types import EscapedString, Group, WithUnit
 
 from gridrail.errors import GridrailError
 
@@ -159,196 +161,23 @@ def select_liberty(
 # Liberty text
 # ------------------------------------------------------------------
 
-_TOKEN = re.compile(
-    r"""
-      (?P<blank>   [ \t\r\f]+ | \\[ \t]*\r?\n | \n )
-    | (?P<comment> /\*.*?\*/ )
-    | (?P<unclosed>/\* )
-    | (?P<string>  "[^"\n]*" )
-    | (?P<mark>    [(){}:;,] )
-    | (?P<word>    [^\s(){}:;,"\\]+ )
-    """,
-    re.VERBOSE | re.DOTALL,
-)
-
 _CELL_LINE   = re.compile(r"\s*cell\s*\(")
 _VALUES_CALL = re.compile(r'\bvalues\s*\((?:[^()"]|"[^"]*")*\)\s*;?')
+_SKIPPED     = re.compile(r'"[^"]*"|/\*.*?\*/', re.DOTALL)
 
 
-@dataclass(frozen=True)
-class _Token:
-    kind: str
-    text: str
-    line: int
-
-    @property
-    def value(self) -> str:
-        return self.text[1:-1] if self.kind == "string" else self.text
-
-
-@dataclass(frozen=True)
-class _Attribute:
-    name:   str
-    values: tuple[str, ...]
-    line:   int
-    simple: bool
-
-
-@dataclass(frozen=True)
-class _Group:
-    name:  str
-    args:  tuple[str, ...]
-    line:  int
-    items: tuple
-
-
-def _tokens(text: str, path: Path, first_line: int = 1) -> list[_Token]:
-    tokens   = []
-    line     = first_line
-    position = 0
-
-    while position < len(text):
-        match = _TOKEN.match(text, position)
-        if match is None:
-            excerpt = text[position:position + 20].split("\n")[0]
-            raise GridrailError(f"{path}:{line}: not Liberty text at '{excerpt}'")
-        kind = match.lastgroup
-        if kind == "unclosed":
-            raise GridrailError(f"{path}:{line}: comment is not closed")
-        if kind in ("mark", "string", "word"):
-            tokens.append(_Token(kind, match.group(), line))
-        line    += match.group().count("\n")
-        position = match.end()
-
-    return tokens
-
-
-class _Parser:
-    """Liberty groups and attributes from a token list."""
-
-    def __init__(self, tokens: list[_Token], path: Path) -> None:
-        self.tokens   = tokens
-        self.path     = path
-        self.position = 0
-
-    def _peek(self) -> _Token | None:
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
-
-    def _next(self, expected: str) -> _Token:
-        token = self._peek()
-        if token is None:
-            raise GridrailError(f"{self.path}: text ends where {expected} was expected")
-        self.position += 1
-        return token
-
-    def _fail(self, token: _Token, expected: str) -> NoReturn:
-        raise GridrailError(
-            f"{self.path}:{token.line}: expected {expected}, found '{token.text}'"
-        )
-
-    def at_end(self) -> bool:
-        return self._peek() is None
-
-    def rest(self) -> list[_Token]:
-        return self.tokens[self.position:]
-
-    def statement(self) -> _Attribute | _Group:
-        name = self._next("an attribute or group")
-        if name.kind != "word":
-            self._fail(name, "an attribute or group name")
-        mark = self._next(f"':' or '(' after {name.text}")
-
-        # simple attribute, ended by ';' or by the end of its line
-        if mark.text == ":":
-            words = []
-            while (token := self._peek()) is not None and token.line == name.line:
-                if token.text == ";":
-                    self.position += 1
-                    break
-                if token.kind == "mark":
-                    self._fail(token, f"a value of {name.text}")
-                words.append(token.value)
-                self.position += 1
-            if not words:
-                raise GridrailError(f"{self.path}:{name.line}: attribute {name.text} has no value")
-            return _Attribute(name.text, (" ".join(words),), name.line, True)
-
-        if mark.text != "(":
-            self._fail(mark, f"':' or '(' after {name.text}")
-
-        # argument list of a group or complex attribute
-        args = []
-        while True:
-            token = self._next(f"')' closing {name.text}")
-            if token.text == ")":
-                break
-            if token.kind == "mark":
-                self._fail(token, f"an argument of {name.text}")
-            args.append(token.value)
-            token = self._next(f"')' closing {name.text}")
-            if token.text == ")":
-                break
-            if token.text != ",":
-                self._fail(token, f"',' or ')' in {name.text}")
-
-        token = self._peek()
-        if token is not None and token.text == "{":
-            self.position += 1
-            items = self.statements(name, open_at_end=False)
-            return _Group(name.text, tuple(args), name.line, tuple(items))
-        if token is not None and token.text == ";":
-            self.position += 1
-        return _Attribute(name.text, tuple(args), name.line, False)
-
-    def statements(self, group: _Token, open_at_end: bool) -> list:
-        items = []
-        while True:
-            token = self._peek()
-            if token is None:
-                if open_at_end:
-                    return items
-                raise GridrailError(
-                    f"{self.path}: group {group.text} opened at line {group.line} is not closed"
-                )
-            if token.text == "}":
-                self.position += 1
-                return items
-            items.append(self.statement())
-
-    def library(self, open_at_end: bool) -> _Group:
-        token = self._peek()
-        if token is None:
-            raise GridrailError(f"{self.path}: not Liberty, the file holds no library group")
-        if token.text != "library":
-            raise GridrailError(
-                f"{self.path}:{token.line}: not Liberty, found '{token.text}' "
-                f"where the library group should open"
-            )
-        self.position += 1
-
-        opening = self._next("'(' after library")
-        name    = self._next("the library name")
-        closing = self._next("')' after the library name")
-        brace   = self._next("'{' opening the library group")
-        if opening.text != "(" or name.kind == "mark" or closing.text != ")" or brace.text != "{":
-            raise GridrailError(f"{self.path}:{token.line}: not Liberty, malformed library group")
-
-        items = self.statements(token, open_at_end)
-        if not self.at_end():
-            self._fail(self._peek(), "the end of the file after the library group")
-        return _Group("library", (name.value,), token.line, tuple(items))
-
-
-def _read_sections(path: Path, cell: str | None) -> tuple[str, bool, str, int]:
-    """Header text, whether a cell group follows it, and the text and first line of one cell.
+def _read_sections(path: Path, cell: str | None) -> tuple[str, bool, str, int, bool]:
+    """Header text and whether a cell follows it, then one cell's text, first line and successor.
 
     The header is the text before the first cell group. With a cell name,
-    scanning continues only until that cell's group and the next cell line.
+    scanning goes on only until that cell's group and the next cell line.
+    The last item tells whether such a next cell line was found.
     """
     header_lines = []
     cell_lines   = []
     cell_follows = False
     cell_start   = 0
+    more_cells   = False
     cell_opening = None
     if cell is not None:
         cell_opening = re.compile(r'\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)')
@@ -375,6 +204,7 @@ def _read_sections(path: Path, cell: str | None) -> tuple[str, bool, str, int]:
                 # requested cell
                 if cell_start:
                     if is_cell:
+                        more_cells = True
                         break
                     cell_lines.append(line)
                 elif is_cell and cell_opening.match(line):
@@ -385,12 +215,91 @@ def _read_sections(path: Path, cell: str | None) -> tuple[str, bool, str, int]:
     except UnicodeDecodeError as error:
         raise GridrailError(f"{path}: not Liberty, the file is not text") from error
 
-    return "".join(header_lines), cell_follows, "".join(cell_lines), cell_start
+    return "".join(header_lines), cell_follows, "".join(cell_lines), cell_start, more_cells
 
 
-def _library_group(path: Path, header_text: str, cell_follows: bool) -> _Group:
-    parser = _Parser(_tokens(header_text, path), path)
-    return parser.library(open_at_end=cell_follows)
+def _parse(text: str, path: Path, first_line: int, what: str) -> Group:
+    """Top group of Liberty text starting at first_line of path; what names the text in errors."""
+
+    # liberty-parser reads an unclosed comment to the end of the text.
+    bare = _SKIPPED.sub(" ", text)
+    if "/*" in bare:
+        raise GridrailError(f"{path}: {what}, a comment is not closed")
+
+    # brace count
+    opened, closed = bare.count("{"), bare.count("}")
+    if opened > closed:
+        raise GridrailError(f"{path}: {what}, {opened - closed} group(s) not closed")
+    if closed > opened:
+        raise GridrailError(f"{path}: {what}, {closed - opened} closing brace(s) without a group")
+
+    try:
+        groups = parse_multi_liberty(text)
+    except ExceptionWithLineNum as error:
+        found = getattr(error.e, "actual", None)
+        if found:
+            reason = f"unexpected '{''.join(found)}'"
+        elif isinstance(error.e, (UnexpectedToken, UnexpectedEndOfFile)):
+            reason = "the text ends inside a statement"
+        else:
+            reason = str(error.e) or type(error.e).__name__
+        raise GridrailError(f"{path}:{first_line + error.line_num}: {what}, {reason}") from error
+
+    if len(groups) != 1:
+        raise GridrailError(f"{path}: {what}, {len(groups)} top-level groups where one should be")
+    return groups[0]
+
+
+def _library(path: Path, header_text: str, cell_follows: bool) -> Group:
+    """Library group of a header; a cell group following it leaves the group open."""
+    if not _SKIPPED.sub(" ", header_text).strip():
+        raise GridrailError(f"{path}: not Liberty, the file holds no library group")
+    closing = "}\n" if cell_follows else ""
+    library = _parse(header_text + closing, path, 1, "not Liberty")
+    if library.group_name != "library" or len(library.args) != 1:
+        raise GridrailError(
+            f"{path}: not Liberty, the top group {library.group_name} with "
+            f"{len(library.args)} arguments is not a library group with one name"
+        )
+    return library
+
+
+def _text(value) -> str:
+    """Attribute value as text, without quotes."""
+    if isinstance(value, EscapedString):
+        return value.value
+    if isinstance(value, WithUnit):
+        return f"{value.value:g}{value.unit}"
+    return str(value)
+
+
+def _number(value, where: str) -> float:
+    text = _text(value).strip()
+    try:
+        number = float(text)
+    except ValueError:
+        number = math.nan
+    if not math.isfinite(number):
+        raise GridrailError(f"{where}: '{text}' is not a number")
+    return number
+
+
+def _index(values: list, where: str) -> tuple[float, ...]:
+    words   = ",".join(_text(value) for value in values).split(",")
+    numbers = tuple(_number(word, where) for word in words)
+    if any(later <= earlier for earlier, later in zip(numbers, numbers[1:])):
+        raise GridrailError(f"{where} does not increase")
+    return numbers
+
+
+def _complex(group: Group, name: str) -> list[list]:
+    return [item.value for item in group.attributes
+            if item.name == name and isinstance(item.value, list)]
+
+
+def _simple(group: Group, name: str) -> list:
+    return [item.value for item in group.attributes
+            if item.name == name and not isinstance(item.value, list)]
 
 
 # ------------------------------------------------------------------
@@ -408,7 +317,7 @@ _UNITS = {
 
 _CAPACITANCE_UNITS = ("ff", "pf")
 
-_THRESHOLDS = (
+THRESHOLDS = (
     "input_threshold_pct_rise",
     "input_threshold_pct_fall",
     "output_threshold_pct_rise",
@@ -424,24 +333,6 @@ _NOMINALS = ("nom_process", "nom_temperature", "nom_voltage")
 _DRIVER_WAVEFORM = "ramp"
 
 
-def _number(text: str, path: Path, line: int, what: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise GridrailError(f"{path}:{line}: {what}: '{text}' is not a number")
-    return value
-
-
-def _index(attribute: _Attribute, path: Path, what: str) -> tuple[float, ...]:
-    words  = ",".join(attribute.values).split(",")
-    values = tuple(_number(word.strip(), path, attribute.line, what) for word in words)
-    if any(later <= earlier for earlier, later in zip(values, values[1:])):
-        raise GridrailError(f"{path}:{attribute.line}: {what} does not increase")
-    return values
-
-
 @dataclass(frozen=True)
 class DriverWaveform:
     """normalized_driver_waveform: times by input_net_transition and normalized voltage."""
@@ -452,12 +343,12 @@ class DriverWaveform:
     index_2: tuple[float, ...]
     values:  tuple[tuple[float, ...], ...]
 
-    def full_swing_time(self, slew: float) -> float:
-        """Time the waveform takes from normalized voltage 0 to 1 at input_net_transition slew.
+    def knot_times(self, slew: float) -> list[float]:
+        """Time of each index_2 knot at input_net_transition slew, in the library's time unit.
 
-        The swing time of each index_1 row is interpolated linearly in
-        index_1. A slew outside index_1 has no edge defined by the kit and
-        raises GridrailError.
+        Each knot's time is interpolated linearly in index_1. A slew
+        outside index_1 has no edge defined by the kit and raises
+        GridrailError.
         """
         low, high = self.index_1[0], self.index_1[-1]
         if not low <= slew <= high:
@@ -465,8 +356,7 @@ class DriverWaveform:
                 f"{self.path}: slew {slew} lies outside index_1 of driver waveform "
                 f"{self.name} ({low} to {high})"
             )
-        swings = [row[-1] - row[0] for row in self.values]
-        return float(np.interp(slew, self.index_1, swings))
+        return [float(np.interp(slew, self.index_1, times)) for times in zip(*self.values)]
 
 
 @dataclass(frozen=True)
@@ -496,129 +386,83 @@ class KitHeader:
     driver_waveform:               DriverWaveform
 
 
-class _Attributes:
-    """Top-level attributes of a library group, each read at most once."""
-
-    def __init__(self, library: _Group, path: Path) -> None:
-        self.path  = path
-        self.found = {}
-        for item in library.items:
-            if isinstance(item, _Attribute):
-                self.found.setdefault(item.name, []).append(item)
-
-    def one(self, name: str, simple: bool = True) -> _Attribute:
-        found = [item for item in self.found.get(name, []) if item.simple == simple]
-        if not found:
-            raise GridrailError(f"{self.path}: attribute {name} is missing from the library header")
-        if len(found) > 1:
-            lines = ", ".join(str(item.line) for item in found)
-            raise GridrailError(
-                f"{self.path}: attribute {name} is given more than once (lines {lines})"
-            )
-        return found[0]
-
-    def number(self, name: str) -> float:
-        attribute = self.one(name)
-        return _number(attribute.values[0], self.path, attribute.line, f"attribute {name}")
-
-    def unit(self, name: str) -> str:
-        attribute = self.one(name)
-        value     = attribute.values[0]
-        if value not in _UNITS[name]:
-            raise GridrailError(
-                f"{self.path}:{attribute.line}: attribute {name}: '{value}' is not one of "
-                f"{', '.join(_UNITS[name])}"
-            )
-        return value
-
-    def capacitive_load_unit(self) -> tuple[float, str]:
-        attribute = self.one("capacitive_load_unit", simple=False)
-        where     = f"{self.path}:{attribute.line}: attribute capacitive_load_unit"
-        if len(attribute.values) != 2:
-            raise GridrailError(f"{where}: expected a value and a unit")
-        value = _number(
-            attribute.values[0], self.path, attribute.line, "attribute capacitive_load_unit"
-        )
-        unit  = attribute.values[1]
-        if unit not in _CAPACITANCE_UNITS:
-            known = ", ".join(_CAPACITANCE_UNITS)
-            raise GridrailError(f"{where}: unit '{unit}' is not one of {known}")
-        if value <= 0:
-            raise GridrailError(f"{where}: value {value} is not positive")
-        return value, unit
-
-
-def _driver_waveform(library: _Group, path: Path) -> DriverWaveform:
-    what = f'normalized_driver_waveform with driver_waveform_name "{_DRIVER_WAVEFORM}"'
-    named = []
-    for item in library.items:
-        if not isinstance(item, _Group) or item.name != "normalized_driver_waveform":
-            continue
-        names = [a.values[0] for a in item.items
-                 if isinstance(a, _Attribute) and a.name == "driver_waveform_name"]
-        if _DRIVER_WAVEFORM in names:
-            named.append(item)
+def _driver_waveform(library: Group, path: Path) -> DriverWaveform:
+    what  = f'normalized_driver_waveform with driver_waveform_name "{_DRIVER_WAVEFORM}"'
+    named = [group for group in library.get_groups("normalized_driver_waveform")
+             if _DRIVER_WAVEFORM in map(_text, _simple(group, "driver_waveform_name"))]
     if not named:
         raise GridrailError(f"{path}: {what} is missing from the library header")
     if len(named) > 1:
         raise GridrailError(f"{path}: {what} is given more than once")
-    group = named[0]
 
     # index and values attributes
     parts = {}
     for key in ("index_1", "index_2", "values"):
-        found = [a for a in group.items
-                 if isinstance(a, _Attribute) and not a.simple and a.name == key]
+        found = _complex(named[0], key)
         if len(found) != 1:
-            raise GridrailError(
-                f"{path}:{group.line}: {what} needs exactly one {key}, found {len(found)}"
-            )
+            raise GridrailError(f"{path}: {what} needs exactly one {key}, found {len(found)}")
         parts[key] = found[0]
 
-    index_1 = _index(parts["index_1"], path, f"driver waveform {_DRIVER_WAVEFORM} index_1")
-    index_2 = _index(parts["index_2"], path, f"driver waveform {_DRIVER_WAVEFORM} index_2")
+    where   = f"{path}: driver waveform {_DRIVER_WAVEFORM}"
+    index_1 = _index(parts["index_1"], f"{where} index_1")
+    index_2 = _index(parts["index_2"], f"{where} index_2")
     if index_2[0] != 0.0 or index_2[-1] != 1.0:
-        raise GridrailError(
-            f"{path}:{parts['index_2'].line}: driver waveform {_DRIVER_WAVEFORM} index_2 "
-            f"must run from normalized voltage 0 to 1"
-        )
+        raise GridrailError(f"{where} index_2 must run from normalized voltage 0 to 1")
 
     # one row of times per index_1 point
-    line = parts["values"].line
-    rows = []
-    for text in parts["values"].values:
-        row = tuple(
-            _number(word.strip(), path, line, f"driver waveform {_DRIVER_WAVEFORM} values")
-            for word in text.split(",")
-        )
-        if len(row) != len(index_2):
-            raise GridrailError(
-                f"{path}:{line}: driver waveform {_DRIVER_WAVEFORM} values row has {len(row)} "
-                f"entries for {len(index_2)} index_2 points"
-            )
-        if any(later <= earlier for earlier, later in zip(row, row[1:])):
-            raise GridrailError(
-                f"{path}:{line}: driver waveform {_DRIVER_WAVEFORM} values row does not increase"
-            )
-        rows.append(row)
+    rows = tuple(_index([row], f"{where} values row") for row in parts["values"])
+    if any(len(row) != len(index_2) for row in rows):
+        raise GridrailError(f"{where} values: a row does not have {len(index_2)} entries")
     if len(rows) != len(index_1):
         raise GridrailError(
-            f"{path}:{line}: driver waveform {_DRIVER_WAVEFORM} has {len(rows)} values rows "
-            f"for {len(index_1)} index_1 points"
+            f"{where} has {len(rows)} values rows for {len(index_1)} index_1 points"
         )
 
-    return DriverWaveform(path, _DRIVER_WAVEFORM, index_1, index_2, tuple(rows))
+    return DriverWaveform(path, _DRIVER_WAVEFORM, index_1, index_2, rows)
 
 
 def read_header(path: Path) -> KitHeader:
     """Header of a shipped Liberty, read from the text before its first cell group."""
     path = Path(path)
-    header_text, cell_follows, _, _ = _read_sections(path, cell=None)
-    library    = _library_group(path, header_text, cell_follows)
-    attributes = _Attributes(library, path)
+    header_text, cell_follows, _, _, _ = _read_sections(path, cell=None)
+    library = _library(path, header_text, cell_follows)
+
+    def one(name: str, simple: bool = True):
+        found = (_simple if simple else _complex)(library, name)
+        if not found:
+            raise GridrailError(f"{path}: attribute {name} is missing from the library header")
+        if len(found) > 1:
+            raise GridrailError(
+                f"{path}: attribute {name} is given more than once ({len(found)} times)"
+            )
+        return found[0]
+
+    def number(name: str) -> float:
+        return _number(one(name), f"{path}: attribute {name}")
+
+    def unit(name: str) -> str:
+        value = _text(one(name))
+        if value not in _UNITS[name]:
+            raise GridrailError(
+                f"{path}: attribute {name}: '{value}' is not one of {', '.join(_UNITS[name])}"
+            )
+        return value
+
+    # capacitive load unit
+    where = f"{path}: attribute capacitive_load_unit"
+    load  = one("capacitive_load_unit", simple=False)
+    if len(load) != 2:
+        raise GridrailError(f"{where}: expected a value and a unit")
+    load_value, load_unit = _number(load[0], where), _text(load[1])
+    if load_unit not in _CAPACITANCE_UNITS:
+        raise GridrailError(
+            f"{where}: unit '{load_unit}' is not one of {', '.join(_CAPACITANCE_UNITS)}"
+        )
+    if load_value <= 0:
+        raise GridrailError(f"{where}: value {load_value} is not positive")
 
     # thresholds and derate
-    thresholds = {name: attributes.number(name) for name in _THRESHOLDS}
+    thresholds = {name: number(name) for name in THRESHOLDS}
     for name, value in thresholds.items():
         if not 0.0 < value < 100.0:
             raise GridrailError(
@@ -632,7 +476,7 @@ def read_header(path: Path) -> KitHeader:
                 f"{path}: attribute slew_lower_threshold_pct_{edge} ({lower}) is not below "
                 f"slew_upper_threshold_pct_{edge} ({upper})"
             )
-    derate = attributes.number("slew_derate_from_library")
+    derate = number("slew_derate_from_library")
     if not 0.0 < derate <= 1.0:
         raise GridrailError(
             f"{path}: attribute slew_derate_from_library: {derate} is not above 0 and at most 1"
@@ -640,14 +484,14 @@ def read_header(path: Path) -> KitHeader:
 
     return KitHeader(
         path                     = path,
-        library                  = library.args[0],
-        time_unit                = attributes.unit("time_unit"),
-        voltage_unit             = attributes.unit("voltage_unit"),
-        current_unit             = attributes.unit("current_unit"),
-        leakage_power_unit       = attributes.unit("leakage_power_unit"),
-        pulling_resistance_unit  = attributes.unit("pulling_resistance_unit"),
-        capacitive_load_unit     = attributes.capacitive_load_unit(),
-        **{name: attributes.number(name) for name in _NOMINALS},
+        library                  = _text(library.args[0]),
+        time_unit                = unit("time_unit"),
+        voltage_unit             = unit("voltage_unit"),
+        current_unit             = unit("current_unit"),
+        leakage_power_unit       = unit("leakage_power_unit"),
+        pulling_resistance_unit  = unit("pulling_resistance_unit"),
+        capacitive_load_unit     = (load_value, load_unit),
+        **{name: number(name) for name in _NOMINALS},
         **thresholds,
         slew_derate_from_library = derate,
         driver_waveform          = _driver_waveform(library, path),
@@ -663,25 +507,24 @@ TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 _TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 
 
-def _templates(library: _Group) -> dict[str, tuple[str, ...]]:
+def _templates(library: Group) -> dict[str, tuple[str, ...]]:
     templates = {}
-    for item in library.items:
-        if isinstance(item, _Group) and item.name == "lu_table_template" and item.args:
-            variables = {a.name: a.values[0] for a in item.items
-                         if isinstance(a, _Attribute) and a.simple}
-            templates[item.args[0]] = tuple(
+    for group in library.get_groups("lu_table_template"):
+        if group.args:
+            variables = {item.name: _text(item.value) for item in group.attributes
+                         if not isinstance(item.value, list)}
+            templates[_text(group.args[0])] = tuple(
                 variables.get(f"variable_{number}", "") for number in (1, 2)
             )
     return templates
 
 
-def _pins(group: _Group):
-    for item in group.items:
-        if isinstance(item, _Group):
-            if item.name == "pin":
-                yield item
-            else:
-                yield from _pins(item)
+def _pins(group: Group):
+    for item in group.groups:
+        if item.group_name == "pin":
+            yield item
+        else:
+            yield from _pins(item)
 
 
 def read_grids(
@@ -693,8 +536,8 @@ def read_grids(
     removed from the text before it is parsed, so no table value is read.
     """
     path = Path(path)
-    header_text, cell_follows, cell_text, cell_start = _read_sections(path, cell)
-    templates = _templates(_library_group(path, header_text, cell_follows))
+    header_text, cell_follows, cell_text, cell_start, more_cells = _read_sections(path, cell)
+    templates = _templates(_library(path, header_text, cell_follows))
     if not cell_start:
         raise GridrailError(f"{path}: cell {cell} not found")
 
@@ -702,33 +545,33 @@ def read_grids(
     def blank(match: re.Match) -> str:
         return "\n" * match.group().count("\n")
 
-    text   = _VALUES_CALL.sub(blank, cell_text)
-    parser = _Parser(_tokens(text, path, first_line=cell_start), path)
-    group  = parser.statement()
-    # The last cell of a file is followed by the brace closing the library.
-    if not isinstance(group, _Group) or [token.text for token in parser.rest()] not in ([], ["}"]):
-        raise GridrailError(f"{path}:{cell_start}: cell {cell} is not a single closed group")
+    # The cell is parsed inside a stand-in library group. Text of the last
+    # cell already ends with the brace closing the file's library group.
+    text     = "library (cell) { " + _VALUES_CALL.sub(blank, cell_text)
+    text    += "}\n" if more_cells else ""
+    single   = f"cell {cell} is not a single closed group"
+    wrapper  = _parse(text, path, cell_start, single)
+    if wrapper.attributes or len(wrapper.groups) != 1 or wrapper.groups[0].group_name != "cell":
+        raise GridrailError(f"{path}:{cell_start}: {single}")
 
     grids = {}
-    for pin in _pins(group):
-        for timing in pin.items:
-            if not isinstance(timing, _Group) or timing.name != "timing":
-                continue
-            related = [a.values[0] for a in timing.items
-                       if isinstance(a, _Attribute) and a.simple and a.name == "related_pin"]
+    for pin in _pins(wrapper.groups[0]):
+        outputs = [_text(arg) for arg in pin.args]
+        for timing in pin.get_groups("timing"):
+            related = [_text(value) for value in _simple(timing, "related_pin")]
             if len(related) != 1:
                 raise GridrailError(
-                    f"{path}:{timing.line}: timing group of cell {cell} pin {pin.args} "
+                    f"{path}: timing group of cell {cell} pin {outputs} "
                     f"needs one related_pin, found {len(related)}"
                 )
 
-            for table in timing.items:
-                if not isinstance(table, _Group) or table.name not in TIMING_TABLES:
+            for table in timing.groups:
+                if table.group_name not in TIMING_TABLES:
                     continue
-                where = f"{path}:{table.line}: cell {cell} {table.name} of {related[0]}"
+                where = f"{path}: cell {cell} {table.group_name} of {related[0]}"
 
                 # template variables
-                template = table.args[0] if table.args else ""
+                template = _text(table.args[0]) if table.args else ""
                 if templates.get(template) != _TABLE_VARIABLES:
                     raise GridrailError(
                         f"{where}: template '{template}' does not index "
@@ -738,14 +581,13 @@ def read_grids(
                 # index lines
                 indexes = []
                 for key in ("index_1", "index_2"):
-                    found = [a for a in table.items
-                             if isinstance(a, _Attribute) and not a.simple and a.name == key]
+                    found = _complex(table, key)
                     if len(found) != 1:
                         raise GridrailError(f"{where}: needs one {key} line, found {len(found)}")
-                    indexes.append(_index(found[0], path, f"cell {cell} {table.name} {key}"))
+                    indexes.append(_index(found[0], f"{where} {key}"))
 
-                for output in pin.args:
-                    arc = (related[0], output, table.name)
+                for output in outputs:
+                    arc = (related[0], output, table.group_name)
                     if arc in grids:
                         raise GridrailError(
                             f"{where}: arc {arc} is given more than once "
@@ -798,8 +640,8 @@ def read_area(kit: str, cell: str, pdk_root: Path) -> float:
     number, words = sizes[0]
     if len(words) != 5 or words[2] != "BY" or words[4] != ";":
         raise GridrailError(f"{path}:{number}: SIZE of {cell} does not read as SIZE w BY h ;")
-    width  = _number(words[1], path, number, f"SIZE width of {cell}")
-    height = _number(words[3], path, number, f"SIZE height of {cell}")
+    width  = _number(words[1], f"{path}:{number}: SIZE width of {cell}")
+    height = _number(words[3], f"{path}:{number}: SIZE height of {cell}")
     if width <= 0 or height <= 0:
         raise GridrailError(f"{path}:{number}: SIZE of {cell} is not positive")
     return width * height

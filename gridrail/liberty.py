@@ -8,19 +8,9 @@ import jinja2
 
 from gridrail.characterise import CellResult
 from gridrail.corners import Corner
+from gridrail.kit import THRESHOLDS
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates" / "liberty"
-
-THRESHOLDS = (
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-)
 
 VOLTAGE_ORDER = ("VPWR", "VGND", "VPB", "VNB", "LOWLVPWR", "VPWRIN", "KAPWR")
 

@@ -101,22 +101,25 @@ def test_header_of_tt():
     assert len(ramp.values)  == 8 and all(len(row) == 3 for row in ramp.values)
 
 
-def test_ramp_full_swing_time():
+def test_ramp_knot_times():
     ramp = kit.read_header(TT_FILE).driver_waveform
 
     # The ramp rows of tt_025C_1v80 at 0.1224745 ns and 0.2823108 ns reach
     # normalized voltage 1 at 0.20412415 ns and 0.47051801 ns. A slew of
     # 0.2 ns lies between the two rows.
     expected = 0.20412415 + (0.2 - 0.1224745) / (0.2823108 - 0.1224745) * (0.47051801 - 0.20412415)
-    assert ramp.full_swing_time(0.2) == pytest.approx(expected, rel=1e-9)
-    assert ramp.full_swing_time(0.2) == pytest.approx(0.2 / 0.6, rel=1e-6)
+    first, middle, last = ramp.knot_times(0.2)
+    assert first  == 0.0
+    assert last   == pytest.approx(expected, rel=1e-9)
+    assert last   == pytest.approx(0.2 / 0.6, rel=1e-6)
+    assert middle == pytest.approx(0.2 / 1.2, rel=1e-6)
 
     # ends of index_1 are inside, just past them is not
-    assert ramp.full_swing_time(0.01) == pytest.approx(0.01 / 0.6, rel=1e-6)
-    assert ramp.full_swing_time(1.5)  == pytest.approx(1.5 / 0.6, rel=1e-6)
+    assert ramp.knot_times(0.01)[-1] == pytest.approx(0.01 / 0.6, rel=1e-6)
+    assert ramp.knot_times(1.5)[-1]  == pytest.approx(1.5 / 0.6, rel=1e-6)
     for slew in (0.0099, 1.501):
         with pytest.raises(GridrailError, match="outside index_1"):
-            ramp.full_swing_time(slew)
+            ramp.knot_times(slew)
 
 
 def test_header_copy_reads_like_kit(tmp_path, header_text):
@@ -205,6 +208,19 @@ def test_not_liberty_fails(tmp_path, text, message):
     path = write(tmp_path, text)
     with pytest.raises(GridrailError, match=message):
         kit.read_header(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("library (case) {\n}\n}\n",                    "1 closing brace"),
+    ("library (one) {\n}\nlibrary (two) {\n}\n",    "2 top-level groups"),
+    ("group (case) {\n}\n",                         "not a library group"),
+    ('library (case) {\n    time_unit "1ns";\n}\n', "unexpected"),
+])
+def test_malformed_library_fails(tmp_path, text, message):
+    path = write(tmp_path, text)
+    with pytest.raises(GridrailError, match=message) as failure:
+        kit.read_header(path)
+    assert str(path) in str(failure.value)
 
 
 def test_unclosed_comment_fails(tmp_path, header_text):
@@ -409,6 +425,12 @@ def test_bad_case_cell_fails(tmp_path, header_text, cell_text, message):
     with pytest.raises(GridrailError, match=message) as failure:
         kit.read_grids(path, "case_buf")
     assert str(path) in str(failure.value)
+
+
+def test_text_after_cell_fails(tmp_path, header_text):
+    path = write(tmp_path, header_text[:-2] + case_cell() + "    area : 2.0;\n}\n")
+    with pytest.raises(GridrailError, match="case_buf is not a single closed group"):
+        kit.read_grids(path, "case_buf")
 
 
 # ------------------------------------------------------------------
