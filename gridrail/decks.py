@@ -97,7 +97,12 @@ def input_levels(setting: Setting, arc: Arc, edge: str) -> dict[str, tuple[float
 
 
 def _title(setting: Setting, what: str) -> str:
-    return f"* gridrail {setting.cell.name} {setting.corner.name} {what}"
+    """Title naming the cell's own rails rather than the corner, so that
+    corners alike on every rail of a cell share its cached runs."""
+    corner = setting.corner
+    rails = ", ".join(f"{rail['name']} {rail['volts']:.2f} V" for rail in _rails(setting))
+    return (f"* gridrail {setting.cell.name} {what}, {corner.process} "
+            f"{corner.temperature:g} C, {rails}")
 
 
 def _common(setting: Setting, output: str, inputs: list[dict]) -> dict:

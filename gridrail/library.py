@@ -44,8 +44,8 @@ def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.lib"):
         stale.unlink()
-    report = [("cell", "arc", "edge", "rows", "columns", "added_rows", "added_columns",
-               "worst_miss_ratio")]
+    report = [("cell", "arc", "output_edge", "rows", "columns", "added_rows", "added_columns",
+               "worst_midpoint_share_of_bound")]
     for result in results:
         header_file = Path(result.header.path).name
         text = liberty.render([result], corner, result.header, header_file)
@@ -53,10 +53,9 @@ def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
 
         for arc_result in result.arcs:
             for edge, grid in arc_result.grids.items():
-                worst = max((miss.ratio for miss in grid.misses), default=0.0)
                 report.append((result.cell.name, arc_result.arc.label, edge,
                                len(grid.index_1), len(grid.index_2),
-                               grid.added[1], grid.added[2], f"{worst:.3f}"))
+                               grid.added[1], grid.added[2], f"{grid.kept:.3f}"))
         for arc_result in result.dropped_arcs:
             worst = max(arc_result.misses, key=lambda miss: miss.ratio)
             rows.append((f"arc:{result.cell.name}/{corner.name}/{arc_result.arc.label}",

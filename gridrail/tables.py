@@ -72,13 +72,18 @@ class Miss:
 
 @dataclass
 class Grid:
-    """A table's grid and every point run so far, keyed by (slew, load)."""
+    """A table's grid and every point run so far, keyed by (slew, load).
+
+    `kept` is the worst midpoint error, as a share of the bound, of the
+    intervals that stay in the grid unsplit.
+    """
     index_1:  list
     index_2:  list
     measured: dict = field(default_factory=dict)
     judged:   set = field(default_factory=set)
     added:    dict = field(default_factory=lambda: {1: 0, 2: 0})
     misses:   list = field(default_factory=list)
+    kept:     float = 0.0
 
     def missing_points(self) -> list[tuple]:
         return [(x, y) for x in self.index_1 for y in self.index_2
@@ -140,6 +145,8 @@ def judge(grid: Grid) -> None:
         miss = worst_miss(grid, interval)
         if miss.ratio > REFINE_SHARE:
             splits.append(miss)
+        else:
+            grid.kept = max(grid.kept, miss.ratio)
     splits.sort(key=lambda miss: miss.ratio, reverse=True)
     for miss in splits:
         index = grid.index_1 if miss.axis == 1 else grid.index_2
@@ -147,8 +154,10 @@ def judge(grid: Grid) -> None:
             grid.added[miss.axis] += 1
             index.append(0.5 * (miss.low + miss.high))
             index.sort()
-        elif miss.ratio > 1.0:
-            grid.misses.append(miss)
+        else:
+            grid.kept = max(grid.kept, miss.ratio)
+            if miss.ratio > 1.0:
+                grid.misses.append(miss)
 
 
 def finished(grid: Grid) -> bool:

@@ -95,6 +95,7 @@ def test_plane_needs_no_points():
     runs = run_rounds(grid, linear)
     assert grid.index_1 == list(INDEX_1) and grid.index_2 == list(INDEX_2)
     assert grid.added == {1: 0, 2: 0} and not grid.misses
+    assert grid.kept == pytest.approx(0.0, abs=1e-9)
     # nine grid points, six midpoints on axis 1 and six on axis 2
     assert runs == 9 + 6 + 6
 
@@ -179,6 +180,8 @@ def test_splits_take_the_worst_interval_first_in_both_orders():
         judge(grid)
         assert added in grid.index_1 and kept not in grid.index_1
         assert [miss.point[0] for miss in grid.misses] == [kept]
+        # the kept interval misses by 0.1 against 5% of 1.1 ns
+        assert grid.kept == pytest.approx(0.1 / 0.055)
 
 
 # ------------------------------------------------------------------
