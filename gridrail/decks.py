@@ -142,9 +142,7 @@ def arc_deck(setting: Setting, arc: Arc, edge: str, points: list[tuple[float, fl
     # thresholds
     threshold_in_pct  = getattr(header, f"input_threshold_pct_{edge}")
     threshold_out_pct = getattr(header, f"output_threshold_pct_{edge_out}")
-    lower = getattr(header, f"slew_lower_threshold_pct_{edge_out}")
-    upper = getattr(header, f"slew_upper_threshold_pct_{edge_out}")
-    slew_from_pct, slew_to_pct = (lower, upper) if edge_out == "rise" else (upper, lower)
+    slew_from_pct, slew_to_pct = slew_thresholds(header, edge_out)
 
     # points
     rows = []
@@ -180,14 +178,19 @@ def arc_deck(setting: Setting, arc: Arc, edge: str, points: list[tuple[float, fl
                 points=len(rows), may_fail=("delay", "transition"))
 
 
+def slew_thresholds(header, edge_out: str) -> tuple[float, float]:
+    """Slew thresholds in percent, in the order the output passes them."""
+    lower = getattr(header, f"slew_lower_threshold_pct_{edge_out}")
+    upper = getattr(header, f"slew_upper_threshold_pct_{edge_out}")
+    return (lower, upper) if edge_out == "rise" else (upper, lower)
+
+
 def output_target(setting: Setting, arc: Arc, edge: str) -> tuple[str, float]:
     """Output edge and the level in volts of its last slew threshold."""
-    cell, header = setting.cell, setting.header
+    cell = setting.cell
     edge_out = output_edge(cell, arc, edge)
     volts = cell.pin_volts(cell.pin(arc.output), setting.corner)
-    if edge_out == "rise":
-        return edge_out, volts * header.slew_upper_threshold_pct_rise / 100.0
-    return edge_out, volts * header.slew_lower_threshold_pct_fall / 100.0
+    return edge_out, volts * slew_thresholds(setting.header, edge_out)[1] / 100.0
 
 
 def output_edge(cell: Cell, arc: Arc, edge: str) -> str:

@@ -13,6 +13,9 @@ from gridrail.tables import BOUND_NS, BOUND_PCT
 
 CELL_MARK = "    cell ("
 
+REPORT_COLUMNS = ("cell", "arc", "output_edge", "rows", "columns", "added_rows",
+                  "added_columns", "worst_midpoint_share_of_bound")
+
 
 def cell_folder(build: Path, corner: Corner) -> Path:
     return Path(build) / "cells" / corner.name
@@ -40,12 +43,15 @@ def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
 
     results = characterise(present, corner, pdk_root, build / "netlists", build, jobs)
 
+    # files of these cells only; a run of some cells keeps the others
+    names = {cell.name for cell in cells}
     folder = cell_folder(build, corner)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.lib"):
-        stale.unlink()
-    report = [("cell", "arc", "output_edge", "rows", "columns", "added_rows", "added_columns",
-               "worst_midpoint_share_of_bound")]
+    for name in names:
+        (folder / f"{name}.lib").unlink(missing_ok=True)
+    reports = Path(build) / "reports" / corner.name
+    report = [REPORT_COLUMNS] + [row for row in _report_rows(reports / "tables.csv")
+                                 if row[0] not in names]
     for result in results:
         header_file = Path(result.header.path).name
         text = liberty.render([result], corner, result.header, header_file)
@@ -64,11 +70,26 @@ def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
                          f"load {worst.point[1]:.5f} pF, against {BOUND_PCT:g}% or "
                          f"{BOUND_NS * 1000:g} ps"))
 
-    reports = Path(build) / "reports" / corner.name
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "tables.csv").write_text("".join(",".join(map(str, row)) + "\n" for row in report))
-    pending.write(Path(build) / "pending" / corner.name, rows)
+    pending_path = Path(build) / "pending" / corner.name
+    kept = [(key, reason) for key, reason in _pending_rows(pending_path).items()
+            if not any(f"{name}/" in key for name in names)]
+    pending.write(pending_path, kept + rows)
     merge_corner(corner, build)
+
+
+def _report_rows(path: Path) -> list[tuple]:
+    if not path.is_file():
+        return []
+    lines = path.read_text().splitlines()
+    if not lines or tuple(lines[0].split(",")) != REPORT_COLUMNS:
+        raise GridrailError(f"{path}: not a table report of this gridrail; remove it")
+    return [tuple(line.split(",")) for line in lines[1:]]
+
+
+def _pending_rows(path: Path) -> dict[str, str]:
+    return pending.read_rows(path) if path.is_file() else {}
 
 
 # ------------------------------------------------------------------
