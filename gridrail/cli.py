@@ -28,7 +28,8 @@ def pdk_root() -> Path:
 def do_netlist(arguments) -> None:
     cells = load_cells(arguments.cells, arguments.cell)
     netlist.build_all([(cell.name, cell.joins) for cell in cells],
-                      pdk_root() / KIT_SPICE, arguments.build / "netlists")
+                      pdk_root() / KIT_SPICE, arguments.build / "netlists",
+                      ports={cell.name: list(cell.ports) for cell in cells})
 
 
 def do_check_netlists(arguments) -> None:

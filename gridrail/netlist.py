@@ -131,8 +131,30 @@ def _rename_nets(statement: list[str], joins: dict[str, str], where: str) -> lis
     return renamed
 
 
-def write_netlist(cell: str, kit_spice: Path, joins: dict[str, str], out_path: Path) -> Path:
-    """Copy one kit subcircuit, renaming each joined net to the port it meets."""
+def _check_port_order(described: list[str], ports: list[str], where: str) -> None:
+    """The decks connect the cell by position, so the described port
+    order must be the kit's."""
+    if described == ports:
+        return
+    if sorted(described) != sorted(ports):
+        extra   = " ".join(sorted(set(described) - set(ports))) or "none"
+        missing = " ".join(sorted(set(ports) - set(described))) or "none"
+        raise GridrailError(f"{where}: the cell description's ports differ from the kit's "
+                            f"(not in the kit: {extra}; not described: {missing})")
+    first = next(index for index, (mine, kit) in enumerate(zip(described, ports)) if mine != kit)
+    raise GridrailError(f"{where}: the cell description lists ports {' '.join(described)}, "
+                        f"the kit's .subckt line {' '.join(ports)}; they part at position "
+                        f"{first + 1} ({described[first]} against {ports[first]}), and the "
+                        "decks connect ports by position")
+
+
+def write_netlist(cell: str, kit_spice: Path, joins: dict[str, str], out_path: Path,
+                  described: list[str] | None = None) -> Path:
+    """Copy one kit subcircuit, renaming each joined net to the port it meets.
+
+    With `described`, the cell description's ports, their order must be
+    the kit's.
+    """
     kit_spice = Path(kit_spice)
     out_path  = Path(out_path)
     where     = f"{kit_spice} ({cell})"
@@ -141,6 +163,8 @@ def write_netlist(cell: str, kit_spice: Path, joins: dict[str, str], out_path: P
 
     # Nets and ports
     ports = _ports(statements[0])
+    if described is not None:
+        _check_port_order(list(described), ports, where)
     nets: set[str] = set()
     for statement in statements[1:]:
         if _is_device(statement):
@@ -348,10 +372,13 @@ def check_netlist(cell: str, netlist: Path, kit_cdl: Path, setup_tcl: Path,
 # Whole-library entry points
 # ------------------------------------------------------------------
 
-def build_all(cells: list[tuple[str, dict]], kit_spice: Path, out_dir: Path) -> list[Path]:
-    """Write build/netlists/CELL.spice for every (cell, joins) pair."""
+def build_all(cells: list[tuple[str, dict]], kit_spice: Path, out_dir: Path,
+              ports: dict[str, list[str]] | None = None) -> list[Path]:
+    """Write build/netlists/CELL.spice for every (cell, joins) pair, each
+    checked against its described ports where `ports` names the cell."""
     out_dir = Path(out_dir)
-    return [write_netlist(cell, kit_spice, joins, out_dir / f"{cell}.spice")
+    ports   = ports or {}
+    return [write_netlist(cell, kit_spice, joins, out_dir / f"{cell}.spice", ports.get(cell))
             for cell, joins in cells]
 
 

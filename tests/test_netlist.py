@@ -13,6 +13,7 @@ from types import SimpleNamespace
 import pytest
 
 from gridrail import netlist
+from gridrail.cells import load_cells
 from gridrail.errors import GridrailError
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -209,6 +210,42 @@ def test_build_all_writes_one_file_per_cell(kit, tmp_path):
     paths = netlist.build_all(cells, kit.spice, tmp_path / "netlists")
     assert paths == [tmp_path / "netlists" / f"{cell}.spice" for cell, _ in cells]
     assert all(path.is_file() for path in paths)
+
+
+INPUTISO = "sky130_fd_sc_hd__lpflow_inputiso1n_1"
+KIT_ORDER = ["A", "SLEEP_B", "VGND", "VNB", "VPB", "VPWR", "X"]
+
+
+def test_described_ports_in_kit_order_pass(kit, tmp_path):
+    out = netlist.write_netlist(INPUTISO, kit.spice, {}, tmp_path / "a.spice", KIT_ORDER)
+    assert out.is_file()
+
+
+def test_described_ports_in_another_order_fail_naming_them(kit, tmp_path):
+    swapped = ["SLEEP_B", "A"] + KIT_ORDER[2:]
+    with pytest.raises(GridrailError, match=r"part at position 1 \(SLEEP_B against A\)"):
+        netlist.write_netlist(INPUTISO, kit.spice, {}, tmp_path / "a.spice", swapped)
+    assert not (tmp_path / "a.spice").exists()
+
+
+def test_described_ports_unlike_the_kit_fail(kit, tmp_path):
+    renamed = ["A", "SLEEP"] + KIT_ORDER[2:]
+    with pytest.raises(GridrailError, match="not in the kit: SLEEP; not described: SLEEP_B"):
+        netlist.write_netlist(INPUTISO, kit.spice, {}, tmp_path / "a.spice", renamed)
+
+
+def test_build_all_checks_every_described_cell(kit, tmp_path):
+    cells = [(LSBUF, JOINS), (INPUTISO, {})]
+    ports = {INPUTISO: ["SLEEP_B", "A"] + KIT_ORDER[2:]}
+    with pytest.raises(GridrailError, match=INPUTISO):
+        netlist.build_all(cells, kit.spice, tmp_path / "netlists", ports)
+
+
+def test_cell_descriptions_list_the_kit_order(kit, tmp_path):
+    cells = load_cells(ROOT / "cells")
+    paths = netlist.build_all([(cell.name, cell.joins) for cell in cells], kit.spice,
+                              tmp_path / "netlists", {cell.name: list(cell.ports) for cell in cells})
+    assert len(paths) == 5
 
 
 # ------------------------------------------------------------------
