@@ -11,9 +11,14 @@ from gridrail.corners import Corner
 from gridrail.errors import GridrailError
 
 PG_TYPES    = ("primary_power", "primary_ground", "backup_power", "nwell", "pwell")
+POWER_TYPES = ("primary_power", "backup_power")
 SENSES      = ("positive_unate", "negative_unate")
 DIRECTIONS  = ("input", "output")
 VOLTAGES    = ("VPWR", "VGND", "VPB", "VNB", "LOWLVPWR", "VPWRIN", "KAPWR")
+
+# Corner voltages come in whole 10 mV steps; this keeps a value written
+# as the range's end inside it whatever its binary rounding.
+RAIL_SLACK  = 1e-9
 
 
 # ------------------------------------------------------------------
@@ -144,6 +149,7 @@ class Cell:
     attributes: dict
     joins:      dict
     law_floor:  float
+    rails:      dict
     pg_pins:    tuple
     pins:       tuple
     arcs:       tuple
@@ -175,10 +181,16 @@ class Cell:
 
     def absent_reason(self, corner: Corner) -> str | None:
         """Why the cell is left out of a corner's library, or None."""
+        reasons = []
+        for rail, (low, high) in self.rails.items():
+            volts = corner.rails[rail]
+            if not low - RAIL_SLACK <= volts <= high + RAIL_SLACK:
+                reasons.append(f"{rail} {volts:.2f} V lies outside its declared "
+                               f"{low:.2f} V to {high:.2f} V")
         if self.attributes.get("level_shifter_type") == "LH" and corner.vin > corner.vpwr:
-            return (f"low-to-high shifter; VIN {corner.vin:.2f} V is above "
-                    f"VPWR {corner.vpwr:.2f} V")
-        return None
+            reasons.append(f"low-to-high shifter with VIN {corner.vin:.2f} V above "
+                           f"VPWR {corner.vpwr:.2f} V")
+        return "; ".join(reasons) or None
 
     def output_levels(self, arc: Arc, edge: str) -> tuple[int, int]:
         """Output before and after an input edge, from the function."""
@@ -196,6 +208,27 @@ def _require(table: dict, key: str, path: Path, where: str):
     if key not in table:
         raise GridrailError(f"{path}: {where} has no {key}")
     return table[key]
+
+
+def _rail_ranges(table: dict, pg_pins: list[PgPin], path: Path) -> dict:
+    """Declared range (low, high) in volts of every power rail of the cell."""
+    powered = {pg_pin.voltage for pg_pin in pg_pins if pg_pin.pg_type in POWER_TYPES}
+    if set(table) != powered:
+        raise GridrailError(f"{path}: [rails] gives {sorted(table)}, but the cell's power "
+                            f"rails are {sorted(powered)}")
+    ranges = {}
+    for rail, values in table.items():
+        if (not isinstance(values, list) or len(values) != 2
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                           for value in values)):
+            raise GridrailError(f"{path}: [rails] {rail} must be [low, high] in volts, "
+                                f"not {values!r}")
+        low, high = float(values[0]), float(values[1])
+        if not 0.0 < low < high:
+            raise GridrailError(f"{path}: [rails] {rail} range {low} V to {high} V does not "
+                                "rise from above 0 V")
+        ranges[rail] = (low, high)
+    return ranges
 
 
 def load_cell(path: Path) -> Cell:
@@ -256,13 +289,31 @@ def load_cell(path: Path) -> Cell:
         raise GridrailError(f"{path}: ports {sorted(ports)} differ from pins and pg_pins "
                             f"{sorted(declared)}")
 
+    attributes = data.get("attributes", {})
+    rails = _rail_ranges(_require(data, "rails", path, "the cell"), pg_pins, path)
     cell = Cell(name=name, path=path, ports=ports,
                 footprint=_require(data, "footprint", path, "the cell"),
-                attributes=data.get("attributes", {}),
+                attributes=attributes,
                 joins=data.get("netlist", {}).get("join", {}),
                 law_floor=float(_require(_require(data, "law", path, "the cell"),
                                          "floor", path, "[law]")),
-                pg_pins=tuple(pg_pins), pins=tuple(pins), arcs=())
+                rails=rails, pg_pins=tuple(pg_pins), pins=tuple(pins), arcs=())
+
+    # shifter ranges against the declared rails
+    ranged = (("input_voltage_range",
+               [pin for pin in cell.inputs if pin.attributes.get("level_shifter_data_pin")]),
+              ("output_voltage_range", [pin for pin in pins if pin.direction == "output"]))
+    for attribute, group in ranged:
+        if attribute not in attributes:
+            continue
+        if not group:
+            raise GridrailError(f"{path}: {attribute} is given, but no pin it applies to")
+        for pin in group:
+            rail = cell.pg_pin(pin.related_power_pin).voltage
+            if [float(value) for value in attributes[attribute]] != list(rails[rail]):
+                raise GridrailError(f"{path}: {attribute} {attributes[attribute]} differs from "
+                                    f"the declared range {list(rails[rail])} of {rail}, "
+                                    f"the rail of pin {pin.name}")
 
     # arcs
     arcs = []

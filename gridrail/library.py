@@ -2,19 +2,21 @@
 # library.py : per-cell Liberty files and the corner library
 # ------------------------------------------------------------------
 
+import sys
 from pathlib import Path
 
 from gridrail import liberty, pending
 from gridrail.cells import Cell
 from gridrail.characterise import characterise
-from gridrail.corners import Corner
+from gridrail.corners import MODEL_TEMPERATURE_RANGE, Corner
 from gridrail.errors import GridrailError
 from gridrail.tables import BOUND_NS, BOUND_PCT
 
 CELL_MARK = "    cell ("
 
 REPORT_COLUMNS = ("cell", "arc", "output_edge", "rows", "columns", "added_rows",
-                  "added_columns", "worst_midpoint_share_of_bound")
+                  "added_columns", "worst_midpoint_share_of_bound",
+                  "worst_centre_share_of_bound")
 
 
 def cell_folder(build: Path, corner: Corner) -> Path:
@@ -32,14 +34,18 @@ def library_path(build: Path, corner: Corner) -> Path:
 def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
                  jobs: int) -> None:
     """Characterise the cells at a corner, write one file a cell, merge them."""
-    rows = []
-    present = []
-    for cell in cells:
-        reason = cell.absent_reason(corner)
-        if reason:
-            rows.append((f"gridrail:liberty:{cell.name}/{corner.name}/present", reason))
-        else:
-            present.append(cell)
+    # declared rail ranges, before any deck runs
+    reasons = {cell.name: cell.absent_reason(corner) for cell in cells}
+    present = [cell for cell in cells if reasons[cell.name] is None]
+    absent  = [(name, reason) for name, reason in reasons.items() if reason is not None]
+    if not present:
+        raise GridrailError(f"corner {corner.name}: no cell lies inside its declared rail "
+                            "ranges; " + "; ".join(f"{name}: {reason}" for name, reason in absent))
+    rows = [(f"gridrail:liberty:{name}/{corner.name}/present", reason) for name, reason in absent]
+    if corner.extrapolated:
+        low, high = MODEL_TEMPERATURE_RANGE
+        print(f"gridrail lib: {corner.name}: {corner.temperature:g} C lies outside the models' "
+              f"{low:g} C to {high:g} C; the library is marked extrapolated", file=sys.stderr)
 
     results = characterise(present, corner, pdk_root, build / "netlists", build, jobs)
 
@@ -61,11 +67,12 @@ def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
             for edge, grid in arc_result.grids.items():
                 report.append((result.cell.name, arc_result.arc.label, edge,
                                len(grid.index_1), len(grid.index_2),
-                               grid.added[1], grid.added[2], f"{grid.kept:.3f}"))
+                               grid.added[1], grid.added[2], f"{grid.kept:.3f}",
+                               f"{grid.kept_centre:.3f}"))
         for arc_result in result.dropped_arcs:
             worst = max(arc_result.misses, key=lambda miss: miss.ratio)
             rows.append((f"arc:{result.cell.name}/{corner.name}/{arc_result.arc.label}",
-                         f"left out: {worst.quantity} between grid points misses ngspice by "
+                         f"left out: {worst.quantity} at a grid {worst.kind} misses ngspice by "
                          f"{worst.error_ns * 1000:.2f} ps at slew {worst.point[0]:.4f} ns, "
                          f"load {worst.point[1]:.5f} pF, against {BOUND_PCT:g}% or "
                          f"{BOUND_NS * 1000:g} ps"))

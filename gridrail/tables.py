@@ -54,16 +54,33 @@ def allowed_error(direct: float, share: float = 1.0) -> float:
 # Grid refinement
 # ------------------------------------------------------------------
 
+# Probe kinds: a midpoint halves one interval on a grid line of the
+# other axis, a centre halves an interval of each axis.
+MIDPOINT = "midpoint"
+CENTRE   = "centre"
+
+
+@dataclass(frozen=True)
+class Probe:
+    """A point between grid points, with the intervals it halves.
+
+    The intervals and the point fix the bilinear prediction, so a probe
+    judged once keeps its verdict however the rest of the grid grows.
+    """
+    kind:      str
+    intervals: tuple
+    point:     tuple
+
+
 @dataclass
 class Miss:
-    """Worst interpolation error of one interval against a direct run."""
-    axis:      int
-    low:       float
-    high:      float
-    quantity:  str
-    error_ns:  float
+    """Error of the bilinear value at one probe against a direct run."""
+    kind:       str
+    intervals:  tuple
+    point:      tuple
+    quantity:   str
+    error_ns:   float
     allowed_ns: float
-    point:     tuple
 
     @property
     def ratio(self) -> float:
@@ -74,90 +91,144 @@ class Miss:
 class Grid:
     """A table's grid and every point run so far, keyed by (slew, load).
 
-    `kept` is the worst midpoint error, as a share of the bound, of the
-    intervals that stay in the grid unsplit.
+    When no probe is left to judge, `kept` and `kept_centre` hold the
+    worst midpoint and centre error of the final grid as shares of the
+    bound, and `misses` every probe that still misses the whole bound.
     """
-    index_1:  list
-    index_2:  list
-    measured: dict = field(default_factory=dict)
-    judged:   set = field(default_factory=set)
-    added:    dict = field(default_factory=lambda: {1: 0, 2: 0})
-    misses:   list = field(default_factory=list)
-    kept:     float = 0.0
+    index_1:     list
+    index_2:     list
+    measured:    dict = field(default_factory=dict)
+    judged:      set = field(default_factory=set)
+    added:       dict = field(default_factory=lambda: {1: 0, 2: 0})
+    misses:      list = field(default_factory=list)
+    kept:        float = 0.0
+    kept_centre: float = 0.0
 
     def missing_points(self) -> list[tuple]:
         return [(x, y) for x in self.index_1 for y in self.index_2
                 if (x, y) not in self.measured]
 
-    def unjudged(self) -> list[tuple]:
-        """Intervals whose midpoints have not been judged: (axis, low, high)."""
-        intervals = [(1, a, b) for a, b in zip(self.index_1, self.index_1[1:])]
-        intervals += [(2, a, b) for a, b in zip(self.index_2, self.index_2[1:])]
-        return [interval for interval in intervals if interval not in self.judged]
+    def probes(self) -> list[Probe]:
+        """Every midpoint and cell centre of the grid as it stands."""
+        rows    = list(zip(self.index_1, self.index_1[1:]))
+        columns = list(zip(self.index_2, self.index_2[1:]))
+        found = []
+        for low, high in rows:
+            found += [Probe(MIDPOINT, ((1, low, high),), (0.5 * (low + high), y))
+                      for y in self.index_2]
+        for low, high in columns:
+            found += [Probe(MIDPOINT, ((2, low, high),), (x, 0.5 * (low + high)))
+                      for x in self.index_1]
+        for x0, x1 in rows:
+            found += [Probe(CENTRE, ((1, x0, x1), (2, y0, y1)),
+                            (0.5 * (x0 + x1), 0.5 * (y0 + y1)))
+                      for y0, y1 in columns]
+        return found
 
-    def midpoints(self, interval: tuple) -> list[tuple]:
-        axis, low, high = interval
-        middle = 0.5 * (low + high)
-        if axis == 1:
-            return [(middle, y) for y in self.index_2]
-        return [(x, middle) for x in self.index_1]
+    def unjudged(self) -> list[Probe]:
+        return [probe for probe in self.probes() if probe not in self.judged]
 
     def table(self, quantity: str) -> list[list[float]]:
         return [[self.measured[(x, y)][quantity] for y in self.index_2] for x in self.index_1]
 
 
-def worst_miss(grid: Grid, interval: tuple) -> Miss:
-    """Greatest error, relative to its allowance, over an interval's
-    midpoints, with the grid's own table as the bilinear predictor."""
-    axis, low, high = interval
-    tables = {quantity: grid.table(quantity) for quantity in QUANTITIES}
+def worst_miss(grid: Grid, probe: Probe, tables: dict | None = None) -> Miss:
+    """The quantity whose bilinear value misses the direct run at a probe
+    by the greater share of its allowance."""
+    tables = tables or {quantity: grid.table(quantity) for quantity in QUANTITIES}
     worst = None
-    for point in grid.midpoints(interval):
-        for quantity in QUANTITIES:
-            predicted = bilinear(grid.index_1, grid.index_2, tables[quantity], *point)
-            direct = grid.measured[point][quantity]
-            miss = Miss(axis, low, high, quantity, abs(predicted - direct),
-                        allowed_error(direct), point)
-            if worst is None or miss.ratio > worst.ratio:
-                worst = miss
+    for quantity in QUANTITIES:
+        predicted = bilinear(grid.index_1, grid.index_2, tables[quantity], *probe.point)
+        direct = grid.measured[probe.point][quantity]
+        miss = Miss(probe.kind, probe.intervals, probe.point, quantity,
+                    abs(predicted - direct), allowed_error(direct))
+        if worst is None or miss.ratio > worst.ratio:
+            worst = miss
     return worst
 
 
 def wanted_points(grid: Grid) -> list[tuple]:
     """Points the next round must run: grid points not yet run, and the
-    midpoints of every interval not yet judged."""
-    wanted = grid.missing_points()
-    for interval in grid.unjudged():
-        wanted += grid.midpoints(interval)
+    point of every probe not yet judged."""
+    wanted = grid.missing_points() + [probe.point for probe in grid.unjudged()]
     return [point for point in dict.fromkeys(wanted) if point not in grid.measured]
 
 
-def judge(grid: Grid) -> None:
-    """Judge every interval not yet judged, after a round has run.
+def split_intervals(grid: Grid, probe: Probe, tables: dict) -> tuple:
+    """Intervals whose split brings a missing probe within REFINE_SHARE.
 
-    An interval whose midpoint error passes REFINE_SHARE of the bound
-    gains its midpoint, worst first, up to REFINE_LIMIT points per axis.
-    One that passes the whole bound after that stays in grid.misses.
+    A midpoint needs its own interval split. A centre's point, once one
+    axis is split, is predicted along the new grid line, so its error
+    drops by the mean error of the two midpoints of the cell on that
+    axis. One axis is split when that alone suffices, the one leaving
+    the smaller error, and both axes otherwise.
     """
+    if probe.kind == MIDPOINT:
+        return probe.intervals
+    (_, x0, x1), (_, y0, y1) = probe.intervals
+    x, y = probe.point
+    needed = set()
+    for quantity in QUANTITIES:
+
+        def error(point):
+            predicted = bilinear(grid.index_1, grid.index_2, tables[quantity], *point)
+            return grid.measured[point][quantity] - predicted
+
+        direct = grid.measured[probe.point][quantity]
+        half = allowed_error(direct, REFINE_SHARE)
+        centre = error(probe.point)
+        if abs(centre) <= half:
+            continue
+        left = {0: abs(centre - 0.5 * (error((x, y0)) + error((x, y1)))),
+                1: abs(centre - 0.5 * (error((x0, y)) + error((x1, y))))}
+        best = min(left, key=left.get)
+        needed |= {best} if left[best] <= half else {0, 1}
+    return tuple(probe.intervals[position] for position in sorted(needed))
+
+
+def judge(grid: Grid) -> None:
+    """Judge every probe not yet judged, after a round has run.
+
+    A probe whose error passes REFINE_SHARE of the bound splits the
+    intervals it needs, worst probe first, up to REFINE_LIMIT added
+    points per axis. When nothing is split the grid is final and its
+    shares and misses are set.
+    """
+    tables = {quantity: grid.table(quantity) for quantity in QUANTITIES}
     splits = []
-    for interval in grid.unjudged():
-        grid.judged.add(interval)
-        miss = worst_miss(grid, interval)
+    for probe in grid.unjudged():
+        grid.judged.add(probe)
+        miss = worst_miss(grid, probe, tables)
         if miss.ratio > REFINE_SHARE:
-            splits.append(miss)
+            splits.append((miss.ratio, split_intervals(grid, probe, tables)))
+    splits.sort(key=lambda split: split[0], reverse=True)
+
+    split = set()
+    for _, intervals in splits:
+        for axis, low, high in intervals:
+            index = grid.index_1 if axis == 1 else grid.index_2
+            if (axis, low, high) not in split and grid.added[axis] < REFINE_LIMIT:
+                grid.added[axis] += 1
+                index.append(0.5 * (low + high))
+                index.sort()
+                split.add((axis, low, high))
+
+    if not split:
+        settle(grid)
+
+
+def settle(grid: Grid) -> None:
+    """Worst shares and misses of a grid with every probe judged."""
+    tables = {quantity: grid.table(quantity) for quantity in QUANTITIES}
+    grid.kept, grid.kept_centre, grid.misses = 0.0, 0.0, []
+    for probe in grid.probes():
+        miss = worst_miss(grid, probe, tables)
+        if probe.kind == CENTRE:
+            grid.kept_centre = max(grid.kept_centre, miss.ratio)
         else:
             grid.kept = max(grid.kept, miss.ratio)
-    splits.sort(key=lambda miss: miss.ratio, reverse=True)
-    for miss in splits:
-        index = grid.index_1 if miss.axis == 1 else grid.index_2
-        if grid.added[miss.axis] < REFINE_LIMIT:
-            grid.added[miss.axis] += 1
-            index.append(0.5 * (miss.low + miss.high))
-            index.sort()
-        else:
-            grid.kept = max(grid.kept, miss.ratio)
-            if miss.ratio > 1.0:
-                grid.misses.append(miss)
+        if miss.ratio > 1.0:
+            grid.misses.append(miss)
 
 
 def finished(grid: Grid) -> bool:

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from gridrail.cells import evaluate, load_cell, load_cells
-from gridrail.corners import parse_corner
+from gridrail.corners import Corner, corner_name, parse_corner
 from gridrail.errors import GridrailError
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
@@ -56,6 +56,52 @@ def test_lh_shifter_left_out_only_above_vpwr():
     assert two_way.absent_reason(parse_corner("tt_025C_1v60_1v80")) is None
 
 
+# Every power rail of the five cells is declared from 1.20 V to 2.10 V.
+RANGED = [(cell, rail) for cell, rails in (
+    ("lsbuf_lh_isowell_4",        ("VPWR", "LOWLVPWR")),
+    ("lsbuf_lh_hl_isowell_tap_1", ("VPWR", "VPWRIN")),
+    ("isobufsrc_4",               ("VPWR",)),
+    ("inputiso1n_1",              ("VPWR",)),
+    ("clkbufkapwr_1",             ("VPWR", "KAPWR"))) for rail in rails]
+
+
+def corner_at(rail: str, volts: float) -> Corner:
+    """tt corner with one rail at `volts` and the others legal for every cell."""
+    vpwr, vin, kapwr = 2.10, 1.20, 1.80
+    if rail == "VPWR":
+        vpwr, vin = volts, min(1.20, volts)
+    elif rail in ("LOWLVPWR", "VPWRIN"):
+        vin = volts
+    else:
+        kapwr = volts
+    corner = Corner("", "tt", 25.0, vpwr, vin, kapwr)
+    return Corner(corner_name(corner), "tt", 25.0, vpwr, vin, kapwr)
+
+
+@pytest.mark.parametrize("cell, rail", RANGED)
+@pytest.mark.parametrize("volts, inside", [(1.19, False), (1.20, True), (2.10, True), (2.11, False)])
+def test_rail_range_just_inside_and_just_past_each_end(cell, rail, volts, inside):
+    description = load_cell(CELLS / f"sky130_fd_sc_hd__lpflow_{cell}.toml")
+    reason = description.absent_reason(corner_at(rail, volts))
+    if inside:
+        assert reason is None
+    else:
+        assert f"{rail} {volts:.2f} V lies outside its declared 1.20 V to 2.10 V" in reason
+
+
+def test_corner_names_of_the_range_cases():
+    assert corner_at("VPWR", 1.19).name == "tt_025C_1v19_ka1v80"
+    assert corner_at("LOWLVPWR", 2.11).name == "tt_025C_2v10_2v11_ka1v80"
+    assert corner_at("KAPWR", 1.19).name == "tt_025C_2v10_1v20_ka1v19"
+
+
+def test_nine_volts_leaves_out_the_shifters_only():
+    corner = parse_corner("tt_025C_1v80_9v99")
+    absent = {cell.name for cell in load_cells(CELLS) if cell.absent_reason(corner)}
+    assert absent == {"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4",
+                      "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"}
+
+
 def edited(tmp_path, old, new):
     text = ISOBUFSRC.read_text()
     assert old in text
@@ -94,3 +140,30 @@ def test_garbled_and_missing_description_fail(tmp_path):
         load_cell(edited(tmp_path, "[[arc]]", "[[arc]"))
     with pytest.raises(GridrailError, match="no such"):
         load_cell(tmp_path / "sky130_fd_sc_hd__nokit.toml")
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("VPWR = [1.20, 2.10]\n", "", "power rails are"),
+    ("VPWR = [1.20, 2.10]\n", "VPWR = [1.20, 2.10]\nKAPWR = [1.20, 2.10]\n", "power rails are"),
+    ("VPWR = [1.20, 2.10]", "VPWR = [2.10, 1.20]", "does not rise"),
+    ("VPWR = [1.20, 2.10]", "VPWR = [0.00, 2.10]", "does not rise"),
+    ("VPWR = [1.20, 2.10]", "VPWR = [1.20]", "low, high"),
+    ("VPWR = [1.20, 2.10]", 'VPWR = ["1.20", 2.10]', "low, high"),
+    ("[rails]", "[rail]", "no rails")])
+def test_garbled_rail_ranges_fail(tmp_path, old, new, reason):
+    with pytest.raises(GridrailError, match=reason):
+        load_cell(edited(tmp_path, old, new))
+
+
+def test_shifter_range_attribute_must_match_its_rail(tmp_path):
+    source = CELLS / "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4.toml"
+    for old, new, attribute in (("LOWLVPWR = [1.20, 2.10]", "LOWLVPWR = [1.20, 2.00]",
+                                 "input_voltage_range"),
+                                ("VPWR     = [1.20, 2.10]", "VPWR     = [1.30, 2.10]",
+                                 "output_voltage_range")):
+        text = source.read_text()
+        assert old in text
+        path = tmp_path / source.name
+        path.write_text(text.replace(old, new, 1))
+        with pytest.raises(GridrailError, match=attribute):
+            load_cell(path)

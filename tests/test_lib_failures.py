@@ -81,14 +81,68 @@ def test_pending_row_of_one_cell_outlives_a_run_of_another(tmp_path):
     corner = "tt_025C_1v60_1v80"
     environment = dict(os.environ, PATH=f"{FAKE}{os.pathsep}{os.environ['PATH']}", GRIDRAIL_FAKE="")
 
-    def run(cell, *arguments):
+    def run(cells, *arguments):
         return subprocess.run([sys.executable, "-m", "gridrail", "--build", str(tmp_path),
-                               "--cell", cell, *arguments],
+                               *[word for cell in cells for word in ("--cell", cell)],
+                               *arguments],
                               cwd=ROOT, env=environment, capture_output=True, text=True)
 
-    assert run(CELL, "netlist").returncode == 0
-    for cell in (CELL, shifter, CELL):
-        result = run(cell, "lib", "--corner", corner, "--jobs", "1")
+    # A run of the shifter alone would stop, having no cell inside its ranges.
+    assert run([CELL, shifter], "netlist").returncode == 0
+    for cells in ([CELL, shifter], [CELL]):
+        result = run(cells, "lib", "--corner", corner, "--jobs", "1")
         assert result.returncode == 0, result.stderr
     rows = (tmp_path / "pending" / corner).read_text()
     assert f"gridrail:liberty:{shifter}/{corner}/present" in rows
+
+
+# ------------------------------------------------------------------
+# Declared rail ranges
+# ------------------------------------------------------------------
+
+def run_all_cells(build: Path, corner: str) -> subprocess.CompletedProcess:
+    environment = dict(os.environ, PATH=f"{FAKE}{os.pathsep}{os.environ['PATH']}",
+                       GRIDRAIL_FAKE="", GRIDRAIL_FAKE_LOG=str(build / "titles.txt"))
+    for verb in (["netlist"], ["lib", "--corner", corner, "--jobs", "1"]):
+        result = subprocess.run([sys.executable, "-m", "gridrail", "--build", str(build), *verb],
+                                cwd=ROOT, env=environment, capture_output=True, text=True)
+        if result.returncode != 0:
+            break
+    return result
+
+
+def test_corner_with_every_cell_out_of_range_stops_before_any_deck(tmp_path):
+    result = run_all_cells(tmp_path, "tt_025C_0v30")
+    assert result.returncode != 0
+    assert "no cell lies inside its declared rail ranges" in result.stderr
+    assert "VPWR 0.30 V lies outside its declared 1.20 V to 2.10 V" in result.stderr
+    assert not (tmp_path / "titles.txt").exists()
+    assert not (tmp_path / "lib").exists()
+
+
+def test_cells_out_of_range_are_left_out_before_any_deck(tmp_path):
+    corner = "tt_025C_1v80_9v99"
+    shifters = ("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4",
+                "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1")
+    result = run_all_cells(tmp_path, corner)
+    assert result.returncode == 0, result.stderr
+    titles = (tmp_path / "titles.txt").read_text()
+    assert "sky130_fd_sc_hd__lpflow_isobufsrc_4" in titles
+    assert not any(shifter in titles for shifter in shifters)
+    rows = (tmp_path / "pending" / corner).read_text()
+    for shifter in shifters:
+        assert f"gridrail:liberty:{shifter}/{corner}/present" in rows
+    assert "VPWRIN 9.99 V lies outside its declared 1.20 V to 2.10 V" in rows
+    merged = (tmp_path / "lib" / corner / f"gridrail__{corner}.lib").read_text()
+    assert merged.count("    cell (") == 3
+
+
+@pytest.mark.parametrize("corner, marked", [("tt_125C_1v80", False), ("tt_126C_1v80", True),
+                                            ("tt_n40C_1v80", False), ("tt_n41C_1v80", True)])
+def test_extrapolated_temperature_is_printed(tmp_path, corner, marked):
+    assert gridrail(tmp_path, "netlist").returncode == 0
+    result = gridrail(tmp_path, "lib", "--corner", corner, "--jobs", "1")
+    assert result.returncode == 0, result.stderr
+    assert ("marked extrapolated" in result.stderr) is marked
+    header = (tmp_path / "lib" / corner / f"gridrail__{corner}.lib").read_text().split("*/")[0]
+    assert ("extrapolated" in header) is marked

@@ -15,7 +15,7 @@ from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
 from gridrail.liberty import render
 from gridrail.library import cell_folder, library_path, merge_corner
-from gridrail.tables import Grid, Miss
+from gridrail.tables import MIDPOINT, Grid, Miss
 
 ROOT     = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -42,7 +42,8 @@ def result_of(cell_, corner: str, dropped: str | None = None) -> CellResult:
     for number, arc in enumerate(cell_.arcs):
         arc_result = ArcResult(arc=arc, grids={"rise": grid(0.1 + number), "fall": grid(0.2 + number)})
         if arc.related == dropped:
-            arc_result.grids["rise"].misses.append(Miss(1, 0.01, 0.5, "delay", 0.01, 0.005, (0.255, 0.001)))
+            arc_result.grids["rise"].misses.append(
+                Miss(MIDPOINT, ((1, 0.01, 0.5),), (0.255, 0.001), "delay", 0.01, 0.005))
         result.arcs.append(arc_result)
     for pin in cell_.inputs:
         result.capacitance[pin.name] = {"rise": 0.0021, "fall": 0.0019}

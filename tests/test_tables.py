@@ -5,8 +5,9 @@
 import pytest
 
 from gridrail.errors import GridrailError
-from gridrail.tables import (BOUND_NS, REFINE_LIMIT, Grid, allowed_error, bilinear,
-                             finished, judge, pin_capacitance, wanted_points, worst_miss)
+from gridrail.tables import (BOUND_NS, CENTRE, MIDPOINT, REFINE_LIMIT, Grid, Probe,
+                             allowed_error, bilinear, finished, judge, pin_capacitance,
+                             wanted_points, worst_miss)
 
 # A 3 x 3 table whose corners all differ, on unevenly spaced axes.
 INDEX_1 = (0.01, 0.05, 0.25)
@@ -96,8 +97,9 @@ def test_plane_needs_no_points():
     assert grid.index_1 == list(INDEX_1) and grid.index_2 == list(INDEX_2)
     assert grid.added == {1: 0, 2: 0} and not grid.misses
     assert grid.kept == pytest.approx(0.0, abs=1e-9)
-    # nine grid points, six midpoints on axis 1 and six on axis 2
-    assert runs == 9 + 6 + 6
+    assert grid.kept_centre == pytest.approx(0.0, abs=1e-9)
+    # nine grid points, six midpoints on each axis and four cell centres
+    assert runs == 9 + 6 + 6 + 4
 
 
 def test_curve_in_slew_adds_points_on_index_1_only():
@@ -127,6 +129,58 @@ def test_miss_just_past_half_the_bound_splits_and_just_under_does_not():
         grid.measured.update({point: law(*point) for point in wanted_points(grid)})
         judge(grid)
         assert (0.15 in grid.index_1) is splits, a
+        assert grid.index_2 == [0.001, 0.002], a
+
+
+def twist(height):
+    """Flat at 1 ns on every grid line of a 2 x 2 grid, with a bump of
+    `height` ns at the centre of its one cell."""
+    def law(x, y):
+        bump = height * hat(x, 0.0, 1.0) * hat(y, 0.0, 1.0)
+        return {"delay": 1.0 + bump, "transition": 0.5 + 0.1 * x + 0.2 * y}
+    return law
+
+
+@pytest.mark.parametrize("height, splits", [(0.0258, True), (0.0255, False)])
+def test_centre_that_misses_splits_both_axes(height, splits):
+    # Every midpoint lies on a grid line and interpolates exactly. Half
+    # the bound at the centre is 2.5% of 1 + height ns, 0.025645 ns for
+    # the first height and 0.025638 ns for the second.
+    grid = Grid(index_1=[0.0, 1.0], index_2=[0.0, 1.0])
+    grid.measured.update({point: twist(height)(*point) for point in wanted_points(grid)})
+    judge(grid)
+    if splits:
+        assert grid.index_1 == [0.0, 0.5, 1.0] and grid.index_2 == [0.0, 0.5, 1.0]
+    else:
+        assert grid.index_1 == [0.0, 1.0] and grid.index_2 == [0.0, 1.0]
+        assert finished(grid) and not grid.misses
+        assert grid.kept == pytest.approx(0.0, abs=1e-12)
+        assert grid.kept_centre == pytest.approx(height / (0.05 * (1.0 + height)))
+
+
+@pytest.mark.parametrize("along_slew, along_load, index_1, index_2", [
+    (0.020, 0.015, [0.0, 0.5, 1.0], [0.0, 1.0]),
+    (0.015, 0.020, [0.0, 1.0], [0.0, 0.5, 1.0])])
+def test_centre_explained_by_one_axis_splits_that_axis(along_slew, along_load, index_1, index_2):
+    # Each bump alone stays under half the bound at its midpoints, and
+    # the two add up to 0.035 ns at the centre. Splitting the axis of the
+    # larger bump leaves the smaller, 0.015 ns, under half the bound.
+    def law(x, y):
+        delay = 1.0 + along_slew * hat(x, 0.0, 1.0) + along_load * hat(y, 0.0, 1.0)
+        return {"delay": delay, "transition": 0.5}
+    grid = Grid(index_1=[0.0, 1.0], index_2=[0.0, 1.0])
+    grid.measured.update({point: law(*point) for point in wanted_points(grid)})
+    judge(grid)
+    assert (grid.index_1, grid.index_2) == (index_1, index_2)
+
+
+def test_centre_past_the_whole_bound_at_the_limit_is_a_miss():
+    grid = Grid(index_1=[0.0, 1.0], index_2=[0.0, 1.0])
+    grid.added = {1: REFINE_LIMIT, 2: REFINE_LIMIT}
+    run_rounds(grid, twist(0.06))
+    assert [(miss.kind, miss.point, miss.quantity) for miss in grid.misses] == [
+        (CENTRE, (0.5, 0.5), "delay")]
+    assert grid.kept_centre == pytest.approx(0.06 / (0.05 * 1.06))
 
 
 def test_limit_stops_refinement_and_keeps_the_miss():
@@ -136,21 +190,22 @@ def test_limit_stops_refinement_and_keeps_the_miss():
     run_rounds(grid, law)
     assert grid.added[1] == REFINE_LIMIT
     assert grid.misses and all(miss.ratio > 1.0 for miss in grid.misses)
-    assert all(miss.axis == 1 and miss.quantity == "delay" for miss in grid.misses)
+    assert all(miss.quantity == "delay" and miss.intervals[0][0] == 1 for miss in grid.misses)
+    assert {miss.kind for miss in grid.misses} == {MIDPOINT, CENTRE}
 
 
-def test_worst_miss_picks_the_greater_in_both_orders():
-    for first, second in ((0.05, 0.09), (0.09, 0.05)):
-        grid = Grid(index_1=[0.0, 1.0], index_2=[0.001, 0.002])
-        grid.measured = {(0.0, 0.001): {"delay": 1.0, "transition": 1.0},
-                         (1.0, 0.001): {"delay": 1.0, "transition": 1.0},
-                         (0.0, 0.002): {"delay": 1.0, "transition": 1.0},
-                         (1.0, 0.002): {"delay": 1.0, "transition": 1.0},
-                         (0.5, 0.001): {"delay": 1.0 + first, "transition": 1.0},
-                         (0.5, 0.002): {"delay": 1.0 + second, "transition": 1.0}}
-        miss = worst_miss(grid, (1, 0.0, 1.0))
-        assert miss.error_ns == pytest.approx(0.09)
-        assert miss.point == ((0.5, 0.002) if second > first else (0.5, 0.001))
+def test_kept_shares_pick_the_greater_in_both_orders():
+    for first, second in ((0.002, 0.004), (0.004, 0.002)):
+        grid = Grid(index_1=[0.0, 1.0], index_2=[0.0, 1.0])
+        grid.added = {1: REFINE_LIMIT, 2: REFINE_LIMIT}
+        grid.measured = {point: {"delay": 1.0, "transition": 1.0}
+                         for point in wanted_points(grid)}
+        grid.measured[(0.5, 0.0)] = {"delay": 1.0 + first, "transition": 1.0}
+        grid.measured[(0.5, 1.0)] = {"delay": 1.0 + second, "transition": 1.0}
+        judge(grid)
+        assert finished(grid)
+        assert grid.kept == pytest.approx(0.004 / (0.05 * 1.004))
+        assert grid.kept_centre == pytest.approx(0.0, abs=1e-12)
 
 
 def test_worst_miss_compares_delay_and_transition_in_both_orders():
@@ -159,8 +214,8 @@ def test_worst_miss_compares_delay_and_transition_in_both_orders():
         flat = {"delay": 1.0, "transition": 1.0}
         grid.measured = {(x, y): flat for x in (0.0, 1.0) for y in (0.001, 0.002)}
         grid.measured[(0.5, 0.001)] = {"delay": delay, "transition": transition}
-        grid.measured[(0.5, 0.002)] = flat
-        assert worst_miss(grid, (1, 0.0, 1.0)).quantity == quantity
+        probe = Probe(MIDPOINT, ((1, 0.0, 1.0),), (0.5, 0.001))
+        assert worst_miss(grid, probe).quantity == quantity
 
 
 def hat(x, low, high):
@@ -175,11 +230,10 @@ def test_splits_take_the_worst_interval_first_in_both_orders():
             return {"delay": 1.0 + late * hat(x, 0.75, 1.0) + early * hat(x, 0.5, 0.75),
                     "transition": 0.5 + y}
         grid = Grid(index_1=[0.0, 0.25, 0.5, 0.75, 1.0], index_2=[0.001, 0.002])
-        grid.measured.update({point: law(*point) for point in wanted_points(grid)})
-        grid.added[1] = REFINE_LIMIT - 1
-        judge(grid)
+        grid.added = {1: REFINE_LIMIT - 1, 2: REFINE_LIMIT}
+        run_rounds(grid, law)
         assert added in grid.index_1 and kept not in grid.index_1
-        assert [miss.point[0] for miss in grid.misses] == [kept]
+        assert {miss.point[0] for miss in grid.misses} == {kept}
         # the kept interval misses by 0.1 against 5% of 1.1 ns
         assert grid.kept == pytest.approx(0.1 / 0.055)
 

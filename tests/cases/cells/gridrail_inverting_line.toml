@@ -6,6 +6,9 @@ name      = "gridrail_inverting_line"
 ports     = ["A", "VGND", "VPWR", "X"]
 footprint = "gridrail_inverting_line"
 
+[rails]
+VPWR = [1.20, 2.10]
+
 [law]
 floor = 1.20
 
