@@ -29,10 +29,32 @@ def write(path: Path, rows: list[tuple[str, str]]) -> None:
     path.write_text("".join(f"{key.ljust(width)}  {reason}\n" for key, reason in rows))
 
 
+# Accuracy checks: signoff's reference and arcs, and the project's own.
+# A pending row on one would turn a miss into SIGNOFF OPEN, so none may
+# stand (architecture document, section 7).
+ACCURACY_CHECKS = ("reference", "arcs", "check-law", "check-paths", "check-sdf",
+                   "check-specify")
+
+
+def accuracy_rows(rows: dict[str, str]) -> list[str]:
+    """Keys NAME:CHECK or NAME:CHECK:ITEM whose CHECK is an accuracy check."""
+    found = []
+    for key in rows:
+        fields = key.split(":")
+        if len(fields) >= 2 and fields[1] in ACCURACY_CHECKS:
+            found.append(key)
+    return found
+
+
 def check(build_pending: Path, committed: Path) -> None:
-    """Fail when a row that gridrail wrote is not in the committed list."""
+    """Fail when a row that gridrail wrote is not in the committed list,
+    or when the committed list holds a row on an accuracy check."""
     if not Path(committed).is_file():
         raise GridrailError(f"{committed}: committed pending list not found")
+    accuracy = accuracy_rows(read_rows(committed))
+    if accuracy:
+        raise GridrailError(f"{committed}: rows on accuracy checks may not stand pending: "
+                            + ", ".join(accuracy))
     if not Path(build_pending).is_dir():
         raise GridrailError(f"{build_pending}: no pending rows written; run gridrail lib first")
     files = sorted(Path(build_pending).iterdir())

@@ -210,3 +210,27 @@ def test_pending_without_rows_or_files_fails(tmp_path):
     pending.write(tmp_path / "pending" / "tt", [])
     with pytest.raises(GridrailError, match="no reason"):
         pending.check(tmp_path / "pending", committed)
+
+
+@pytest.mark.parametrize("key", ["gridrail:reference", "gridrail:arcs",
+                                 "gridrail:arcs:sky130_fd_sc_hd__lpflow_isobufsrc_4",
+                                 "*:arcs:*", "gridrail:check-law:lsbuf/A-X/rise",
+                                 "gridrail:check-paths", "gridrail:check-sdf:path1",
+                                 "gridrail:check-specify"])
+def test_pending_row_on_an_accuracy_check_fails(tmp_path, key):
+    committed = tmp_path / "committed"
+    committed.write_text(f"plan:law:check-law  not built yet\n{key}  a miss\n")
+    pending.write(tmp_path / "pending" / "tt", [])
+    with pytest.raises(GridrailError, match="accuracy checks") as raised:
+        pending.check(tmp_path / "pending", committed)
+    assert key in str(raised.value) and "plan:law:check-law" not in str(raised.value)
+
+
+@pytest.mark.parametrize("key", ["plan:law:check-law", "plan:views:check-paths",
+                                 "gridrail:liberty:CELL/tt/present", "gridrail:arcsx",
+                                 "arc:CELL/tt/A-X"])
+def test_pending_row_on_another_check_passes(tmp_path, key):
+    committed = tmp_path / "committed"
+    committed.write_text(f"{key}  reason\n")
+    pending.write(tmp_path / "pending" / "tt", [])
+    pending.check(tmp_path / "pending", committed)
