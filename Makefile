@@ -6,7 +6,7 @@ PYTHON  ?= python3
 VENV    := .venv
 BIN     := $(VENV)/bin
 BUILD   := build
-CORNERS := tt_025C_1v80 tt_025C_1v80_1v20
+CORNERS := tt_025C_1v80 tt_025C_1v80_1v20 tt_025C_1v80_1v20_ka1v40
 JOBS    ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk

@@ -53,6 +53,37 @@ def test_kapwr_drives_the_well_of_the_always_on_buffer():
     assert "trig v(A) val=0.70000 fall=1 targ v(X) val=0.70000 fall=1" in deck.text
 
 
+# All three rails apart, so a well on the wrong rail shows in the deck.
+APART = "tt_025C_1v80_1v20_ka1v40"
+
+
+@pytest.mark.parametrize("name", ["lsbuf_lh_isowell_4", "lsbuf_lh_hl_isowell_tap_1",
+                                  "isobufsrc_4", "inputiso1n_1", "clkbufkapwr_1"])
+def test_each_well_sits_on_its_own_rail_with_every_rail_apart(name):
+    cell = setting(name, APART)
+    rails = sources(arc_deck(cell, cell.cell.arcs[0], "rise", [(0.1224745, 0.0165)], 1).text)
+    assert rails["VPWR"] == "1.8000"
+    if name == "clkbufkapwr_1":
+        assert rails["VPB"] == rails["KAPWR"] == "1.4000"
+    else:
+        assert rails["VPB"] == "1.8000"
+    if "VNB" in rails:
+        assert rails["VNB"] == "0.0000"
+    for rail in ("LOWLVPWR", "VPWRIN"):
+        if rail in rails:
+            assert rails[rail] == "1.2000"
+
+
+def test_load_is_written_in_picofarads():
+    cell = setting("isobufsrc_4", "tt_025C_1v80")
+    text = arc_deck(cell, cell.cell.arcs[0], "rise", [(0.1224745, 0.0112811)], 1).text
+    load = float(re.search(r"^\.param .*\bload=(\S+)", text, re.M)[1])
+    line = re.search(r"^CLOAD X 0 \{load\*(\w+)\}$", text, re.M)
+    scale = {"1p": 1e-12, "1f": 1e-15}[line[1]]
+    assert load * scale == pytest.approx(11.2811e-15, rel=1e-6)
+    assert "alterparam load=0.0112811" in text
+
+
 def test_enable_arc_holds_the_side_pin_and_inverts_the_edge():
     isolation = setting("isobufsrc_4", "tt_025C_1v80")
     sleep = next(arc for arc in isolation.cell.arcs if arc.related == "SLEEP")
