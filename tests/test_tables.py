@@ -258,3 +258,15 @@ def test_capacitance_with_charge_of_the_wrong_sense_fails():
 def test_capacitance_with_no_swing_fails():
     with pytest.raises(GridrailError, match="swing"):
         pin_capacitance(-2.16e-15, "rise", 0.0, "A")
+
+
+def test_refinement_keeps_every_starting_point():
+    # The kit's fourth entry of each axis is an arc's reference point,
+    # so no round may move or drop a starting point.
+    def law(x, y):
+        return {"delay": 0.01 + 50.0 * x ** 4 + 3.0 * (x * y) ** 0.5, "transition": 0.02 + y * y}
+    start_1, start_2 = [0.0, 0.1, 0.3, 0.6, 1.0], [0.001, 0.004, 0.02, 0.1]
+    grid = Grid(index_1=list(start_1), index_2=list(start_2))
+    run_rounds(grid, law)
+    assert grid.added[1] > 0 and grid.added[2] > 0
+    assert set(start_1) <= set(grid.index_1) and set(start_2) <= set(grid.index_2)
