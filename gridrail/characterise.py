@@ -2,6 +2,8 @@
 # characterise.py : rounds of decks for every table of a corner
 # ------------------------------------------------------------------
 
+import functools
+import logging
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,6 +17,10 @@ from gridrail.runner import run_decks
 from gridrail.tables import Grid, finished, judge, pin_capacitance, wanted_points
 
 EDGES = ("rise", "fall")
+
+# The command line hangs its stderr handler on the gridrail logger, so
+# --quiet reaches the rounds without passing through library.write_corner.
+PROGRESS = logging.getLogger(__name__)
 
 
 # ------------------------------------------------------------------
@@ -107,7 +113,9 @@ def run_round(work: list, round_number: int, extra: list, jobs: int, build_dir: 
             setting, arc, edge, grid, points = work[index]
             decks.append(arc_deck(setting, arc, edge, [points[k] for k in waiting[index]],
                                   round_number, retry))
-        outputs = run_decks(decks + (extra if retry == 0 else []), jobs, build_dir)
+        stage = f"round {round_number}" + (f" retry {retry}" if retry else "")
+        outputs = run_decks(decks + (extra if retry == 0 else []), jobs, build_dir,
+                            progress=functools.partial(report_progress, stage))
         if retry == 0:
             extra_rows = outputs[len(decks):]
 
@@ -129,6 +137,23 @@ def run_round(work: list, round_number: int, extra: list, jobs: int, build_dir: 
     raise GridrailError(f"{setting.cell.name} {setting.corner.name} {arc.label} input {edge}: "
                         f"output had not crossed at {points[positions[0]]} (slew ns, load pF) "
                         f"after {RETRIES} retries, each {STRETCH} times longer")
+
+
+def progress_line(stage: str, done: int, total: int, deck, cached: bool) -> str:
+    """Line on a finished deck; cell, corner and table come from its name."""
+    cell, corner, table, *_ = deck.name.split("/")
+    if table == "capacitance":
+        what = "pin capacitance"
+    else:
+        arc, edge = table.rsplit("-", 1)
+        what = f"{arc} input {edge}"
+    source = "cache" if cached else "ngspice"
+    return (f"{stage}, deck {done:{len(str(total))}d} of {total}, "
+            f"{cell} {corner} {what}, {source}")
+
+
+def report_progress(stage: str, done: int, total: int, deck, cached: bool) -> None:
+    PROGRESS.info(progress_line(stage, done, total, deck, cached))
 
 
 def library_units(header, row: dict) -> dict:

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import logging
 import os
 import sys
 from pathlib import Path
@@ -65,34 +66,69 @@ def parser() -> argparse.ArgumentParser:
     top.add_argument("--build", type=Path, default=Path("build"), help="build folder")
     top.add_argument("--cells", type=Path, default=Path("cells"), help="cell descriptions")
     top.add_argument("--cell", action="append", help="one cell by full name (repeatable)")
+    top.add_argument("--quiet", action="store_true", help="no progress lines")
+
+    # A subparser writes its defaults over the values parsed before the
+    # verb, so the verb's --cell keeps a name of its own and neither
+    # option has a default there.
+    after = argparse.ArgumentParser(add_help=False)
+    after.add_argument("--cell", action="append", dest="cell_after", metavar="CELL",
+                       default=argparse.SUPPRESS,
+                       help="one cell by full name (repeatable, adds to --cell before the verb)")
+    after.add_argument("--quiet", action="store_true", default=argparse.SUPPRESS,
+                       help="no progress lines")
     verbs = top.add_subparsers(dest="verb", required=True)
 
-    verbs.add_parser("netlist", help="write build/netlists/CELL.spice").set_defaults(run=do_netlist)
-    verbs.add_parser("check-netlists", help="netgen against the kit CDL").set_defaults(
-        run=do_check_netlists)
+    verbs.add_parser("netlist", parents=[after],
+                     help="write build/netlists/CELL.spice").set_defaults(run=do_netlist)
+    verbs.add_parser("check-netlists", parents=[after],
+                     help="netgen against the kit CDL").set_defaults(run=do_check_netlists)
 
-    lib = verbs.add_parser("lib", help="characterise and write per-cell Liberty")
+    lib = verbs.add_parser("lib", parents=[after], help="characterise and write per-cell Liberty")
     lib.add_argument("--corner", action="append", required=True)
     lib.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     lib.set_defaults(run=do_lib)
 
-    merge = verbs.add_parser("merge", help="merge per-cell Liberty into one library a corner")
+    merge = verbs.add_parser("merge", parents=[after],
+                             help="merge per-cell Liberty into one library a corner")
     merge.add_argument("--corner", action="append", required=True)
     merge.set_defaults(run=do_merge)
 
-    check = verbs.add_parser("check-pending", help="build/pending against signoff/pending")
+    check = verbs.add_parser("check-pending", parents=[after],
+                             help="build/pending against signoff/pending")
     check.add_argument("--committed", type=Path, default=Path("signoff/pending"))
     check.set_defaults(run=do_check_pending)
     return top
 
 
-def main(argv=None) -> int:
+def parse(argv=None) -> argparse.Namespace:
+    """Arguments with the cells named before and after the verb together."""
     arguments = parser().parse_args(argv)
+    names = (arguments.cell or []) + vars(arguments).pop("cell_after", [])
+    arguments.cell = list(dict.fromkeys(names)) or None
+    return arguments
+
+
+def main(argv=None) -> int:
+    arguments = parse(argv)
+
+    # progress lines of the rounds
+    handler = logging.StreamHandler(sys.stderr)
+    handler.setFormatter(logging.Formatter(f"gridrail {arguments.verb}: %(message)s"))
+    handler.setLevel(logging.WARNING if arguments.quiet else logging.INFO)
+    logger = logging.getLogger("gridrail")
+    level  = logger.level
+    logger.addHandler(handler)
+    logger.setLevel(logging.INFO)
+
     try:
         arguments.run(arguments)
     except GridrailError as error:
         print(f"gridrail {arguments.verb}: {error}", file=sys.stderr)
         return 1
+    finally:
+        logger.removeHandler(handler)
+        logger.setLevel(level)
     return 0
 
 

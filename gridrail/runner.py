@@ -376,34 +376,84 @@ def _save_failure(deck, run_text, spiceinit_text, stdout_text, stderr_text, buil
 # Result cache
 # ------------------------------------------------------------------
 
-def _cached(deck, path):
-    """Stored values of a deck, or None when the entry does not fit it."""
-    if not path.is_file():
-        return None
-    try:
-        values = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise GridrailError(f"cache entry {path} of deck {deck.name} is unreadable: {error}")
+ENTRY_FIELDS = ("key", "digest", "rows")
 
-    # shape of the entry
-    if not isinstance(values, list) or len(values) != deck.points:
-        return None
-    for point in values:
+
+def rows_digest(rows):
+    # The digest is over a fresh canonical text of the parsed rows, not the
+    # file's bytes; Python's float repr round-trips, so equal rows give equal text.
+    text = json.dumps(rows, sort_keys=True, separators=(",", ":"))
+    return hashlib.sha256(text.encode("utf-8")).hexdigest()
+
+
+def _bad_entry(deck, path, reason):
+    return GridrailError(f"cache entry {path} of deck {deck.name} {reason}. "
+                         "Remove the entry to run the deck again")
+
+
+def _misfit(deck, rows):
+    """Why stored rows do not fit a deck, or None when they do."""
+    if not isinstance(rows, list):
+        return "holds rows that are not a list"
+    if len(rows) != deck.points:
+        return f"holds {len(rows)} points, {deck.points} expected"
+
+    for number, point in enumerate(rows):
         if not isinstance(point, dict) or set(point) != set(deck.measures):
-            return None
+            names = sorted(point) if isinstance(point, dict) else point
+            return (f"holds {names!r} at point {number} where the deck measures "
+                    f"{sorted(deck.measures)}")
         for name, value in point.items():
             if value is None and name in deck.may_fail:
                 continue
             if not (isinstance(value, float) and math.isfinite(value)):
-                return None
-    return values
+                return f"holds {value!r} for {name} at point {number}, not a finite number"
+    return None
 
 
-def _store(path, values):
+def _cached(deck, path):
+    """Stored rows of a deck, or None when it has no entry."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        return None
+    except OSError as error:
+        raise _bad_entry(deck, path, f"cannot be read ({error})") from None
+
+    # fields of the entry
+    try:
+        entry = json.loads(text)
+    except ValueError as error:
+        raise _bad_entry(deck, path, f"is not whole JSON ({error})") from None
+    if not isinstance(entry, dict):
+        raise _bad_entry(deck, path, f"holds a JSON {type(entry).__name__}, not an object "
+                                     f"of {', '.join(ENTRY_FIELDS)}")
+    missing = [name for name in ENTRY_FIELDS if name not in entry]
+    if missing:
+        raise _bad_entry(deck, path, f"lacks {', '.join(missing)}")
+    unknown = sorted(set(entry) - set(ENTRY_FIELDS))
+    if unknown:
+        raise _bad_entry(deck, path, f"holds unknown fields {', '.join(unknown)}")
+
+    # own key and digest
+    if entry["key"] != path.stem:
+        raise _bad_entry(deck, path, f"holds key {entry['key']!r}, not the key of its file name")
+    if entry["digest"] != rows_digest(entry["rows"]):
+        raise _bad_entry(deck, path, "holds rows that do not match its digest")
+
+    # rows against the deck
+    reason = _misfit(deck, entry["rows"])
+    if reason:
+        raise _bad_entry(deck, path, reason)
+    return entry["rows"]
+
+
+def _store(path, key, rows):
+    entry = {"key": key, "digest": rows_digest(rows), "rows": rows}
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.stem}.", suffix=".tmp")
     with os.fdopen(handle, "w") as stream:
-        json.dump(values, stream)
+        json.dump(entry, stream)
     os.replace(temporary, path)
 
 
@@ -411,10 +461,12 @@ def _store(path, values):
 # Runs
 # ------------------------------------------------------------------
 
-def run_decks(decks, jobs, build_dir, base_dir=None):
+def run_decks(decks, jobs, build_dir, base_dir=None, progress=None):
     """Values of every deck in deck order, from the cache or from ngspice.
 
-    Relative paths in deck text are taken from base_dir, the current folder by default.
+    Relative paths in deck text are taken from base_dir, the current folder
+    by default. progress(done, total, deck, cached) is called once per deck
+    as it finishes, cache hits first.
     """
     decks = list(decks)
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
@@ -427,6 +479,13 @@ def run_decks(decks, jobs, build_dir, base_dir=None):
     cache_dir      = build_dir / "cache"
     spiceinit_text = _spiceinit_text()
     version        = ngspice_version()
+    done           = 0
+
+    def finished(deck, cached):
+        nonlocal done
+        done += 1
+        if progress is not None:
+            progress(done, len(decks), deck, cached)
 
     # keys and cache hits
     results = [None] * len(decks)
@@ -441,6 +500,7 @@ def run_decks(decks, jobs, build_dir, base_dir=None):
             misses.setdefault(key, []).append(index)
         else:
             results[index] = values
+            finished(deck, True)
     if not misses:
         return results
 
@@ -463,7 +523,11 @@ def run_decks(decks, jobs, build_dir, base_dir=None):
                                        stdout_text, stderr_text, build_dir)
                 raise GridrailError(f"{error} (deck and ngspice output in {folder})") from None
             results[index] = values
-        _store(cache_dir / f"{key}.json", results[misses[key][0]])
+        _store(cache_dir / f"{key}.json", key, results[misses[key][0]])
+
+        # decks of one key share the run
+        for index in misses[key]:
+            finished(decks[index], False)
 
     return results
 

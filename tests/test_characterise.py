@@ -9,10 +9,11 @@ import pytest
 
 from gridrail import kit
 from gridrail.cells import load_cell
-from gridrail.characterise import library_units, settled
+from gridrail.characterise import library_units, progress_line, settled
 from gridrail.corners import parse_corner
 from gridrail.decks import Setting, models_path
 from gridrail.errors import GridrailError
+from gridrail.runner import Deck
 
 ROOT     = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -55,3 +56,16 @@ def test_enable_arc_judges_the_output_edge_not_the_input_edge():
 def test_library_units_are_nanoseconds():
     row = library_units(HEADER, {"delay": 1.5e-10, "transition": 4.0e-11, "final": 1.8})
     assert row == {"delay": pytest.approx(0.15), "transition": pytest.approx(0.04)}
+
+
+@pytest.mark.parametrize("stage, name, done, total, cached, line", [
+    ("round 1",         "CELL/tt_025C_1v80/A-X-rise/round1",                3,  5, False,
+     "round 1, deck 3 of 5, CELL tt_025C_1v80 A-X input rise, ngspice"),
+    ("round 2 retry 1", "CELL/tt_025C_1v80/SLEEP_B-X-fall/round2/retry1",  7, 12, True,
+     "round 2 retry 1, deck  7 of 12, CELL tt_025C_1v80 SLEEP_B-X input fall, cache"),
+    ("round 1",         "CELL/tt_025C_1v80/capacitance",                   12, 12, False,
+     "round 1, deck 12 of 12, CELL tt_025C_1v80 pin capacitance, ngspice"),
+])
+def test_progress_line(stage, name, done, total, cached, line):
+    deck = Deck(name=name, text="progress deck\n.end\n", measures=("delay",), points=1)
+    assert progress_line(stage, done, total, deck, cached) == line

@@ -2,6 +2,7 @@
 # test_runner.py : tests of the ngspice runner, cache and parser
 # ------------------------------------------------------------------
 
+import json
 import math
 import shutil
 
@@ -343,13 +344,137 @@ def test_cache_hit_runs_no_ngspice(tmp_path, monkeypatch):
         run_decks([rc_deck("3p")], jobs=1, build_dir=build)
 
 
-def test_garbled_cache_entry(tmp_path):
-    build = tmp_path / "build"
+def test_progress_once_per_deck(tmp_path):
+    build    = tmp_path / "build"
+    decks    = [rc_deck("1p"), rc_deck("2p"), rc_deck("1p")]
+    finished = []
+
+    def progress(done, total, deck, cached):
+        finished.append((done, total, deck.name, cached))
+
+    # the third deck shares the first one's run
+    run_decks(decks, jobs=2, build_dir=build, progress=progress)
+    assert [(done, total) for done, total, _, _ in finished] == [(1, 3), (2, 3), (3, 3)]
+    assert sorted(name for _, _, name, _ in finished) == sorted(deck.name for deck in decks)
+    assert not any(cached for *_, cached in finished)
+
+    finished.clear()
+    run_decks(decks, jobs=2, build_dir=build, progress=progress)
+    assert finished == [(1, 3, "rc/1p/x-rise", True), (2, 3, "rc/2p/x-rise", True),
+                        (3, 3, "rc/1p/x-rise", True)]
+
+
+# ------------------------------------------------------------------
+# Cache entries
+# ------------------------------------------------------------------
+
+def stored_entry(build):
+    """The one cache entry of a run of rc_deck("1p"), as path and JSON."""
     run_decks([rc_deck("1p")], jobs=1, build_dir=build)
-    (entry,) = (build / "cache").iterdir()
-    entry.write_text('[{"delay": 6.9e-10, ')
-    with pytest.raises(GridrailError, match=r"cache entry .* of deck rc/1p/x-rise is unreadable"):
+    (path,) = (build / "cache").glob("*.json")
+    return path, json.loads(path.read_text())
+
+
+def refused(build, path):
+    """Run the deck again and return the message of the error it must give."""
+    with pytest.raises(GridrailError) as caught:
         run_decks([rc_deck("1p")], jobs=1, build_dir=build)
+    message = str(caught.value)
+    assert f"cache entry {path} of deck rc/1p/x-rise" in message
+    assert "Remove the entry" in message
+    return message
+
+
+def test_cache_entry_round_trip(tmp_path):
+    build       = tmp_path / "build"
+    path, entry = stored_entry(build)
+    assert set(entry) == {"key", "digest", "rows"}
+    assert entry["key"] == path.stem
+    assert entry["digest"] == runner.rows_digest(entry["rows"])
+    assert run_decks([rc_deck("1p")], jobs=1, build_dir=build) == [entry["rows"]]
+
+
+def test_cache_entry_digest_ignores_layout(tmp_path):
+    # a rewritten file of the same rows is the same entry
+    build       = tmp_path / "build"
+    path, entry = stored_entry(build)
+    path.write_text(json.dumps(entry, indent=2))
+    assert run_decks([rc_deck("1p")], jobs=1, build_dir=build) == [entry["rows"]]
+
+
+def test_cache_entry_with_changed_value(tmp_path):
+    build       = tmp_path / "build"
+    path, entry = stored_entry(build)
+    entry["rows"][1]["delay"] *= 1.03
+    path.write_text(json.dumps(entry))
+    assert "do not match its digest" in refused(build, path)
+
+
+def test_cache_entry_with_changed_key(tmp_path):
+    build       = tmp_path / "build"
+    path, entry = stored_entry(build)
+    entry["key"] = entry["key"][:-1] + ("0" if entry["key"][-1] != "0" else "1")
+    path.write_text(json.dumps(entry))
+    assert "not the key of its file name" in refused(build, path)
+
+
+def test_truncated_cache_entry(tmp_path):
+    build   = tmp_path / "build"
+    path, _ = stored_entry(build)
+    text    = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    assert "is not whole JSON" in refused(build, path)
+
+
+@pytest.mark.parametrize("field", ["key", "digest", "rows"])
+def test_cache_entry_missing_field(tmp_path, field):
+    build       = tmp_path / "build"
+    path, entry = stored_entry(build)
+    del entry[field]
+    path.write_text(json.dumps(entry))
+    assert f"lacks {field}" in refused(build, path)
+
+
+@pytest.mark.parametrize("entry_text, reason", [
+    ("[]", "holds a JSON list"),
+    ("",   "is not whole JSON"),
+])
+def test_cache_entry_not_an_object(tmp_path, entry_text, reason):
+    build   = tmp_path / "build"
+    path, _ = stored_entry(build)
+    path.write_text(entry_text)
+    assert reason in refused(build, path)
+
+
+def test_cache_entry_with_unknown_field(tmp_path):
+    build       = tmp_path / "build"
+    path, entry = stored_entry(build)
+    entry["note"] = "hand edit"
+    path.write_text(json.dumps(entry))
+    assert "unknown fields note" in refused(build, path)
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda rows: rows[:1],                          "holds 1 points, 2 expected"),
+    (lambda rows: rows + rows[:1],                   "holds 3 points, 2 expected"),
+    (lambda rows: [rows[0], {"delay": rows[1]["delay"], "slew": rows[1]["tau"]}],
+                                                     "at point 1 where the deck measures"),
+    (lambda rows: [rows[0], {"delay": rows[1]["delay"]}],
+                                                     "at point 1 where the deck measures"),
+    (lambda rows: [rows[0], dict(rows[1], slew=rows[1]["tau"])],
+                                                     "at point 1 where the deck measures"),
+    (lambda rows: [rows[0], {"delay": rows[1]["delay"], "tau": None}],
+                                                     "for tau at point 1, not a finite number"),
+    (lambda rows: {"0": rows[0], "1": rows[1]},      "rows that are not a list"),
+])
+def test_cache_entry_that_does_not_fit_the_deck(tmp_path, change, reason):
+    # rows and digest agree, so only the fit to the deck can refuse them
+    build       = tmp_path / "build"
+    path, entry = stored_entry(build)
+    entry["rows"]   = change(entry["rows"])
+    entry["digest"] = runner.rows_digest(entry["rows"])
+    path.write_text(json.dumps(entry))
+    assert reason in refused(build, path)
 
 
 @pytest.mark.filterwarnings("ignore:.*tasks which were still being processed")

@@ -1,0 +1,178 @@
+# ------------------------------------------------------------------
+# test_command_line.py : progress lines, --cell and --quiet placement
+# ------------------------------------------------------------------
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from gridrail.cli import parse
+
+ROOT   = Path(__file__).resolve().parent.parent
+FAKE   = ROOT / "tests" / "cases" / "fake_ngspice"
+CELL   = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1"
+OTHER  = "sky130_fd_sc_hd__lpflow_inputiso1n_1"
+CORNER = "tt_025C_1v80"
+
+PROGRESS = re.compile(r"^gridrail lib: round (?P<round>\d+)(?: retry (?P<retry>\d+))?, "
+                      r"deck +(?P<done>\d+) of (?P<total>\d+), (?P<cell>\S+) (?P<corner>\S+) "
+                      r"(?P<table>.+), (?P<source>ngspice|cache)$")
+
+
+def gridrail(build: Path, *arguments, mode: str = "") -> subprocess.CompletedProcess:
+    environment = dict(os.environ, PATH=f"{FAKE}{os.pathsep}{os.environ['PATH']}",
+                       GRIDRAIL_FAKE=mode)
+    return subprocess.run([sys.executable, "-m", "gridrail", "--build", str(build), *arguments],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def lib(build: Path, *arguments, mode: str = "") -> subprocess.CompletedProcess:
+    return gridrail(build, *arguments, "--corner", CORNER, "--jobs", "2", mode=mode)
+
+
+def progress_lines(stderr: str) -> list[dict]:
+    """Every stderr line as a progress line; any other line fails the test."""
+    lines = []
+    for line in stderr.splitlines():
+        match = PROGRESS.match(line)
+        assert match, f"not a progress line: {line!r}"
+        lines.append(match.groupdict())
+    return lines
+
+
+def stages(lines: list[dict]) -> dict:
+    found = {}
+    for line in lines:
+        found.setdefault((int(line["round"]), int(line["retry"] or 0)), []).append(line)
+    return found
+
+
+@pytest.fixture
+def build(tmp_path):
+    assert gridrail(tmp_path, "--cell", CELL, "netlist").returncode == 0
+    return tmp_path
+
+
+# ------------------------------------------------------------------
+# Progress lines
+# ------------------------------------------------------------------
+
+def test_progress_line_per_finished_deck(build):
+    result = lib(build, "--cell", CELL, "lib")
+    assert result.returncode == 0, result.stderr
+    lines = progress_lines(result.stderr)
+
+    # each stage counts its decks from one to its total
+    for stage in stages(lines).values():
+        total = int(stage[0]["total"])
+        assert [int(line["done"]) for line in stage] == list(range(1, total + 1))
+        assert {int(line["total"]) for line in stage} == {total}
+
+    # round 1 runs both input edges of A-X and the pin capacitance
+    first = stages(lines)[(1, 0)]
+    assert sorted(line["table"] for line in first) == ["A-X input fall", "A-X input rise",
+                                                       "pin capacitance"]
+    assert {(line["cell"], line["corner"]) for line in lines} == {(CELL, CORNER)}
+    assert {line["source"] for line in lines} == {"ngspice"}
+
+    # a second run takes every deck from the cache
+    again = lib(build, "--cell", CELL, "lib")
+    assert again.returncode == 0, again.stderr
+    repeated = progress_lines(again.stderr)
+    assert len(repeated) == len(lines)
+    assert {line["source"] for line in repeated} == {"cache"}
+
+
+def test_progress_line_names_the_retry(build):
+    result = lib(build, "--cell", CELL, "lib", mode="slow")
+    assert result.returncode == 0, result.stderr
+    retries = stages(progress_lines(result.stderr))[(1, 1)]
+    assert sorted(line["table"] for line in retries) == ["A-X input fall", "A-X input rise"]
+    assert [line["done"] for line in retries] == ["1", "2"]
+
+
+@pytest.mark.parametrize("place", ["before", "after"])
+def test_quiet_removes_the_progress_lines(build, place):
+    quiet  = ["--quiet", "lib"] if place == "before" else ["lib", "--quiet"]
+    result = lib(build, "--cell", CELL, *quiet)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert (build / "cells" / CORNER / f"{CELL}.lib").is_file()
+
+
+def test_quiet_keeps_the_error(build):
+    # joblib may warn on stderr as well when the pool is left early
+    result = lib(build, "--cell", CELL, "lib", "--quiet", mode="exit")
+    assert result.returncode == 1
+    (line,) = [line for line in result.stderr.splitlines() if line.startswith("gridrail lib: ")]
+    assert f"{CELL}/{CORNER}/" in line and "exited with status 3" in line
+    assert not PROGRESS.match(line)
+
+
+def test_edited_cache_entry_stops_lib(build):
+    assert lib(build, "--cell", CELL, "lib").returncode == 0
+
+    # a delay 3% off, still valid JSON
+    entries = {path: json.loads(path.read_text()) for path in (build / "cache").glob("*.json")}
+    path    = min(path for path, entry in entries.items() if "delay" in entry["rows"][0])
+    entry   = entries[path]
+    entry["rows"][0]["delay"] *= 1.03
+    path.write_text(json.dumps(entry))
+
+    result = lib(build, "--cell", CELL, "lib")
+    assert result.returncode == 1
+    assert f"cache entry {path} of deck {CELL}/{CORNER}/" in result.stderr
+    assert "Remove the entry" in result.stderr
+
+
+# ------------------------------------------------------------------
+# Options before and after the verb
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("argv, cells, quiet", [
+    (["--cell", CELL, "lib"],                           [CELL],        False),
+    (["lib", "--cell", CELL],                           [CELL],        False),
+    (["--cell", CELL, "lib", "--cell", OTHER],          [CELL, OTHER], False),
+    (["--cell", OTHER, "lib", "--cell", CELL],          [OTHER, CELL], False),
+    (["lib", "--cell", CELL, "--cell", OTHER],          [CELL, OTHER], False),
+    (["--cell", CELL, "lib", "--cell", CELL],           [CELL],        False),
+    (["lib"],                                           None,          False),
+    (["--quiet", "lib"],                                None,          True),
+    (["lib", "--quiet"],                                None,          True),
+    (["--quiet", "lib", "--quiet"],                     None,          True),
+])
+def test_options_before_and_after_the_verb(argv, cells, quiet):
+    arguments = parse(argv + ["--corner", CORNER])
+    assert arguments.cell == cells
+    assert arguments.quiet is quiet
+    assert arguments.corner == [CORNER]
+
+
+@pytest.mark.parametrize("argv", [["lib", "--corner", CORNER, "--cell"],
+                                  ["--cell", "lib", "--corner", CORNER]])
+def test_cell_without_a_name_fails(argv):
+    with pytest.raises(SystemExit) as caught:
+        parse(argv)
+    assert caught.value.code == 2
+
+
+def written_netlists(build: Path) -> list[str]:
+    return sorted(path.stem for path in (build / "netlists").glob("*.spice"))
+
+
+def test_cell_before_and_after_the_verb_pick_the_same_cells(tmp_path):
+    before = gridrail(tmp_path / "before", "--cell", OTHER, "netlist")
+    after  = gridrail(tmp_path / "after", "netlist", "--cell", OTHER)
+    assert before.returncode == 0 and after.returncode == 0, before.stderr + after.stderr
+    assert written_netlists(tmp_path / "before") == written_netlists(tmp_path / "after") == [OTHER]
+
+
+def test_cell_before_and_after_the_verb_add_up(tmp_path):
+    result = gridrail(tmp_path, "--cell", CELL, "netlist", "--cell", OTHER)
+    assert result.returncode == 0, result.stderr
+    assert written_netlists(tmp_path) == sorted([CELL, OTHER])

@@ -45,13 +45,15 @@ Each product has a make target.
 
 The CI corners are tt_025C_1v80 and tt_025C_1v80_1v20. A corner name gives the process, the temperature and VPWR, then VIN for LOWLVPWR and VPWRIN where it differs from VPWR, then KAPWR after `ka` where it differs from VPWR. So tt_025C_1v80_1v20 has LOWLVPWR and VPWRIN at 1.20 V and VPWR and KAPWR at 1.80 V, and tt_025C_1v80_1v20_ka1v20 has KAPWR at 1.20 V too.
 
+While `gridrail lib` runs, each finished deck prints one line on stderr with its round and retry, its count in the round, its cell, corner, arc and input edge, and whether ngspice or the cache gave it, and `--quiet` silences these lines but not errors. Both `--quiet` and `--cell` may stand before or after the verb, and cells named in both places add up.
+
 ## 4. Method
 
 Decks are the jinja2 templates in templates/decks. One deck runs every point of a table in one ngspice process, so the model library loads once per table. Delay runs from the input's 50% of its own rail to the output's 50% of its own rail. Transition is the 20% to 80% time divided by slew_derate_from_library. The input edge is the library's driver waveform named ramp. Thresholds, units and the waveform come from the header of the kit's shipped Liberty of the same process at the nearest voltage, and the grids start from the same file's index_1 and index_2 of the cell and arc. No table value of a shipped Liberty is read.
 
 A table's grid gains the midpoint of an interval where bilinear interpolation misses a direct run by more than half of the bound of section 7 (5% or 2 ps, the larger). Each axis gains at most three points. build/reports/CORNER/tables.csv gives every table's size and the points it gained.
 
-Runs are cached in build/cache under the SHA-256 of the deck, with the path of each included file replaced by the key of that file, and with the .spiceinit and the ngspice version string. A failed measure, a garbled output or an ngspice error stops gridrail with a message that names the deck, and saves the deck and its output under build/failed.
+Runs are cached in build/cache under the SHA-256 of the deck, with the path of each included file replaced by the key of that file, and with the .spiceinit and the ngspice version string. Each entry holds its own key and a SHA-256 digest of its rows. An entry whose key or digest disagrees, that is cut short or lacks a field, or whose rows do not fit the deck stops gridrail with a message that names the entry and the deck. A failed measure, a garbled output or an ngspice error stops gridrail with a message that names the deck, and saves the deck and its output under build/failed.
 
 ## 5. Layout
 
