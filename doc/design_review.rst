@@ -166,3 +166,96 @@ bilinear interpolation.
 A second ngspice deck, written apart from the templates with a straight ramp
 and KAPWR and VPB at 1.20 V, gave 0.3956 ns for the rising delay at the same
 point.
+
+3. Findings on the law, the results store and the views
+=======================================================
+
+A later review of the plan's law, results store and views gave findings 11
+to 17, numbered as in the plan's own review record. The table below gives
+each in the project's words, with the test or run that covers it, or the
+pending row of a part not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - 11
+     - The study's prediction of the five-stage chain, with only K fitted
+       to each device, missed sky130's chain by 15% for tPHL and 5% to 7%
+       for tPLH between 2.00 and 1.50 V, since each stage's input edge is
+       driven by the other device. Held to 5%, the chain law would have no
+       range.
+     - high
+     - Not built yet. The chain's gated laws fit K, Vth and alpha to its
+       own sweep, and the study's prediction is reported point by point
+       with the measured reason, not gated.
+     - signoff/pending rows plan:law:inverter-chain and plan:law:check-law.
+   * - 12
+     - Yosys's abc stopped with an assertion in Scl_LibertyScanTable on
+       every written library, because refined tables of 9 by 7 or 10 by 10
+       kept the 7 by 7 delay_template.
+     - high
+     - The Liberty writer emits one lu_table_template per table shape,
+       named as the kit names its own (del_1_9_7), and the merge takes the
+       union of the cells' templates. check-map runs abc on every written
+       library.
+     - CHECKMAP_TESTS; ``make check-map`` on the three CI corners in
+       ``make test``.
+   * - 13
+     - The reference point was the middle of each refined table, so the two
+       edges of isobufsrc_4's SLEEP to X arc were taken at different loads,
+       about 41% apart in delay, and an even-length axis had no middle.
+     - high
+     - The reference point is the fourth entry of the kit's index_1 and
+       index_2. Refinement only inserts points, so that entry stays a grid
+       point of every table. The law and the views that read it are not
+       built yet.
+     - tests/test_tables.py::test_refinement_keeps_every_starting_point;
+       signoff/pending rows plan:law:per-arc and plan:views:specify.
+   * - 14
+     - The views read results while left-out parts stood only in
+       build/pending, so a listed miss either failed check-specify or
+       shipped a delay that missed its bound.
+     - medium
+     - Not built yet. The results will carry each part's verdict, and every
+       writer will read it.
+     - signoff/pending rows plan:views:sdf and plan:views:specify.
+   * - 15
+     - At VIN 0.90 V the level shifter's first deck failed, so no Liberty was
+       written for the three cells that do not use VIN, and between 1.00
+       and 1.15 V a library was written below the shifter's
+       input_voltage_range without a word.
+     - medium
+     - Each cell declares the range of every power rail in its description
+       (1.20 V to 2.10 V, the kit's input_voltage_range of its shifters),
+       and the shifters' range attributes must equal it. A cell outside a
+       range is left out with its present row before any deck runs, and a
+       corner with no cell inside its ranges stops with an error. Inside the
+       ranges a failed deck stays a failure.
+     - tests/test_cells.py::test_rail_range_just_inside_and_just_past_each_end;
+       tests/test_lib_failures.py::test_cells_out_of_range_are_left_out_before_any_deck
+       and ::test_corner_with_every_cell_out_of_range_stops_before_any_deck.
+   * - 16
+     - abc prints "The network is combinational" and a warning on the kit's
+       multi-output cells on every run, so a check-map that failed on any
+       warning could not pass, while one that ignored abc would hide real
+       faults.
+     - medium
+     - Yosys's own warnings fail, exactly those two abc texts are allowed,
+       and an assertion, a non-zero status or a missing ABC RESULTS line
+       fails. The kit's other lpflow cells are dont_use.
+     - CHECKMAP_LOG_TESTS
+   * - 17
+     - A growth floor sits where a training residual first passed half the
+       bound, so a rerun that moves a delay by 0.1% could raise the floor
+       and fail CI with the accuracy unchanged.
+     - low
+     - Not built yet. check-law will refit down to the required or committed
+       floor and judge the held-out points there, with the growth floor
+       reported beside it.
+     - signoff/pending row plan:law:check-law.

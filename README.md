@@ -43,7 +43,9 @@ Each product has a make target.
 | `make check-netlists` | netgen against the kit CDL, reports in build/netgen |
 | `make check-pending` | build/pending against signoff/pending |
 
-The CI corners are tt_025C_1v80 and tt_025C_1v80_1v20. A corner name gives the process, the temperature and VPWR, then VIN for LOWLVPWR and VPWRIN where it differs from VPWR, then KAPWR after `ka` where it differs from VPWR. So tt_025C_1v80_1v20 has LOWLVPWR and VPWRIN at 1.20 V and VPWR and KAPWR at 1.80 V, and tt_025C_1v80_1v20_ka1v20 has KAPWR at 1.20 V too.
+The CI corners are tt_025C_1v80, tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40. A corner name gives the process, the temperature and VPWR, then VIN for LOWLVPWR and VPWRIN where it differs from VPWR, then KAPWR after `ka` where it differs from VPWR. So tt_025C_1v80_1v20 has LOWLVPWR and VPWRIN at 1.20 V and VPWR and KAPWR at 1.80 V, and tt_025C_1v80_1v20_ka1v40 has KAPWR at 1.40 V, so that all three rails differ and a well or source on the wrong rail shows.
+
+Each cell description declares the range of every power rail it has, from 1.20 V to 2.10 V for the five cells, the kit's input_voltage_range of its shifters. The low-to-high shifter also needs VIN no higher than VPWR. A cell outside its ranges is left out of the corner with a present row in build/pending before any deck runs, and a corner with no cell inside its ranges stops with an error. A temperature outside the models' -40 C to 125 C is marked as extrapolated in the Liberty header and on stderr.
 
 While `gridrail lib` runs, each finished deck prints one line on stderr with its round and retry, its count in the round, its cell, corner, arc and input edge, and whether ngspice or the cache gave it, and `--quiet` silences these lines but not errors. Both `--quiet` and `--cell` may stand before or after the verb, and cells named in both places add up.
 
@@ -51,7 +53,7 @@ While `gridrail lib` runs, each finished deck prints one line on stderr with its
 
 Decks are the jinja2 templates in templates/decks. One deck runs every point of a table in one ngspice process, so the model library loads once per table. Delay runs from the input's 50% of its own rail to the output's 50% of its own rail. Transition is the 20% to 80% time divided by slew_derate_from_library. The input edge is the library's driver waveform named ramp. Thresholds, units and the waveform come from the header of the kit's shipped Liberty of the same process at the nearest voltage, and the grids start from the same file's index_1 and index_2 of the cell and arc. No table value of a shipped Liberty is read.
 
-A table's grid gains the midpoint of an interval where bilinear interpolation misses a direct run by more than half of the bound of section 7 (5% or 2 ps, the larger). Each axis gains at most three points. build/reports/CORNER/tables.csv gives every table's size and the points it gained.
+A table's grid is judged between its points by direct runs at the midpoint of every interval, on each grid line of the other axis, and at the centre of every cell. Where bilinear interpolation misses such a run by more than half of the bound of section 7 (5% or 2 ps, the larger), the grid gains points. A midpoint splits its own interval. A centre splits the axis whose split brings its point within half the bound, judged from the midpoints of its cell, and both axes where neither alone does. Each axis gains at most three points. build/reports/CORNER/tables.csv gives every table's size, the points it gained and the worst midpoint and centre of the final grid as shares of the bound.
 
 Runs are cached in build/cache under the SHA-256 of the deck, with the path of each included file replaced by the key of that file, and with the .spiceinit and the ngspice version string. Each entry holds its own key and a SHA-256 digest of its rows. An entry whose key or digest disagrees, that is cut short or lacks a field, or whose rows do not fit the deck stops gridrail with a message that names the entry and the deck. A failed measure, a garbled output or an ngspice error stops gridrail with a message that names the deck, and saves the deck and its output under build/failed.
 
