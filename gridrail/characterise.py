@@ -8,9 +8,10 @@ from pathlib import Path
 from gridrail import kit
 from gridrail.cells import Arc, Cell
 from gridrail.corners import Corner
-from gridrail.decks import (RETRIES, STRETCH, Setting, arc_deck, capacitance_deck, models_path,
+from gridrail.decks import (RETRIES, STRETCH, Setting, arc_deck, capacitance_deck,
                             output_edge, output_target, unit_seconds)
 from gridrail.errors import GridrailError
+from gridrail.models import model_block
 from gridrail.runner import run_decks
 from gridrail.tables import Grid, finished, judge, pin_capacitance, wanted_points
 
@@ -66,7 +67,7 @@ def setting_for(cell: Cell, corner: Corner, pdk_root: Path, net_dir: Path):
     if not netlist.is_file():
         raise GridrailError(f"{netlist}: no netlist; run the netlist stage first")
     setting = Setting(cell=cell, corner=corner, header=header, netlist=netlist.resolve(),
-                      models=models_path(pdk_root))
+                      models=model_block(pdk_root, corner.process))
     return setting, path
 
 

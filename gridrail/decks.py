@@ -10,6 +10,7 @@ import jinja2
 from gridrail.cells import Arc, Cell
 from gridrail.corners import Corner
 from gridrail.errors import GridrailError
+from gridrail.models import ModelBlock
 from gridrail.runner import Deck
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates" / "decks"
@@ -44,14 +45,7 @@ class Setting:
     corner:  Corner
     header:  object
     netlist: Path
-    models:  Path
-
-
-def models_path(pdk_root: Path) -> Path:
-    path = Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise GridrailError(f"{path}: kit model library not found")
-    return path
+    models:  ModelBlock
 
 
 def unit_seconds(time_unit: str) -> float:
@@ -107,7 +101,7 @@ def _title(setting: Setting, what: str) -> str:
 
 def _common(setting: Setting, output: str, inputs: list[dict]) -> dict:
     return {
-        "models":  setting.models,
+        "models":  setting.models.lines,
         "netlist": setting.netlist,
         "corner":  setting.corner,
         "rails":   _rails(setting),

@@ -11,15 +11,16 @@ from gridrail import kit
 from gridrail.cells import load_cell
 from gridrail.characterise import library_units, settled
 from gridrail.corners import parse_corner
-from gridrail.decks import Setting, models_path
+from gridrail.decks import Setting
 from gridrail.errors import GridrailError
+from gridrail.models import model_block
 
 ROOT     = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 HEADER   = kit.read_header(kit.select_liberty("sky130A", "tt", 25.0, 1.8, PDK_ROOT))
 SETTING  = Setting(cell=load_cell(ROOT / "cells" / "sky130_fd_sc_hd__lpflow_isobufsrc_4.toml"),
                    corner=parse_corner("tt_025C_1v80"), header=HEADER,
-                   netlist=Path("/nowhere/cell.spice"), models=models_path(PDK_ROOT))
+                   netlist=Path("/nowhere/cell.spice"), models=model_block(PDK_ROOT, "tt"))
 DATA     = SETTING.cell.arcs[0]
 
 

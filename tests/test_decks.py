@@ -11,8 +11,9 @@ import pytest
 from gridrail import kit
 from gridrail.cells import load_cell
 from gridrail.corners import parse_corner
-from gridrail.decks import Setting, arc_deck, capacitance_deck, edge_times, models_path, unit_seconds
+from gridrail.decks import Setting, arc_deck, capacitance_deck, edge_times, unit_seconds
 from gridrail.errors import GridrailError
+from gridrail.models import model_block
 
 ROOT     = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -20,9 +21,10 @@ HEADER   = kit.read_header(kit.select_liberty("sky130A", "tt", 25.0, 1.8, PDK_RO
 
 
 def setting(name: str, corner: str) -> Setting:
+    corner = parse_corner(corner)
     return Setting(cell=load_cell(ROOT / "cells" / f"sky130_fd_sc_hd__lpflow_{name}.toml"),
-                   corner=parse_corner(corner), header=HEADER,
-                   netlist=Path("/nowhere/cell.spice"), models=models_path(PDK_ROOT))
+                   corner=corner, header=HEADER, netlist=Path("/nowhere/cell.spice"),
+                   models=model_block(PDK_ROOT, corner.process))
 
 
 def sources(text: str) -> dict[str, str]:
@@ -41,6 +43,19 @@ def test_each_rail_has_its_own_source_at_the_corner_value():
     assert "trig v(A) val=0.60000 rise=1 targ v(X) val=0.90000 rise=1" in deck.text
     assert "trig v(X) val=0.36000 rise=1 targ v(X) val=1.44000 rise=1" in deck.text
     assert ".param A_v0=0.0000 A_v1=1.2000" in deck.text
+
+
+def test_deck_loads_the_model_block_after_its_title():
+    buffer = setting("clkbufkapwr_1", "ss_100C_1v60")
+    deck = arc_deck(buffer, buffer.cell.arcs[0], "rise", [(0.1224745, 0.0165)], 1)
+    lines = deck.text.splitlines()
+    assert lines[0].startswith("* gridrail sky130_fd_sc_hd__lpflow_clkbufkapwr_1 ")
+    assert not any(line.lower().startswith(".lib") for line in lines)
+
+    # the block's lines in order, ahead of the netlist
+    start = lines.index(buffer.models.lines[0])
+    assert tuple(lines[start:start + len(buffer.models.lines)]) == buffer.models.lines
+    assert lines[start + len(buffer.models.lines)] == '.include "/nowhere/cell.spice"'
 
 
 def test_kapwr_drives_the_well_of_the_always_on_buffer():

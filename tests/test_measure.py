@@ -11,7 +11,8 @@ from gridrail import kit
 from gridrail.cells import load_cell
 from gridrail.characterise import library_units
 from gridrail.corners import parse_corner
-from gridrail.decks import Setting, arc_deck, capacitance_deck, models_path
+from gridrail.decks import Setting, arc_deck, capacitance_deck
+from gridrail.models import model_block
 from gridrail.runner import run_decks
 from gridrail.tables import pin_capacitance
 
@@ -30,7 +31,7 @@ def setting(name: str, corner: str = "tt_025C_1v80") -> Setting:
     return Setting(cell=load_cell(CASES / "cells" / f"{name}.toml"), corner=corner,
                    header=kit.read_header(path),
                    netlist=(CASES / "netlists" / f"{name}.spice").resolve(),
-                   models=models_path(PDK_ROOT))
+                   models=model_block(PDK_ROOT, corner.process))
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,10 @@
-{#- Shared body of every cell deck: models, netlist, rails, inputs, load. -#}
-.lib "{{ models }}" {{ corner.process }}
+{#- ------------------------------------------------------------------
+    circuit.sp.j2 : shared body of every cell deck
+    ------------------------------------------------------------------ -#}
+* device models of kit section {{ corner.process }}
+{% for line in models -%}
+{{ line }}
+{% endfor -%}
 .include "{{ netlist }}"
 .temp {{ corner.temperature }}
 
