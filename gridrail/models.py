@@ -31,9 +31,7 @@ PARAM         = re.compile(r"^\s*\.param\b", re.IGNORECASE)
 @dataclass(frozen=True)
 class ModelBlock:
     """Deck lines that load the device models of one process."""
-    library: Path
-    process: str
-    lines:   tuple[str, ...]
+    lines: tuple[str, ...]
 
 
 def library_path(pdk_root: Path) -> Path:
@@ -141,4 +139,4 @@ def read_block(library: Path, process: str) -> ModelBlock:
             raise GridrailError(f"{where}: {wanted} included {len(paths)} times ({listed})")
         if not paths[0].is_file():
             raise GridrailError(f"{where}: included file {paths[0]} does not exist")
-    return ModelBlock(library=library, process=process, lines=tuple(lines))
+    return ModelBlock(lines=tuple(lines))

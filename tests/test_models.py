@@ -196,8 +196,7 @@ def both_runs(tmp_path_factory):
         corner = parse_corner(name)
         header = kit.read_header(kit.select_liberty("sky130A", corner.process, corner.temperature,
                                                     corner.vpwr, PDK_ROOT))
-        whole = ModelBlock(library=library, process=corner.process,
-                           lines=(f'.lib "{library}" {corner.process}',))
+        whole  = ModelBlock(lines=(f'.lib "{library}" {corner.process}',))
         for cell in CELLS:
             setting = Setting(cell=cell, corner=corner, header=header,
                               netlist=folder / "netlists" / f"{cell.name}.spice",
