@@ -122,6 +122,35 @@ def cell_context(result: CellResult) -> dict:
 
 
 # ------------------------------------------------------------------
+# Table templates
+# ------------------------------------------------------------------
+
+# abc asserts when a table's index length differs from its template's,
+# so every table shape gets a template of its own, named as the kit
+# names del_1_7_7: rows of input slew, then columns of load.
+TEMPLATE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+
+
+def template_name(rows: int, columns: int) -> str:
+    return f"del_1_{rows}_{columns}"
+
+
+def table_template(table: dict) -> str:
+    return template_name(len(table["index_1"]), len(table["index_2"]))
+
+
+def table_shapes(cells: list[dict]) -> list[tuple[int, int]]:
+    """Rows and columns of every table shape in the cells, smallest first."""
+    shapes = {(len(table["index_1"]), len(table["index_2"]))
+              for cell in cells for pin in cell["outputs"]
+              for timing in pin["timings"] for table in timing["tables"]}
+    return sorted(shapes)
+
+
+_environment.filters["template"] = table_template
+
+
+# ------------------------------------------------------------------
 # Library
 # ------------------------------------------------------------------
 
@@ -141,6 +170,9 @@ def render(results: list[CellResult], corner: Corner, header, header_file: str) 
         "thresholds":  [(name, getattr(header, name)) for name in THRESHOLDS],
         "voltages":    voltages,
         "waveform":    header.driver_waveform,
+        "variables":   TEMPLATE_VARIABLES,
+        "templates":   [(template_name(rows, columns), rows, columns)
+                        for rows, columns in table_shapes(cells)],
         "cells":       cells,
     }
     return _environment.get_template("library.lib.j2").render(context)

@@ -2,6 +2,7 @@
 # library.py : per-cell Liberty files and the corner library
 # ------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 from gridrail import liberty, pending
@@ -12,6 +13,11 @@ from gridrail.errors import GridrailError
 from gridrail.tables import BOUND_NS, BOUND_PCT
 
 CELL_MARK = "    cell ("
+
+# A template group as the library template writes it, one level deep.
+TEMPLATE_GROUP = re.compile(r'^    lu_table_template \("(?P<name>[^"]+)"\) \{\n'
+                            r'(?:        [^\n]*\n)*?    \}\n', re.MULTILINE)
+TEMPLATE_MARK  = "\0"
 
 REPORT_COLUMNS = ("cell", "arc", "output_edge", "rows", "columns", "added_rows",
                   "added_columns", "worst_midpoint_share_of_bound")
@@ -105,21 +111,60 @@ def split_library(text: str, path: Path) -> tuple[str, str]:
     return text[:start + 1], text[start + 1:end]
 
 
+def _natural(name: str) -> list:
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def split_templates(header: str, path: Path) -> tuple[str, dict[str, str]]:
+    """Header with its lu_table_template groups taken out, and those groups by name.
+
+    The groups leave one mark where the first of them stood.
+    """
+    groups = {}
+    for match in TEMPLATE_GROUP.finditer(header):
+        name = match["name"]
+        if groups.get(name, match.group()) != match.group():
+            raise GridrailError(f"{path}: lu_table_template {name} is given twice, unlike")
+        groups[name] = match.group()
+    if not groups:
+        raise GridrailError(f"{path}: no lu_table_template in the library header")
+    marked = TEMPLATE_GROUP.sub(TEMPLATE_MARK, header)
+    first = marked.index(TEMPLATE_MARK) + 1
+    return marked[:first] + marked[first:].replace(TEMPLATE_MARK, ""), groups
+
+
 def merge_corner(corner: Corner, build: Path) -> Path:
-    """One library of a corner from its per-cell files, which must share a header."""
+    """One library of a corner from its per-cell files.
+
+    The files must share their header but for the lu_table_template
+    groups, which merge as a union; one name must have one body.
+    """
     paths = sorted(cell_folder(build, corner).glob("*.lib"))
     if not paths:
         raise GridrailError(f"{cell_folder(build, corner)}: no per-cell Liberty to merge")
-    header, bodies = None, []
+    header, templates, owners, bodies = None, {}, {}, []
     for path in paths:
         this_header, body = split_library(path.read_text(), path)
+        this_header, groups = split_templates(this_header, path)
+
+        # header without templates
         if header is None:
             header = this_header
         elif this_header != header:
             raise GridrailError(f"{path}: header differs from {paths[0].name}; "
                                 "files of one corner must share it")
+
+        # union of templates
+        for name, text in groups.items():
+            if name in templates and templates[name] != text:
+                raise GridrailError(f"{path}: lu_table_template {name} differs from the one "
+                                    f"in {owners[name].name}")
+            templates.setdefault(name, text)
+            owners.setdefault(name, path)
         bodies.append(body)
+
+    union = "".join(templates[name] for name in sorted(templates, key=_natural))
     target = library_path(build, corner)
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(header + "".join(bodies) + "}\n")
+    target.write_text(header.replace(TEMPLATE_MARK, union) + "".join(bodies) + "}\n")
     return target

@@ -26,9 +26,9 @@ def cell(name: str):
     return load_cell(ROOT / "cells" / f"sky130_fd_sc_hd__lpflow_{name}.toml")
 
 
-def grid(offset: float) -> Grid:
-    """A 2 x 3 table whose entries all differ; delay = offset + slew + 10 load."""
-    index_1, index_2 = [0.01, 0.5], [0.001, 0.01, 0.1]
+def grid(offset: float, index_1=(0.01, 0.5)) -> Grid:
+    """A table of 3 loads whose entries all differ; delay = offset + slew + 10 load."""
+    index_1, index_2 = list(index_1), [0.001, 0.01, 0.1]
     result = Grid(index_1=index_1, index_2=index_2)
     for x in index_1:
         for y in index_2:
@@ -37,10 +37,12 @@ def grid(offset: float) -> Grid:
     return result
 
 
-def result_of(cell_, corner: str, dropped: str | None = None) -> CellResult:
+def result_of(cell_, corner: str, dropped: str | None = None,
+              rise_slews=(0.01, 0.5)) -> CellResult:
     result = CellResult(cell=cell_, corner=parse_corner(corner), header=HEADER, area=12.5)
     for number, arc in enumerate(cell_.arcs):
-        arc_result = ArcResult(arc=arc, grids={"rise": grid(0.1 + number), "fall": grid(0.2 + number)})
+        arc_result = ArcResult(arc=arc, grids={"rise": grid(0.1 + number, rise_slews),
+                                               "fall": grid(0.2 + number)})
         if arc.related == dropped:
             arc_result.grids["rise"].misses.append(Miss(1, 0.01, 0.5, "delay", 0.01, 0.005, (0.255, 0.001)))
         result.arcs.append(arc_result)
@@ -142,15 +144,49 @@ def test_arc_that_misses_is_left_out():
     assert related == ["A"]
 
 
+def templates_of(library) -> dict[str, tuple[int, int]]:
+    shapes = {}
+    for template in library.get_groups("lu_table_template"):
+        sizes = tuple(len(template.get_array(key)[0]) for key in ("index_1", "index_2"))
+        shapes[strip(template.args[0])] = sizes
+    return shapes
+
+
+def assert_tables_fit_templates(library) -> set[str]:
+    """Every table's index sizes equal its template's; return the templates used."""
+    shapes = templates_of(library)
+    used = set()
+    for cell_group in library.get_groups("cell"):
+        for pin in cell_group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for table in timing.groups:
+                    name = strip(table.args[0])
+                    sizes = tuple(len(table.get_array(key)[0]) for key in ("index_1", "index_2"))
+                    assert shapes[name] == sizes, f"{table.group_name} of {name}"
+                    used.add(name)
+    return used
+
+
+def test_each_table_shape_has_its_template():
+    # The first arc's rising tables have 3 slews, every other table 2.
+    _, library = parsed([result_of(cell("isobufsrc_4"), "tt_025C_1v80",
+                                   rise_slews=(0.01, 0.1, 0.5))], "tt_025C_1v80")
+    assert assert_tables_fit_templates(library) == {"del_1_2_3", "del_1_3_3"}
+    assert set(templates_of(library)) == {"del_1_2_3", "del_1_3_3", "driver_waveform_template"}
+    template = group(library, "lu_table_template", "del_1_3_3")
+    assert strip(template["variable_1"]) == "input_net_transition"
+    assert strip(template["variable_2"]) == "total_output_net_capacitance"
+
+
 # ------------------------------------------------------------------
 # Merge
 # ------------------------------------------------------------------
 
-def write_cells(build: Path, corner: str, names):
+def write_cells(build: Path, corner: str, names, rise_slews=(0.01, 0.5)):
     folder = cell_folder(build, parse_corner(corner))
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     for name in names:
-        text, _ = parsed([result_of(cell(name), corner)], corner)
+        text, _ = parsed([result_of(cell(name), corner, rise_slews=rise_slews)], corner)
         (folder / f"sky130_fd_sc_hd__lpflow_{name}.lib").write_text(text)
     return folder
 
@@ -162,6 +198,36 @@ def test_merge_keeps_every_cell(tmp_path):
     library = parse_liberty(path.read_text())
     assert sorted(strip(item.args[0]) for item in library.get_groups("cell")) == [
         "sky130_fd_sc_hd__lpflow_clkbufkapwr_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4"]
+
+
+def test_merge_keeps_the_union_of_templates(tmp_path):
+    write_cells(tmp_path, "tt_025C_1v80", ["isobufsrc_4"], rise_slews=(0.01, 0.1, 0.5))
+    write_cells(tmp_path, "tt_025C_1v80", ["clkbufkapwr_1"], rise_slews=(0.01, 0.1, 0.3, 0.5))
+    path = merge_corner(parse_corner("tt_025C_1v80"), tmp_path)
+    text = path.read_text()
+    library = parse_liberty(text)
+    assert assert_tables_fit_templates(library) == {"del_1_2_3", "del_1_3_3", "del_1_4_3"}
+    assert text.count('lu_table_template ("del_1_2_3")') == 1
+    assert len(library.get_groups("cell")) == 2
+
+
+def test_merge_of_one_file_gives_it_back(tmp_path):
+    folder = write_cells(tmp_path, "tt_025C_1v80", ["isobufsrc_4"], rise_slews=(0.01, 0.1, 0.5))
+    path = merge_corner(parse_corner("tt_025C_1v80"), tmp_path)
+    assert path.read_text() == (folder / "sky130_fd_sc_hd__lpflow_isobufsrc_4.lib").read_text()
+
+
+def test_merge_of_one_template_name_with_two_bodies_fails(tmp_path):
+    folder = write_cells(tmp_path, "tt_025C_1v80", ["isobufsrc_4", "clkbufkapwr_1"])
+    path = folder / "sky130_fd_sc_hd__lpflow_isobufsrc_4.lib"
+    text = path.read_text()
+    start = text.index('lu_table_template ("del_1_2_3")')
+    end = text.index("}", start)
+    path.write_text(text[:start] + text[start:end].replace('"1, 2, 3"', '"1, 2, 3, 4"')
+                    + text[end:])
+    with pytest.raises(GridrailError, match="lu_table_template del_1_2_3 differs from the one in "
+                                            "sky130_fd_sc_hd__lpflow_clkbufkapwr_1.lib"):
+        merge_corner(parse_corner("tt_025C_1v80"), tmp_path)
 
 
 def test_merge_of_unlike_headers_fails(tmp_path):

@@ -1,3 +1,6 @@
+{# ------------------------------------------------------------------
+   cell.lib.j2 : one cell group of a corner library
+   ------------------------------------------------------------------ #}
     cell ("{{ cell.name }}") {
         area : {{ cell.area | number }};
         cell_footprint : "{{ cell.footprint }}";
@@ -32,7 +35,7 @@
                 related_pin : "{{ timing.related_pin }}";
                 timing_sense : "{{ timing.timing_sense }}";
                 timing_type : "combinational";
-{% for table in timing.tables %}                {{ table.name }} ("delay_template") {
+{% for table in timing.tables %}                {{ table.name }} ("{{ table | template }}") {
                     index_1 ("{{ table.index_1 | numbers }}");
                     index_2 ("{{ table.index_2 | numbers }}");
                     values ({% for row in table.rows %}"{{ row | numbers }}"{% if not loop.last %}, \
