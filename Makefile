@@ -17,7 +17,7 @@ SOURCES := $(wildcard gridrail/*.py templates/*/*)
 # patched copy of the project runs its own code.
 GRIDRAIL := $(BIN)/python -m gridrail --build $(BUILD)
 
-.PHONY: all venv netlists lib merge samples check-netlists check-pending test bench clean
+.PHONY: all venv netlists lib merge samples check-netlists check-map check-pending test bench clean
 
 all: lib
 
@@ -60,10 +60,13 @@ samples: lib
 check-netlists: netlists
 	$(GRIDRAIL) check-netlists
 
+check-map: lib
+	$(GRIDRAIL) check-map $(foreach corner,$(CORNERS),--corner $(corner))
+
 check-pending: $(BIN)/.ready
 	$(GRIDRAIL) check-pending
 
-test: lib check-netlists
+test: lib check-netlists check-map
 	$(BIN)/pytest -q
 	$(GRIDRAIL) check-pending
 

@@ -51,6 +51,15 @@ def do_merge(arguments) -> None:
         merge_corner(parse_corner(name), arguments.build)
 
 
+def do_check_map(arguments) -> None:
+    from gridrail.checkmap import check_all
+    if arguments.cell:
+        raise GridrailError("the design of check-map holds every cell; --cell does not apply")
+    cells = [cell.name for cell in load_cells(arguments.cells)]
+    check_all([parse_corner(name) for name in arguments.corner], arguments.build,
+              pdk_root(), cells)
+
+
 def do_check_pending(arguments) -> None:
     pending.check(arguments.build / "pending", arguments.committed)
 
@@ -79,6 +88,11 @@ def parser() -> argparse.ArgumentParser:
     merge = verbs.add_parser("merge", help="merge per-cell Liberty into one library a corner")
     merge.add_argument("--corner", action="append", required=True)
     merge.set_defaults(run=do_merge)
+
+    check_map = verbs.add_parser("check-map",
+                                 help="map a small design in Yosys with each written library")
+    check_map.add_argument("--corner", action="append", required=True)
+    check_map.set_defaults(run=do_check_map)
 
     check = verbs.add_parser("check-pending", help="build/pending against signoff/pending")
     check.add_argument("--committed", type=Path, default=Path("signoff/pending"))
