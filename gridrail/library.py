@@ -11,6 +11,7 @@ from gridrail.cells import Cell
 from gridrail.characterise import characterise
 from gridrail.corners import MODEL_TEMPERATURE_RANGE, Corner
 from gridrail.errors import GridrailError
+from gridrail.files import replace_files
 from gridrail.tables import BOUND_NS, BOUND_PCT
 
 CELL_MARK = "    cell ("
@@ -55,19 +56,17 @@ def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
 
     results = characterise(present, corner, pdk_root, build / "netlists", build, jobs)
 
-    # files of these cells only; a run of some cells keeps the others
-    names = {cell.name for cell in cells}
-    folder = cell_folder(build, corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in names:
-        (folder / f"{name}.lib").unlink(missing_ok=True)
+    # per-cell texts; a run of some cells keeps the others' files
+    names   = {cell.name for cell in cells}
+    folder  = cell_folder(build, corner)
     reports = Path(build) / "reports" / corner.name
-    report = [REPORT_COLUMNS] + [row for row in _report_rows(reports / "tables.csv")
-                                 if row[0] not in names]
+    written = {}
+    report  = [REPORT_COLUMNS] + [row for row in _report_rows(reports / "tables.csv")
+                                  if row[0] not in names]
     for result in results:
         header_file = Path(result.header.path).name
-        text = liberty.render([result], corner, result.header, header_file)
-        (folder / f"{result.cell.name}.lib").write_text(text)
+        written[folder / f"{result.cell.name}.lib"] = liberty.render(
+            [result], corner, result.header, header_file)
 
         for arc_result in result.arcs:
             for edge, grid in arc_result.grids.items():
@@ -82,14 +81,22 @@ def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
                          f"{worst.error_ns * 1000:.2f} ps at slew {worst.point[0]:.4f} ns, "
                          f"load {worst.point[1]:.5f} pF, against {BOUND_PCT:g}% or "
                          f"{BOUND_NS * 1000:g} ps"))
+    removed = [folder / f"{name}.lib" for name in names]
+    others  = {path: path.read_text() for path in sorted(folder.glob("*.lib"))
+               if path.stem not in names}
 
-    reports.mkdir(parents=True, exist_ok=True)
-    (reports / "tables.csv").write_text("".join(",".join(map(str, row)) + "\n" for row in report))
+    # pending rows of the other cells stay
     pending_path = Path(build) / "pending" / corner.name
     kept = [(key, reason) for key, reason in _pending_rows(pending_path).items()
             if not any(f"{name}/" in key for name in names)]
-    pending.write(pending_path, kept + rows)
-    merge_corner(corner, build)
+
+    # every file at once, so an interrupt leaves the old set or the new
+    replace_files({**written,
+                   library_path(build, corner): merge_texts({**others, **written}),
+                   reports / "tables.csv": "".join(",".join(map(str, row)) + "\n"
+                                                   for row in report),
+                   pending_path: pending.text(kept + rows)},
+                  removed)
 
 
 def _report_rows(path: Path) -> list[tuple]:
@@ -140,18 +147,18 @@ def split_templates(header: str, path: Path) -> tuple[str, dict[str, str]]:
     return marked[:first] + marked[first:].replace(TEMPLATE_MARK, ""), groups
 
 
-def merge_corner(corner: Corner, build: Path) -> Path:
-    """One library of a corner from its per-cell files.
+def merge_texts(texts: dict[Path, str]) -> str:
+    """One library from per-cell texts keyed by their paths, in path order.
 
     The files must share their header but for the lu_table_template
     groups, which merge as a union; one name must have one body.
     """
-    paths = sorted(cell_folder(build, corner).glob("*.lib"))
+    paths = sorted(texts)
     if not paths:
-        raise GridrailError(f"{cell_folder(build, corner)}: no per-cell Liberty to merge")
+        raise GridrailError("no per-cell Liberty to merge")
     header, templates, owners, bodies = None, {}, {}, []
     for path in paths:
-        this_header, body = split_library(path.read_text(), path)
+        this_header, body = split_library(texts[path], path)
         this_header, groups = split_templates(this_header, path)
 
         # header without templates
@@ -171,7 +178,14 @@ def merge_corner(corner: Corner, build: Path) -> Path:
         bodies.append(body)
 
     union = "".join(templates[name] for name in sorted(templates, key=_natural))
+    return header.replace(TEMPLATE_MARK, union) + "".join(bodies) + "}\n"
+
+
+def merge_corner(corner: Corner, build: Path) -> Path:
+    """One library of a corner from its per-cell files."""
+    paths = sorted(cell_folder(build, corner).glob("*.lib"))
+    if not paths:
+        raise GridrailError(f"{cell_folder(build, corner)}: no per-cell Liberty to merge")
     target = library_path(build, corner)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(header.replace(TEMPLATE_MARK, union) + "".join(bodies) + "}\n")
+    replace_files({target: merge_texts({path: path.read_text() for path in paths})})
     return target

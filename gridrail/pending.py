@@ -23,10 +23,10 @@ def read_rows(path: Path) -> dict[str, str]:
     return rows
 
 
-def write(path: Path, rows: list[tuple[str, str]]) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
+def text(rows: list[tuple[str, str]]) -> str:
     width = max((len(key) for key, _ in rows), default=0)
-    path.write_text("".join(f"{key.ljust(width)}  {reason}\n" for key, reason in rows))
+    return "".join(f"{key.ljust(width)}  {reason}\n" for key, reason in rows)
+
 
 
 # Accuracy checks: signoff's reference and arcs, and the project's own.

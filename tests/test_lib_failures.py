@@ -146,3 +146,97 @@ def test_extrapolated_temperature_is_printed(tmp_path, corner, marked):
     assert ("marked extrapolated" in result.stderr) is marked
     header = (tmp_path / "lib" / corner / f"gridrail__{corner}.lib").read_text().split("*/")[0]
     assert ("extrapolated" in header) is marked
+
+
+# ------------------------------------------------------------------
+# Interrupted writing
+# ------------------------------------------------------------------
+
+PAIR   = [CELL, "sky130_fd_sc_hd__lpflow_inputiso1n_1"]
+CORNER = "tt_025C_1v80"
+
+
+class Interrupt(KeyboardInterrupt):
+    """Ctrl-C from a stand-in."""
+
+
+def written_set(build: Path) -> dict[str, str]:
+    return {path.relative_to(build).as_posix(): path.read_text()
+            for folder in ("cells", "lib", "reports", "pending")
+            for path in sorted((build / folder).rglob("*")) if path.is_file()}
+
+
+def write_pair(build: Path) -> None:
+    from gridrail.cells import load_cell
+    from gridrail.corners import parse_corner
+    from gridrail.library import write_corner
+    cells = [load_cell(ROOT / "cells" / f"{name}.toml") for name in PAIR]
+    write_corner(cells, parse_corner(CORNER), Path(os.environ.get("PDK_ROOT", "/opt/pdk")),
+                 build, 1)
+
+
+@pytest.fixture
+def sets(tmp_path, monkeypatch):
+    """A build whose files are a marked old set, and the new set a run writes."""
+    from gridrail import netlist
+    monkeypatch.setenv("PATH", f"{FAKE}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("GRIDRAIL_FAKE", "")
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    netlist.build_all([(name, {}) for name in PAIR], kit, tmp_path / "netlists")
+    write_pair(tmp_path)
+    new = written_set(tmp_path)
+
+    # every file of the old set differs from the new
+    for name, text in new.items():
+        path = tmp_path / name
+        if name.endswith(".lib"):
+            path.write_text("/* old set */\n" + text)
+        elif name.endswith("tables.csv"):
+            head, *rows = text.splitlines()
+            path.write_text("\n".join([head] + [row + "9" for row in rows]) + "\n")
+        else:
+            path.write_text(f"gridrail:liberty:{CELL}/{CORNER}/present  old set\n")
+    old = written_set(tmp_path)
+    assert len(new) == 5 and all(old[name] != new[name] for name in new)
+    return tmp_path, old, new
+
+
+def test_run_without_interrupt_writes_the_new_set(sets):
+    build, _, new = sets
+    write_pair(build)
+    assert written_set(build) == new
+
+
+def test_interrupt_while_rendering_keeps_the_old_set(sets, monkeypatch):
+    from gridrail import library
+    build, old, _ = sets
+    render, calls = library.liberty.render, []
+
+    def stand_in(*arguments, **keywords):
+        calls.append(arguments)
+        if len(calls) == 2:
+            raise Interrupt()
+        return render(*arguments, **keywords)
+    monkeypatch.setattr(library.liberty, "render", stand_in)
+    with pytest.raises(Interrupt):
+        write_pair(build)
+    assert written_set(build) == old
+
+
+@pytest.mark.parametrize("count", [0, 4, 5, 9])
+def test_interrupt_during_the_swap_keeps_the_old_set(sets, monkeypatch, count):
+    # Five old files go aside, then five new ones come in: ten renames.
+    from gridrail import files
+    build, old, _ = sets
+    replace, calls = os.replace, []
+
+    def stand_in(*arguments):
+        calls.append(arguments)
+        if len(calls) == count + 1:
+            raise Interrupt()
+        return replace(*arguments)
+    monkeypatch.setattr(files.os, "replace", stand_in)
+    with pytest.raises(Interrupt):
+        write_pair(build)
+    assert written_set(build) == old

@@ -253,13 +253,18 @@ def test_merge_of_nothing_or_garbage_fails(tmp_path):
 # Pending rows
 # ------------------------------------------------------------------
 
+def write_rows(path: Path, rows) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(pending.text(rows))
+
+
 def test_pending_rows_must_be_listed(tmp_path):
     committed = tmp_path / "committed"
     committed.write_text("# comment\narc:X/tt/A-X  left out\n")
     built = tmp_path / "pending"
-    pending.write(built / "tt", [("arc:X/tt/A-X", "left out: 7%")])
+    write_rows(built / "tt", [("arc:X/tt/A-X", "left out: 7%")])
     pending.check(built, committed)
-    pending.write(built / "ss", [("arc:Y/ss/A-X", "left out: 9%")])
+    write_rows(built / "ss", [("arc:Y/ss/A-X", "left out: 9%")])
     with pytest.raises(GridrailError, match="arc:Y/ss/A-X"):
         pending.check(built, committed)
 
@@ -273,7 +278,7 @@ def test_pending_without_rows_or_files_fails(tmp_path):
         pending.check(tmp_path / "pending", tmp_path / "absent")
     committed.write_text("arc:X\n")
     (tmp_path / "pending").mkdir()
-    pending.write(tmp_path / "pending" / "tt", [])
+    write_rows(tmp_path / "pending" / "tt", [])
     with pytest.raises(GridrailError, match="no reason"):
         pending.check(tmp_path / "pending", committed)
 
@@ -286,7 +291,7 @@ def test_pending_without_rows_or_files_fails(tmp_path):
 def test_pending_row_on_an_accuracy_check_fails(tmp_path, key):
     committed = tmp_path / "committed"
     committed.write_text(f"plan:law:check-law  not built yet\n{key}  a miss\n")
-    pending.write(tmp_path / "pending" / "tt", [])
+    write_rows(tmp_path / "pending" / "tt", [])
     with pytest.raises(GridrailError, match="accuracy checks") as raised:
         pending.check(tmp_path / "pending", committed)
     assert key in str(raised.value) and "plan:law:check-law" not in str(raised.value)
@@ -298,5 +303,5 @@ def test_pending_row_on_an_accuracy_check_fails(tmp_path, key):
 def test_pending_row_on_another_check_passes(tmp_path, key):
     committed = tmp_path / "committed"
     committed.write_text(f"{key}  reason\n")
-    pending.write(tmp_path / "pending" / "tt", [])
+    write_rows(tmp_path / "pending" / "tt", [])
     pending.check(tmp_path / "pending", committed)
