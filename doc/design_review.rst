@@ -204,8 +204,11 @@ pending row of a part not built yet.
        named as the kit names its own (del_1_9_7), and the merge takes the
        union of the cells' templates. check-map runs abc on every written
        library.
-     - CHECKMAP_TESTS; ``make check-map`` on the three CI corners in
-       ``make test``.
+     - tests/test_liberty.py::test_each_table_shape_has_its_template and
+       ::test_merge_keeps_the_union_of_templates;
+       tests/test_checkmap.py::test_refined_library_maps and
+       ::test_library_on_one_seven_by_seven_template_fails; ``make
+       check-map`` on the three CI corners in ``make test``.
    * - 13
      - The reference point was the middle of each refined table, so the two
        edges of isobufsrc_4's SLEEP to X arc were taken at different loads,
@@ -249,7 +252,9 @@ pending row of a part not built yet.
      - Yosys's own warnings fail, exactly those two abc texts are allowed,
        and an assertion, a non-zero status or a missing ABC RESULTS line
        fails. The kit's other lpflow cells are dont_use.
-     - CHECKMAP_LOG_TESTS
+     - tests/test_checkmap.py::test_clean_log_passes, ::test_faulty_log_fails
+       (an extra Yosys warning, an assertion, no ABC RESULTS line, a third
+       abc warning) and ::test_near_miss_of_an_allowed_warning_fails.
    * - 17
      - A growth floor sits where a training residual first passed half the
        bound, so a rerun that moves a delay by 0.1% could raise the floor
