@@ -2,6 +2,7 @@
 # checkmap.py : written libraries mapped by Yosys and abc
 # ------------------------------------------------------------------
 
+import functools
 import json
 import os
 import re
@@ -12,6 +13,7 @@ from pathlib import Path
 import jinja2
 
 from gridrail import kit
+from gridrail.checks import check_each
 from gridrail.corners import Corner
 from gridrail.errors import GridrailError
 from gridrail.library import library_path
@@ -215,21 +217,21 @@ def check_corner(corner: Corner, build: Path, pdk_root: Path, cells: list[str],
     folder  = Path(build) / "checkmap" / corner.name
     library = library_path(build, corner)
     log     = folder / "yosys.log"
-    where   = f"check-map {corner.name}, log {log}"
+    where   = f"log {log}"
 
     # Inputs
     yosys = shutil.which("yosys")
     if yosys is None:
-        raise GridrailError(f"check-map {corner.name}: yosys is not on PATH")
+        raise GridrailError(f"yosys is not on PATH")
     if not library.is_file():
-        raise GridrailError(f"check-map {corner.name}: no library {library}; "
+        raise GridrailError(f"no library {library}; "
                             "run gridrail lib first")
     if not Path(design).is_file():
-        raise GridrailError(f"check-map {corner.name}: design {design} does not exist")
+        raise GridrailError(f"design {design} does not exist")
     written = written_areas(library)
     foreign = sorted(set(written) - set(cells))
     if foreign:
-        raise GridrailError(f"check-map {corner.name}: {library} holds {', '.join(foreign)}, "
+        raise GridrailError(f"{library} holds {', '.join(foreign)}, "
                             "which the kit copy would hold too")
 
     # Kit library without the characterised cells
@@ -264,7 +266,7 @@ def check_corner(corner: Corner, build: Path, pdk_root: Path, cells: list[str],
                                 stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT, text=True, env=environment)
     except OSError as error:
-        raise GridrailError(f"check-map {corner.name}: yosys could not start "
+        raise GridrailError(f"yosys could not start "
                             f"({error.strerror})") from error
     log.write_text(result.stdout)
 
@@ -282,17 +284,6 @@ def check_corner(corner: Corner, build: Path, pdk_root: Path, cells: list[str],
 
 def check_all(corners: list[Corner], build: Path, pdk_root: Path, cells: list[str]) -> list[str]:
     """Check every corner and print one line each; raise when any failed."""
-    summaries, failures = [], []
-    for corner in corners:
-        try:
-            summary = check_corner(corner, build, pdk_root, cells)
-        except GridrailError as error:
-            failures.append(error)
-            print(f"FAIL {error}", flush=True)
-            continue
-        summaries.append(summary)
-        print(f"PASS {summary}", flush=True)
-    if failures:
-        raise GridrailError(f"check-map: {len(failures)} of {len(corners)} corners failed, "
-                            f"first: {failures[0]}") from failures[0]
-    return summaries
+    checks = {corner.name: functools.partial(check_corner, corner, build, pdk_root, cells)
+              for corner in corners}
+    return check_each(checks, "corners")

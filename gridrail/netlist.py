@@ -2,12 +2,14 @@
 # netlist.py : characterised cell netlists and their netgen check
 # ------------------------------------------------------------------
 
+import functools
 import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+from gridrail.checks import check_each
 from gridrail.errors import GridrailError
 
 
@@ -386,20 +388,7 @@ def check_all(cells: list[str], net_dir: Path, kit_cdl: Path, setup_tcl: Path,
               work_dir: Path) -> list[str]:
     """Check every cell, print one line per cell, and raise on the first failure."""
     net_dir = Path(net_dir)
-    summaries: list[str] = []
-    failures: list[GridrailError] = []
-    for cell in cells:
-        try:
-            summary = check_netlist(cell, net_dir / f"{cell}.spice", kit_cdl, setup_tcl,
-                                    work_dir)
-        except GridrailError as error:
-            failures.append(error)
-            print(f"FAIL {cell}: {error}", flush=True)
-            continue
-        summaries.append(summary)
-        print(f"PASS {summary}", flush=True)
-    if failures:
-        raise GridrailError(
-            f"check-netlists: {len(failures)} of {len(cells)} cells failed, first: {failures[0]}"
-        ) from failures[0]
-    return summaries
+    checks  = {cell: functools.partial(check_netlist, cell, net_dir / f"{cell}.spice",
+                                       kit_cdl, setup_tcl, work_dir)
+               for cell in cells}
+    return check_each(checks, "cells")

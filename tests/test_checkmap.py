@@ -223,7 +223,7 @@ def test_cell_standing_twice_fails():
 # ------------------------------------------------------------------
 
 def test_missing_library_fails(tmp_path):
-    with pytest.raises(GridrailError, match="tt_025C_1v80: no library"):
+    with pytest.raises(GridrailError, match="^no library .*gridrail__tt_025C_1v80.lib"):
         check_corner(CORNER, tmp_path, PDK_ROOT, NAMES)
 
 
@@ -246,7 +246,8 @@ def test_command_prints_fail_and_exits_non_zero(tmp_path):
                              "check-map", "--corner", "tt_025C_1v80"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
-    assert result.stdout.startswith("FAIL check-map tt_025C_1v80: no library")
+    assert result.stdout.startswith("FAIL tt_025C_1v80: no library")
+    assert "check-map: 1 of 1 corners failed, first tt_025C_1v80: no library" in result.stderr
 
 
 # ------------------------------------------------------------------
@@ -267,7 +268,7 @@ def test_library_on_one_seven_by_seven_template_fails(tmp_path, library_text):
     assert "del_1_9_7" not in forced
     build = build_with(tmp_path, forced)
     log = tmp_path / "checkmap" / "tt_025C_1v80" / "yosys.log"
-    with pytest.raises(GridrailError, match=f"check-map tt_025C_1v80, log {log}: abc assertion"):
+    with pytest.raises(GridrailError, match=f"log {log}: abc assertion"):
         check_corner(CORNER, build, PDK_ROOT, NAMES)
 
 
