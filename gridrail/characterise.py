@@ -19,8 +19,8 @@ from gridrail.tables import Grid, finished, judge, pin_capacitance, wanted_point
 
 EDGES = ("rise", "fall")
 
-# The command line hangs its stderr handler on the gridrail logger, so
-# --quiet reaches the rounds without passing through library.write_corner.
+# Progress lines go to the gridrail logger; the command line prints them
+# on stderr, or not at all under --quiet.
 PROGRESS = logging.getLogger(__name__)
 
 

@@ -119,15 +119,15 @@ def written_areas(path: Path) -> dict[str, float]:
     except OSError as error:
         raise GridrailError(f"{path}: written library cannot be read "
                             f"({error.strerror}); run gridrail lib first") from error
-    library = kit._parse(text, Path(path), 1, "written library")
+    library = kit.parse_group(text, Path(path), 1, "written library")
 
     areas = {}
     for cell in library.get_groups("cell"):
-        name = kit._text(cell.args[0]) if cell.args else "(unnamed)"
+        name = kit.text_value(cell.args[0]) if cell.args else "(unnamed)"
         values = [item.value for item in cell.attributes if item.name == "area"]
         if len(values) != 1:
             raise GridrailError(f"{path}: cell {name} needs one area, found {len(values)}")
-        areas[name] = kit._number(values[0], f"{path}: area of cell {name}")
+        areas[name] = kit.number_value(values[0], f"{path}: area of cell {name}")
     if not areas:
         raise GridrailError(f"{path}: no cell group in the written library")
     return areas
@@ -154,7 +154,7 @@ def _offence(line: str) -> str | None:
 def judge_log(text: str, returncode: int, where: str) -> int:
     """Cells abc mapped, from a Yosys log that passes check-map.
 
-    where names the corner and the log in a failure message.
+    where names the log in a failure message.
     """
     lines = [line.rstrip() for line in text.splitlines()]
     for line in lines:
@@ -222,10 +222,9 @@ def check_corner(corner: Corner, build: Path, pdk_root: Path, cells: list[str],
     # Inputs
     yosys = shutil.which("yosys")
     if yosys is None:
-        raise GridrailError(f"yosys is not on PATH")
+        raise GridrailError("yosys is not on PATH")
     if not library.is_file():
-        raise GridrailError(f"no library {library}; "
-                            "run gridrail lib first")
+        raise GridrailError(f"no library {library}; run gridrail lib first")
     if not Path(design).is_file():
         raise GridrailError(f"design {design} does not exist")
     written = written_areas(library)
@@ -266,8 +265,7 @@ def check_corner(corner: Corner, build: Path, pdk_root: Path, cells: list[str],
                                 stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT, text=True, env=environment)
     except OSError as error:
-        raise GridrailError(f"yosys could not start "
-                            f"({error.strerror})") from error
+        raise GridrailError(f"yosys could not start ({error.strerror})") from error
     log.write_text(result.stdout)
 
     # Verdict

@@ -218,7 +218,7 @@ def _read_sections(path: Path, cell: str | None) -> tuple[str, bool, str, int, b
     return "".join(header_lines), cell_follows, "".join(cell_lines), cell_start, more_cells
 
 
-def _parse(text: str, path: Path, first_line: int, what: str) -> Group:
+def parse_group(text: str, path: Path, first_line: int, what: str) -> Group:
     """Top group of Liberty text starting at first_line of path; what names the text in errors."""
 
     # liberty-parser reads an unclosed comment to the end of the text.
@@ -255,7 +255,7 @@ def _library(path: Path, header_text: str, cell_follows: bool) -> Group:
     if not _SKIPPED.sub(" ", header_text).strip():
         raise GridrailError(f"{path}: not Liberty, the file holds no library group")
     closing = "}\n" if cell_follows else ""
-    library = _parse(header_text + closing, path, 1, "not Liberty")
+    library = parse_group(header_text + closing, path, 1, "not Liberty")
     if library.group_name != "library" or len(library.args) != 1:
         raise GridrailError(
             f"{path}: not Liberty, the top group {library.group_name} with "
@@ -264,7 +264,7 @@ def _library(path: Path, header_text: str, cell_follows: bool) -> Group:
     return library
 
 
-def _text(value) -> str:
+def text_value(value) -> str:
     """Attribute value as text, without quotes."""
     if isinstance(value, EscapedString):
         return value.value
@@ -273,8 +273,8 @@ def _text(value) -> str:
     return str(value)
 
 
-def _number(value, where: str) -> float:
-    text = _text(value).strip()
+def number_value(value, where: str) -> float:
+    text = text_value(value).strip()
     try:
         number = float(text)
     except ValueError:
@@ -285,8 +285,8 @@ def _number(value, where: str) -> float:
 
 
 def _index(values: list, where: str) -> tuple[float, ...]:
-    words   = ",".join(_text(value) for value in values).split(",")
-    numbers = tuple(_number(word, where) for word in words)
+    words   = ",".join(text_value(value) for value in values).split(",")
+    numbers = tuple(number_value(word, where) for word in words)
     if any(later <= earlier for earlier, later in zip(numbers, numbers[1:])):
         raise GridrailError(f"{where} does not increase")
     return numbers
@@ -389,7 +389,7 @@ class KitHeader:
 def _driver_waveform(library: Group, path: Path) -> DriverWaveform:
     what  = f'normalized_driver_waveform with driver_waveform_name "{_DRIVER_WAVEFORM}"'
     named = [group for group in library.get_groups("normalized_driver_waveform")
-             if _DRIVER_WAVEFORM in map(_text, _simple(group, "driver_waveform_name"))]
+             if _DRIVER_WAVEFORM in map(text_value, _simple(group, "driver_waveform_name"))]
     if not named:
         raise GridrailError(f"{path}: {what} is missing from the library header")
     if len(named) > 1:
@@ -438,10 +438,10 @@ def read_header(path: Path) -> KitHeader:
         return found[0]
 
     def number(name: str) -> float:
-        return _number(one(name), f"{path}: attribute {name}")
+        return number_value(one(name), f"{path}: attribute {name}")
 
     def unit(name: str) -> str:
-        value = _text(one(name))
+        value = text_value(one(name))
         if value not in _UNITS[name]:
             raise GridrailError(
                 f"{path}: attribute {name}: '{value}' is not one of {', '.join(_UNITS[name])}"
@@ -453,7 +453,7 @@ def read_header(path: Path) -> KitHeader:
     load  = one("capacitive_load_unit", simple=False)
     if len(load) != 2:
         raise GridrailError(f"{where}: expected a value and a unit")
-    load_value, load_unit = _number(load[0], where), _text(load[1])
+    load_value, load_unit = number_value(load[0], where), text_value(load[1])
     if load_unit not in _CAPACITANCE_UNITS:
         raise GridrailError(
             f"{where}: unit '{load_unit}' is not one of {', '.join(_CAPACITANCE_UNITS)}"
@@ -484,7 +484,7 @@ def read_header(path: Path) -> KitHeader:
 
     return KitHeader(
         path                     = path,
-        library                  = _text(library.args[0]),
+        library                  = text_value(library.args[0]),
         time_unit                = unit("time_unit"),
         voltage_unit             = unit("voltage_unit"),
         current_unit             = unit("current_unit"),
@@ -511,9 +511,9 @@ def _templates(library: Group) -> dict[str, tuple[str, ...]]:
     templates = {}
     for group in library.get_groups("lu_table_template"):
         if group.args:
-            variables = {item.name: _text(item.value) for item in group.attributes
+            variables = {item.name: text_value(item.value) for item in group.attributes
                          if not isinstance(item.value, list)}
-            templates[_text(group.args[0])] = tuple(
+            templates[text_value(group.args[0])] = tuple(
                 variables.get(f"variable_{number}", "") for number in (1, 2)
             )
     return templates
@@ -550,15 +550,15 @@ def read_grids(
     text     = "library (cell) { " + _VALUES_CALL.sub(blank, cell_text)
     text    += "}\n" if more_cells else ""
     single   = f"cell {cell} is not a single closed group"
-    wrapper  = _parse(text, path, cell_start, single)
+    wrapper  = parse_group(text, path, cell_start, single)
     if wrapper.attributes or len(wrapper.groups) != 1 or wrapper.groups[0].group_name != "cell":
         raise GridrailError(f"{path}:{cell_start}: {single}")
 
     grids = {}
     for pin in _pins(wrapper.groups[0]):
-        outputs = [_text(arg) for arg in pin.args]
+        outputs = [text_value(arg) for arg in pin.args]
         for timing in pin.get_groups("timing"):
-            related = [_text(value) for value in _simple(timing, "related_pin")]
+            related = [text_value(value) for value in _simple(timing, "related_pin")]
             if len(related) != 1:
                 raise GridrailError(
                     f"{path}: timing group of cell {cell} pin {outputs} "
@@ -571,7 +571,7 @@ def read_grids(
                 where = f"{path}: cell {cell} {table.group_name} of {related[0]}"
 
                 # template variables
-                template = _text(table.args[0]) if table.args else ""
+                template = text_value(table.args[0]) if table.args else ""
                 if templates.get(template) != _TABLE_VARIABLES:
                     raise GridrailError(
                         f"{where}: template '{template}' does not index "
@@ -640,8 +640,8 @@ def read_area(kit: str, cell: str, pdk_root: Path) -> float:
     number, words = sizes[0]
     if len(words) != 5 or words[2] != "BY" or words[4] != ";":
         raise GridrailError(f"{path}:{number}: SIZE of {cell} does not read as SIZE w BY h ;")
-    width  = _number(words[1], f"{path}:{number}: SIZE width of {cell}")
-    height = _number(words[3], f"{path}:{number}: SIZE height of {cell}")
+    width  = number_value(words[1], f"{path}:{number}: SIZE width of {cell}")
+    height = number_value(words[3], f"{path}:{number}: SIZE height of {cell}")
     if width <= 0 or height <= 0:
         raise GridrailError(f"{path}:{number}: SIZE of {cell} is not positive")
     return width * height
