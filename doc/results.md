@@ -2,64 +2,84 @@
 
 ## 1. Run
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 97d00e4, with CI=true, an empty HOME and the run held to 2 cores by `taskset -c 0,1` on a machine of this project's kind. The sign-off figures are read from that run's build/signoff/gridrail/report.json, and the grid figures from its build/reports/CORNER/tables.csv.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 3263134, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, and the grid figures from its build/reports/CORNER/tables.csv.
 
 The run took the times below.
 
 | step | seconds |
 |---|---|
-| `make test` (virtual environment, netlists, both corners, 262 tests, check-netlists, check-pending) | 347 |
-| `signoff run signoff/gridrail.toml`, faults included | 174 |
-| whole run, package installs included | 524 |
+| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, 477 tests, check-pending) | 788 |
+| `signoff run signoff/gridrail.toml`, faults included | 335 |
+| whole run, package installs included | 1,129 |
 
 ## 2. Sign-off
 
-The run ended SIGNOFF PASS. The checks and their items are listed below.
+The run ended SIGNOFF PASS at the three CI corners. The checks and their items are listed below.
 
 | check | items passed | of |
 |---|---|---|
 | lock | 2 | 2 |
-| logic | 10 | 10 |
-| liberty | 38 | 38 |
-| arcs | 126 | 126 |
+| logic | 15 | 15 |
+| liberty | 57 | 57 |
+| arcs | 189 | 189 |
 | reference | 1 | 1 |
-| rebuilt | 10 | 10 |
+| rebuilt | 15 | 15 |
 | faults | 5 | 5 |
 
-The median error of delays and slews against the kit's tables at tt_025C_1v80 is 13.04%, against a bound of 25% for plain netlists. tt_025C_1v80_1v20 is not compared, since the kit ships Liberty at equal rails only.
+The median error of delays and slews against the kit's tables at tt_025C_1v80 is 12.63%, against a bound of 25% for plain netlists. tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 are not compared, since the kit ships Liberty at equal rails only.
 
 ## 3. Tables against ngspice
 
 signoff's arcs check simulates each delay and slew table again at one grid point and at one point between grid points. The table gives the error of the written table against that run, as a share of the ngspice value, over the 28 items of each kind at each corner. The bound is 5% or 2 ps, the larger.
 
-| corner | points | median (%) | worst (%) | worst (ps) | worst item |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | grid | 0.17 | 0.47 | 0.51 | inputiso1n_1 slew A-X rise |
-| tt_025C_1v80 | between | 1.07 | 2.98 | 2.10 | isobufsrc_4 slew A-X fall |
-| tt_025C_1v80_1v20 | grid | 0.22 | 0.65 | 0.28 | isobufsrc_4 slew A-X rise |
-| tt_025C_1v80_1v20 | between | 0.61 | 1.50 | 1.75 | isobufsrc_4 delay SLEEP-X rise |
+| corner | points | median (%) | worst (%) | worst item |
+|---|---|---|---|---|
+| tt_025C_1v80 | grid | 0.13 | 0.47 | inputiso1n_1 slew A-X rise |
+| tt_025C_1v80 | between | 0.71 | 1.95 | isobufsrc_4 delay A-X rise |
+| tt_025C_1v80_1v20 | grid | 0.22 | 0.65 | isobufsrc_4 slew A-X rise |
+| tt_025C_1v80_1v20 | between | 0.50 | 1.04 | inputiso1n_1 slew A-X fall |
+| tt_025C_1v80_1v20_ka1v40 | grid | 0.28 | 0.72 | inputiso1n_1 slew SLEEP_B-X rise |
+| tt_025C_1v80_1v20_ka1v40 | between | 0.33 | 1.49 | inputiso1n_1 delay SLEEP_B-X rise |
 
 Pin capacitance is compared by signoff within a factor of 1.35 only. The measurement itself is held to 0.1% of a 5 fF input capacitor by tests/test_measure.py, which also holds delay to 0.2 ps of a 100 ps line and transition to 0.2% of the input slew.
 
 ## 4. Grids
 
-Every table starts from the kit's 7 by 7 grid of its cell and arc. The table below gives the grids that gained points, with the worst midpoint error of the final grid as a share of the bound. Both corners gave the same grids for these tables. The other tables kept 7 by 7, with a worst midpoint share of 0.14 to 0.48.
+Every table starts from the kit's 7 by 7 grid of its cell and arc, and is judged at every interval's midpoint and every cell's centre. The table below gives the grids that gained points at tt_025C_1v80, with the worst midpoint and centre of the final grid as shares of the bound. tt_025C_1v80_1v20 gave the same grids. At tt_025C_1v80_1v20_ka1v40, clkbufkapwr_1 kept 7 by 7 on both edges and the other tables were those of tt_025C_1v80_1v20.
 
-| cell | arc | output edge | rows | columns | worst midpoint share |
-|---|---|---|---|---|---|
-| clkbufkapwr_1 | A-X | rise | 9 | 7 | 0.452 |
-| inputiso1n_1 | A-X | rise | 9 | 7 | 0.454 |
-| isobufsrc_4 | A-X | rise | 9 | 7 | 0.391 |
-| isobufsrc_4 | A-X | fall | 8 | 7 | 0.383 |
-| isobufsrc_4 | SLEEP-X | fall | 10 | 10 | 0.652 |
+| cell | arc | output edge | rows | columns | worst midpoint share | worst centre share |
+|---|---|---|---|---|---|---|
+| clkbufkapwr_1 | A-X | rise | 9 | 7 | 0.452 | 0.460 |
+| clkbufkapwr_1 | A-X | fall | 8 | 7 | 0.362 | 0.417 |
+| inputiso1n_1 | A-X | rise | 9 | 7 | 0.454 | 0.468 |
+| isobufsrc_4 | A-X | rise | 9 | 7 | 0.391 | 0.388 |
+| isobufsrc_4 | A-X | fall | 9 | 7 | 0.371 | 0.433 |
+| isobufsrc_4 | SLEEP-X | rise | 9 | 9 | 0.406 | 0.437 |
+| isobufsrc_4 | SLEEP-X | fall | 10 | 10 | 0.652 | 0.781 |
 
-isobufsrc_4's SLEEP-X fall table reached the limit of three added points on each axis with one interval above half the bound, still inside the bound. No arc was left out, so build/pending holds no row at either corner.
+The centres grew three of these tables beyond what the midpoints alone had given them in the run of commit 97d00e4. isobufsrc_4 SLEEP-X rise grew from 7 by 7, isobufsrc_4 A-X fall from 8 by 7 and clkbufkapwr_1 A-X fall from 7 by 7. isobufsrc_4's SLEEP-X fall table reached the limit of three added points on each axis, with its worst centre at 0.781 of the bound, inside the bound. The other tables kept 7 by 7, with a worst midpoint share of 0.14 to 0.47 and a worst centre share of 0.15 to 0.48. No arc was left out, so build/pending holds no row at any corner.
 
-## 5. Level shifter at the rail pair
+## 5. Mapping
 
-At tt_025C_1v80_1v20, lsbuf_lh_isowell_4 with LOWLVPWR at 1.20 V and VPWR at 1.80 V gives the delays below at slew 0.122474 ns and load 0.016573 pF, a grid point of its tables.
+check-map mapped tests/cases/design/gridrail_crossing.v with each corner's library in Yosys 0.69 and abc. At each of the three corners the 9 instances of the five cells kept their written area, abc mapped 9 cells of the kit, and the kit's other 29 lpflow cells were dont_use. Only abc's two allowed warnings were printed.
 
-| edge | delay (ns) |
-|---|---|
-| rise | 0.2554 |
-| fall | 0.4587 |
+## 6. Rails apart
+
+The corner tt_025C_1v80_1v20_ka1v40 puts VPWR at 1.80 V, LOWLVPWR and VPWRIN at 1.20 V and KAPWR at 1.40 V. The table gives delays read from the written libraries at slew 0.122474 ns, a grid point of every table. The load is 0.016573 pF for lsbuf_lh_isowell_4 and 0.0080911 pF for clkbufkapwr_1, each the fourth entry of the kit's index_2 of that cell.
+
+| cell | corner | cell_rise (ns) | cell_fall (ns) |
+|---|---|---|---|
+| lsbuf_lh_isowell_4 | tt_025C_1v80_1v20 | 0.2554 | 0.4587 |
+| clkbufkapwr_1 | tt_025C_1v80_1v20 | 0.1359 | 0.1310 |
+| clkbufkapwr_1 | tt_025C_1v80_1v20_ka1v40 | 0.2396 | 0.1944 |
+
+A second ngspice deck, written apart from the templates, gave clkbufkapwr_1 the same 0.2396 ns rise and 0.1944 ns fall at KAPWR and VPB 1.40 V. It used the kit's whole model library, the kit's netlist and a straight ramp.
+
+## 7. Model block
+
+Each deck loads only its process section's .param lines and five model files rather than the whole combined library. The table gives two cold runs of `gridrail lib --jobs 2` held to 2 cores by taskset, each on an empty cache. The first ran main at commit fd43455, which loaded the whole library. The second ran the branch that brought the model block, commits c5052a3 and 9322baf, before its merge. Both wrote byte-identical Liberty. Other runs shared the machine at the time, so the wall times are less firm than the CPU times.
+
+| corner | whole library, wall (s) | whole library, user CPU (s) | model block, wall (s) | model block, user CPU (s) |
+|---|---|---|---|---|
+| tt_025C_1v80, cold | 504 | 917 | 429 | 761 |
+| tt_025C_1v80_1v20, right after | 170 | 316 | 140 | 263 |
