@@ -4,7 +4,6 @@
 
 import functools
 import logging
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from gridrail import kit
@@ -14,6 +13,7 @@ from gridrail.decks import (RETRIES, STRETCH, Setting, arc_deck, capacitance_dec
                             output_edge, output_target, unit_seconds)
 from gridrail.errors import GridrailError
 from gridrail.models import model_block
+from gridrail.results import ArcResult, CellResult
 from gridrail.runner import run_decks
 from gridrail.tables import Grid, finished, judge, pin_capacitance, wanted_points
 
@@ -22,39 +22,6 @@ EDGES = ("rise", "fall")
 # Progress lines go to the gridrail logger; the command line prints them
 # on stderr, or not at all under --quiet.
 PROGRESS = logging.getLogger(__name__)
-
-
-# ------------------------------------------------------------------
-# Results
-# ------------------------------------------------------------------
-
-@dataclass
-class ArcResult:
-    """Both output edges of one arc, keyed by the output's edge."""
-    arc:   Arc
-    grids: dict = field(default_factory=dict)
-
-    @property
-    def misses(self) -> list:
-        return [miss for grid in self.grids.values() for miss in grid.misses]
-
-
-@dataclass
-class CellResult:
-    cell:        Cell
-    corner:      Corner
-    header:      object
-    area:        float
-    arcs:        list = field(default_factory=list)
-    capacitance: dict = field(default_factory=dict)
-
-    @property
-    def kept_arcs(self) -> list[ArcResult]:
-        return [result for result in self.arcs if not result.misses]
-
-    @property
-    def dropped_arcs(self) -> list[ArcResult]:
-        return [result for result in self.arcs if result.misses]
 
 
 # ------------------------------------------------------------------

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from gridrail.characterise import CellResult
+from gridrail.results import CellResult
 from gridrail.corners import Corner
 from gridrail.kit import THRESHOLDS
 

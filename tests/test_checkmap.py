@@ -13,7 +13,7 @@ import pytest
 
 from gridrail import kit
 from gridrail.cells import load_cells
-from gridrail.characterise import ArcResult, CellResult
+from gridrail.results import ArcResult, CellResult
 from gridrail.checkmap import (ABC_ALLOWED, check_corner, judge_areas, judge_log,
                                remove_cells, write_kit_copy)
 from gridrail.corners import parse_corner

@@ -10,7 +10,7 @@ from liberty.parser import parse_liberty
 
 from gridrail import kit, pending
 from gridrail.cells import load_cell
-from gridrail.characterise import ArcResult, CellResult
+from gridrail.results import ArcResult, CellResult
 from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
 from gridrail.liberty import render
