@@ -17,7 +17,7 @@ SOURCES := $(wildcard gridrail/*.py templates/*/*)
 # patched copy of the project runs its own code.
 GRIDRAIL := $(BIN)/python -m gridrail --build $(BUILD)
 
-.PHONY: all venv netlists lib merge samples check-netlists check-map check-pending test bench clean
+.PHONY: all venv netlists lib merge samples law check-netlists check-map check-law check-pending test bench clean
 
 all: lib
 
@@ -49,6 +49,11 @@ lib: netlists
 merge: $(BIN)/.ready
 	$(GRIDRAIL) merge $(foreach corner,$(CORNERS),--corner $(corner))
 
+# Sweeps, fits and the fit report of the supply law.
+law: $(BIN)/.ready
+	$(GRIDRAIL) law --jobs $(JOBS)
+	$(GRIDRAIL) fit-report
+
 # Committed samples under libs/ are these files, copied as they are.
 samples: lib
 	$(foreach corner,$(CORNERS),mkdir -p libs/$(corner) && cp $(BUILD)/cells/$(corner)/*.lib libs/$(corner)/ &&) true
@@ -63,10 +68,13 @@ check-netlists: netlists
 check-map: lib
 	$(GRIDRAIL) check-map $(foreach corner,$(CORNERS),--corner $(corner))
 
+check-law: law
+	$(GRIDRAIL) check-law
+
 check-pending: $(BIN)/.ready
 	$(GRIDRAIL) check-pending
 
-test: lib check-netlists check-map
+test: lib check-netlists check-map law check-law
 	$(BIN)/pytest -q
 	$(GRIDRAIL) check-pending
 

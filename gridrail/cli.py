@@ -62,6 +62,21 @@ def do_check_map(arguments) -> None:
               pdk_root(), cells)
 
 
+def do_law(arguments) -> None:
+    from gridrail.law import run_law
+    run_law(pdk_root(), arguments.build, arguments.jobs)
+
+
+def do_fit_report(arguments) -> None:
+    from gridrail.report import write_report
+    write_report(arguments.build / "results" / "law", arguments.floors, arguments.output)
+
+
+def do_check_law(arguments) -> None:
+    from gridrail.checklaw import check_all
+    check_all(arguments.build / "results" / "law", arguments.floors)
+
+
 def do_check_pending(arguments) -> None:
     pending.check(arguments.build / "pending", arguments.committed)
 
@@ -108,6 +123,22 @@ def parser() -> argparse.ArgumentParser:
                                  help="map a small design in Yosys with each written library")
     check_map.add_argument("--corner", action="append", required=True)
     check_map.set_defaults(run=do_check_map)
+
+    law = verbs.add_parser("law", parents=[after],
+                           help="device and chain sweeps and their alpha-power laws")
+    law.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    law.set_defaults(run=do_law)
+
+    report = verbs.add_parser("fit-report", parents=[after],
+                              help="write the fit report from the law results")
+    report.add_argument("--floors", type=Path, default=Path("law/floors.toml"))
+    report.add_argument("--output", type=Path, default=Path("doc/fit_report.md"))
+    report.set_defaults(run=do_fit_report)
+
+    check_law = verbs.add_parser("check-law", parents=[after],
+                                 help="hold every law to its held-out points")
+    check_law.add_argument("--floors", type=Path, default=Path("law/floors.toml"))
+    check_law.set_defaults(run=do_check_law)
 
     check = verbs.add_parser("check-pending", parents=[after],
                              help="build/pending against signoff/pending")

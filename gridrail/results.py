@@ -121,6 +121,15 @@ class Fit:
 # Files
 # ------------------------------------------------------------------
 
+def fit_path(folder: Path, name: str) -> Path:
+    return Path(folder) / f"{name}.json"
+
+
+def sweep_path(folder: Path, name: str) -> Path:
+    """Sweeps lie in a folder of their own, since a fit takes its sweep's name."""
+    return Path(folder) / "sweeps" / f"{name}.json"
+
+
 def _number(value, where: str, allow_none: bool = False) -> float | None:
     if value is None and allow_none:
         return None
@@ -216,14 +225,11 @@ LAWS = ("drain", "delay")
 
 
 def fit_text(fit: Fit, generator: str) -> str:
-    def points(rows):
-        return [{"x": row.x, "measured": row.measured, "fitted": row.fitted, "error": row.error}
-                for row in rows]
     return _dump({"format": FIT_FORMAT, "generator": generator, "name": fit.name,
                   "sweep": fit.sweep, "law": fit.law, "parameters": fit.parameters,
                   "relative": fit.relative, "absolute": fit.absolute, "top": fit.top,
                   "first_floor": fit.first_floor, "growth_floor": fit.growth_floor,
-                  "training": points(fit.training), "held_out": points(fit.held_out)})
+                  "training": _point_rows(fit.training), "held_out": _point_rows(fit.held_out)})
 
 
 def read_fit(path: Path) -> Fit:
@@ -232,19 +238,6 @@ def read_fit(path: Path) -> Fit:
     if entry["law"] not in LAWS:
         raise GridrailError(f"{where}: law {entry['law']!r} is not one of {', '.join(LAWS)}")
     parameters = _fields(entry["parameters"], PARAMETERS, f"{where}, parameters")
-
-    def points(name):
-        rows = entry[name]
-        if not isinstance(rows, list):
-            raise GridrailError(f"{where}: {name} is not a list")
-        read = []
-        for number, row in enumerate(rows):
-            at = f"{where}, {name} point {number}"
-            row = _fields(row, LAW_POINT_FIELDS, at)
-            read.append(LawPoint(**{key: _number(row[key], f"{at}, {key}")
-                                    for key in LAW_POINT_FIELDS}))
-        return read
-
     return Fit(name=_text(entry["name"], f"{where}, name"),
                sweep=_text(entry["sweep"], f"{where}, sweep"),
                law=entry["law"],
@@ -256,4 +249,75 @@ def read_fit(path: Path) -> Fit:
                first_floor=_number(entry["first_floor"], f"{where}, first_floor"),
                growth_floor=_number(entry["growth_floor"], f"{where}, growth_floor",
                                     allow_none=True),
-               training=points("training"), held_out=points("held_out"))
+               training=_law_points(entry["training"], f"{where}, training"),
+               held_out=_law_points(entry["held_out"], f"{where}, held_out"))
+
+
+# ------------------------------------------------------------------
+# Study prediction
+# ------------------------------------------------------------------
+
+@dataclass
+class Prediction:
+    """A chain delay predicted from a device fit's Vth and alpha, K alone fitted.
+
+    floor_5 and floor_10 are the lowest rails down to which every point
+    from the top stays within 5% and 10%; None when the top point misses.
+    """
+    name:        str
+    sweep:       str
+    device:      str
+    parameters:  dict
+    top:         float
+    first_floor: float
+    points:      list[LawPoint]
+    floor_5:     float | None
+    floor_10:    float | None
+
+
+PREDICTION_FORMAT = "gridrail prediction 1"
+PREDICTION_FIELDS = ("format", "generator", "name", "sweep", "device", "parameters", "top",
+                     "first_floor", "points", "floor_5", "floor_10")
+
+
+def _law_points(rows, where: str) -> list[LawPoint]:
+    if not isinstance(rows, list):
+        raise GridrailError(f"{where}: is not a list")
+    read = []
+    for number, row in enumerate(rows):
+        at = f"{where} point {number}"
+        row = _fields(row, LAW_POINT_FIELDS, at)
+        read.append(LawPoint(**{key: _number(row[key], f"{at}, {key}")
+                                for key in LAW_POINT_FIELDS}))
+    return read
+
+
+def _point_rows(rows) -> list[dict]:
+    return [{"x": row.x, "measured": row.measured, "fitted": row.fitted, "error": row.error}
+            for row in rows]
+
+
+def prediction_text(prediction: Prediction, generator: str) -> str:
+    return _dump({"format": PREDICTION_FORMAT, "generator": generator,
+                  "name": prediction.name, "sweep": prediction.sweep,
+                  "device": prediction.device, "parameters": prediction.parameters,
+                  "top": prediction.top, "first_floor": prediction.first_floor,
+                  "points": _point_rows(prediction.points),
+                  "floor_5": prediction.floor_5, "floor_10": prediction.floor_10})
+
+
+def read_prediction(path: Path) -> Prediction:
+    entry = _load(path, "prediction", PREDICTION_FORMAT, PREDICTION_FIELDS)
+    where = str(path)
+    parameters = _fields(entry["parameters"], PARAMETERS, f"{where}, parameters")
+    return Prediction(name=_text(entry["name"], f"{where}, name"),
+                      sweep=_text(entry["sweep"], f"{where}, sweep"),
+                      device=_text(entry["device"], f"{where}, device"),
+                      parameters={key: _number(parameters[key], f"{where}, parameters {key}")
+                                  for key in PARAMETERS},
+                      top=_number(entry["top"], f"{where}, top"),
+                      first_floor=_number(entry["first_floor"], f"{where}, first_floor"),
+                      points=_law_points(entry["points"], f"{where}, points"),
+                      floor_5=_number(entry["floor_5"], f"{where}, floor_5", allow_none=True),
+                      floor_10=_number(entry["floor_10"], f"{where}, floor_10",
+                                       allow_none=True))

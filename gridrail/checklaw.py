@@ -1,0 +1,169 @@
+# ------------------------------------------------------------------
+# checklaw.py : every law held to its unseen points
+# ------------------------------------------------------------------
+
+import math
+import tomllib
+from pathlib import Path
+
+from gridrail.checks import check_each
+from gridrail.errors import GridrailError
+from gridrail.fits import (RELATIVE, absolute_for, bound_of, first_floor, fit_points,
+                           law_points, law_value, relative_error, split, window_to)
+from gridrail.results import fit_path, read_fit, read_sweep, sweep_path
+
+# Laws gated here, with the form each is fitted to.
+GATED = {
+    "device_nfet_01v8":     "drain",
+    "device_pfet_01v8":     "drain",
+    "device_pfet_01v8_hvt": "drain",
+    "chain_tphl":           "delay",
+    "chain_tplh":           "delay",
+    "chain_tpavg":          "delay",
+}
+
+# A range must hold this many held-out points (architecture section 6).
+HELD_OUT_LEAST = 5
+
+# Written law values are compared with the ones recomputed from the
+# written parameters to this share, the round trip of a JSON float.
+WRITTEN_TOLERANCE = 1e-9
+
+SLACK_V = 1e-9
+
+
+# ------------------------------------------------------------------
+# Committed floors
+# ------------------------------------------------------------------
+
+def read_floors(path: Path) -> dict[str, float]:
+    """Floors in V of law/floors.toml, one a gated law."""
+    path = Path(path)
+    try:
+        entry = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise GridrailError(f"{path}: committed floors not found") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise GridrailError(f"{path}: committed floors cannot be read ({error})") from None
+    if set(entry) != {"floors"} or not isinstance(entry["floors"], dict):
+        raise GridrailError(f"{path}: holds {sorted(entry)}, one table [floors] expected")
+
+    floors = {}
+    for name, value in entry["floors"].items():
+        if name not in GATED:
+            raise GridrailError(f"{path}: floor of {name}, which is no gated law")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise GridrailError(f"{path}: floor of {name} {value!r} is not a number of volts")
+        floors[name] = float(value)
+    return floors
+
+
+# ------------------------------------------------------------------
+# One law
+# ------------------------------------------------------------------
+
+def _same_points(written, expected, where: str) -> None:
+    """The fit file's points against those recomputed from its sweep and parameters."""
+    if [(row.x, row.measured) for row in written] != [(row.x, row.measured) for row in expected]:
+        raise GridrailError(f"{where} points differ from the sweep's")
+    for row, again in zip(written, expected):
+        if not math.isclose(row.fitted, again.fitted, rel_tol=WRITTEN_TOLERANCE) or \
+                not math.isclose(row.error, again.error, rel_tol=WRITTEN_TOLERANCE,
+                                 abs_tol=WRITTEN_TOLERANCE):
+            raise GridrailError(f"{where} point at {row.x:g} holds a law value that its "
+                                "parameters do not give")
+
+
+def _worst_miss(law: str, parameters: dict, points, fit) -> tuple[float, tuple | None]:
+    """Largest share of the bound over points, and the point where it lies."""
+    worst, where = -1.0, None
+    for x, measured in points:
+        fitted = law_value(law, parameters, x)
+        share = math.inf if fitted is None else \
+            abs(fitted - measured) / bound_of(fit.relative, fit.absolute, measured)
+        if share > worst:
+            worst, where = share, (x, measured, fitted)
+    return worst, where
+
+
+def check_law(name: str, folder: Path, floor: float | None) -> str:
+    """Refit down to the committed floor and judge the held-out points there,
+    with the refit law and with the written one."""
+    law  = GATED[name]
+    path = fit_path(folder, name)
+    fit  = read_fit(path)
+
+    # identity and bound
+    if fit.name != name:
+        raise GridrailError(f"{path}: holds the fit of {fit.name}")
+    if fit.law != law:
+        raise GridrailError(f"{path}: {fit.law} law where {law} is gated")
+    if fit.relative != RELATIVE or fit.absolute != absolute_for(law):
+        raise GridrailError(f"{path}: bound {fit.relative:g} or {fit.absolute:g}, not the "
+                            f"specification's {RELATIVE:g} or {absolute_for(law):g}")
+
+    # points against the sweep
+    sweep = read_sweep(sweep_path(folder, fit.sweep))
+    if sweep.name != fit.sweep:
+        raise GridrailError(f"{path}: names sweep {fit.sweep}, whose file holds {sweep.name}")
+    training, held_out = split(sweep)
+    _same_points(fit.training, law_points(law, fit.parameters, training), f"{path}: training")
+    _same_points(fit.held_out, law_points(law, fit.parameters, held_out), f"{path}: held-out")
+    top = sweep.points[0].x
+    if fit.top != top or fit.first_floor != first_floor(top):
+        raise GridrailError(f"{path}: window {fit.top:g} to {fit.first_floor:g} V, the sweep "
+                            f"gives {top:g} to {first_floor(top):g} V")
+
+    # range
+    if floor is None:
+        raise GridrailError("no committed floor in law/floors.toml")
+    if fit.growth_floor is None:
+        raise GridrailError(f"no range: the first window, {top:g} to {fit.first_floor:g} V, "
+                            "already missed half the bound")
+    if floor > fit.first_floor + SLACK_V:
+        raise GridrailError(f"committed floor {floor:g} V lies inside the first window, "
+                            f"which ends at {fit.first_floor:g} V")
+    dead = [point.x for point in sweep.points if point.value is None and point.x >= floor - SLACK_V]
+    if dead:
+        raise GridrailError(f"did not switch at {max(dead):g} V, above the committed floor "
+                            f"{floor:g} V")
+    judged = [(x, value) for x, value in held_out if x >= floor - SLACK_V]
+    if len(judged) < HELD_OUT_LEAST:
+        raise GridrailError(f"{len(judged)} held-out points from {top:g} to {floor:g} V, "
+                            f"{HELD_OUT_LEAST} at least are needed")
+
+    # held-out points, refit and written law
+    refit = fit_points(law, window_to(training, floor))
+    worst = {}
+    for label, parameters in (("refit law", refit), ("written law", fit.parameters)):
+        share, where = _worst_miss(law, parameters, judged, fit)
+        worst[label] = where
+        if share > 1.0:
+            x, measured, fitted = where
+            said = "no value" if fitted is None else \
+                f"{fitted:.4g} {sweep.unit} ({100 * relative_error(fitted, measured):+.1f}%)"
+            bound = f"{100 * fit.relative:g}%"
+            if fit.absolute:
+                bound += f" or {fit.absolute:g} {sweep.unit}"
+            raise GridrailError(f"held-out miss at {x:g} V: {label} {said} against "
+                                f"{measured:.4g} {sweep.unit} measured, bound {bound}")
+
+    def percent(where):
+        x, measured, fitted = where
+        return f"{100 * abs(relative_error(fitted, measured)):.2f}% at {x:g} V"
+
+    return (f"{name}: floor {floor:.2f} V committed, {fit.growth_floor:.2f} V grown, "
+            f"{len(judged)} held-out points, worst {percent(worst['refit law'])} refit, "
+            f"{percent(worst['written law'])} written")
+
+
+# ------------------------------------------------------------------
+# Every law
+# ------------------------------------------------------------------
+
+def check_all(folder: Path, floors_path: Path) -> list[str]:
+    floors = read_floors(floors_path)
+    items = {name: (lambda name=name: check_law(name, folder, floors.get(name)))
+             for name in GATED}
+    return check_each(items, "laws")

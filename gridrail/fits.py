@@ -1,0 +1,308 @@
+# ------------------------------------------------------------------
+# fits.py : alpha-power laws by the growing-window rule
+# ------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+import lmfit
+import numpy
+
+from gridrail.errors import GridrailError
+from gridrail.results import Fit, LawPoint, Prediction, Sweep
+
+# Bounds of the specification (architecture section 7).
+RELATIVE         = 0.05
+DELAY_ABSOLUTE_S = 2e-12
+
+# The axis runs from 0 V, so the top quarter of a sweep from 2.00 V
+# ends at 1.50 V, for device and supply sweeps alike.
+FIRST_WINDOW_SHARE = 0.25
+
+# Threshold starts of the log-linear scan, as shares of the lowest
+# window point; lmfit refines the best of them.
+VTH_STARTS = numpy.linspace(-1.0, 0.98, 100)
+VTH_MARGIN = 1e-3
+
+LAWS = ("drain", "delay")
+
+
+# ------------------------------------------------------------------
+# Laws
+# ------------------------------------------------------------------
+
+def law_value(law: str, parameters: dict, x: float) -> float | None:
+    """The law at one point; None where a delay law has no value (x at or below Vth)."""
+    k, vth, alpha = parameters["K"], parameters["Vth"], parameters["alpha"]
+    if law == "drain":
+        return k * max(x - vth, 0.0) ** alpha
+    if law == "delay":
+        if x <= vth:
+            return None
+        return k * x / (x - vth) ** alpha
+    raise GridrailError(f"law {law!r} is not one of {', '.join(LAWS)}")
+
+
+def bound_of(relative: float, absolute: float, measured: float) -> float:
+    """Allowed difference at one point: the relative bound or the absolute one, the larger."""
+    return max(relative * abs(measured), absolute)
+
+
+def relative_error(fitted: float, measured: float) -> float:
+    return (fitted - measured) / measured
+
+
+def absolute_for(law: str) -> float:
+    return DELAY_ABSOLUTE_S if law == "delay" else 0.0
+
+
+# ------------------------------------------------------------------
+# Points
+# ------------------------------------------------------------------
+
+def split(sweep: Sweep) -> tuple[list, list]:
+    """Training and held-out points, alternating from the top of the axis.
+
+    A point that did not switch keeps its place in the alternation and
+    is neither.
+    """
+    training, held_out = [], []
+    for position, point in enumerate(sweep.points):
+        if point.value is None:
+            continue
+        if point.value <= 0.0:
+            raise GridrailError(f"sweep {sweep.name}: value {point.value!r} at {point.x:g} "
+                                "is not positive")
+        (training if position % 2 == 0 else held_out).append((point.x, point.value))
+    return training, held_out
+
+
+def first_floor(top: float) -> float:
+    return round(top * (1.0 - FIRST_WINDOW_SHARE), 9)
+
+
+# ------------------------------------------------------------------
+# One fit
+# ------------------------------------------------------------------
+
+def _log_linear(law: str, xs, values, vth: float):
+    """K and alpha by least squares in logarithms at a fixed Vth."""
+    shifted = numpy.log(xs - vth)
+    target  = numpy.log(values) if law == "drain" else numpy.log(values / xs)
+    slope, intercept = numpy.polyfit(shifted, target, 1)
+    alpha = slope if law == "drain" else -slope
+    return math.exp(intercept), alpha
+
+
+def _residuals(params, law, xs, values):
+    parameters = {name: params[name].value for name in ("K", "Vth", "alpha")}
+    fitted = numpy.array([law_value(law, parameters, x) for x in xs], dtype=float)
+    return (fitted - values) / values
+
+
+def fit_points(law: str, points: list[tuple[float, float]], fixed: dict | None = None) -> dict:
+    """K, Vth and alpha of the law through the points, with relative residuals.
+
+    Parameters named in `fixed` keep their values and the others are
+    fitted; the study's prediction fits K alone this way.
+    """
+    if law not in LAWS:
+        raise GridrailError(f"law {law!r} is not one of {', '.join(LAWS)}")
+    fixed = fixed or {}
+    free  = 3 - len(fixed)
+    if len(points) < max(free, 1) + 1:
+        raise GridrailError(f"{len(points)} points cannot fit {free} parameters")
+    xs     = numpy.array([x for x, _ in points], dtype=float)
+    values = numpy.array([value for _, value in points], dtype=float)
+    lowest = float(xs.min())
+    if lowest <= 0.0 and "Vth" not in fixed:
+        raise GridrailError(f"a point at {lowest:g} V leaves no threshold to fit below it")
+
+    # starting point
+    if "Vth" in fixed:
+        vth = fixed["Vth"]
+        if lowest - vth <= 0.0:
+            raise GridrailError(f"fixed Vth {vth:g} V is not below the lowest point {lowest:g} V")
+        if "alpha" in fixed:
+            shape = numpy.array([law_value(law, {"K": 1.0, "Vth": vth, "alpha": fixed["alpha"]},
+                                           x) for x in xs])
+            start = {"K": float(numpy.exp(numpy.mean(numpy.log(values / shape)))),
+                     "Vth": vth, "alpha": fixed["alpha"]}
+        else:
+            k, alpha = _log_linear(law, xs, values, vth)
+            start = {"K": k, "Vth": vth, "alpha": alpha}
+    else:
+        best = None
+        for share in VTH_STARTS:
+            vth = share * lowest
+            k, alpha = _log_linear(law, xs, values, vth)
+            trial = {"K": k, "Vth": vth, "alpha": alpha}
+            worst = _worst(law, trial, xs, values)
+            if best is None or worst < best[0]:
+                best = (worst, trial)
+        start = best[1]
+    start.update(fixed)
+
+    # refinement
+    params = lmfit.Parameters()
+    params.add("K",     value=start["K"],     min=0.0, vary="K" not in fixed)
+    params.add("Vth",   value=start["Vth"],   max=lowest - VTH_MARGIN, vary="Vth" not in fixed)
+    params.add("alpha", value=start["alpha"], min=0.1, max=5.0, vary="alpha" not in fixed)
+    if params["Vth"].vary and params["Vth"].value > lowest - VTH_MARGIN:
+        params["Vth"].value = lowest - 2 * VTH_MARGIN
+    params["alpha"].value = min(max(params["alpha"].value, 0.1), 5.0)
+    result = lmfit.minimize(_residuals, params, args=(law, xs, values), method="leastsq")
+    fitted = {name: float(result.params[name].value) for name in ("K", "Vth", "alpha")}
+
+    # the start where lmfit ended worse
+    if _squares(law, fitted, xs, values) > _squares(law, start, xs, values):
+        fitted = {name: float(value) for name, value in start.items()}
+    if not all(math.isfinite(value) for value in fitted.values()):
+        raise GridrailError(f"fit of {law} law gave {fitted}")
+    return fitted
+
+
+def _errors(law, parameters, xs, values):
+    errors = []
+    for x, value in zip(xs, values):
+        fitted = law_value(law, parameters, float(x))
+        errors.append(math.inf if fitted is None else abs(relative_error(fitted, value)))
+    return errors
+
+
+def _worst(law, parameters, xs, values) -> float:
+    return max(_errors(law, parameters, xs, values))
+
+
+def _squares(law, parameters, xs, values) -> float:
+    return sum(error * error for error in _errors(law, parameters, xs, values))
+
+
+# ------------------------------------------------------------------
+# Window growth
+# ------------------------------------------------------------------
+
+def within_half(law: str, parameters: dict, points, relative: float, absolute: float) -> bool:
+    """Whether every point lies within half the bound of the law."""
+    for x, measured in points:
+        fitted = law_value(law, parameters, x)
+        if fitted is None or abs(fitted - measured) > bound_of(relative, absolute, measured) / 2:
+            return False
+    return True
+
+
+def window_to(training: list, floor: float) -> list:
+    """Training points from the top down to a floor, the floor included."""
+    return [(x, value) for x, value in training if x >= floor - 1e-9]
+
+
+@dataclass(frozen=True)
+class Growth:
+    """The law of the widest accepted window, and that window's floor."""
+    parameters:   dict
+    growth_floor: float | None
+
+
+def grow(sweep: Sweep, law: str, relative: float = RELATIVE) -> Growth:
+    """The law of the widest window from the top whose training points
+    all stay within half the bound, grown one training point at a time.
+
+    Growth stops at the first training point that misses, at a point
+    that did not switch and at the end of the sweep. When the first
+    window already misses, its law comes back with no floor.
+    """
+    absolute = absolute_for(law)
+    top = _top(sweep)
+    training, _ = split(sweep)
+    floor = first_floor(top)
+
+    # training points above the first point that did not switch
+    stop = max((point.x for point in sweep.points if point.value is None), default=-math.inf)
+    usable = [(x, value) for x, value in training if x > stop]
+
+    # first window
+    window = window_to(usable, floor)
+    if len(window) < 4:
+        raise GridrailError(f"sweep {sweep.name}: {len(window)} training points from "
+                            f"{top:g} to {floor:g}, four at least are needed")
+    parameters = fit_points(law, window)
+    if not within_half(law, parameters, window, relative, absolute):
+        return Growth(parameters=parameters, growth_floor=None)
+    growth_floor = window[-1][0]
+
+    # one training point lower at a time
+    for count in range(len(window) + 1, len(usable) + 1):
+        trial_window = usable[:count]
+        try:
+            trial = fit_points(law, trial_window)
+        except GridrailError:
+            break
+        if not within_half(law, trial, trial_window, relative, absolute):
+            break
+        parameters, growth_floor = trial, trial_window[-1][0]
+    return Growth(parameters=parameters, growth_floor=growth_floor)
+
+
+def law_fit(sweep: Sweep, law: str, growth: Growth, relative: float = RELATIVE) -> Fit:
+    """The written fit: a law beside every training and held-out point."""
+    top = _top(sweep)
+    training, held_out = split(sweep)
+    return Fit(name=sweep.name, sweep=sweep.name, law=law, parameters=dict(growth.parameters),
+               relative=relative, absolute=absolute_for(law), top=top,
+               first_floor=first_floor(top), growth_floor=growth.growth_floor,
+               training=law_points(law, growth.parameters, training),
+               held_out=law_points(law, growth.parameters, held_out))
+
+
+def _top(sweep: Sweep) -> float:
+    if not sweep.points:
+        raise GridrailError(f"sweep {sweep.name} holds no points")
+    if sweep.points[0].value is None:
+        raise GridrailError(f"sweep {sweep.name}: the top point {sweep.points[0].x:g} "
+                            "did not switch")
+    return sweep.points[0].x
+
+
+def law_points(law: str, parameters: dict, points) -> list[LawPoint]:
+    """Points beside the law's value, where the law has one."""
+    rows = []
+    for x, measured in points:
+        fitted = law_value(law, parameters, x)
+        if fitted is None:
+            continue
+        rows.append(LawPoint(x=x, measured=measured, fitted=fitted,
+                             error=relative_error(fitted, measured)))
+    return rows
+
+
+# ------------------------------------------------------------------
+# Study prediction
+# ------------------------------------------------------------------
+
+def predict(sweep: Sweep, device: str, device_parameters: dict) -> Prediction:
+    """A chain delay from a device fit's Vth and alpha, as the study predicts
+    it, with K alone fitted to the training points of the first window."""
+    top = _top(sweep)
+    floor = first_floor(top)
+    training, _ = split(sweep)
+    fixed = {"Vth": device_parameters["Vth"], "alpha": device_parameters["alpha"]}
+    window = [(x, value) for x, value in window_to(training, floor) if x > fixed["Vth"]]
+    parameters = fit_points("delay", window, fixed=fixed)
+
+    # every switching point with a law value, top first
+    points = law_points("delay", parameters, [(point.x, point.value) for point in sweep.points
+                                              if point.value is not None])
+    return Prediction(name=f"prediction_{sweep.name}", sweep=sweep.name, device=device,
+                      parameters=parameters, top=top, first_floor=floor, points=points,
+                      floor_5=within_from_top(points, 0.05),
+                      floor_10=within_from_top(points, 0.10))
+
+
+def within_from_top(points: list[LawPoint], share: float) -> float | None:
+    """Lowest x down to which every point from the top stays within the share."""
+    lowest = None
+    for point in sorted(points, key=lambda point: -point.x):
+        if abs(point.error) > share:
+            break
+        lowest = point.x
+    return lowest

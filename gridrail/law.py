@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------
+# law.py : sweeps and fits of the supply law
+# ------------------------------------------------------------------
+
+import functools
+import logging
+import time
+from pathlib import Path
+
+from gridrail import chain, devices
+from gridrail.files import replace_files
+from gridrail.report import run_text
+from gridrail.results import fit_path, fit_text, prediction_text, sweep_path, sweep_text
+from gridrail.runner import ngspice_version
+
+PROGRESS = logging.getLogger(__name__)
+
+GENERATOR = "gridrail law (gridrail/law.py)"
+
+
+# ------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------
+
+class Tally:
+    """Decks run by ngspice and decks read from the cache, with a line each."""
+
+    def __init__(self):
+        self.runs   = 0
+        self.cached = 0
+
+    def __call__(self, stage: str, done: int, total: int, deck, cached: bool) -> None:
+        if cached:
+            self.cached += 1
+        else:
+            self.runs += 1
+        source = "cache" if cached else "ngspice"
+        PROGRESS.info(f"{stage}, deck {done} of {total}, {deck.name}, {source}")
+
+
+def banner(version: str) -> str:
+    """The line of `ngspice -v` that names the version."""
+    return next((line.strip("* ").strip() for line in version.splitlines() if "ngspice-" in line),
+                version.strip())
+
+
+# ------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------
+
+def run_law(pdk_root: Path, build_dir: Path, jobs: int) -> Path:
+    """Device and chain sweeps, their fits and the study prediction,
+    written to build/results/law all or none."""
+    folder = Path(build_dir) / "results" / "law"
+    tally = Tally()
+
+    # devices
+    start = time.monotonic()
+    device_sweeps = devices.sweep_devices(pdk_root, build_dir, jobs,
+                                          progress=functools.partial(tally, "devices"))
+    device_seconds = time.monotonic() - start
+    device_fits = devices.fit_devices(device_sweeps)
+
+    # chain
+    start = time.monotonic()
+    chain_sweeps = chain.sweep_chain(pdk_root, build_dir, jobs,
+                                     progress=functools.partial(tally, "chain"))
+    chain_seconds = time.monotonic() - start
+    chain_fits = chain.fit_chain(chain_sweeps)
+    predictions = chain.predict_chain(chain_sweeps, device_fits)
+
+    # files
+    texts = {}
+    for sweep in list(device_sweeps.values()) + list(chain_sweeps.values()):
+        texts[sweep_path(folder, sweep.name)] = sweep_text(sweep, GENERATOR)
+    for fit in list(device_fits.values()) + list(chain_fits.values()):
+        texts[fit_path(folder, fit.name)] = fit_text(fit, GENERATOR)
+    for prediction in predictions.values():
+        texts[fit_path(folder, prediction.name)] = prediction_text(prediction, GENERATOR)
+    texts[folder / "run.json"] = run_text({
+        "command":      "make law",
+        "ngspice":      banner(ngspice_version()),
+        "decks":        {"device": len(device_sweeps), "chain": tally.runs + tally.cached
+                         - len(device_sweeps)},
+        "ngspice_runs": tally.runs,
+        "cached":       tally.cached,
+        "seconds":      {"devices": round(device_seconds, 1), "chain": round(chain_seconds, 1)},
+    })
+    replace_files(texts)
+    return folder
