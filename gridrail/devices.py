@@ -9,9 +9,9 @@ from pathlib import Path
 import jinja2
 
 from gridrail.errors import GridrailError
-from gridrail.files import replace_files
+from gridrail.fits import grow, law_fit
 from gridrail.models import ModelBlock, model_block
-from gridrail.results import Sweep, SweepPoint, sweep_text
+from gridrail.results import Fit, Sweep, SweepPoint
 from gridrail.runner import Deck, run_decks
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates" / "decks"
@@ -158,7 +158,16 @@ def sweep_devices(pdk_root: Path, build_dir: Path, jobs: int, progress=None) -> 
     return {name: device_sweep(name, device_rows) for name, device_rows in zip(DEVICES, rows)}
 
 
-def write_sweeps(sweeps: dict[str, Sweep], folder: Path) -> None:
-    """Write each sweep to folder/NAME.json, all or none."""
-    replace_files({Path(folder) / f"{sweep.name}.json": sweep_text(sweep, GENERATOR)
-                   for sweep in sweeps.values()})
+# ------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------
+
+def fit_devices(sweeps: dict[str, Sweep]) -> dict[str, Fit]:
+    """Id = K (Vgs - Vth)^alpha of every device, by the growing-window rule."""
+    growths = {name: grow(sweep, "drain") for name, sweep in sweeps.items()}
+
+    # laws by device name
+    fits = {}
+    for name, sweep in sweeps.items():
+        fits[name] = law_fit(sweep, "drain", growths[name])
+    return fits

@@ -71,8 +71,10 @@ def run_law(pdk_root: Path, build_dir: Path, jobs: int) -> Path:
 
     # files
     texts = {}
-    for sweep in list(device_sweeps.values()) + list(chain_sweeps.values()):
-        texts[sweep_path(folder, sweep.name)] = sweep_text(sweep, GENERATOR)
+    for sweep in device_sweeps.values():
+        texts[sweep_path(folder, sweep.name)] = sweep_text(sweep, devices.GENERATOR)
+    for sweep in chain_sweeps.values():
+        texts[sweep_path(folder, sweep.name)] = sweep_text(sweep, chain.GENERATOR)
     for fit in list(device_fits.values()) + list(chain_fits.values()):
         texts[fit_path(folder, fit.name)] = fit_text(fit, GENERATOR)
     for prediction in predictions.values():

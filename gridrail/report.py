@@ -125,9 +125,13 @@ def _summary_rows(fits: dict, floors: dict, parameter_units: str) -> list[list[s
 
 
 def _error_rows(fits: dict, floors: dict) -> list[list[str]]:
-    """Held-out errors in percent, one row a point, one column a law;
-    below a law's committed floor the error stands in parentheses."""
-    xs = sorted({row.x for fit in fits.values() for row in fit.held_out}, reverse=True)
+    """Held-out errors in percent, one row a point, one column a law.
+
+    Below a law's committed floor the error stands in parentheses.
+    """
+    # points where no law has a value above zero are left out
+    xs = sorted({row.x for fit in fits.values() for row in fit.held_out if row.fitted > 0.0},
+                reverse=True)
     rows = []
     for x in xs:
         cells = [f"{x:.2f}"]

@@ -9,10 +9,10 @@ from pathlib import Path
 import pytest
 
 from gridrail.devices import (DEVICES, GENERATOR, POINTS, device_deck, device_sweep,
-                              sweep_devices, write_sweeps)
+                              sweep_devices)
 from gridrail.errors import GridrailError
 from gridrail.models import ModelBlock, model_block
-from gridrail.results import read_sweep
+from gridrail.results import read_sweep, sweep_path, sweep_text
 from gridrail.runner import Deck, parse_output, run_decks
 
 CASES    = Path(__file__).resolve().parent / "cases" / "devices"
@@ -183,15 +183,12 @@ def test_pmos_current_sign(printed, passes):
 
 def test_written_sweeps_read_back(tmp_path):
     text   = CANNED.read_text()
-    sweeps = {"nfet_01v8": device_sweep("nfet_01v8", parse_output(PARSED, text)),
-              "pfet_01v8": device_sweep("pfet_01v8", parse_output(PARSED, mirrored(text)))}
-    folder = tmp_path / "results" / "law"
-    write_sweeps(sweeps, folder)
-
-    assert sorted(path.name for path in folder.iterdir()) == ["device_nfet_01v8.json",
-                                                              "device_pfet_01v8.json"]
-    for sweep in sweeps.values():
-        path = folder / f"{sweep.name}.json"
+    sweeps = [device_sweep("nfet_01v8", parse_output(PARSED, text)),
+              device_sweep("pfet_01v8", parse_output(PARSED, mirrored(text)))]
+    for sweep in sweeps:
+        path = sweep_path(tmp_path, sweep.name)
+        path.parent.mkdir(exist_ok=True)
+        path.write_text(sweep_text(sweep, GENERATOR))
         assert read_sweep(path) == sweep
         assert f'"generator": "{GENERATOR}"' in path.read_text()
 
