@@ -184,9 +184,10 @@ def measure_point(vdd: float, stop: float, models: ModelBlock, jobs: int, build_
     values  = dict.fromkeys(EDGES)
     waiting = EDGES
     for retry in range(RETRIES + 1):
+        def finished(done, total, run, cached, retry=retry):
+            report(retry, cached)
         deck = chain_deck(vdd, stop * STRETCH ** retry, models, retry, waiting)
-        rows = run_decks([deck], jobs, build_dir,
-                         progress=lambda done, total, run, cached, retry=retry: report(retry, cached))[0]
+        rows = run_decks([deck], jobs, build_dir, progress=finished)[0]
 
         # judge each point
         still = []
@@ -235,7 +236,8 @@ def sweeps_of(supplies: list[float], measured: list[dict]) -> dict[str, Sweep]:
     def sweep(key, values):
         return Sweep(name=f"chain_{key}", quantity=QUANTITY[key], axis="VDD", unit="s",
                      conditions=dict(CONDITIONS),
-                     points=[SweepPoint(x=vdd, value=value) for vdd, value in zip(supplies, values)])
+                     points=[SweepPoint(x=vdd, value=value)
+                             for vdd, value in zip(supplies, values)])
 
     average = [None if None in (row["tphl"], row["tplh"]) else (row["tphl"] + row["tplh"]) / 2
                for row in measured]

@@ -39,7 +39,8 @@ def test_deck_starts_with_its_title():
 def test_every_stage_output_carries_10_pF():
     text = chain_deck(1.50, 2e-6, MODELS).text
     for stage in range(1, 6):
-        assert re.search(rf"^X{stage} s{stage - 1} s{stage} vdd gridrail_chain_inverter$", text, re.M)
+        instance = rf"^X{stage} s{stage - 1} s{stage} vdd gridrail_chain_inverter$"
+        assert re.search(instance, text, re.M)
         assert re.search(rf"^C{stage} s{stage} 0 10p$", text, re.M)
     assert "s6" not in text
     assert len(re.findall(r"^C\d", text, re.M)) == 5
@@ -53,13 +54,12 @@ def test_inverter_devices_and_bodies():
 
 def test_measures_sit_at_stage_3():
     # input rising makes stage 3's input rise and its output fall
+    text = chain_deck(1.50, 2e-6, MODELS).text
     measures = re.findall(r"^meas tran delay trig v\((\w+)\) val=(\S+) (\w+)=1 "
-                          r"targ v\((\w+)\) val=(\S+) (\w+)=1$", chain_deck(1.50, 2e-6, MODELS).text,
-                          re.M)
+                          r"targ v\((\w+)\) val=(\S+) (\w+)=1$", text, re.M)
     assert measures == [("s2", "0.75000", "rise", "s3", "0.75000", "fall"),
                         ("s2", "0.75000", "fall", "s3", "0.75000", "rise")]
-    finals = re.findall(r"^meas tran final find v\((\w+)\) at=(\S+)$",
-                        chain_deck(1.50, 2e-6, MODELS).text, re.M)
+    finals = re.findall(r"^meas tran final find v\((\w+)\) at=(\S+)$", text, re.M)
     assert finals == [("s3", "1.9980e-06")] * 2
 
 
