@@ -9,9 +9,9 @@ import jinja2
 
 from gridrail.decks import RETRIES, STRETCH, TEMPLATE_DIR
 from gridrail.errors import GridrailError
-from gridrail.files import replace_files
+from gridrail.fits import grow, law_fit, predict
 from gridrail.models import ModelBlock, model_block
-from gridrail.results import Sweep, SweepPoint, sweep_text
+from gridrail.results import Fit, Prediction, Sweep, SweepPoint
 from gridrail.runner import Deck, run_decks
 
 PROCESS        = "tt"
@@ -48,7 +48,7 @@ GENERATOR = "gridrail/chain.py with templates/decks/chain.sp.j2"
 
 CONDITIONS = {
     "process":         PROCESS,
-    "temperature_C":   TEMPERATURE_C,
+    "temperature":     TEMPERATURE_C,
     "stages":          STAGES,
     "measured_stage":  MEASURED_STAGE,
     "load_pF":         LOAD_PF,
@@ -206,12 +206,12 @@ def measure_point(vdd: float, stop: float, models: ModelBlock, jobs: int, build_
 def sweep_chain(pdk_root: Path, build_dir: Path, jobs: int, progress=None) -> dict[str, Sweep]:
     """tPHL, tPLH and tPAVG of the chain from 2.00 V down to 0.50 V.
 
-    progress, when given, takes one line per finished deck; otherwise
-    the lines go to the gridrail logger.
+    progress(line, cached), when given, takes one line per finished
+    deck; otherwise the lines go to the gridrail logger.
     """
     models   = model_block(pdk_root, PROCESS)
     supplies = supply_points()
-    emit     = progress if progress is not None else PROGRESS.info
+    emit     = progress if progress is not None else lambda line, cached: PROGRESS.info(line)
     measured = []
     basis    = None
 
@@ -221,7 +221,7 @@ def sweep_chain(pdk_root: Path, build_dir: Path, jobs: int, progress=None) -> di
         stop = FIRST_STOP_S if basis is None else STOP_PER_DELAY * basis
 
         def report(retry, cached, vdd=vdd, number=number):
-            emit(progress_line(vdd, number, len(supplies), retry, cached))
+            emit(progress_line(vdd, number, len(supplies), retry, cached), cached)
         values = measure_point(vdd, stop, models, jobs, build_dir, report)
         measured.append(values)
 
@@ -247,12 +247,18 @@ def sweeps_of(supplies: list[float], measured: list[dict]) -> dict[str, Sweep]:
 
 
 # ------------------------------------------------------------------
-# Files
+# Laws
 # ------------------------------------------------------------------
 
-def write_sweeps(sweeps: dict[str, Sweep], folder: Path) -> list[Path]:
-    """Write each sweep as folder/NAME.json, all or none."""
-    texts = {Path(folder) / f"{sweep.name}.json": sweep_text(sweep, GENERATOR)
-             for sweep in sweeps.values()}
-    replace_files(texts)
-    return list(texts)
+def fit_chain(sweeps: dict[str, Sweep]) -> dict[str, Fit]:
+    """t = K V / (V - Vth)^alpha of each delay, all three parameters free."""
+    return {key: law_fit(sweep, "delay", grow(sweep, "delay")) for key, sweep in sweeps.items()}
+
+
+# The study predicts each edge from the device that drives it.
+PREDICTED_FROM = {"tphl": "nfet_01v8", "tplh": "pfet_01v8"}
+
+
+def predict_chain(sweeps: dict[str, Sweep], device_fits: dict[str, Fit]) -> dict[str, Prediction]:
+    return {key: predict(sweeps[key], f"device_{device}", device_fits[device].parameters)
+            for key, device in PREDICTED_FROM.items()}

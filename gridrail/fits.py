@@ -294,15 +294,16 @@ def predict(sweep: Sweep, device: str, device_parameters: dict) -> Prediction:
                                               if point.value is not None])
     return Prediction(name=f"prediction_{sweep.name}", sweep=sweep.name, device=device,
                       parameters=parameters, top=top, first_floor=floor, points=points,
-                      floor_5=within_from_top(points, 0.05),
-                      floor_10=within_from_top(points, 0.10))
+                      range_5=widest_within(points, 0.05),
+                      range_10=widest_within(points, 0.10))
 
 
-def within_from_top(points: list[LawPoint], share: float) -> float | None:
-    """Lowest x down to which every point from the top stays within the share."""
-    lowest = None
+def widest_within(points: list[LawPoint], share: float) -> list[float] | None:
+    """Top and bottom of the widest run of neighbouring points that all
+    stay within the share; the higher run where two are equally wide."""
+    best, run = None, []
     for point in sorted(points, key=lambda point: -point.x):
-        if abs(point.error) > share:
-            break
-        lowest = point.x
-    return lowest
+        run = run + [point.x] if abs(point.error) <= share else []
+        if run and (best is None or len(run) > best[0]):
+            best = (len(run), [run[0], run[-1]])
+    return None if best is None else best[1]

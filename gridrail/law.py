@@ -2,7 +2,6 @@
 # law.py : sweeps and fits of the supply law
 # ------------------------------------------------------------------
 
-import functools
 import logging
 import time
 from pathlib import Path
@@ -29,13 +28,20 @@ class Tally:
         self.runs   = 0
         self.cached = 0
 
-    def __call__(self, stage: str, done: int, total: int, deck, cached: bool) -> None:
+    def count(self, cached: bool) -> None:
         if cached:
             self.cached += 1
         else:
             self.runs += 1
+
+    def deck(self, done: int, total: int, deck, cached: bool) -> None:
+        self.count(cached)
         source = "cache" if cached else "ngspice"
-        PROGRESS.info(f"{stage}, deck {done} of {total}, {deck.name}, {source}")
+        PROGRESS.info(f"devices, deck {done} of {total}, {deck.name}, {source}")
+
+    def line(self, text: str, cached: bool) -> None:
+        self.count(cached)
+        PROGRESS.info(text)
 
 
 def banner(version: str) -> str:
@@ -56,15 +62,13 @@ def run_law(pdk_root: Path, build_dir: Path, jobs: int) -> Path:
 
     # devices
     start = time.monotonic()
-    device_sweeps = devices.sweep_devices(pdk_root, build_dir, jobs,
-                                          progress=functools.partial(tally, "devices"))
+    device_sweeps = devices.sweep_devices(pdk_root, build_dir, jobs, progress=tally.deck)
     device_seconds = time.monotonic() - start
     device_fits = devices.fit_devices(device_sweeps)
 
     # chain
     start = time.monotonic()
-    chain_sweeps = chain.sweep_chain(pdk_root, build_dir, jobs,
-                                     progress=functools.partial(tally, "chain"))
+    chain_sweeps = chain.sweep_chain(pdk_root, build_dir, jobs, progress=tally.line)
     chain_seconds = time.monotonic() - start
     chain_fits = chain.fit_chain(chain_sweeps)
     predictions = chain.predict_chain(chain_sweeps, device_fits)

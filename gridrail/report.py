@@ -94,8 +94,12 @@ def percent(error: float) -> str:
     return f"{100.0 * error:+.2f}"
 
 
+def span(ends) -> str:
+    return "none" if ends is None else f"{ends[0]:.2f} to {ends[1]:.2f}"
+
+
 def ns(seconds) -> str:
-    return "did not switch" if seconds is None else f"{seconds * 1e9:.4g}"
+    return "did not switch" if seconds is None else f"{seconds * 1e9:.2f}"
 
 
 def short(name: str) -> str:
@@ -240,7 +244,7 @@ def render(folder: Path, floors_path: Path) -> str:
     add("As the study does, tPHL is predicted from the NMOS device fit and tPLH from the PMOS "
         "device fit, with Vth and alpha of the device and K alone fitted to the chain's "
         "training points from 2.00 V to 1.50 V. The table gives each prediction and the "
-        "lowest VDD down to which every point from 2.00 V stays within 5% and within 10%.\n\n")
+        "widest range of VDD in which every point stays within 5% and within 10%.\n\n")
     rows = []
     for name, label in PREDICTIONS:
         prediction = predictions[name]
@@ -249,10 +253,10 @@ def render(folder: Path, floors_path: Path) -> str:
         rows.append([label, short(prediction.device), f"{prediction.parameters['K']:.5g}",
                      f"{prediction.parameters['Vth']:.4f}",
                      f"{prediction.parameters['alpha']:.4f}",
-                     f"{100 * worst_top:.2f}", volts(prediction.floor_5),
-                     volts(prediction.floor_10)])
+                     f"{100 * worst_top:.2f}", span(prediction.range_5),
+                     span(prediction.range_10)])
     add(table(["delay", "device fit", "K", "Vth (V)", "alpha", "worst error 2.00 to 1.50 V (%)",
-               "within 5% down to (V)", "within 10% down to (V)"], rows))
+               "within 5% (V)", "within 10% (V)"], rows))
     add("\nThe error of every point follows, in %.\n\n")
     xs = sorted({point.x for name, _ in PREDICTIONS for point in predictions[name].points},
                 reverse=True)
@@ -265,10 +269,16 @@ def render(folder: Path, floors_path: Path) -> str:
             cells.append("" if point is None else percent(point.error))
         rows.append(cells)
     add(table(["VDD (V)", "tPHL", "tPLH"], rows))
-    add(f"\n{STUDY_FINDING} On sky130 the prediction is reported and not gated. Each stage's "
-        "input edge is the previous stage's output, driven by the other device, so one "
-        "device's law does not fix the stage's delay. The worst errors between 2.00 and "
-        "1.50 V in the table above are that measured reason.\n")
+    worst = {label: max(abs(point.error) for point in predictions[name].points
+                        if point.x >= predictions[name].first_floor)
+             for name, label in PREDICTIONS}
+    add(f"\n{STUDY_FINDING} On sky130 the prediction already misses the 5% bound inside its "
+        f"own first window, by {100 * worst['tPHL']:.2f}% for tPHL and "
+        f"{100 * worst['tPLH']:.2f}% for tPLH, so it is reported and not gated. The "
+        "architecture document, section 6, step 4, gives the cause. Each stage's input edge "
+        "is the previous stage's output, driven by the other device, so one device's law does "
+        "not fix the stage's delay. The chain laws of section 4 fit the chain's own sweep "
+        "and are gated.\n")
 
     # histograms
     add("\n## 6. Error histograms\n\n")

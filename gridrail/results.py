@@ -261,8 +261,8 @@ def read_fit(path: Path) -> Fit:
 class Prediction:
     """A chain delay predicted from a device fit's Vth and alpha, K alone fitted.
 
-    floor_5 and floor_10 are the lowest rails down to which every point
-    from the top stays within 5% and 10%; None when the top point misses.
+    range_5 and range_10 are the top and bottom rails of the widest run
+    of neighbouring points within 5% and 10%; None where no point is.
     """
     name:        str
     sweep:       str
@@ -271,13 +271,13 @@ class Prediction:
     top:         float
     first_floor: float
     points:      list[LawPoint]
-    floor_5:     float | None
-    floor_10:    float | None
+    range_5:     list[float] | None
+    range_10:    list[float] | None
 
 
 PREDICTION_FORMAT = "gridrail prediction 1"
 PREDICTION_FIELDS = ("format", "generator", "name", "sweep", "device", "parameters", "top",
-                     "first_floor", "points", "floor_5", "floor_10")
+                     "first_floor", "points", "range_5", "range_10")
 
 
 def _law_points(rows, where: str) -> list[LawPoint]:
@@ -303,7 +303,7 @@ def prediction_text(prediction: Prediction, generator: str) -> str:
                   "device": prediction.device, "parameters": prediction.parameters,
                   "top": prediction.top, "first_floor": prediction.first_floor,
                   "points": _point_rows(prediction.points),
-                  "floor_5": prediction.floor_5, "floor_10": prediction.floor_10})
+                  "range_5": prediction.range_5, "range_10": prediction.range_10})
 
 
 def read_prediction(path: Path) -> Prediction:
@@ -318,6 +318,17 @@ def read_prediction(path: Path) -> Prediction:
                       top=_number(entry["top"], f"{where}, top"),
                       first_floor=_number(entry["first_floor"], f"{where}, first_floor"),
                       points=_law_points(entry["points"], f"{where}, points"),
-                      floor_5=_number(entry["floor_5"], f"{where}, floor_5", allow_none=True),
-                      floor_10=_number(entry["floor_10"], f"{where}, floor_10",
-                                       allow_none=True))
+                      range_5=_range(entry["range_5"], f"{where}, range_5"),
+                      range_10=_range(entry["range_10"], f"{where}, range_10"))
+
+
+def _range(value, where: str) -> list[float] | None:
+    """A top and a bottom rail, top first, or None."""
+    if value is None:
+        return None
+    if not isinstance(value, list) or len(value) != 2:
+        raise GridrailError(f"{where}: {value!r} is not a top and a bottom rail")
+    top, bottom = (_number(end, where) for end in value)
+    if bottom > top:
+        raise GridrailError(f"{where}: bottom {bottom:g} lies above top {top:g}")
+    return [top, bottom]

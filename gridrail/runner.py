@@ -97,9 +97,9 @@ def _failure(deck, point, reason):
 
 
 def _is_error_line(line, title, may_fail=()):
-    # ngspice echoes the title, which may hold any word
-    stripped = line.strip()
-    if stripped in (f"Circuit: {title}", f"Reset re-loads circuit {title}"):
+    # ngspice echoes the title in lower case, and it may hold any word
+    stripped = line.strip().lower()
+    if stripped in (f"circuit: {title}".lower(), f"reset re-loads circuit {title}".lower()):
         return False
     interval = MEASURE_INTERVAL.match(stripped)
     if interval and interval.group(1).lower() in may_fail:

@@ -9,12 +9,12 @@ from pathlib import Path
 import pytest
 
 from gridrail import chain
-from gridrail.chain import (CONDITIONS, FIRST_STOP_S, STEPS_PER_RUN, STOP_PER_DELAY, chain_deck,
-                            crossed, supply_points, sweep_chain, write_sweeps)
+from gridrail.chain import (CONDITIONS, FIRST_STOP_S, GENERATOR, STEPS_PER_RUN, STOP_PER_DELAY,
+                            chain_deck, crossed, supply_points, sweep_chain)
 from gridrail.decks import RETRIES, STRETCH
 from gridrail.errors import GridrailError
 from gridrail.models import model_block
-from gridrail.results import read_sweep
+from gridrail.results import read_sweep, sweep_path, sweep_text
 from gridrail.runner import Deck, run_decks
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -136,7 +136,8 @@ def stand_in(monkeypatch, build, mode):
     monkeypatch.setattr(chain, "run_decks", recording)
 
     # one job keeps ngspice in this process, under the PATH set above
-    sweeps = sweep_chain(PDK_ROOT, build, 1, progress=lines.append)
+    sweeps = sweep_chain(PDK_ROOT, build, 1,
+                         progress=lambda line, cached: lines.append(line))
     return sweeps, decks, lines
 
 
@@ -236,12 +237,10 @@ def test_garbled_output_stops_the_sweep(monkeypatch, tmp_path):
 
 def test_sweep_files_read_back_equal(floor_sweep, tmp_path):
     sweeps, _, _ = floor_sweep
-    folder = tmp_path / "results" / "law"
-    written = write_sweeps(sweeps, folder)
-    assert sorted(path.name for path in written) == ["chain_tpavg.json", "chain_tphl.json",
-                                                     "chain_tplh.json"]
     for sweep in sweeps.values():
-        path = folder / f"{sweep.name}.json"
+        path = sweep_path(tmp_path, sweep.name)
+        path.parent.mkdir(exist_ok=True)
+        path.write_text(sweep_text(sweep, GENERATOR))
         assert read_sweep(path) == sweep
         assert "gridrail/chain.py" in path.read_text()
         assert "templates/decks/chain.sp.j2" in path.read_text()

@@ -176,3 +176,24 @@ def test_cell_before_and_after_the_verb_add_up(tmp_path):
     result = gridrail(tmp_path, "--cell", CELL, "netlist", "--cell", OTHER)
     assert result.returncode == 0, result.stderr
     assert written_netlists(tmp_path) == sorted([CELL, OTHER])
+
+
+# ------------------------------------------------------------------
+# Law verbs
+# ------------------------------------------------------------------
+
+def test_check_law_without_results_fails_naming_each_law(tmp_path):
+    completed = gridrail(tmp_path, "check-law")
+    assert completed.returncode == 1
+    assert "FAIL device_nfet_01v8: " in completed.stdout
+    assert completed.stderr.startswith("gridrail check-law: 6 of 6 laws failed, first "
+                                       "device_nfet_01v8: ")
+    assert "no fit file; run `make law` first" in completed.stderr
+
+
+def test_fit_report_without_results_fails_and_writes_nothing(tmp_path):
+    target = tmp_path / "fit_report.md"
+    completed = gridrail(tmp_path, "fit-report", "--output", str(target))
+    assert completed.returncode == 1
+    assert "no run record; run `make law` first" in completed.stderr
+    assert not target.exists()

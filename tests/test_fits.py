@@ -161,13 +161,21 @@ def test_prediction_fits_k_alone():
     prediction = fits.predict(sweep, "device_nfet_01v8", {"K": 1.0, **shape})
     assert prediction.parameters["K"] == pytest.approx(DELAY["K"], rel=1e-6)
     assert prediction.parameters["Vth"] == DELAY["Vth"]
-    assert prediction.floor_5 == pytest.approx(0.55)
+    assert prediction.range_5 == pytest.approx([2.0, 0.55])
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_within_from_top_stops_at_the_first_miss(order):
+def test_widest_run_within_a_share(order):
+    errors = [(2.0, 0.06), (1.9, 0.04), (1.8, -0.01), (1.7, 0.07), (1.6, 0.01), (1.5, 0.02),
+              (1.4, -0.03), (1.3, 0.12)]
     points = [LawPoint(x=x, measured=1.0, fitted=1.0 + error, error=error)
-              for x, error in [(2.0, 0.01), (1.9, -0.04), (1.8, 0.06), (1.7, 0.01)]][::order]
-    assert fits.within_from_top(points, 0.05) == pytest.approx(1.9)
-    assert fits.within_from_top(points, 0.10) == pytest.approx(1.7)
-    assert fits.within_from_top(points, 0.005) is None
+              for x, error in errors][::order]
+    assert fits.widest_within(points, 0.05) == pytest.approx([1.6, 1.4])
+    assert fits.widest_within(points, 0.10) == pytest.approx([2.0, 1.4])
+    assert fits.widest_within(points, 0.005) is None
+
+
+def test_widest_run_keeps_the_higher_of_two_equal_runs():
+    errors = [(2.0, 0.01), (1.9, 0.09), (1.8, 0.01)]
+    points = [LawPoint(x=x, measured=1.0, fitted=1.0 + error, error=error) for x, error in errors]
+    assert fits.widest_within(points, 0.05) == pytest.approx([2.0, 2.0])

@@ -65,6 +65,20 @@ def test_title_echo_is_no_error_line():
     assert parse_output(deck, stdout) == [{"delay": 1.0e-10}]
 
 
+def test_title_echo_in_lower_case_is_no_error_line():
+    deck   = Deck(name="rc/title", text="* RC Error budget, VDD 1.50 V\n.end\n",
+                  measures=("delay",), points=1)
+    stdout = "Circuit: * rc error budget, vdd 1.50 v\n@@point 0\ndelay = 1.0e-10\n"
+    assert parse_output(deck, stdout) == [{"delay": 1.0e-10}]
+
+
+def test_error_line_that_only_resembles_the_title_is_an_error():
+    deck   = Deck(name="rc/title", text="* RC budget\n.end\n", measures=("delay",), points=1)
+    stdout = "Circuit: * rc budget error\n@@point 0\ndelay = 1.0e-10\n"
+    with pytest.raises(GridrailError, match="ngspice error: Circuit: \\* rc budget error"):
+        parse_output(deck, stdout)
+
+
 def test_failed_measure():
     failed = POINT_1.replace(
         "tau                 =  2.000021e-09 targ=  3.000521e-09 trig=  1.000500e-09",
