@@ -12,8 +12,9 @@ gridrail design review
 
 The plan was reviewed once before design work began. The table below gives
 each finding of that review in the project's words, the change made, and the
-test or run that covers it. Findings 2, 3 and 8 concern the supply law, which
-is not built yet and stands in signoff/pending.
+test or run that covers it. Findings 2, 3 and 8 concern the supply law. Its
+device fits and inverter chain are built, and the per-arc law stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -43,21 +44,29 @@ is not built yet and stands in signoff/pending.
      - The law's range could shrink to a near-threshold window with no
        held-out point inside, so check-law judged nothing.
      - high
-     - Not built yet. The law, its range grown from the top and the
-       committed floors of 1.20 V (``[law] floor`` in each cell
-       description) belong to the law stage.
-     - signoff/pending rows plan:law:per-arc and plan:law:check-law.
+     - Built for the device fits and chain laws. Fit and range grow together
+       from the top, with residuals relative to the measured value, and
+       check-law judges the held-out points down to each committed floor
+       of law/floors.toml, failing on fewer than five. The per-arc law and
+       its required floors of 1.20 V are not built yet.
+     - tests/test_checklaw.py::test_range_needs_five_held_out_points,
+       ::test_first_window_that_missed_fails and
+       ::test_exchanged_parameters_miss_on_the_written_law; ``make
+       check-law`` in ``make test``; signoff fault fit_exchange;
+       signoff/pending rows plan:law:per-arc and plan:law:check-law for the
+       per-arc law.
    * - 3
      - Below about 0.9 V the level shifters never switch, so every sweep
        deck failed.
      - high
-     - Not built yet for the sweeps. The arc decks already tell an output
-       still on its way from a wrong one by its level at the stop time, and
-       rerun a slow point with a longer transient a counted number of times;
-       the sweeps will use the same measure to record a point as not
-       switching.
-     - signoff/pending row plan:law:per-arc; tests/test_characterise.py and
-       tests/test_lib_failures.py cover the slow-output judgement.
+     - The inverter chain's sweep tells an output still on its way from a
+       wrong one by its level at the stop time, reruns it with a longer
+       transient a counted number of times, and records a point that never
+       crosses as not switching. The shifters' supply sweeps, which will do
+       the same, are not built yet.
+     - tests/test_chain.py::test_points_below_the_floor_are_recorded_as_not_switching
+       and ::test_failed_delay_past_half_vdd_stops_the_sweep;
+       signoff/pending row plan:law:per-arc.
    * - 4
      - signoff re-simulated the kit netlist of lsbuf_lh_isowell_4, whose
        lower ground rail a_424_82# floats, and would drive KAPWR at vdd.
@@ -97,9 +106,12 @@ is not built yet and stands in signoff/pending.
      - The 10 pF inverter chain spans microseconds at low VDD, so one fixed
        window either failed or wasted time.
      - medium
-     - Not built yet. The chain will run from the top rail down, each
-       point's stop time set from the point above.
-     - signoff/pending row plan:law:inverter-chain.
+     - The chain runs from the top rail down, each point's stop time 20
+       times the larger delay at the nearest point above where both edges
+       switched, with counted retries four times longer.
+     - tests/test_chain.py::test_stop_time_is_20_times_the_larger_delay_above
+       and ::test_retries_are_counted_at_every_point; the chain's run time
+       stands in doc/fit_report.md, section 1.
    * - 9
      - The doubled-length fault in the level shifter could not fail on value,
        since every check simulates the patched netlist.
@@ -191,10 +203,11 @@ pending row of a part not built yet.
        driven by the other device. Held to 5%, the chain law would have no
        range.
      - high
-     - Not built yet. The chain's gated laws fit K, Vth and alpha to its
-       own sweep, and the study's prediction is reported point by point
-       with the measured reason, not gated.
-     - signoff/pending rows plan:law:inverter-chain and plan:law:check-law.
+     - The chain's gated laws fit K, Vth and alpha to its own sweep, and
+       the study's prediction is reported point by point with its error
+       inside the first window, not gated.
+     - ``make check-law`` on tPHL, tPLH and tPAVG in ``make test``;
+       doc/fit_report.md, section 5; tests/test_fits.py::test_prediction_fits_k_alone.
    * - 12
      - Yosys's abc stopped with an assertion in Scl_LibertyScanTable on
        every written library, because refined tables of 9 by 7 or 10 by 10
@@ -260,7 +273,10 @@ pending row of a part not built yet.
        bound, so a rerun that moves a delay by 0.1% could raise the floor
        and fail CI with the accuracy unchanged.
      - low
-     - Not built yet. check-law will refit down to the required or committed
-       floor and judge the held-out points there, with the growth floor
-       reported beside it.
-     - signoff/pending row plan:law:check-law.
+     - check-law refits down to the committed floor and judges the
+       held-out points there, with the growth floor reported beside it.
+       The required floors of the per-arc law are not built yet.
+     - tests/test_fits.py::test_half_the_bound_of_a_share and
+       ::test_training_point_that_misses_stops_growth_above_it;
+       tests/test_checklaw.py::test_held_out_point_at_the_bound;
+       signoff/pending row plan:law:check-law for the per-arc law.

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import logging
+import os
 import time
 from pathlib import Path
 
@@ -84,7 +85,8 @@ def run_law(pdk_root: Path, build_dir: Path, jobs: int) -> Path:
     for prediction in predictions.values():
         texts[fit_path(folder, prediction.name)] = prediction_text(prediction, GENERATOR)
     texts[folder / "run.json"] = run_text({
-        "command":      "make law",
+        "command":      f"gridrail law --jobs {jobs}",
+        "cores":        len(os.sched_getaffinity(0)),
         "ngspice":      banner(ngspice_version()),
         "decks":        {"device": len(device_sweeps), "chain": tally.runs + tally.cached
                          - len(device_sweeps)},

@@ -19,7 +19,8 @@ PREDICTIONS = (("prediction_chain_tphl", "tPHL"), ("prediction_chain_tplh", "tPL
 BIN_EDGES = (0.5, 1.0, 2.0, 3.0, 4.0, 5.0)
 
 RUN_FORMAT = "gridrail run 1"
-RUN_FIELDS = ("format", "command", "ngspice", "decks", "ngspice_runs", "cached", "seconds")
+RUN_FIELDS = ("format", "command", "cores", "ngspice", "decks", "ngspice_runs", "cached",
+              "seconds")
 
 # The study's own finding on its chain (section V B).
 STUDY_FINDING = ("The study found its prediction under 10% between the extremes of its "
@@ -179,6 +180,7 @@ def render(folder: Path, floors_path: Path) -> str:
     seconds = run["seconds"]
     add(table(["item", "value"], [
         ["command", f"`{run['command']}`"],
+        ["cores", str(run["cores"])],
         ["simulator", run["ngspice"]],
         ["models", f"sky130A, section {device_conditions['process']}, "
                    f"{device_conditions['temperature']:g} C"],

@@ -16,7 +16,7 @@ DEVICE_LAWS = {"device_nfet_01v8":     {"K": 4.3e-4, "Vth": 0.80, "alpha": 1.16}
 CHAIN_LAWS  = {"chain_tphl":  {"K": 4.0e-8, "Vth": 0.40, "alpha": 1.30},
                "chain_tplh":  {"K": 9.0e-8, "Vth": 0.45, "alpha": 1.40},
                "chain_tpavg": {"K": 6.0e-8, "Vth": 0.42, "alpha": 1.35}}
-RUN = {"command": "make law", "ngspice": "ngspice-45 : Circuit level simulation program",
+RUN = {"command": "gridrail law --jobs 2", "cores": 2, "ngspice": "ngspice-45 : Circuit level simulation program",
        "decks": {"device": 3, "chain": 31}, "ngspice_runs": 34, "cached": 0,
        "seconds": {"devices": 1.0, "chain": 60.0}}
 

@@ -8,13 +8,14 @@ Every figure below comes from the run that this table describes.
 
 | item                           | value                                         |
 |--------------------------------|-----------------------------------------------|
-| command                        | `make law`                                    |
+| command                        | `gridrail law --jobs 2`                       |
+| cores                          | 2                                             |
 | simulator                      | ngspice-45 : Circuit level simulation program |
 | models                         | sky130A, section tt, 25 C                     |
 | decks                          | 3 device, 31 chain                            |
 | ngspice runs                   | 0                                             |
 | results read from build/cache  | 34                                            |
-| wall time of the device sweeps | 0.0 s                                         |
+| wall time of the device sweeps | 0.1 s                                         |
 | wall time of the chain sweep   | 0.0 s                                         |
 
 Each law is fitted by the rule of architecture section 6. Training and held-out points alternate from the top of the axis. The first window runs from 2.00 V down to 1.50 V and grows one training point at a time while every training residual stays within half the bound. check-law refits each law down to its committed floor and holds every held-out point there to the bound, 5% of Id for the devices and 5% or 2 ps for the delays.
