@@ -24,6 +24,12 @@ FIRST_WINDOW_SHARE = 0.25
 VTH_STARTS = numpy.linspace(-1.0, 0.98, 100)
 VTH_MARGIN = 1e-3
 
+# alpha is 2 for the Shockley model and near 1.3 for short channels
+# (A JSSC Classic Paper: The Simple Model of CMOS Drain Current). These
+# wider limits only keep lmfit away from a flat or a runaway law.
+ALPHA_LEAST = 0.1
+ALPHA_MOST  = 5.0
+
 LAWS = ("drain", "delay")
 
 
@@ -100,66 +106,65 @@ def _residuals(params, law, xs, values):
     return (fitted - values) / values
 
 
-def fit_points(law: str, points: list[tuple[float, float]], fixed: dict | None = None) -> dict:
-    """K, Vth and alpha of the law through the points, with relative residuals.
-
-    Parameters named in `fixed` keep their values and the others are
-    fitted; the study's prediction fits K alone this way.
-    """
+def _arrays(law: str, points) -> tuple:
     if law not in LAWS:
         raise GridrailError(f"law {law!r} is not one of {', '.join(LAWS)}")
-    fixed = fixed or {}
-    free  = 3 - len(fixed)
-    if len(points) < max(free, 1) + 1:
-        raise GridrailError(f"{len(points)} points cannot fit {free} parameters")
     xs     = numpy.array([x for x, _ in points], dtype=float)
     values = numpy.array([value for _, value in points], dtype=float)
+    return xs, values
+
+
+def fit_points(law: str, points: list[tuple[float, float]]) -> dict:
+    """K, Vth and alpha of the law through the points, with relative residuals."""
+    xs, values = _arrays(law, points)
+    if len(points) < 4:
+        raise GridrailError(f"{len(points)} points cannot fit three parameters")
     lowest = float(xs.min())
-    if lowest <= 0.0 and "Vth" not in fixed:
+    if lowest <= 0.0:
         raise GridrailError(f"a point at {lowest:g} V leaves no threshold to fit below it")
 
-    # starting point
-    if "Vth" in fixed:
-        vth = fixed["Vth"]
-        if lowest - vth <= 0.0:
-            raise GridrailError(f"fixed Vth {vth:g} V is not below the lowest point {lowest:g} V")
-        if "alpha" in fixed:
-            shape = numpy.array([law_value(law, {"K": 1.0, "Vth": vth, "alpha": fixed["alpha"]},
-                                           x) for x in xs])
-            start = {"K": float(numpy.exp(numpy.mean(numpy.log(values / shape)))),
-                     "Vth": vth, "alpha": fixed["alpha"]}
-        else:
-            k, alpha = _log_linear(law, xs, values, vth)
-            start = {"K": k, "Vth": vth, "alpha": alpha}
-    else:
-        best = None
-        for share in VTH_STARTS:
-            vth = share * lowest
-            k, alpha = _log_linear(law, xs, values, vth)
-            trial = {"K": k, "Vth": vth, "alpha": alpha}
-            worst = _worst(law, trial, xs, values)
-            if best is None or worst < best[0]:
-                best = (worst, trial)
-        start = best[1]
-    start.update(fixed)
+    # best start of the threshold scan
+    best = None
+    for share in VTH_STARTS:
+        k, alpha = _log_linear(law, xs, values, share * lowest)
+        trial = {"K": k, "Vth": share * lowest, "alpha": min(max(alpha, ALPHA_LEAST), ALPHA_MOST)}
+        worst = _worst(law, trial, xs, values)
+        if best is None or worst < best[0]:
+            best = (worst, trial)
+    start = best[1]
 
     # refinement
     params = lmfit.Parameters()
-    params.add("K",     value=start["K"],     min=0.0, vary="K" not in fixed)
-    params.add("Vth",   value=start["Vth"],   max=lowest - VTH_MARGIN, vary="Vth" not in fixed)
-    params.add("alpha", value=start["alpha"], min=0.1, max=5.0, vary="alpha" not in fixed)
-    if params["Vth"].vary and params["Vth"].value > lowest - VTH_MARGIN:
-        params["Vth"].value = lowest - 2 * VTH_MARGIN
-    params["alpha"].value = min(max(params["alpha"].value, 0.1), 5.0)
+    params.add("K",     value=start["K"],     min=0.0)
+    params.add("Vth",   value=start["Vth"],   max=lowest - VTH_MARGIN)
+    params.add("alpha", value=start["alpha"], min=ALPHA_LEAST, max=ALPHA_MOST)
     result = lmfit.minimize(_residuals, params, args=(law, xs, values), method="leastsq")
     fitted = {name: float(result.params[name].value) for name in ("K", "Vth", "alpha")}
 
     # the start where lmfit ended worse
     if _squares(law, fitted, xs, values) > _squares(law, start, xs, values):
-        fitted = {name: float(value) for name, value in start.items()}
+        fitted = dict(start)
     if not all(math.isfinite(value) for value in fitted.values()):
         raise GridrailError(f"fit of {law} law gave {fitted}")
     return fitted
+
+
+def fit_k(law: str, points: list[tuple[float, float]], vth: float, alpha: float) -> dict:
+    """K alone of the law through the points, Vth and alpha given."""
+    xs, values = _arrays(law, points)
+    if len(points) < 2:
+        raise GridrailError(f"{len(points)} points cannot fit K")
+    if float(xs.min()) <= vth:
+        raise GridrailError(f"Vth {vth:g} V is not below the lowest point {xs.min():g} V")
+
+    # geometric mean of the ratios as the start
+    shape = numpy.array([law_value(law, {"K": 1.0, "Vth": vth, "alpha": alpha}, x) for x in xs])
+    params = lmfit.Parameters()
+    params.add("K",     value=float(numpy.exp(numpy.mean(numpy.log(values / shape)))), min=0.0)
+    params.add("Vth",   value=vth,   vary=False)
+    params.add("alpha", value=alpha, vary=False)
+    result = lmfit.minimize(_residuals, params, args=(law, xs, values), method="leastsq")
+    return {"K": float(result.params["K"].value), "Vth": vth, "alpha": alpha}
 
 
 def _errors(law, parameters, xs, values):
@@ -285,9 +290,9 @@ def predict(sweep: Sweep, device: str, device_parameters: dict) -> Prediction:
     top = _top(sweep)
     floor = first_floor(top)
     training, _ = split(sweep)
-    fixed = {"Vth": device_parameters["Vth"], "alpha": device_parameters["alpha"]}
-    window = [(x, value) for x, value in window_to(training, floor) if x > fixed["Vth"]]
-    parameters = fit_points("delay", window, fixed=fixed)
+    vth, alpha = device_parameters["Vth"], device_parameters["alpha"]
+    window = [(x, value) for x, value in window_to(training, floor) if x > vth]
+    parameters = fit_k("delay", window, vth, alpha)
 
     # every switching point with a law value, top first
     points = law_points("delay", parameters, [(point.x, point.value) for point in sweep.points

@@ -179,3 +179,20 @@ def test_widest_run_keeps_the_higher_of_two_equal_runs():
     errors = [(2.0, 0.01), (1.9, 0.09), (1.8, 0.01)]
     points = [LawPoint(x=x, measured=1.0, fitted=1.0 + error, error=error) for x, error in errors]
     assert fits.widest_within(points, 0.05) == pytest.approx([2.0, 2.0])
+
+
+def test_k_alone_keeps_vth_and_alpha():
+    points = [(x, 3.0 * fits.law_value("delay", DELAY, x)) for x in (2.0, 1.9, 1.8, 1.7)]
+    parameters = fits.fit_k("delay", points, DELAY["Vth"], DELAY["alpha"])
+    assert parameters == {"K": pytest.approx(3.0 * DELAY["K"], rel=1e-9),
+                          "Vth": DELAY["Vth"], "alpha": DELAY["alpha"]}
+
+
+def test_k_alone_refuses_a_threshold_above_a_point():
+    with pytest.raises(GridrailError, match="Vth 1.8 V is not below the lowest point 1.7 V"):
+        fits.fit_k("delay", [(2.0, 1e-8), (1.7, 2e-8)], 1.8, 1.3)
+
+
+def test_three_parameters_need_four_points():
+    with pytest.raises(GridrailError, match="3 points cannot fit three parameters"):
+        fits.fit_points("delay", [(2.0, 1e-8), (1.9, 1.1e-8), (1.8, 1.2e-8)])
