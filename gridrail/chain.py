@@ -5,9 +5,7 @@
 import logging
 from pathlib import Path
 
-import jinja2
-
-from gridrail.decks import RETRIES, STRETCH, TEMPLATE_DIR
+from gridrail.decks import RETRIES, STRETCH, render_deck
 from gridrail.errors import GridrailError
 from gridrail.fits import grow, law_fit, predict
 from gridrail.models import ModelBlock, model_block
@@ -60,11 +58,6 @@ CONDITIONS = {
 
 # Progress lines go to the gridrail logger unless a callback is given.
 PROGRESS = logging.getLogger(__name__)
-
-_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
-                                  undefined=jinja2.StrictUndefined,
-                                  keep_trailing_newline=True)
-
 
 # ------------------------------------------------------------------
 # Deck
@@ -135,7 +128,7 @@ def chain_deck(vdd: float, stop: float, models: ModelBlock, retry: int = 0,
         "step":        stop / STEPS_PER_RUN,
         "points":      points,
     }
-    text = _environment.get_template("chain.sp.j2").render(context)
+    text = render_deck("chain.sp.j2", context)
     return Deck(name=deck_name(vdd, retry), text=text, measures=("delay", "final"),
                 points=len(points), may_fail=("delay",))
 

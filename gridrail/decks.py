@@ -34,6 +34,11 @@ _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DI
                                   keep_trailing_newline=True)
 
 
+def render_deck(template: str, context: dict) -> str:
+    """Text of a deck template of templates/decks."""
+    return _environment.get_template(template).render(context)
+
+
 # ------------------------------------------------------------------
 # Deck context
 # ------------------------------------------------------------------
@@ -164,7 +169,7 @@ def arc_deck(setting: Setting, arc: Arc, edge: str, points: list[tuple[float, fl
         "slew_from":         output_volts * slew_from_pct / 100.0,
         "slew_to":           output_volts * slew_to_pct / 100.0,
     })
-    text = _environment.get_template("arc.sp.j2").render(context)
+    text = render_deck("arc.sp.j2", context)
     name = f"{cell.name}/{setting.corner.name}/{arc.label}-{edge}/round{round_number}"
     if retry:
         name += f"/retry{retry}"
@@ -225,6 +230,6 @@ def capacitance_deck(setting: Setting, slew: float, load: float) -> tuple[Deck, 
 
     context = _common(setting, output, inputs)
     context.update({"title": _title(setting, "pin capacitance"), "points": rows})
-    text = _environment.get_template("capacitance.sp.j2").render(context)
+    text = render_deck("capacitance.sp.j2", context)
     name = f"{cell.name}/{setting.corner.name}/capacitance"
     return Deck(name=name, text=text, measures=("charge",), points=len(rows)), order

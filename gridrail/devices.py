@@ -6,20 +6,14 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
+from gridrail.decks import render_deck
 from gridrail.errors import GridrailError
 from gridrail.fits import grow, law_fit
 from gridrail.models import ModelBlock, model_block
 from gridrail.results import Fit, Sweep, SweepPoint
 from gridrail.runner import Deck, run_decks
 
-TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates" / "decks"
-GENERATOR    = "gridrail/devices.py with templates/decks/device.sp.j2"
-
-_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
-                                  undefined=jinja2.StrictUndefined,
-                                  keep_trailing_newline=True)
+GENERATOR = "gridrail/devices.py with templates/decks/device.sp.j2"
 
 
 # ------------------------------------------------------------------
@@ -85,7 +79,7 @@ def device_deck(device: str, models: ModelBlock, temperature: float = TEMPERATUR
     title  = (f"* gridrail {device.kit_name} Id against Vgs, W {device.width:g} um "
               f"L {device.length:g} um, {PROCESS} {temperature:g} C, "
               f"Vds {device.sign * DRAIN_VOLTS:+.2f} V")
-    text = _environment.get_template("device.sp.j2").render(
+    text = render_deck("device.sp.j2", dict(
         title       = title,
         process     = PROCESS,
         models      = models.lines,
@@ -95,7 +89,7 @@ def device_deck(device: str, models: ModelBlock, temperature: float = TEMPERATUR
         width       = device.width,
         length      = device.length,
         gate_stop   = device.sign * GATE_TOP_MV / 1000,
-        gate_step   = device.sign * GATE_STEP_MV / 1000)
+        gate_step   = device.sign * GATE_STEP_MV / 1000))
     return Deck(name=deck_name(device.name), text=text, measures=("vgs", "id"), points=POINTS)
 
 

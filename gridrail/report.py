@@ -115,7 +115,7 @@ def _in_range(fit, floor: float) -> list:
     return [row for row in fit.held_out if row.x >= floor - 1e-9]
 
 
-def _summary_rows(fits: dict, floors: dict, parameter_units: str) -> list[list[str]]:
+def _summary_rows(fits: dict, floors: dict) -> list[list[str]]:
     rows = []
     for name, fit in fits.items():
         judged = _in_range(fit, floors[name])
@@ -151,6 +151,17 @@ def _error_rows(fits: dict, floors: dict) -> list[list[str]]:
                 cells.append(f"({percent(row.error)})")
         rows.append(cells)
     return rows
+
+
+def _law_tables(fits: dict, floors: dict, noun: str, axis: str, columns: list[str]) -> str:
+    """A law's summary table, then the held-out error of every point."""
+    summary = table([noun, "K", "Vth (V)", "alpha", "first window (V)", "growth floor (V)",
+                     "committed floor (V)", "held-out points", "worst error (%)"],
+                    _summary_rows(fits, floors))
+    errors = table([axis] + columns, _error_rows(fits, floors))
+    return (f"{summary}\nThe held-out error of every point follows, in %. An error in "
+            f"parentheses lies below that {noun}'s committed floor and is not judged.\n\n"
+            f"{errors}")
 
 
 def render(folder: Path, floors_path: Path) -> str:
@@ -203,12 +214,8 @@ def render(folder: Path, floors_path: Path) -> str:
         f"{device_conditions['W']:g} um and L {device_conditions['L']:g} um. The table gives "
         "the law Id = K (Vgs - Vth)^alpha of each, with Id in A and the floors and the worst "
         "held-out error (in %, at Vgs in V) inside the committed floor.\n\n")
-    add(table(["device", "K", "Vth (V)", "alpha", "first window (V)", "growth floor (V)",
-               "committed floor (V)", "held-out points", "worst error (%)"],
-              _summary_rows(devices, floors, "A")))
-    add("\nThe held-out error of every point follows, in %. An error in parentheses lies "
-        "below that device's committed floor and is not judged.\n\n")
-    add(table(["Vgs (V)"] + [short(name) for name in DEVICES], _error_rows(devices, floors)))
+    add(_law_tables(devices, floors, "device", "Vgs (V)",
+                    [short(name) for name in DEVICES]))
 
     # chain
     add("\n## 3. Inverter chain\n\n")
@@ -234,12 +241,7 @@ def render(folder: Path, floors_path: Path) -> str:
     add("Each delay is fitted as K V / (V - Vth)^alpha with all three parameters free, with "
         "the delay in s. The table gives each law with its floors and the worst held-out "
         "error (in %, at VDD in V) inside the committed floor.\n\n")
-    add(table(["delay", "K", "Vth (V)", "alpha", "first window (V)", "growth floor (V)",
-               "committed floor (V)", "held-out points", "worst error (%)"],
-              _summary_rows(chain, floors, "s")))
-    add("\nThe held-out error of every point follows, in %. An error in parentheses lies "
-        "below that law's committed floor and is not judged.\n\n")
-    add(table(["VDD (V)", "tPHL", "tPLH", "tPAVG"], _error_rows(chain, floors)))
+    add(_law_tables(chain, floors, "delay", "VDD (V)", ["tPHL", "tPLH", "tPAVG"]))
 
     # study prediction
     add("\n## 5. Study prediction\n\n")

@@ -237,12 +237,10 @@ def read_fit(path: Path) -> Fit:
     where = str(path)
     if entry["law"] not in LAWS:
         raise GridrailError(f"{where}: law {entry['law']!r} is not one of {', '.join(LAWS)}")
-    parameters = _fields(entry["parameters"], PARAMETERS, f"{where}, parameters")
     return Fit(name=_text(entry["name"], f"{where}, name"),
                sweep=_text(entry["sweep"], f"{where}, sweep"),
                law=entry["law"],
-               parameters={key: _number(parameters[key], f"{where}, parameters {key}")
-                           for key in PARAMETERS},
+               parameters=_parameters(entry["parameters"], where),
                relative=_number(entry["relative"], f"{where}, relative"),
                absolute=_number(entry["absolute"], f"{where}, absolute"),
                top=_number(entry["top"], f"{where}, top"),
@@ -280,6 +278,11 @@ PREDICTION_FIELDS = ("format", "generator", "name", "sweep", "device", "paramete
                      "first_floor", "points", "range_5", "range_10")
 
 
+def _parameters(entry, where: str) -> dict:
+    entry = _fields(entry, PARAMETERS, f"{where}, parameters")
+    return {key: _number(entry[key], f"{where}, parameters {key}") for key in PARAMETERS}
+
+
 def _law_points(rows, where: str) -> list[LawPoint]:
     if not isinstance(rows, list):
         raise GridrailError(f"{where}: is not a list")
@@ -309,12 +312,10 @@ def prediction_text(prediction: Prediction, generator: str) -> str:
 def read_prediction(path: Path) -> Prediction:
     entry = _load(path, "prediction", PREDICTION_FORMAT, PREDICTION_FIELDS)
     where = str(path)
-    parameters = _fields(entry["parameters"], PARAMETERS, f"{where}, parameters")
     return Prediction(name=_text(entry["name"], f"{where}, name"),
                       sweep=_text(entry["sweep"], f"{where}, sweep"),
                       device=_text(entry["device"], f"{where}, device"),
-                      parameters={key: _number(parameters[key], f"{where}, parameters {key}")
-                                  for key in PARAMETERS},
+                      parameters=_parameters(entry["parameters"], where),
                       top=_number(entry["top"], f"{where}, top"),
                       first_floor=_number(entry["first_floor"], f"{where}, first_floor"),
                       points=_law_points(entry["points"], f"{where}, points"),

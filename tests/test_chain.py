@@ -250,23 +250,24 @@ def test_sweep_files_read_back_equal(floor_sweep, tmp_path):
 # Known answer through the real ngspice
 # ------------------------------------------------------------------
 
-# The same chain at 1.50 V written by hand against the kit's whole tt
-# section, one transient with the input high for 2 us and a finer step
-# than the chain deck's, so that agreement is not shared numerics.
-HAND_DECK = """hand-written five-stage chain, VDD 1.50 V, tt 25 C
+# The same chain at 1.50 V, written out in this test apart from the
+# template. It loads the kit's whole tt section and runs one transient
+# with the input high for 2 us and a finer step than the chain deck's,
+# so that agreement is not shared numerics.
+SEPARATE_DECK = """separate five-stage chain, VDD 1.50 V, tt 25 C
 .lib "{library}" tt
 .temp 25
 VSUPPLY supply 0 1.5
 VIN n0 0 pulse(0 1.5 1n 1n 1n 2u 10u)
-.subckt hand_inverter in out supply
+.subckt separate_inverter in out supply
 XN out in 0      0      sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XP out in supply supply sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends
-X1 n0 n1 supply hand_inverter
-X2 n1 n2 supply hand_inverter
-X3 n2 n3 supply hand_inverter
-X4 n3 n4 supply hand_inverter
-X5 n4 n5 supply hand_inverter
+X1 n0 n1 supply separate_inverter
+X2 n1 n2 supply separate_inverter
+X3 n2 n3 supply separate_inverter
+X4 n3 n4 supply separate_inverter
+X5 n4 n5 supply separate_inverter
 C1 n1 0 10p
 C2 n2 0 10p
 C3 n3 0 10p
@@ -288,21 +289,21 @@ TOLERANCE = 0.01
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """The chain deck at 1.50 V and the hand-written deck, run once."""
+    """The chain deck at 1.50 V and the separate deck, run once."""
     build = tmp_path_factory.mktemp("build")
     library = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    hand = Deck(name="chain/hand/vdd_1v50", text=HAND_DECK.format(library=library),
-                measures=("tphl", "tplh"), points=1)
-    product, [reference] = run_decks([chain_deck(1.50, 2e-6, MODELS), hand], 2, build)
-    return {"tphl": product[0]["delay"], "tplh": product[1]["delay"], "hand": reference}
+    separate = Deck(name="chain/separate/vdd_1v50", text=SEPARATE_DECK.format(library=library),
+                    measures=("tphl", "tplh"), points=1)
+    product, [reference] = run_decks([chain_deck(1.50, 2e-6, MODELS), separate], 2, build)
+    return {"tphl": product[0]["delay"], "tplh": product[1]["delay"], "separate": reference}
 
 
 @pytest.mark.parametrize("edge", ["tphl", "tplh"])
-def test_delay_matches_the_hand_deck(runs, edge):
-    assert runs[edge] == pytest.approx(runs["hand"][edge], rel=TOLERANCE)
+def test_delay_matches_the_separate_deck(runs, edge):
+    assert runs[edge] == pytest.approx(runs["separate"][edge], rel=TOLERANCE)
 
 
 def test_edges_differ_by_more_than_the_tolerance(runs):
     # a swap of tPHL and tPLH would fail the comparison above
-    hand = runs["hand"]
-    assert abs(hand["tphl"] - hand["tplh"]) > 2 * TOLERANCE * max(hand.values())
+    separate = runs["separate"]
+    assert abs(separate["tphl"] - separate["tplh"]) > 2 * TOLERANCE * max(separate.values())

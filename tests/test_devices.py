@@ -198,7 +198,7 @@ def test_written_sweeps_read_back(tmp_path):
 # ------------------------------------------------------------------
 
 # Second deck of each device: one operating point at |Vgs| 1.80 V and
-# |Vds| 0.90 V, written out by hand.
+# |Vds| 0.90 V, written out in this test apart from the template.
 OPERATING_POINT = """\
 * gridrail test {kit_name} operating point, Vgs {gate} V, Vds {drain} V
 {models}
