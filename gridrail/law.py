@@ -9,8 +9,8 @@ from pathlib import Path
 
 from gridrail import chain, devices
 from gridrail.files import replace_files
-from gridrail.report import run_text
-from gridrail.results import fit_path, fit_text, prediction_text, sweep_path, sweep_text
+from gridrail.results import (fit_path, fit_text, prediction_text, run_text, sweep_path,
+                              sweep_text)
 from gridrail.runner import ngspice_version
 
 PROGRESS = logging.getLogger(__name__)

@@ -2,14 +2,14 @@
 # report.py : the fit report, from the law results
 # ------------------------------------------------------------------
 
-import json
 import math
 from pathlib import Path
 
 from gridrail.checklaw import GATED, read_floors
 from gridrail.errors import GridrailError
 from gridrail.files import replace_files
-from gridrail.results import fit_path, read_fit, read_prediction, read_sweep, sweep_path
+from gridrail.results import (fit_path, read_fit, read_prediction, read_run, read_sweep,
+                              sweep_path)
 
 DEVICES     = ("device_nfet_01v8", "device_pfet_01v8", "device_pfet_01v8_hvt")
 CHAIN       = ("chain_tphl", "chain_tplh", "chain_tpavg")
@@ -17,10 +17,6 @@ PREDICTIONS = (("prediction_chain_tphl", "tPHL"), ("prediction_chain_tplh", "tPL
 
 # Upper edges of the error bins in percent; the last bin is open.
 BIN_EDGES = (0.5, 1.0, 2.0, 3.0, 4.0, 5.0)
-
-RUN_FORMAT = "gridrail run 1"
-RUN_FIELDS = ("format", "command", "cores", "ngspice", "decks", "ngspice_runs", "cached",
-              "seconds")
 
 # The study's own finding on its chain (section V B).
 STUDY_FINDING = ("The study found its prediction under 10% between the extremes of its "
@@ -49,28 +45,6 @@ def histogram(errors: list[float]) -> list[int]:
                      len(BIN_EDGES))
         counts[place] += 1
     return counts
-
-
-# ------------------------------------------------------------------
-# Run record
-# ------------------------------------------------------------------
-
-def run_text(record: dict) -> str:
-    return json.dumps({"format": RUN_FORMAT, **record}, indent=1) + "\n"
-
-
-def read_run(path: Path) -> dict:
-    path = Path(path)
-    try:
-        entry = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise GridrailError(f"{path}: no run record; run `make law` first") from None
-    except (OSError, ValueError) as error:
-        raise GridrailError(f"{path}: run record cannot be read ({error})") from None
-    if not isinstance(entry, dict) or set(entry) != set(RUN_FIELDS) \
-            or entry["format"] != RUN_FORMAT:
-        raise GridrailError(f"{path}: not a run record of fields {', '.join(RUN_FIELDS)}")
-    return entry
 
 
 # ------------------------------------------------------------------

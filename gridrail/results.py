@@ -333,3 +333,39 @@ def _range(value, where: str) -> list[float] | None:
     if bottom > top:
         raise GridrailError(f"{where}: bottom {bottom:g} lies above top {top:g}")
     return [top, bottom]
+
+
+# ------------------------------------------------------------------
+# Run record of the law stage
+# ------------------------------------------------------------------
+
+RUN_FORMAT = "gridrail run 1"
+RUN_FIELDS = ("format", "command", "cores", "ngspice", "decks", "ngspice_runs", "cached",
+              "seconds")
+
+
+def run_text(record: dict) -> str:
+    return _dump({"format": RUN_FORMAT, **record})
+
+
+def read_run(path: Path) -> dict:
+    entry = _load(path, "run record", RUN_FORMAT, RUN_FIELDS)
+    where = str(path)
+    _text(entry["command"], f"{where}, command")
+    _text(entry["ngspice"], f"{where}, ngspice")
+    for name in ("cores", "ngspice_runs", "cached"):
+        _count(entry[name], f"{where}, {name}")
+    for name in ("decks", "seconds"):
+        if not isinstance(entry[name], dict) or not entry[name]:
+            raise GridrailError(f"{where}: {name} is not an object")
+    for kind, count in entry["decks"].items():
+        _count(count, f"{where}, decks {kind}")
+    for stage, seconds in entry["seconds"].items():
+        _number(seconds, f"{where}, seconds {stage}")
+    return entry
+
+
+def _count(value, where: str) -> int:
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise GridrailError(f"{where}: {value!r} is not a count")
+    return value

@@ -195,5 +195,5 @@ def test_fit_report_without_results_fails_and_writes_nothing(tmp_path):
     target = tmp_path / "fit_report.md"
     completed = gridrail(tmp_path, "fit-report", "--output", str(target))
     assert completed.returncode == 1
-    assert "no run record; run `make law` first" in completed.stderr
+    assert "no run record file; run `make law` first" in completed.stderr
     assert not target.exists()

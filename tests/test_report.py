@@ -8,7 +8,7 @@ from gridrail import fits, report
 from gridrail.checklaw import GATED
 from gridrail.errors import GridrailError
 from gridrail.results import (Sweep, SweepPoint, fit_path, fit_text, prediction_text,
-                              sweep_path, sweep_text)
+                              run_text, sweep_path, sweep_text)
 
 DEVICE_LAWS = {"device_nfet_01v8":     {"K": 4.3e-4, "Vth": 0.80, "alpha": 1.16},
                "device_pfet_01v8":     {"K": 1.5e-4, "Vth": 0.85, "alpha": 1.15},
@@ -80,7 +80,7 @@ def texts():
     for delay, device in (("chain_tphl", "device_nfet_01v8"), ("chain_tplh", "device_pfet_01v8")):
         prediction = fits.predict(laws[delay], device, CHAIN_LAWS[delay])
         files[fit_path(".", prediction.name)] = prediction_text(prediction, "test")
-    files[fit_path(".", "run")] = report.run_text(RUN)
+    files[fit_path(".", "run")] = run_text(RUN)
     return files
 
 
@@ -135,7 +135,7 @@ def test_histogram_counts_held_out_points_inside_the_floors(folder):
 def test_report_without_a_run_record_fails(folder):
     law_folder, floors = folder
     (law_folder / "run.json").unlink()
-    with pytest.raises(GridrailError, match="no run record"):
+    with pytest.raises(GridrailError, match="no run record file"):
         report.render(law_folder, floors)
 
 

@@ -9,7 +9,7 @@ import pytest
 from gridrail import fits
 from gridrail.errors import GridrailError
 from gridrail.results import (Sweep, SweepPoint, fit_text, prediction_text, read_fit,
-                              read_prediction, read_sweep, sweep_text)
+                              read_prediction, read_run, read_sweep, run_text, sweep_text)
 
 LAW = {"K": 2.0e-8, "Vth": 0.45, "alpha": 1.40}
 
@@ -87,3 +87,28 @@ def test_fit_with_unknown_parameter_fails(tmp_path, sweep):
     path.write_text(json.dumps(entry))
     with pytest.raises(GridrailError, match="parameters: holds unknown fields beta"):
         read_fit(path)
+
+
+RUN = {"command": "gridrail law --jobs 2", "cores": 2, "ngspice": "ngspice-45",
+       "decks": {"device": 3, "chain": 31}, "ngspice_runs": 34, "cached": 0,
+       "seconds": {"devices": 0.9, "chain": 12.9}}
+
+
+def test_run_record_reads_back(tmp_path):
+    path = tmp_path / "run.json"
+    path.write_text(run_text(RUN))
+    assert read_run(path) == {"format": "gridrail run 1", **RUN}
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("cores",   "2",                 "cores: '2' is not a count"),
+    ("cached",  -1,                  "cached: -1 is not a count"),
+    ("seconds", {"chain": "12.9"},   "seconds chain: '12.9' is not a finite number"),
+    ("decks",   [],                  "decks is not an object"),
+    ("command", "",                  "command: '' is not a word"),
+])
+def test_garbled_run_record_fails(tmp_path, field, value, message):
+    path = tmp_path / "run.json"
+    path.write_text(run_text({**RUN, field: value}))
+    with pytest.raises(GridrailError, match=message):
+        read_run(path)
