@@ -8,6 +8,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import jinja2
@@ -22,6 +23,9 @@ ROOT         = Path(__file__).resolve().parent.parent
 TEMPLATE_DIR = ROOT / "templates" / "checkmap"
 DESIGN       = ROOT / "tests" / "cases" / "design" / "gridrail_crossing.v"
 TOP          = "gridrail_crossing"
+
+# Short on every machine, whatever TMPDIR the caller has.
+SHORT_TEMPORARY = "/tmp"
 
 KIT_PREFIX    = "sky130_fd_sc_hd__"
 LPFLOW_PREFIX = KIT_PREFIX + "lpflow_"
@@ -256,16 +260,17 @@ def check_corner(corner: Corner, build: Path, pdk_root: Path, cells: list[str],
         areas    = _script_path(areas, "area folder"),
     ))
 
-    # Yosys run, its temporary files kept under the corner's folder
-    temporary = folder / "tmp"
-    temporary.mkdir(exist_ok=True)
-    environment = dict(os.environ, TMPDIR=str(temporary.resolve()))
-    try:
-        result = subprocess.run([yosys, "-s", str(script.resolve())], cwd=folder,
-                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, env=environment)
-    except OSError as error:
-        raise GridrailError(f"yosys could not start ({error.strerror})") from error
+    # abc hangs, waiting on nothing, where TERM is unset or dumb and TMPDIR
+    # is longer than about 45 characters, as a folder inside a deep clone
+    # is. Yosys therefore gets a short temporary folder of its own in /tmp.
+    with tempfile.TemporaryDirectory(prefix="gridrail-map-", dir=SHORT_TEMPORARY) as temporary:
+        environment = dict(os.environ, TMPDIR=temporary)
+        try:
+            result = subprocess.run([yosys, "-s", str(script.resolve())], cwd=folder,
+                                    stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                    stderr=subprocess.STDOUT, text=True, env=environment)
+        except OSError as error:
+            raise GridrailError(f"yosys could not start ({error.strerror})") from error
     log.write_text(result.stdout)
 
     # Verdict

@@ -241,6 +241,22 @@ def test_missing_yosys_fails(tmp_path, library_text, monkeypatch):
         check_corner(CORNER, build, PDK_ROOT, NAMES)
 
 
+def test_yosys_gets_a_short_temporary_folder(tmp_path, library_text, monkeypatch):
+    # a build folder deep enough that a TMPDIR inside it would pass 45 characters
+    deep = tmp_path / ("deep-folder-" * 4)
+    deep.mkdir()
+    build = build_with(deep, library_text)
+    monkeypatch.setenv("PATH", f"{CASES.parent / 'fake_yosys'}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("TMPDIR", str(deep))
+    with pytest.raises(GridrailError, match="yosys exited with status 3"):
+        check_corner(CORNER, build, PDK_ROOT, NAMES)
+    lines = (deep / "checkmap" / "tt_025C_1v80" / "yosys.log").read_text().splitlines()
+    temporary = lines[0].removeprefix("TMPDIR=")
+    assert temporary.startswith("/tmp/gridrail-map-") and len(temporary) < 45
+    assert lines[1] == "TMPDIR exists"
+    assert not Path(temporary).exists()
+
+
 def test_command_prints_fail_and_exits_non_zero(tmp_path):
     result = subprocess.run([sys.executable, "-m", "gridrail", "--build", str(tmp_path),
                              "check-map", "--corner", "tt_025C_1v80"],
