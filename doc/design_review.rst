@@ -280,3 +280,37 @@ pending row of a part not built yet.
        ::test_training_point_that_misses_stops_growth_above_it;
        tests/test_checklaw.py::test_held_out_point_at_the_bound;
        signoff/pending row plan:law:check-law for the per-arc law.
+
+4. Faults found while building the law
+======================================
+
+The runs of the law's first part found the faults below in code that was
+already there. Each was mended with a test. They are numbered apart from the
+plan's review record, whose later findings have numbers of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test
+   * - 4.1
+     - A cold run of ``.ci/run`` on a clean clone, started with TERM set to
+       dumb, stalled in check-map. Yosys's abc waited with no CPU time
+       used, because check-map had set TMPDIR to a folder under
+       build/checkmap, 48 characters long in that clone.
+     - high
+     - Yosys gets a short temporary folder of its own under /tmp, made for
+       the run and removed after it.
+     - tests/test_checkmap.py::test_yosys_gets_a_short_temporary_folder.
+   * - 4.2
+     - ngspice echoes a deck's title in lower case, while the runner skipped
+       the echo only where it matched the title exactly. A mixed-case title
+       holding a word such as "error" would have failed its deck.
+     - low
+     - The echo is compared with the title in lower case.
+     - tests/test_runner.py::test_title_echo_in_lower_case_is_no_error_line
+       and ::test_error_line_that_only_resembles_the_title_is_an_error.

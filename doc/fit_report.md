@@ -13,10 +13,10 @@ Every figure below comes from the run that this table describes.
 | simulator                      | ngspice-45 : Circuit level simulation program |
 | models                         | sky130A, section tt, 25 C                     |
 | decks                          | 3 device, 31 chain                            |
-| ngspice runs                   | 0                                             |
-| results read from build/cache  | 34                                            |
-| wall time of the device sweeps | 0.1 s                                         |
-| wall time of the chain sweep   | 0.0 s                                         |
+| ngspice runs                   | 34                                            |
+| results read from build/cache  | 0                                             |
+| wall time of the device sweeps | 1.0 s                                         |
+| wall time of the chain sweep   | 14.1 s                                        |
 
 Each law is fitted by the rule of architecture section 6. Training and held-out points alternate from the top of the axis. The first window runs from 2.00 V down to 1.50 V and grows one training point at a time while every training residual stays within half the bound. check-law refits each law down to its committed floor and holds every held-out point there to the bound, 5% of Id for the devices and 5% or 2 ps for the delays.
 
@@ -145,7 +145,7 @@ Each delay is fitted as K V / (V - Vth)^alpha with all three parameters free, wi
 | tplh  | 4.5688e-08 | 0.7201  | 1.6687 | 2.00 to 1.50     | 0.90             | 0.90                | 11              | 1.94 at 1.05    |
 | tpavg | 3.7213e-08 | 0.7517  | 1.7106 | 2.00 to 1.50     | 1.00             | 1.00                | 10              | 1.28 at 1.15    |
 
-The held-out error of every point follows, in %. An error in parentheses lies below that law's committed floor and is not judged.
+The held-out error of every point follows, in %. An error in parentheses lies below that delay's committed floor and is not judged.
 
 | VDD (V) | tPHL       | tPLH      | tPAVG    |
 |---------|------------|-----------|----------|

@@ -2,15 +2,15 @@
 
 ## 1. Run
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 3263134, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, and the grid figures from its build/reports/CORNER/tables.csv.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 39dac51, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv and the law's figures from its build/results/law. Its doc/fit_report.md is the committed one.
 
 The run took the times below.
 
 | step | seconds |
 |---|---|
-| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, 477 tests, check-pending) | 788 |
-| `signoff run signoff/gridrail.toml`, faults included | 335 |
-| whole run, package installs included | 1,129 |
+| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, 635 tests, check-pending) | 606 |
+| `signoff run signoff/gridrail.toml`, faults included | 248 |
+| whole run, package installs included | 857 |
 
 ## 2. Sign-off
 
@@ -24,7 +24,7 @@ The run ended SIGNOFF PASS at the three CI corners. The checks and their items a
 | arcs | 189 | 189 |
 | reference | 1 | 1 |
 | rebuilt | 15 | 15 |
-| faults | 5 | 5 |
+| faults | 6 | 6 |
 
 The median error of delays and slews against the kit's tables at tt_025C_1v80 is 12.63%, against a bound of 25% for plain netlists. tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 are not compared, since the kit ships Liberty at equal rails only.
 
@@ -83,3 +83,22 @@ Each deck loads only its process section's .param lines and five model files rat
 |---|---|---|---|---|
 | tt_025C_1v80, cold | 504 | 917 | 429 | 761 |
 | tt_025C_1v80_1v20, right after | 170 | 316 | 140 | 263 |
+
+## 8. Supply law, devices and chain
+
+`make law` ran 3 device decks and 31 chain decks in that run, all by ngspice and none from the cache. The device sweeps took 1.0 s and the chain sweep 14.1 s of wall time. doc/fit_report.md gives every figure of the law, and the table below repeats the gated ones. Each law passed check-law down to its committed floor in law/floors.toml, which equals its growth floor.
+
+| law | K | Vth (V) | alpha | floor (V) | held-out points | worst held-out error (%) |
+|---|---|---|---|---|---|---|
+| nfet_01v8, Id | 4.2858e-4 | 0.8029 | 1.1648 | 0.96 | 52 | 1.46 |
+| pfet_01v8, Id | 1.5124e-4 | 0.8541 | 1.1530 | 1.12 | 44 | 2.16 |
+| pfet_01v8_hvt, Id | 1.3870e-4 | 0.9961 | 1.1284 | 1.20 | 40 | 2.14 |
+| chain tPHL | 3.1662e-8 | 0.7405 | 1.9026 | 1.00 | 10 | 1.33 |
+| chain tPLH | 4.5688e-8 | 0.7201 | 1.6687 | 0.90 | 11 | 1.94 |
+| chain tPAVG | 3.7213e-8 | 0.7517 | 1.7106 | 1.00 | 10 | 1.28 |
+
+The chain switched at every point from 2.00 V down to 0.50 V. tPHL grew from 41.44 ns at 2.00 V to 814.61 ns at 0.90 V and 0.241 ms at 0.50 V. The study's prediction with K alone fitted missed the chain by up to 16.87% for tPHL and 7.11% for tPLH between 2.00 and 1.50 V, so it is reported and not gated.
+
+Two figures of the law were compared apart from the code that made them. The NMOS law at Vgs 1.80 V gives 4.2858e-4 A times 0.99706 raised to 1.1648, which is 4.2711e-4 A. The swept current there is 4.2682e-4 A, 0.07% lower, and tests/test_devices.py finds the same current in a separate operating-point deck. The tPHL law at 1.50 V gives 3.1662e-8 s times 1.50 over 0.75951 raised to 1.9026, which is 80.15 ns, against 79.41 ns measured, a training point 0.93% off. tests/test_chain.py finds the chain's 79.41 ns tPHL and 102.25 ns tPLH at 1.50 V again in a separate deck that loads the kit's whole model library.
+
+signoff's fault fit_exchange gives nfet_01v8 and pfet_01v8 each the other's law. In that run check-law failed on it, as its build/signoff/gridrail/faults/fit_exchange/command.log shows, first with the written law of nfet_01v8 at Vgs 0.97 V, 76.7% below the measured current, and with that of pfet_01v8 at 1.13 V, 234.8% above.
