@@ -57,7 +57,7 @@ While `gridrail lib` runs, each finished deck prints one line on stderr with its
 
 Decks are the jinja2 templates in templates/decks. One deck runs every point of a table in one ngspice process, so the models load once per table. Delay runs from the input's 50% of its own rail to the output's 50% of its own rail. Transition is the 20% to 80% time divided by slew_derate_from_library. The input edge is the library's driver waveform named ramp. Thresholds, units and the waveform come from the header of the kit's shipped Liberty of the same process at the nearest voltage, and the grids start from the same file's index_1 and index_2 of the cell and arc. No table value of a shipped Liberty is read.
 
-A deck does not load the kit's whole combined sky130.lib.spice. From the library's section of its process it takes the .param lines and the includes of parameters_fet, parameters_res, parameters_cap, models_global and models_fet, read from the section's own text. Those hold every device of the five cells. tests/test_models.py finds one delay of every cell equal, to the last printed digit, through this block and through the whole library at tt, ss and ff. signoff simulates with the whole library.
+A deck does not load the kit's whole combined sky130.lib.spice. From the library's section of its process it takes the .param lines and the includes of parameters_fet, parameters_res, parameters_cap, models_global and models_fet, read from the section's own text. Those hold every device of the five cells and of the law's device and chain decks. tests/test_models.py finds one delay of every cell equal, to the last printed digit, through this block and through the whole library at tt, ss and ff. signoff simulates with the whole library.
 
 A table's grid is judged between its points by direct runs at the midpoint of every interval, on each grid line of the other axis, and at the centre of every cell. Where bilinear interpolation misses such a run by more than half of the bound of the architecture document, section 7 (5% or 2 ps, the larger), the grid gains points. A midpoint splits its own interval. A centre splits the axis whose split brings its point within half the bound, judged from the midpoints of its cell, and both axes where neither alone does. Each axis gains at most three points. build/reports/CORNER/tables.csv gives every table's size, the points it gained and the worst midpoint and centre of the final grid as shares of the bound.
 
