@@ -8,8 +8,8 @@ from pathlib import Path
 
 from gridrail.checks import check_each
 from gridrail.errors import GridrailError
-from gridrail.fits import (RELATIVE, absolute_for, bound_of, first_floor, fit_points,
-                           law_points, law_value, relative_error, split, window_to)
+from gridrail.fits import (RELATIVE, SLACK_V, absolute_for, at_or_above, bound_of, first_floor,
+                           fit_points, law_points, law_value, relative_error, split, window_to)
 from gridrail.results import fit_path, read_fit, read_sweep, sweep_path
 
 # Laws gated here, with the form each is fitted to.
@@ -28,8 +28,6 @@ HELD_OUT_LEAST = 5
 # Written law values are compared with the ones recomputed from the
 # written parameters to this share, the round trip of a JSON float.
 WRITTEN_TOLERANCE = 1e-9
-
-SLACK_V = 1e-9
 
 
 # ------------------------------------------------------------------
@@ -124,11 +122,12 @@ def check_law(name: str, folder: Path, floor: float | None) -> str:
     if floor > fit.first_floor + SLACK_V:
         raise GridrailError(f"committed floor {floor:g} V lies inside the first window, "
                             f"which ends at {fit.first_floor:g} V")
-    dead = [point.x for point in sweep.points if point.value is None and point.x >= floor - SLACK_V]
+    dead = [point.x for point in sweep.points
+            if point.value is None and at_or_above(point.x, floor)]
     if dead:
         raise GridrailError(f"did not switch at {max(dead):g} V, above the committed floor "
                             f"{floor:g} V")
-    judged = [(x, value) for x, value in held_out if x >= floor - SLACK_V]
+    judged = window_to(held_out, floor)
     if len(judged) < HELD_OUT_LEAST:
         raise GridrailError(f"{len(judged)} held-out points from {top:g} to {floor:g} V, "
                             f"{HELD_OUT_LEAST} at least are needed")

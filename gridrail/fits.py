@@ -21,6 +21,9 @@ FIRST_WINDOW_SHARE = 0.25
 
 # Threshold starts of the log-linear scan, as shares of the lowest
 # window point; lmfit refines the best of them.
+# Rails closer than this are one rail; sweep axes step by 10 mV at least.
+SLACK_V = 1e-9
+
 VTH_STARTS = numpy.linspace(-1.0, 0.98, 100)
 VTH_MARGIN = 1e-3
 
@@ -196,9 +199,13 @@ def within_half(law: str, parameters: dict, points, relative: float, absolute: f
     return True
 
 
+def at_or_above(x: float, floor: float) -> bool:
+    return x >= floor - SLACK_V
+
+
 def window_to(training: list, floor: float) -> list:
-    """Training points from the top down to a floor, the floor included."""
-    return [(x, value) for x, value in training if x >= floor - 1e-9]
+    """Points from the top down to a floor, the floor included."""
+    return [(x, value) for x, value in training if at_or_above(x, floor)]
 
 
 @dataclass(frozen=True)

@@ -28,20 +28,22 @@ class Tally:
     def __init__(self):
         self.runs   = 0
         self.cached = 0
+        self.decks  = {"device": 0, "chain": 0}
 
-    def count(self, cached: bool) -> None:
+    def count(self, stage: str, cached: bool) -> None:
+        self.decks[stage] += 1
         if cached:
             self.cached += 1
         else:
             self.runs += 1
 
     def deck(self, done: int, total: int, deck, cached: bool) -> None:
-        self.count(cached)
+        self.count("device", cached)
         source = "cache" if cached else "ngspice"
         PROGRESS.info(f"devices, deck {done} of {total}, {deck.name}, {source}")
 
     def line(self, text: str, cached: bool) -> None:
-        self.count(cached)
+        self.count("chain", cached)
         PROGRESS.info(text)
 
 
@@ -88,8 +90,7 @@ def run_law(pdk_root: Path, build_dir: Path, jobs: int) -> Path:
         "command":      f"gridrail law --jobs {jobs}",
         "cores":        len(os.sched_getaffinity(0)),
         "ngspice":      banner(ngspice_version()),
-        "decks":        {"device": len(device_sweeps), "chain": tally.runs + tally.cached
-                         - len(device_sweeps)},
+        "decks":        dict(tally.decks),
         "ngspice_runs": tally.runs,
         "cached":       tally.cached,
         "seconds":      {"devices": round(device_seconds, 1), "chain": round(chain_seconds, 1)},

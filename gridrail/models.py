@@ -13,9 +13,9 @@ LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # The cells use nfet_01v8 and pfet_01v8_hvt alone, and the law's device
 # and chain decks add pfet_01v8. These five files hold all three, and
-# skipping the rest of the section saves about 9 s of
-# model load per ngspice process. A netlist naming any other device
-# stops ngspice with an unknown model, which the runner reports.
+# skipping the rest of the section saves about 9 s of model load per
+# ngspice process. A netlist naming any other device stops ngspice with
+# an unknown model, which the runner reports.
 MODEL_FILES = ("parameters_fet", "parameters_res", "parameters_cap",
                "models_global", "models_fet")
 

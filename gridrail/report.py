@@ -8,6 +8,7 @@ from pathlib import Path
 from gridrail.checklaw import GATED, read_floors
 from gridrail.errors import GridrailError
 from gridrail.files import replace_files
+from gridrail.fits import SLACK_V, at_or_above
 from gridrail.results import (fit_path, read_fit, read_prediction, read_run, read_sweep,
                               sweep_path)
 
@@ -86,7 +87,7 @@ def short(name: str) -> str:
 # ------------------------------------------------------------------
 
 def _in_range(fit, floor: float) -> list:
-    return [row for row in fit.held_out if row.x >= floor - 1e-9]
+    return [row for row in fit.held_out if at_or_above(row.x, floor)]
 
 
 def _summary_rows(fits: dict, floors: dict) -> list[list[str]]:
@@ -115,11 +116,11 @@ def _error_rows(fits: dict, floors: dict) -> list[list[str]]:
     for x in xs:
         cells = [f"{x:.2f}"]
         for name, fit in fits.items():
-            row = next((row for row in fit.held_out if math.isclose(row.x, x, abs_tol=1e-9)),
+            row = next((row for row in fit.held_out if math.isclose(row.x, x, abs_tol=SLACK_V)),
                        None)
             if row is None:
                 cells.append("")
-            elif row.x >= floors[name] - 1e-9:
+            elif at_or_above(row.x, floors[name]):
                 cells.append(percent(row.error))
             else:
                 cells.append(f"({percent(row.error)})")
@@ -243,7 +244,7 @@ def render(folder: Path, floors_path: Path) -> str:
         cells = [f"{x:.2f}"]
         for name, _ in PREDICTIONS:
             point = next((point for point in predictions[name].points
-                          if math.isclose(point.x, x, abs_tol=1e-9)), None)
+                          if math.isclose(point.x, x, abs_tol=SLACK_V)), None)
             cells.append("" if point is None else percent(point.error))
         rows.append(cells)
     add(table(["VDD (V)", "tPHL", "tPLH"], rows))
