@@ -50,7 +50,7 @@ merge: $(BIN)/.ready
 	$(GRIDRAIL) merge $(foreach corner,$(CORNERS),--corner $(corner))
 
 # Sweeps, fits and the fit report of the supply law.
-law: $(BIN)/.ready
+law: netlists
 	$(GRIDRAIL) law --jobs $(JOBS)
 	$(GRIDRAIL) fit-report
 

@@ -10,6 +10,7 @@ from gridrail.checks import check_each
 from gridrail.errors import GridrailError
 from gridrail.fits import (RELATIVE, SLACK_V, absolute_for, at_or_above, bound_of, first_floor,
                            fit_points, law_points, law_value, relative_error, split, window_to)
+from gridrail.law import arc_laws
 from gridrail.results import fit_path, read_fit, read_sweep, sweep_path
 
 # Laws gated here, with the form each is fitted to.
@@ -85,12 +86,19 @@ def _worst_miss(law: str, parameters: dict, points, fit) -> tuple[float, tuple |
     return worst, where
 
 
-def check_law(name: str, folder: Path, floor: float | None) -> str:
-    """Refit down to the committed floor and judge the held-out points there,
-    with the refit law and with the written one."""
-    law  = GATED[name]
-    path = fit_path(folder, name)
-    fit  = read_fit(path)
+def check_law(name: str, folder: Path, floor: float | None, sweep_of: dict | None = None) -> str:
+    """Refit down to the floor and judge the held-out points there, with
+    the refit law and with the written one.
+
+    A device fit or chain law takes its committed floor. A per-arc law
+    takes its cell's required floor and `sweep_of`, the axis and the
+    conditions its sweep must hold, so a sweep of the wrong rail, arc
+    or edge fails.
+    """
+    law   = GATED.get(name, "delay")
+    kind  = "committed" if sweep_of is None else "required"
+    path  = fit_path(folder, name)
+    fit   = read_fit(path)
 
     # identity and bound
     if fit.name != name:
@@ -105,6 +113,11 @@ def check_law(name: str, folder: Path, floor: float | None) -> str:
     sweep = read_sweep(sweep_path(folder, fit.sweep))
     if sweep.name != fit.sweep:
         raise GridrailError(f"{path}: names sweep {fit.sweep}, whose file holds {sweep.name}")
+    for key, value in (sweep_of or {}).items():
+        held = sweep.axis if key == "axis" else sweep.conditions.get(key)
+        if held != value:
+            raise GridrailError(f"{sweep_path(folder, fit.sweep)}: {key} {held!r}, the law "
+                                f"is of {value!r}")
     training, held_out = split(sweep)
     _same_points(fit.training, law_points(law, fit.parameters, training), f"{path}: training")
     _same_points(fit.held_out, law_points(law, fit.parameters, held_out), f"{path}: held-out")
@@ -115,17 +128,17 @@ def check_law(name: str, folder: Path, floor: float | None) -> str:
 
     # range
     if floor is None:
-        raise GridrailError("no committed floor in law/floors.toml")
+        raise GridrailError(f"no {kind} floor")
     if fit.growth_floor is None:
         raise GridrailError(f"no range: the first window, {top:g} to {fit.first_floor:g} V, "
                             "already missed half the bound")
     if floor > fit.first_floor + SLACK_V:
-        raise GridrailError(f"committed floor {floor:g} V lies inside the first window, "
+        raise GridrailError(f"{kind} floor {floor:g} V lies inside the first window, "
                             f"which ends at {fit.first_floor:g} V")
     dead = [point.x for point in sweep.points
             if point.value is None and at_or_above(point.x, floor)]
     if dead:
-        raise GridrailError(f"did not switch at {max(dead):g} V, above the committed floor "
+        raise GridrailError(f"did not switch at {max(dead):g} V, above the {kind} floor "
                             f"{floor:g} V")
     judged = window_to(held_out, floor)
     if len(judged) < HELD_OUT_LEAST:
@@ -152,7 +165,7 @@ def check_law(name: str, folder: Path, floor: float | None) -> str:
         x, measured, fitted = where
         return f"{100 * abs(relative_error(fitted, measured)):.2f}% at {x:g} V"
 
-    return (f"{name}: floor {floor:.2f} V committed, {fit.growth_floor:.2f} V grown, "
+    return (f"{name}: floor {floor:.2f} V {kind}, {fit.growth_floor:.2f} V grown, "
             f"{len(judged)} held-out points, worst {percent(worst['refit law'])} refit, "
             f"{percent(worst['written law'])} written")
 
@@ -161,8 +174,19 @@ def check_law(name: str, folder: Path, floor: float | None) -> str:
 # Every law
 # ------------------------------------------------------------------
 
-def check_all(folder: Path, floors_path: Path) -> list[str]:
+def arc_expectations(cells: list) -> dict[str, tuple[float, dict]]:
+    """Required floor and sweep of every per-arc law, by name."""
+    return {law.name: (law.cell.law_floor,
+                       {"axis": law.rail, "cell": law.cell.name, "arc": law.arc.label,
+                        "output_edge": law.edge_out, "corner": law.corner})
+            for law in arc_laws(cells)}
+
+
+def check_all(folder: Path, floors_path: Path, cells: list) -> list[str]:
     floors = read_floors(floors_path)
     items = {name: (lambda name=name: check_law(name, folder, floors.get(name)))
              for name in GATED}
+    for name, (floor, sweep_of) in arc_expectations(cells).items():
+        items[name] = lambda name=name, floor=floor, sweep_of=sweep_of: \
+            check_law(name, folder, floor, sweep_of)
     return check_each(items, "laws")

@@ -55,16 +55,21 @@ def do_merge(arguments) -> None:
 
 def do_check_map(arguments) -> None:
     from gridrail.checkmap import check_all
-    if arguments.cell:
-        raise GridrailError("the design of check-map holds every cell; --cell does not apply")
-    cells = [cell.name for cell in load_cells(arguments.cells)]
+    cells = [cell.name for cell in whole_set(arguments, "the design of check-map")]
     check_all([parse_corner(name) for name in arguments.corner], arguments.build,
               pdk_root(), cells)
 
 
+def whole_set(arguments, verb: str) -> list:
+    """Every cell; the law and its report and check cover them all."""
+    if arguments.cell:
+        raise GridrailError(f"{verb} covers every cell; --cell does not apply")
+    return load_cells(arguments.cells)
+
+
 def do_law(arguments) -> None:
     from gridrail.law import run_law
-    run_law(pdk_root(), arguments.build, arguments.jobs)
+    run_law(whole_set(arguments, "the law"), pdk_root(), arguments.build, arguments.jobs)
 
 
 def do_fit_report(arguments) -> None:
@@ -74,7 +79,8 @@ def do_fit_report(arguments) -> None:
 
 def do_check_law(arguments) -> None:
     from gridrail.checklaw import check_all
-    check_all(arguments.build / "results" / "law", arguments.floors)
+    check_all(arguments.build / "results" / "law", arguments.floors,
+              whole_set(arguments, "check-law"))
 
 
 def do_check_pending(arguments) -> None:

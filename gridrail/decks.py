@@ -2,13 +2,13 @@
 # decks.py : ngspice decks of a cell, corner and grid
 # ------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import jinja2
 
 from gridrail.cells import Arc, Cell
-from gridrail.corners import Corner
+from gridrail.corners import Corner, corner_name
 from gridrail.errors import GridrailError
 from gridrail.models import ModelBlock
 from gridrail.runner import Deck
@@ -78,8 +78,11 @@ def run_length(times: list[float], load: float, stretch: int = 1) -> tuple[float
 
 
 def _rails(setting: Setting) -> list[dict]:
-    return [{"name": pg_pin.name, "volts": setting.corner.rails[pg_pin.voltage]}
-            for pg_pin in setting.cell.pg_pins]
+    rails = []
+    for pg_pin in setting.cell.pg_pins:
+        volts = setting.corner.rails[pg_pin.voltage]
+        rails.append({"name": pg_pin.name, "volts": volts, "source": f"{volts:.4f}"})
+    return rails
 
 
 def input_levels(setting: Setting, arc: Arc, edge: str) -> dict[str, tuple[float, float]]:
@@ -192,6 +195,14 @@ def output_target(setting: Setting, arc: Arc, edge: str) -> tuple[str, float]:
     return edge_out, volts * slew_thresholds(setting.header, edge_out)[1] / 100.0
 
 
+def delay_threshold_out(setting: Setting, arc: Arc, edge: str) -> float:
+    """Level in volts at which the output's delay is taken."""
+    cell = setting.cell
+    edge_out = output_edge(cell, arc, edge)
+    volts = cell.pin_volts(cell.pin(arc.output), setting.corner)
+    return volts * getattr(setting.header, f"output_threshold_pct_{edge_out}") / 100.0
+
+
 def output_edge(cell: Cell, arc: Arc, edge: str) -> str:
     before, after = cell.output_levels(arc, edge)
     return "rise" if after > before else "fall"
@@ -233,3 +244,114 @@ def capacitance_deck(setting: Setting, slew: float, load: float) -> tuple[Deck, 
     text = render_deck("capacitance.sp.j2", context)
     name = f"{cell.name}/{setting.corner.name}/capacitance"
     return Deck(name=name, text=text, measures=("charge",), points=len(rows)), order
+
+
+# ------------------------------------------------------------------
+# Supply sweep deck
+# ------------------------------------------------------------------
+
+# Corner value that each swept rail sets. The shifters' input rails
+# share VIN, and VPB follows VPWR as the corner gives it.
+SWEPT_VALUE = {"VPWR": "vpwr", "LOWLVPWR": "vin", "VPWRIN": "vin", "KAPWR": "kapwr"}
+
+
+@dataclass(frozen=True)
+class SupplyPoint:
+    """One supply of a sweep deck with its transient's stop time in s."""
+    supply: float
+    stop:   float
+
+
+def corner_at(corner: Corner, rail: str, supply: float) -> Corner:
+    """The corner with one rail, and every rail that shares its value, at a supply."""
+    if rail not in SWEPT_VALUE:
+        raise GridrailError(f"rail {rail} cannot be swept; the swept rails are "
+                            f"{', '.join(SWEPT_VALUE)}")
+    moved = replace(corner, **{SWEPT_VALUE[rail]: supply})
+    return replace(moved, name=corner_name(moved))
+
+
+def swept_pins(cell: Cell, corner: Corner, rail: str) -> list[str]:
+    """pg_pins whose voltage follows a swept rail, found by moving the rail."""
+    low, high = corner_at(corner, rail, 1.0), corner_at(corner, rail, 2.0)
+    return [pg_pin.name for pg_pin in cell.pg_pins
+            if low.rails[pg_pin.voltage] != high.rails[pg_pin.voltage]]
+
+
+def sweep_deck(setting: Setting, arc: Arc, edge: str, rail: str, reference: tuple[float, float],
+               points: list[SupplyPoint], name: str) -> Deck:
+    """One deck of an arc and input edge at the reference point, one
+    point per supply of the swept rail.
+
+    Every pg_pin whose voltage moves with the rail takes the supply;
+    the other rails stay at the corner's values. `initial`, the output
+    before the input edge, and `final`, its level just before the stop
+    time, tell a cell that did not switch from a faulty run.
+    """
+    cell, header = setting.cell, setting.header
+    slew, load = reference
+    if not points:
+        raise GridrailError(f"sweep deck {name}: no supply points")
+    edge_out = output_edge(cell, arc, edge)
+    times = edge_times(header, slew)
+    threshold_in_pct  = getattr(header, f"input_threshold_pct_{edge}")
+    threshold_out_pct = getattr(header, f"output_threshold_pct_{edge_out}")
+
+    # rails, the swept ones as a parameter
+    swept = swept_pins(cell, setting.corner, rail)
+    if rail not in swept:
+        raise GridrailError(f"{cell.path}: no pg_pin {rail} to sweep")
+    rails = _rails(setting)
+    for entry in rails:
+        if entry["name"] in swept:
+            entry["source"] = "{supply}"
+    corners = [corner_at(setting.corner, rail, point.supply) for point in points]
+
+    # points
+    rows = []
+    for point, corner in zip(points, corners):
+        at = replace(setting, corner=corner)
+        levels = {}
+        for pin_name, (low, high) in input_levels(at, arc, edge).items():
+            levels[f"{pin_name}_v0"] = low
+            levels[f"{pin_name}_v1"] = high
+        rows.append({
+            "supply":        point.supply,
+            "knots":         times,
+            "load":          load,
+            "levels":        levels,
+            "stop":          point.stop,
+            "step":          point.stop / STEPS_PER_RUN,
+            "threshold_in":  cell.pin_volts(cell.pin(arc.related), corner)
+                             * threshold_in_pct / 100.0,
+            "threshold_out": delay_threshold_out(at, arc, edge),
+        })
+
+    inputs = [{"name": pin_name, "v0": low, "v1": high}
+              for pin_name, (low, high) in input_levels(replace(setting, corner=corners[0]),
+                                                        arc, edge).items()]
+    context = _common(setting, arc.output, inputs)
+    context.update({
+        "title":             (f"* gridrail {cell.name} {arc.label} input {edge}, {rail} from "
+                              f"{points[0].supply:.2f} to {points[-1].supply:.2f} V, "
+                              f"{setting.corner.process} {setting.corner.temperature:g} C, "
+                              + ", ".join(f"{entry['name']} {entry['volts']:.2f} V"
+                                          for entry in rails if entry["name"] not in swept)),
+        "rails":             rails,
+        "points":            rows,
+        "axis":              rail,
+        "swept":             swept,
+        "slew":              f"{slew:.7g}",
+        "load":              f"{load:.7g}",
+        "related":           arc.related,
+        "related_rail":      cell.pin(arc.related).related_power_pin,
+        "output_rail":       cell.pin(arc.output).related_power_pin,
+        "edge_in":           edge,
+        "edge_out":          edge_out,
+        "threshold_in_pct":  f"{threshold_in_pct:g}",
+        "threshold_out_pct": f"{threshold_out_pct:g}",
+        "initial_time":      0.9 * EDGE_START_S,
+    })
+    text = render_deck("sweep.sp.j2", context)
+    return Deck(name=name, text=text, measures=("delay", "initial", "final"),
+                points=len(rows), may_fail=("delay",))

@@ -600,6 +600,31 @@ def read_grids(
     return grids
 
 
+# Each arc's reference point is the fourth entry of the kit's index_1
+# and index_2 (architecture section 4). Refinement only inserts points,
+# so it stays a grid point of every written table.
+REFERENCE_ENTRY = 3
+
+
+def reference_point(grids: dict, cell: str, related: str, output: str,
+                    path: Path) -> tuple[float, float]:
+    """Slew and load of an arc's reference point, one for both output edges."""
+    points = set()
+    for table in ("cell_rise", "cell_fall"):
+        key = (related, output, table)
+        if key not in grids:
+            raise GridrailError(f"{path}: no {table} table of {cell} {related} to {output}")
+        index_1, index_2 = grids[key]
+        if min(len(index_1), len(index_2)) <= REFERENCE_ENTRY:
+            raise GridrailError(f"{path}: {table} of {cell} {related} to {output} has fewer "
+                                f"than {REFERENCE_ENTRY + 1} entries on an axis")
+        points.add((index_1[REFERENCE_ENTRY], index_2[REFERENCE_ENTRY]))
+    if len(points) != 1:
+        raise GridrailError(f"{path}: the cell_rise and cell_fall tables of {cell} {related} "
+                            f"to {output} give the reference points {sorted(points)}")
+    return points.pop()
+
+
 # ------------------------------------------------------------------
 # Cell area
 # ------------------------------------------------------------------

@@ -239,6 +239,6 @@ def test_every_gated_law_needs_its_file(tmp_path, capsys):
     floors = tmp_path / "floors.toml"
     floors.write_text("[floors]\n" + "".join(f"{name} = 0.80\n" for name in checklaw.GATED))
     with pytest.raises(GridrailError, match="^5 of 6 laws failed, first device_nfet_01v8: "):
-        checklaw.check_all(tmp_path, floors)
+        checklaw.check_all(tmp_path, floors, [])
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in lines] == ["FAIL"] * 3 + ["PASS"] + ["FAIL"] * 2

@@ -186,8 +186,9 @@ def test_check_law_without_results_fails_naming_each_law(tmp_path):
     completed = gridrail(tmp_path, "check-law")
     assert completed.returncode == 1
     assert "FAIL device_nfet_01v8: " in completed.stdout
-    assert completed.stderr.startswith("gridrail check-law: 6 of 6 laws failed, first "
+    assert completed.stderr.startswith("gridrail check-law: 24 of 24 laws failed, first "
                                        "device_nfet_01v8: ")
+    assert "FAIL lpflow_lsbuf_lh_isowell_4.A-X.fall.VPWR: " in completed.stdout
     assert "no fit file; run `make law` first" in completed.stderr
 
 

@@ -10,7 +10,7 @@
 
 * rails, one source per pg_pin
 {% for rail in rails -%}
-V{{ rail.name }} {{ rail.name }} 0 {{ "%.4f" | format(rail.volts) }}
+V{{ rail.name }} {{ rail.name }} 0 {{ rail.source }}
 {% endfor %}
 * input edges, normalized driver waveform of the library
 .param {% for knot in points[0].knots %}t{{ loop.index0 }}={{ "%.6e" | format(knot) }} {% endfor %}load={{ "%.7f" | format(points[0].load) }}
