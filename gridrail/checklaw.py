@@ -4,6 +4,7 @@
 
 import math
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from gridrail.checks import check_each
@@ -11,7 +12,7 @@ from gridrail.errors import GridrailError
 from gridrail.fits import (RELATIVE, SLACK_V, absolute_for, at_or_above, bound_of, first_floor,
                            fit_points, law_points, law_value, relative_error, split, window_to)
 from gridrail.law import arc_laws
-from gridrail.results import fit_path, read_fit, read_sweep, sweep_path
+from gridrail.results import Fit, Sweep, fit_path, read_fit, read_sweep, sweep_path
 
 # Laws gated here, with the form each is fitted to.
 GATED = {
@@ -86,17 +87,23 @@ def _worst_miss(law: str, parameters: dict, points, fit) -> tuple[float, tuple |
     return worst, where
 
 
-def check_law(name: str, folder: Path, floor: float | None, sweep_of: dict | None = None) -> str:
-    """Refit down to the floor and judge the held-out points there, with
-    the refit law and with the written one.
+@dataclass(frozen=True)
+class LawFiles:
+    """A law's fit and sweep, read and held to each other."""
+    fit:      Fit
+    sweep:    Sweep
+    training: list
+    held_out: list
 
-    A device fit or chain law takes its committed floor. A per-arc law
-    takes its cell's required floor and `sweep_of`, the axis and the
-    conditions its sweep must hold, so a sweep of the wrong rail, arc
-    or edge fails.
+
+def read_law(name: str, folder: Path, sweep_of: dict | None = None) -> LawFiles:
+    """The fit and sweep of a law, failing on a file that is missing,
+    garbled, of another law or apart from its sweep.
+
+    `sweep_of` holds the axis and conditions a per-arc sweep must hold,
+    so a sweep of the wrong rail, arc or edge fails.
     """
     law   = GATED.get(name, "delay")
-    kind  = "committed" if sweep_of is None else "required"
     path  = fit_path(folder, name)
     fit   = read_fit(path)
 
@@ -125,6 +132,14 @@ def check_law(name: str, folder: Path, floor: float | None, sweep_of: dict | Non
     if fit.top != top or fit.first_floor != first_floor(top):
         raise GridrailError(f"{path}: window {fit.top:g} to {fit.first_floor:g} V, the sweep "
                             f"gives {top:g} to {first_floor(top):g} V")
+    return LawFiles(fit=fit, sweep=sweep, training=training, held_out=held_out)
+
+
+def judge_law(files: LawFiles, floor: float | None, kind: str) -> str:
+    """Refit down to the floor and judge the held-out points there, with
+    the refit law and with the written one; `kind` names the floor."""
+    fit, sweep = files.fit, files.sweep
+    top = sweep.points[0].x
 
     # range
     if floor is None:
@@ -140,16 +155,16 @@ def check_law(name: str, folder: Path, floor: float | None, sweep_of: dict | Non
     if dead:
         raise GridrailError(f"did not switch at {max(dead):g} V, above the {kind} floor "
                             f"{floor:g} V")
-    judged = window_to(held_out, floor)
+    judged = window_to(files.held_out, floor)
     if len(judged) < HELD_OUT_LEAST:
         raise GridrailError(f"{len(judged)} held-out points from {top:g} to {floor:g} V, "
                             f"{HELD_OUT_LEAST} at least are needed")
 
     # held-out points, refit and written law
-    refit = fit_points(law, window_to(training, floor))
+    refit = fit_points(fit.law, window_to(files.training, floor))
     worst = {}
     for label, parameters in (("refit law", refit), ("written law", fit.parameters)):
-        share, where = _worst_miss(law, parameters, judged, fit)
+        share, where = _worst_miss(fit.law, parameters, judged, fit)
         worst[label] = where
         if share > 1.0:
             x, measured, fitted = where
@@ -165,9 +180,16 @@ def check_law(name: str, folder: Path, floor: float | None, sweep_of: dict | Non
         x, measured, fitted = where
         return f"{100 * abs(relative_error(fitted, measured)):.2f}% at {x:g} V"
 
-    return (f"{name}: floor {floor:.2f} V {kind}, {fit.growth_floor:.2f} V grown, "
+    return (f"{fit.name}: floor {floor:.2f} V {kind}, {fit.growth_floor:.2f} V grown, "
             f"{len(judged)} held-out points, worst {percent(worst['refit law'])} refit, "
             f"{percent(worst['written law'])} written")
+
+
+def check_law(name: str, folder: Path, floor: float | None, sweep_of: dict | None = None) -> str:
+    """A device fit or chain law takes its committed floor. A per-arc
+    law takes its cell's required floor and `sweep_of`."""
+    kind = "committed" if sweep_of is None else "required"
+    return judge_law(read_law(name, folder, sweep_of), floor, kind)
 
 
 # ------------------------------------------------------------------

@@ -25,6 +25,12 @@ CORNER_PATTERN = re.compile(
 # Corner
 # ------------------------------------------------------------------
 
+def outside_models(temperature: float) -> bool:
+    """Whether a temperature in C lies beyond MODEL_TEMPERATURE_RANGE."""
+    low, high = MODEL_TEMPERATURE_RANGE
+    return not low <= temperature <= high
+
+
 @dataclass(frozen=True)
 class Corner:
     """A process, a temperature and a value for every rail by name.
@@ -61,8 +67,7 @@ class Corner:
 
     @property
     def extrapolated(self) -> bool:
-        low, high = MODEL_TEMPERATURE_RANGE
-        return not low <= self.temperature <= high
+        return outside_models(self.temperature)
 
 
 # ------------------------------------------------------------------
