@@ -74,7 +74,8 @@ def do_law(arguments) -> None:
 
 def do_fit_report(arguments) -> None:
     from gridrail.report import write_report
-    write_report(arguments.build / "results" / "law", arguments.floors, arguments.output)
+    write_report(arguments.build / "results" / "law", arguments.floors, arguments.output,
+                 whole_set(arguments, "the fit report"))
 
 
 def do_check_law(arguments) -> None:

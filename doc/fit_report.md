@@ -1,6 +1,6 @@
 # gridrail fit report
 
-This file is generated. `make law` writes it with `gridrail fit-report` (gridrail/report.py) from the sweeps and fits in build/results/law and the committed floors in law/floors.toml. Edit the generator, not this file.
+This file is generated. `make law` writes it with `gridrail fit-report` (gridrail/report.py) from the sweeps and fits in build/results/law, the committed floors in law/floors.toml and the cell descriptions in cells/. Edit the generator, not this file.
 
 ## 1. Run
 
@@ -8,17 +8,27 @@ Every figure below comes from the run that this table describes.
 
 | item                           | value                                         |
 |--------------------------------|-----------------------------------------------|
-| command                        | `gridrail law --jobs 2`                       |
-| cores                          | 2                                             |
+| command                        | `gridrail law --jobs 6`                       |
+| cores                          | 6                                             |
 | simulator                      | ngspice-45 : Circuit level simulation program |
-| models                         | sky130A, section tt, 25 C                     |
-| decks                          | 3 device, 31 chain                            |
-| ngspice runs                   | 34                                            |
-| results read from build/cache  | 0                                             |
-| wall time of the device sweeps | 1.0 s                                         |
-| wall time of the chain sweep   | 14.1 s                                        |
+| models                         | sky130A                                       |
+| decks                          | 3 device, 31 chain, 49 arc                    |
+| ngspice runs                   | 49                                            |
+| results read from build/cache  | 34                                            |
+| wall time of the device sweeps | 0.0 s                                         |
+| wall time of the chain sweep   | 0.0 s                                         |
+| wall time of the arc sweeps    | 28.3 s                                        |
 
-Each law is fitted by the rule of architecture section 6. Training and held-out points alternate from the top of the axis. The first window runs from 2.00 V down to 1.50 V and grows one training point at a time while every training residual stays within half the bound. check-law refits each law down to its committed floor and holds every held-out point there to the bound, 5% of Id for the devices and 5% or 2 ps for the delays.
+The laws were made at the corners below. A law made at a temperature beyond the models' -40 C to 125 C is marked extrapolated here and beside the law.
+
+| laws                                | process | temperature (C) | models' -40 C to 125 C |
+|-------------------------------------|---------|-----------------|------------------------|
+| 3 device fits                       | tt      | 25              | inside                 |
+| 3 chain laws                        | tt      | 25              | inside                 |
+| 14 per-arc laws at tt_025C_1v80     | tt      | 25              | inside                 |
+| 4 per-arc laws at tt_025C_1v80_1v20 | tt      | 25              | inside                 |
+
+Each law is fitted by the rule of architecture section 6. Training and held-out points alternate from the top of the axis. The first window runs from 2.00 V down to 1.50 V and grows one training point at a time while every training residual stays within half the bound. check-law refits each law down to its floor and holds every held-out point there to the bound, 5% of Id for the devices and 5% or 2 ps for the delays. The floors of the device fits and chain laws are committed in law/floors.toml. A per-arc law takes the required floor of its cell in cells/CELL.toml, and below it the cell's timing is table-only, the near-threshold region where the study found the law fails.
 
 ## 2. Device fits
 
@@ -203,11 +213,173 @@ The error of every point follows, in %.
 
 The study found its prediction under 10% between the extremes of its supply range, with 46.12% near threshold and 33.10% near 3 V (Verification of the Alpha-Power Law by a CMOS Inverter Chain, section V B). On sky130 the prediction already misses the 5% bound inside its own first window, by 16.87% for tPHL and 7.11% for tPLH, so it is reported and not gated. The architecture document, section 6, step 4, gives the cause. Each stage's input edge is the previous stage's output, driven by the other device, so one device's law does not fix the stage's delay. The chain laws of section 4 fit the chain's own sweep and are gated.
 
-## 6. Error histograms
+## 6. lpflow_clkbufkapwr_1
 
-The table counts the held-out points of each class inside the committed floors by their error against the written law. A value on a bin's upper edge counts in that bin.
+The input-side rail of lpflow_clkbufkapwr_1 is KAPWR. Its laws are taken at the reference point of 0.122474 ns input slew and 0.00809106 pF load. The KAPWR sweeps run at tt_025C_1v80, process tt at 25 C. VPB follows KAPWR. VPWR stays at 1.80 V, and VGND and VNB at 0.00 V.
 
-| class   | 0 to 0.5% | 0.5 to 1% | 1 to 2% | 2 to 3% | 3 to 4% | 4 to 5% | over 5% |
-|---------|-----------|-----------|---------|---------|---------|---------|---------|
-| devices | 44        | 50        | 40      | 2       | 0       | 0       | 0       |
-| chain   | 6         | 15        | 10      | 0       | 0       | 0       | 0       |
+The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
+
+| arc | output edge | swept rail | temperature | K          | Vth (V) | alpha  | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
+|-----|-------------|------------|-------------|------------|---------|--------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
+| A-X | rise        | KAPWR      | 25 C        | 7.3413e-11 | 0.8175  | 1.5657 | 1.00             | 1.20               | 8               | 0.28 at 1.25    | none                           | below 1.20 V      |
+| A-X | fall        | KAPWR      | 25 C        | 6.8937e-11 | 0.8402  | 1.2098 | 1.00             | 1.20               | 8               | 1.02 at 1.65    | none                           | below 1.20 V      |
+
+The held-out error of every point follows, in %, one column a law by arc, output edge and swept rail. An error in parentheses lies below the required floor and is not judged. A point where the rail lies at or below the law's Vth has no value.
+
+| rail (V) | A-X rise KAPWR | A-X fall KAPWR |
+|----------|----------------|----------------|
+| 1.95     | +0.14          | +0.80          |
+| 1.85     | +0.06          | -0.12          |
+| 1.75     | -0.07          | -0.78          |
+| 1.65     | -0.18          | -1.02          |
+| 1.55     | -0.21          | -0.76          |
+| 1.45     | -0.11          | -0.15          |
+| 1.35     | +0.09          | +0.44          |
+| 1.25     | +0.28          | +0.73          |
+| 1.15     | (+0.14)        | (+0.37)        |
+| 1.05     | (-0.54)        | (-0.57)        |
+| 0.95     | (+4.67)        | (+4.55)        |
+| 0.85     | (+179.44)      | (+526.08)      |
+| 0.75     | no value       | no value       |
+| 0.65     | no value       | no value       |
+
+## 7. lpflow_inputiso1n_1
+
+The input-side rail of lpflow_inputiso1n_1 is VPWR. Its laws are taken at the reference point of 0.122474 ns input slew and 0.00920279 pF load. The VPWR sweeps run at tt_025C_1v80, process tt at 25 C. VPB follows VPWR. VGND and VNB stay at 0.00 V.
+
+The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
+
+| arc       | output edge | swept rail | temperature | K          | Vth (V) | alpha  | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
+|-----------|-------------|------------|-------------|------------|---------|--------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
+| A-X       | rise        | VPWR       | 25 C        | 7.5193e-11 | 0.8478  | 1.4224 | 1.00             | 1.20               | 8               | 0.49 at 1.25    | none                           | below 1.20 V      |
+| A-X       | fall        | VPWR       | 25 C        | 1.3052e-10 | 0.8286  | 1.5822 | 1.00             | 1.20               | 8               | 1.01 at 1.45    | none                           | below 1.20 V      |
+| SLEEP_B-X | fall        | VPWR       | 25 C        | 1.2465e-10 | 0.8077  | 1.7209 | 1.00             | 1.20               | 8               | 0.48 at 1.55    | none                           | below 1.20 V      |
+| SLEEP_B-X | rise        | VPWR       | 25 C        | 9.9521e-11 | 0.8940  | 1.2976 | 1.10             | 1.20               | 8               | 0.57 at 1.25    | none                           | below 1.20 V      |
+
+The held-out error of every point follows, in %, one column a law by arc, output edge and swept rail. An error in parentheses lies below the required floor and is not judged. A point where the rail lies at or below the law's Vth has no value.
+
+| rail (V) | A-X rise VPWR | A-X fall VPWR | SLEEP_B-X fall VPWR | SLEEP_B-X rise VPWR |
+|----------|---------------|---------------|---------------------|---------------------|
+| 1.95     | +0.04         | -0.94         | -0.46               | -0.24               |
+| 1.85     | -0.13         | -0.31         | -0.08               | -0.12               |
+| 1.75     | -0.22         | +0.27         | +0.19               | +0.04               |
+| 1.65     | -0.21         | +0.73         | +0.38               | +0.25               |
+| 1.55     | -0.07         | +1.01         | +0.48               | +0.43               |
+| 1.45     | +0.20         | +1.01         | +0.48               | +0.41               |
+| 1.35     | +0.48         | +0.65         | +0.32               | +0.05               |
+| 1.25     | +0.49         | -0.17         | -0.10               | -0.57               |
+| 1.15     | (-0.31)       | (-1.47)       | (-0.76)             | (-0.71)             |
+| 1.05     | (-1.30)       | (-1.53)       | (-0.88)             | (+4.13)             |
+| 0.95     | (+9.89)       | (+10.50)      | (+7.42)             | (+64.98)            |
+| 0.85     | (+7332.40)    | (+429.89)     | (+170.11)           | no value            |
+| 0.75     | no value      | no value      | no value            | no value            |
+| 0.65     | no value      | no value      | no value            | no value            |
+
+## 8. lpflow_isobufsrc_4
+
+The input-side rail of lpflow_isobufsrc_4 is VPWR. Its laws are taken at the reference point of 0.122474 ns input slew and 0.0112811 pF load. The VPWR sweeps run at tt_025C_1v80, process tt at 25 C. VPB follows VPWR. VGND and VNB stay at 0.00 V.
+
+The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
+
+| arc     | output edge | swept rail | temperature | K          | Vth (V) | alpha  | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
+|---------|-------------|------------|-------------|------------|---------|--------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
+| A-X     | rise        | VPWR       | 25 C        | 7.7768e-11 | 0.8509  | 1.4465 | 1.00             | 1.20               | 8               | 0.89 at 1.35    | none                           | below 1.20 V      |
+| A-X     | fall        | VPWR       | 25 C        | 8.0911e-11 | 0.9023  | 1.2497 | 1.10             | 1.20               | 8               | 0.50 at 1.25    | none                           | below 1.20 V      |
+| SLEEP-X | fall        | VPWR       | 25 C        | 2.0403e-09 | -0.9281 | 4.1894 | 1.10             | 1.20               | 8               | 0.58 at 1.25    | none                           | below 1.20 V      |
+| SLEEP-X | rise        | VPWR       | 25 C        | 6.65e-11   | 0.8511  | 1.5004 | 1.00             | 1.20               | 8               | 0.70 at 1.35    | none                           | below 1.20 V      |
+
+The held-out error of every point follows, in %, one column a law by arc, output edge and swept rail. An error in parentheses lies below the required floor and is not judged. A point where the rail lies at or below the law's Vth has no value.
+
+| rail (V) | A-X rise VPWR | A-X fall VPWR | SLEEP-X fall VPWR | SLEEP-X rise VPWR |
+|----------|---------------|---------------|-------------------|-------------------|
+| 1.95     | -0.45         | -0.27         | +0.19             | -0.35             |
+| 1.85     | -0.34         | -0.06         | -0.13             | -0.38             |
+| 1.75     | -0.16         | +0.12         | -0.31             | -0.20             |
+| 1.65     | +0.13         | +0.28         | -0.34             | +0.10             |
+| 1.55     | +0.51         | +0.37         | -0.23             | +0.41             |
+| 1.45     | +0.86         | +0.31         | -0.00             | +0.65             |
+| 1.35     | +0.89         | +0.03         | +0.30             | +0.70             |
+| 1.25     | +0.27         | -0.50         | +0.58             | +0.35             |
+| 1.15     | (-1.14)       | (-0.67)       | (+0.47)           | (-0.83)           |
+| 1.05     | (-1.94)       | (+4.07)       | (-3.23)           | (-1.86)           |
+| 0.95     | (+13.40)      | (+75.44)      | (-14.64)          | (+13.57)          |
+| 0.85     | no value      | no value      | (-39.39)          | no value          |
+| 0.75     | no value      | no value      | (-73.14)          | no value          |
+| 0.65     | no value      | no value      | (-93.81)          | no value          |
+
+## 9. lpflow_lsbuf_lh_hl_isowell_tap_1
+
+The input-side rail of lpflow_lsbuf_lh_hl_isowell_tap_1 is VPWRIN. Its laws are taken at the reference point of 0.122474 ns input slew and 0.00800574 pF load. The VPWRIN sweeps run at tt_025C_1v80, process tt at 25 C. VPB and VPWR stay at 1.80 V, and VGND at 0.00 V. The VPWR sweeps run at tt_025C_1v80_1v20, process tt at 25 C. VPB follows VPWR. VPWRIN stays at 1.20 V, and VGND at 0.00 V.
+
+The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
+
+| arc | output edge | swept rail | temperature | K          | Vth (V) | alpha  | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
+|-----|-------------|------------|-------------|------------|---------|--------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
+| A-X | rise        | VPWRIN     | 25 C        | 1.8104e-10 | 0.3884  | 0.9830 | 1.00             | 1.20               | 8               | 0.48 at 1.45    | 0.75                           | below 1.20 V      |
+| A-X | fall        | VPWRIN     | 25 C        | 8.6011e-11 | 0.9607  | 0.9301 | 1.10             | 1.20               | 8               | 0.54 at 1.75    | 0.70                           | below 1.20 V      |
+| A-X | rise        | VPWR       | 25 C        | 1.2107e-10 | 0.9789  | 1.0160 | 1.20             | 1.20               | 8               | 0.77 at 1.35    | none                           | below 1.20 V      |
+| A-X | fall        | VPWR       | 25 C        | 1.981e-10  | 0.9745  | 0.5026 | 1.20             | 1.20               | 8               | 0.12 at 1.75    | none                           | below 1.20 V      |
+
+The held-out error of every point follows, in %, one column a law by arc, output edge and swept rail. An error in parentheses lies below the required floor and is not judged. A point where the rail lies at or below the law's Vth has no value.
+
+| rail (V) | A-X rise VPWRIN | A-X fall VPWRIN | A-X rise VPWR | A-X fall VPWR |
+|----------|-----------------|-----------------|---------------|---------------|
+| 1.95     | +0.33           | +0.16           | -0.47         | +0.06         |
+| 1.85     | +0.10           | -0.41           | +0.20         | -0.08         |
+| 1.75     | -0.13           | -0.54           | +0.59         | -0.12         |
+| 1.65     | -0.33           | -0.28           | +0.67         | -0.08         |
+| 1.55     | -0.47           | +0.16           | +0.43         | +0.00         |
+| 1.45     | -0.48           | +0.52           | -0.11         | +0.08         |
+| 1.35     | -0.28           | +0.49           | -0.77         | +0.07         |
+| 1.25     | +0.24           | -0.19           | -0.72         | -0.05         |
+| 1.15     | (+1.03)         | (-0.97)         |               |               |
+| 1.05     | (+1.07)         | (+6.88)         |               |               |
+| 0.95     | (-10.25)        | no value        |               |               |
+| 0.85     | (-99.91)        | no value        |               |               |
+| 0.75     | did not switch  | no value        |               |               |
+| 0.65     | did not switch  | did not switch  |               |               |
+
+## 10. lpflow_lsbuf_lh_isowell_4
+
+The input-side rail of lpflow_lsbuf_lh_isowell_4 is LOWLVPWR. Its laws are taken at the reference point of 0.122474 ns input slew and 0.016573 pF load. The LOWLVPWR sweeps run at tt_025C_1v80, process tt at 25 C. VPB and VPWR stay at 1.80 V, and VGND and VNB at 0.00 V. The VPWR sweeps run at tt_025C_1v80_1v20, process tt at 25 C. VPB follows VPWR. LOWLVPWR stays at 1.20 V, and VGND and VNB at 0.00 V.
+
+The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
+
+| arc | output edge | swept rail | temperature | K          | Vth (V) | alpha  | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
+|-----|-------------|------------|-------------|------------|---------|--------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
+| A-X | rise        | LOWLVPWR   | 25 C        | 1.7127e-10 | 0.4033  | 0.9826 | 1.00             | 1.20               | 8               | 0.47 at 1.55    | 0.75                           | below 1.20 V      |
+| A-X | fall        | LOWLVPWR   | 25 C        | 1.1914e-10 | 0.9696  | 0.7910 | 1.10             | 1.20               | 8               | 0.49 at 1.75    | 0.70                           | below 1.20 V      |
+| A-X | rise        | VPWR       | 25 C        | 1.1827e-10 | 0.9722  | 0.9800 | 1.20             | 1.20               | 8               | 0.59 at 1.35    | none                           | below 1.20 V      |
+| A-X | fall        | VPWR       | 25 C        | 2.1934e-10 | 1.0177  | 0.6129 | 1.20             | 1.20               | 8               | 0.48 at 1.25    | none                           | below 1.20 V      |
+
+The held-out error of every point follows, in %, one column a law by arc, output edge and swept rail. An error in parentheses lies below the required floor and is not judged. A point where the rail lies at or below the law's Vth has no value.
+
+| rail (V) | A-X rise LOWLVPWR | A-X fall LOWLVPWR | A-X rise VPWR | A-X fall VPWR |
+|----------|-------------------|-------------------|---------------|---------------|
+| 1.95     | +0.33             | +0.23             | -0.35         | -0.18         |
+| 1.85     | +0.10             | -0.30             | +0.15         | -0.03         |
+| 1.75     | -0.13             | -0.49             | +0.44         | +0.13         |
+| 1.65     | -0.34             | -0.34             | +0.50         | +0.25         |
+| 1.55     | -0.47             | -0.00             | +0.33         | +0.27         |
+| 1.45     | -0.47             | +0.35             | -0.07         | +0.09         |
+| 1.35     | -0.26             | +0.45             | -0.59         | -0.31         |
+| 1.25     | +0.26             | -0.01             | -0.57         | -0.48         |
+| 1.15     | (+0.99)           | (-0.77)           |               |               |
+| 1.05     | (+1.06)           | (+6.29)           |               |               |
+| 0.95     | (-10.31)          | no value          |               |               |
+| 0.85     | (-99.91)          | no value          |               |               |
+| 0.75     | did not switch    | no value          |               |               |
+| 0.65     | did not switch    | did not switch    |               |               |
+
+## 11. Error histograms
+
+The table counts the held-out points of each class inside each law's floor by their error against the written law. A value on a bin's upper edge counts in that bin. The shifters' VPWR laws count as shifter arcs.
+
+| class                 | 0 to 0.5% | 0.5 to 1% | 1 to 2% | 2 to 3% | 3 to 4% | 4 to 5% | over 5% |
+|-----------------------|-----------|-----------|---------|---------|---------|---------|---------|
+| devices               | 44        | 50        | 40      | 2       | 0       | 0       | 0       |
+| chain                 | 6         | 15        | 10      | 0       | 0       | 0       | 0       |
+| shifter arcs          | 55        | 9         | 0       | 0       | 0       | 0       | 0       |
+| isolation data arcs   | 24        | 6         | 2       | 0       | 0       | 0       | 0       |
+| isolation enable arcs | 28        | 4         | 0       | 0       | 0       | 0       | 0       |
+| always-on arc         | 11        | 4         | 1       | 0       | 0       | 0       | 0       |
