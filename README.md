@@ -43,8 +43,8 @@ Each product has a make target.
 | `make samples` | copies build/cells into libs/, the committed samples that signoff's rebuilt check compares |
 | `make check-netlists` | netgen against the kit CDL, reports in build/netgen |
 | `make check-map` | the design tests/cases/design/gridrail_crossing.v mapped by Yosys and abc with each corner's library, script and log in build/checkmap/CORNER |
-| `make law` | the device and chain sweeps, their laws and the study prediction in build/results/law, and doc/fit_report.md |
-| `make check-law` | `make law`, then every device fit and chain law held to its held-out points |
+| `make law` | the device, chain and per-arc sweeps, their laws and the study prediction in build/results/law, and doc/fit_report.md |
+| `make check-law` | `make law`, then every device fit, chain law and per-arc law held to its held-out points |
 | `make check-pending` | build/pending against signoff/pending |
 
 The CI corners are tt_025C_1v80, tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40. A corner name gives the process, the temperature and VPWR, then VIN for LOWLVPWR and VPWRIN where it differs from VPWR, then KAPWR after `ka` where it differs from VPWR. So tt_025C_1v80_1v20 has LOWLVPWR and VPWRIN at 1.20 V and VPWR and KAPWR at 1.80 V, and tt_025C_1v80_1v20_ka1v40 has KAPWR at 1.40 V, so that all three rails differ and a well or source on the wrong rail shows.
@@ -67,7 +67,9 @@ Runs are cached in build/cache under the SHA-256 of the deck, with the path of e
 
 The supply law follows the architecture document, section 6, and the study Verification of the Alpha-Power Law by a CMOS Inverter Chain, sections IV and V. `gridrail law` sweeps Id against Vgs for nfet_01v8, pfet_01v8 and pfet_01v8_hvt (W 1 um, L 0.15 um, Vds 0.90 V, tt, 25 C) from 0 to 2.00 V in 10 mV steps, one deck per device. It sweeps a five-stage chain of nfet_01v8 and pfet_01v8 inverters, 10 pF on every stage, from VDD 2.00 V down to 0.50 V in 0.05 V steps, one deck per VDD, and takes tPHL and tPLH at the third stage. The chain runs from the top down, because each point's stop time is 20 times the larger delay at the point above. An edge that has not crossed 50% by its stop time runs again, four times longer each time and three times at most, and one that never crosses is recorded as not switching. A failed delay whose output had passed 50% stops gridrail.
 
-Each law is fitted with lmfit. Id = K (Vgs - Vth)^alpha for a device, and t = K V / (V - Vth)^alpha for each chain delay with all three parameters free. Training and held-out points alternate from the top of the axis, so the devices train on the even 20 mV steps and the chain on 2.00, 1.90 V and so on. The first window holds the training points from 2.00 V down to 1.50 V. It grows one training point at a time, with residuals relative to the measured value, until a training residual passes half the bound. The law of the last window that held is written with its growth floor. The study's prediction, tPHL from the NMOS fit and tPLH from the PMOS fit with K alone fitted, is written beside the chain laws and reported, not gated. law/floors.toml holds the floor of each law, committed from the first measured run.
+Every arc and output edge of the five cells is swept at its reference point, the fourth entry of the kit's index_1 and index_2 of that cell and arc, taken for both edges. Refinement only inserts points, so the reference point stays a grid point of every written table. The sweep runs the arc's input-side rail, the related_power_pin of its input, from 2.00 V down to 0.60 V in 0.05 V steps at tt_025C_1v80, with the other rails at that corner's values. Every pg_pin whose voltage follows the rail moves with it, so VPB moves with VPWR and, in clkbufkapwr_1, with KAPWR. The two shifters' arcs are also swept against VPWR from 2.00 V down to 1.20 V with their input rail at 1.20 V. One deck per arc, edge and rail holds every point, and the inputs and thresholds of each point follow its own rails. The first run of a point lasts as long as a table deck's. A point whose output has not crossed runs again, at least 20 times the delay at the nearest switched point above and four times longer at each retry, three times at most. The output level just before the input edge tells a cell that never switched from one still on its way, and a point that never crosses is recorded as not switching.
+
+Each law is fitted with lmfit. Id = K (Vgs - Vth)^alpha for a device, and t = K V / (V - Vth)^alpha for each chain delay and each arc's delay with all three parameters free. Training and held-out points alternate from the top of the axis, so the devices train on the even 20 mV steps and the chain and the arcs on 2.00, 1.90 V and so on. The first window holds the training points from 2.00 V down to 1.50 V. It grows one training point at a time, with residuals relative to the measured value, until a training residual passes half the bound. The law of the last window that held is written with its growth floor. The study's prediction, tPHL from the NMOS fit and tPLH from the PMOS fit with K alone fitted, is written beside the chain laws and reported, not gated. law/floors.toml holds the floor of each device fit and chain law, committed from the first measured run. Each per-arc law takes the required floor of its cell description, 1.20 V for every arc of the five cells.
 
 ## 5. Own checks
 
@@ -77,7 +79,7 @@ The checks below are the project's own and run in `make test`.
 |---|---|
 | check-netlists | a characterised netlist that netgen does not match with the kit's CDL, sizes included |
 | check-map | a written library that Yosys and abc cannot map a design with, as described below |
-| check-law | a device fit or chain law whose held-out points down to its committed floor miss the bound, as described below |
+| check-law | a device fit, chain law or per-arc law whose held-out points down to its floor miss the bound, as described below |
 | check-pending | a row of build/pending that signoff/pending lacks, or a row of signoff/pending keyed on an accuracy check |
 
 check-map follows the architecture document, sections 7 and 9. For each corner it reads the written library and the kit's hd Liberty of the same header file with the five cells cut out, a copy kept in build/checkmap/CORNER. The design places a level shifter on each input crossing, isolation on each output of the block that may sleep and the always-on buffer on the wake path, around a 2-bit adder and comparator that abc maps. The kit's other lpflow cells are dont_use. A corner fails on any Yosys warning or error, an abc assertion, a non-zero exit or a missing ABC RESULTS line. It fails too when the library, the design or yosys is missing, and when a written cell's area in `stat -liberty` differs from its written area at the sixth decimal that `stat -json` prints. abc prints the two warnings below on every run with the kit's hd library, and only these two texts are allowed.
@@ -87,7 +89,7 @@ check-map follows the architecture document, sections 7 and 9. For each corner i
 | `ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").` |
 | `ABC: Warning: Detected 9 multi-output cells (for example, "sky130_fd_sc_hd__fa_1").` |
 
-check-law reads each law's fit file and its sweep from build/results/law and the floors from law/floors.toml. It refits the law on the sweep's training points down to the committed floor. Every held-out point from the top down to that floor must lie within the bound of the architecture document, section 7, under the refit law and under the written one. The bound is 5% of Id for a device and 5% or 2 ps, the larger, for a delay. A law fails when a held-out point misses, when its range holds fewer than five held-out points, when its first window already missed so that it has no range, when a point above the floor did not switch, and when its fit file or sweep is missing, garbled, lacks a field or disagrees with the other. Each PASS line gives the committed and the growth floor side by side.
+check-law reads each law's fit file and its sweep from build/results/law and the floors from law/floors.toml. It refits the law on the sweep's training points down to the committed floor of a device fit or chain law, or the required floor of a per-arc law. Every held-out point from the top down to that floor must lie within the bound of the architecture document, section 7, under the refit law and under the written one. The bound is 5% of Id for a device and 5% or 2 ps, the larger, for a delay. A law fails when a held-out point misses, when its range holds fewer than five held-out points, when its first window already missed so that it has no range, when a point above the floor did not switch, when a per-arc law's sweep names another rail, cell, arc, edge or corner, and when its fit file or sweep is missing, garbled, lacks a field or disagrees with the other. Each PASS line gives the committed or required floor and the growth floor side by side.
 
 The accuracy checks of check-pending are signoff's reference and arcs and the project's check-law, check-paths, check-sdf and check-specify, named as the CHECK of a NAME:CHECK or NAME:CHECK:ITEM key. A row on one of them would turn a miss into SIGNOFF OPEN.
 
