@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_kit.py : tests of the kit header, grid and area reader
+# test_kit.py : kit header, grids, reference point and cell area
 # ------------------------------------------------------------------
 
 import dataclasses
@@ -8,11 +8,15 @@ import re
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from gridrail import kit
+from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
+from gridrail.liberty import number
 
 
+ROOT     = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PREFIX   = "sky130_fd_sc_hd__"
 TT_FILE  = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -431,6 +435,112 @@ def test_text_after_cell_fails(tmp_path, header_text):
     path = write(tmp_path, header_text[:-2] + case_cell() + "    area : 2.0;\n}\n")
     with pytest.raises(GridrailError, match="case_buf is not a single closed group"):
         kit.read_grids(path, "case_buf")
+
+
+# ------------------------------------------------------------------
+# Reference point
+# ------------------------------------------------------------------
+
+CASE_GRID = (SLEWS, LOADS["lpflow_isobufsrc_4"])
+
+SAMPLES = ROOT / "libs"
+
+
+def case_grids(tables: dict) -> dict:
+    """Grids of an arc A to X from its tables by name."""
+    return {("A", "X", table): grid for table, grid in tables.items()}
+
+
+def moved(grid: tuple, axis: int, entry: int) -> tuple:
+    """A grid with one entry of one axis moved 10% up."""
+    axes = [list(grid[0]), list(grid[1])]
+    axes[axis][entry] *= 1.1
+    return tuple(axes[0]), tuple(axes[1])
+
+
+@pytest.mark.parametrize("cell, expected", [
+    ("lpflow_isobufsrc_4",        (0.122474, 0.0112811)),
+    ("lpflow_lsbuf_lh_isowell_4", (0.122474, 0.016573)),
+])
+def test_reference_point_of_the_kit(cell, expected):
+    grids = kit.read_grids(TT_FILE, PREFIX + cell)
+    assert kit.reference_point(grids, PREFIX + cell, "A", "X", TT_FILE) == expected
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("axis", [0, 1])
+def test_rise_and_fall_apart_at_the_reference_entry_fail(table, axis):
+    tables = {"cell_rise": CASE_GRID, "cell_fall": CASE_GRID}
+    tables[table] = moved(CASE_GRID, axis, kit.REFERENCE_ENTRY)
+    with pytest.raises(GridrailError, match="cell_rise and cell_fall tables of case_buf A to X "
+                                            "give the reference points"):
+        kit.reference_point(case_grids(tables), "case_buf", "A", "X", Path("case.lib"))
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+def test_rise_and_fall_apart_past_the_reference_entry_pass(axis):
+    tables = {"cell_rise": CASE_GRID, "cell_fall": moved(CASE_GRID, axis, kit.REFERENCE_ENTRY + 1)}
+    assert kit.reference_point(case_grids(tables), "case_buf", "A", "X", Path("case.lib")) == \
+        (0.122474, 0.0112811)
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+def test_axis_of_three_entries_fails(axis):
+    short = tuple(axis_values[:3] if number == axis else axis_values
+                  for number, axis_values in enumerate(CASE_GRID))
+    tables = {"cell_rise": short, "cell_fall": short}
+    with pytest.raises(GridrailError, match="cell_rise of case_buf A to X has fewer than 4 "
+                                            "entries on an axis"):
+        kit.reference_point(case_grids(tables), "case_buf", "A", "X", Path("case.lib"))
+
+
+def test_axis_of_four_entries_gives_its_last():
+    short = (SLEWS[:4], LOADS["lpflow_isobufsrc_4"][:4])
+    tables = {"cell_rise": short, "cell_fall": short}
+    assert kit.reference_point(case_grids(tables), "case_buf", "A", "X", Path("case.lib")) == \
+        (0.122474, 0.0112811)
+
+
+@pytest.mark.parametrize("missing", ["cell_rise", "cell_fall"])
+def test_missing_delay_table_fails(missing):
+    tables = {table: CASE_GRID for table in kit.TIMING_TABLES if table != missing}
+    with pytest.raises(GridrailError, match=f"case.lib: no {missing} table of case_buf A to X"):
+        kit.reference_point(case_grids(tables), "case_buf", "A", "X", Path("case.lib"))
+
+
+def liberty_text(value) -> str:
+    return str(value).strip('"')
+
+
+@pytest.mark.parametrize("sample", sorted(path.relative_to(SAMPLES).as_posix()
+                                          for path in SAMPLES.glob("*/*.lib")))
+def test_reference_point_is_a_point_of_every_written_table(sample):
+    # The written index holds the kit's value at seven decimals, as the
+    # Liberty writer prints every number.
+    path = SAMPLES / sample
+    corner = parse_corner(path.parent.name)
+    kit_path = kit.select_liberty("sky130A", corner.process, corner.temperature, corner.vpwr,
+                                  PDK_ROOT)
+    text = path.read_text()
+    assert f"read from the kit file {kit_path.name}." in text
+    [cell_group] = parse_liberty(text).get_groups("cell")
+    cell = liberty_text(cell_group.args[0])
+    grids = kit.read_grids(kit_path, cell)
+
+    found = set()
+    for pin in cell_group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = liberty_text(timing["related_pin"])
+            output = liberty_text(pin.args[0])
+            slew, load = kit.reference_point(grids, cell, related, output, kit_path)
+            for table in timing.groups:
+                if table.group_name not in kit.TIMING_TABLES:
+                    continue
+                where = (related, output, table.group_name)
+                assert float(number(slew)) in list(table.get_array("index_1")[0]), where
+                assert float(number(load)) in list(table.get_array("index_2")[0]), where
+                found.add(where)
+    assert found == set(grids)
 
 
 # ------------------------------------------------------------------
