@@ -12,9 +12,8 @@ gridrail design review
 
 The plan was reviewed once before design work began. The table below gives
 each finding of that review in the project's words, the change made, and the
-test or run that covers it. Findings 2, 3 and 8 concern the supply law. Its
-device fits and inverter chain are built, and the per-arc law stands in
-signoff/pending.
+test or run that covers it. Findings 2, 3 and 8 concern the supply law,
+whose device fits, inverter chain and per-arc laws are built.
 
 .. list-table::
    :header-rows: 1
@@ -44,29 +43,32 @@ signoff/pending.
      - The law's range could shrink to a near-threshold window with no
        held-out point inside, so check-law judged nothing.
      - high
-     - Built for the device fits and chain laws. Fit and range grow together
-       from the top, with residuals relative to the measured value, and
-       check-law judges the held-out points down to each committed floor
-       of law/floors.toml, failing on fewer than five. The per-arc law and
-       its required floors of 1.20 V are not built yet.
+     - Fit and range grow together from the top, with residuals relative
+       to the measured value. check-law judges the held-out points down to
+       each committed floor of law/floors.toml for the device fits and
+       chain laws, and down to the required floor of 1.20 V in the cell
+       description for each per-arc law, failing on fewer than five.
      - tests/test_checklaw.py::test_range_needs_five_held_out_points,
        ::test_first_window_that_missed_fails and
        ::test_exchanged_parameters_miss_on_the_written_law; ``make
-       check-law`` in ``make test``; signoff fault fit_exchange;
-       signoff/pending rows plan:law:per-arc and plan:law:check-law for the
-       per-arc law.
+       check-law`` on the 6 device and chain laws and the 18 per-arc laws
+       in ``make test``; signoff fault fit_exchange.
    * - 3
      - Below about 0.9 V the level shifters never switch, so every sweep
        deck failed.
      - high
-     - The inverter chain's sweep tells an output still on its way from a
-       wrong one by its level at the stop time, reruns it with a longer
-       transient a counted number of times, and records a point that never
-       crosses as not switching. The shifters' supply sweeps, which will do
-       the same, are not built yet.
+     - The inverter chain's sweep and the per-arc supply sweeps tell an
+       output still on its way from a wrong one by its level at the stop
+       time, rerun it with a longer transient a counted number of times,
+       and record a point that never crosses as not switching. A supply
+       sweep also reads the output before the input edge, so a cell that
+       never set up the state the edge switches is not switching either.
      - tests/test_chain.py::test_points_below_the_floor_are_recorded_as_not_switching
        and ::test_failed_delay_past_half_vdd_stops_the_sweep;
-       signoff/pending row plan:law:per-arc.
+       tests/test_sweeps.py::test_points_below_the_floor_do_not_switch,
+       ::test_no_delay_although_the_output_crossed_fails and
+       ::test_no_delay_with_the_output_starting_past_did_not_switch; the
+       shifters' sweeps in ``make law``, which cross their switching floor.
    * - 4
      - signoff re-simulated the kit netlist of lsbuf_lh_isowell_4, whose
        lower ground rail a_424_82# floats, and would drive KAPWR at vdd.
@@ -228,11 +230,15 @@ pending row of a part not built yet.
        about 41% apart in delay, and an even-length axis had no middle.
      - high
      - The reference point is the fourth entry of the kit's index_1 and
-       index_2. Refinement only inserts points, so that entry stays a grid
-       point of every table. The law and the views that read it are not
+       index_2, one for both edges of an arc. Refinement only inserts
+       points, so that entry stays a grid point of every table. The
+       per-arc law is taken there. The views that will read it are not
        built yet.
      - tests/test_tables.py::test_refinement_keeps_every_starting_point;
-       signoff/pending rows plan:law:per-arc and plan:views:specify.
+       tests/test_kit.py::test_reference_point_of_the_kit,
+       ::test_rise_and_fall_apart_at_the_reference_entry_fail and
+       ::test_reference_point_is_a_point_of_every_written_table;
+       signoff/pending row plan:views:specify.
    * - 14
      - The views read results while left-out parts stood only in
        build/pending, so a listed miss either failed check-specify or
@@ -273,13 +279,14 @@ pending row of a part not built yet.
        bound, so a rerun that moves a delay by 0.1% could raise the floor
        and fail CI with the accuracy unchanged.
      - low
-     - check-law refits down to the committed floor and judges the
-       held-out points there, with the growth floor reported beside it.
-       The required floors of the per-arc law are not built yet.
+     - check-law refits down to the committed or required floor and judges
+       the held-out points there, with the growth floor reported beside
+       it.
      - tests/test_fits.py::test_half_the_bound_of_a_share and
        ::test_training_point_that_misses_stops_growth_above_it;
-       tests/test_checklaw.py::test_held_out_point_at_the_bound;
-       signoff/pending row plan:law:check-law for the per-arc law.
+       tests/test_checklaw.py::test_held_out_point_at_the_bound; the
+       per-arc laws of ``make check-law``, whose growth floors lie between
+       1.00 and 1.20 V.
 
 4. Faults found while building the law
 ======================================
@@ -314,3 +321,55 @@ plan's review record, whose later findings have numbers of their own.
      - The echo is compared with the title in lower case.
      - tests/test_runner.py::test_title_echo_in_lower_case_is_no_error_line
        and ::test_error_line_that_only_resembles_the_title_is_an_error.
+
+5. Findings on the views
+========================
+
+A review of the plan's views gave findings 18 to 22, numbered as in the
+plan's own review record. The table below gives each with the test or run
+that covers it, or the pending row of a part not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - 18
+     - The worst delay over rail pairs missed the corners of the declared
+       range, where the shifter is slowest.
+     - high
+     - Not built yet. The rail pairs will include both ends of every
+       declared range.
+     - signoff/pending rows plan:views:datasheet and
+       plan:corners:rail-grid.
+   * - 19
+     - OpenSTA's SDF left the typical field empty, and Icarus ignored the
+       whole file.
+     - medium
+     - Not built yet.
+     - signoff/pending rows plan:views:sdf and plan:views:check-sdf.
+   * - 20
+     - A cell left out at a supply set became a black box, and the next
+       cell's delay came from an ideal edge.
+     - medium
+     - Not built yet.
+     - signoff/pending rows plan:views:sdf and plan:views:check-paths.
+   * - 21
+     - The per-arc law was fitted only against the input-side rail, so a
+       plot against VPWR had no law to overlay.
+     - medium
+     - The two shifters' arcs are also swept against VPWR from 2.00 V down
+       to 1.20 V with their input rail at 1.20 V, fitted by the same rule
+       and gated by check-law down to 1.20 V.
+     - ``make check-law`` on the four VPWR laws in ``make test``;
+       tests/test_sweeps.py::test_input_side_rail_but_vpwr_on_the_shifter_corner
+       and ::test_swept_rails_take_the_supply.
+   * - 22
+     - No check compared the datasheet's figures with a simulation.
+     - medium
+     - Not built yet.
+     - signoff/pending row plan:views:datasheet.
