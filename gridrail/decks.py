@@ -122,6 +122,21 @@ def _common(setting: Setting, output: str, inputs: list[dict]) -> dict:
     }
 
 
+def _edges(setting: Setting, arc: Arc, edge: str) -> dict:
+    """Pins, rails, edges and delay thresholds in percent of an arc's measures."""
+    cell, header = setting.cell, setting.header
+    edge_out = output_edge(cell, arc, edge)
+    return {
+        "related":           arc.related,
+        "related_rail":      cell.pin(arc.related).related_power_pin,
+        "output_rail":       cell.pin(arc.output).related_power_pin,
+        "edge_in":           edge,
+        "edge_out":          edge_out,
+        "threshold_in_pct":  f"{getattr(header, f'input_threshold_pct_{edge}'):g}",
+        "threshold_out_pct": f"{getattr(header, f'output_threshold_pct_{edge_out}'):g}",
+    }
+
+
 # ------------------------------------------------------------------
 # Arc decks
 # ------------------------------------------------------------------
@@ -158,13 +173,7 @@ def arc_deck(setting: Setting, arc: Arc, edge: str, points: list[tuple[float, fl
         "title":             _title(setting, f"{arc.label} input {edge} round {round_number}"
                                              + (f" retry {retry}" if retry else "")),
         "points":            rows,
-        "related":           arc.related,
-        "related_rail":      cell.pin(arc.related).related_power_pin,
-        "output_rail":       cell.pin(arc.output).related_power_pin,
-        "edge_in":           edge,
-        "edge_out":          edge_out,
-        "threshold_in_pct":  f"{threshold_in_pct:g}",
-        "threshold_out_pct": f"{threshold_out_pct:g}",
+        **_edges(setting, arc, edge),
         "threshold_in":      related_volts * threshold_in_pct / 100.0,
         "threshold_out":     output_volts * threshold_out_pct / 100.0,
         "slew_from_pct":     f"{slew_from_pct:g}",
@@ -292,10 +301,8 @@ def sweep_deck(setting: Setting, arc: Arc, edge: str, rail: str, reference: tupl
     slew, load = reference
     if not points:
         raise GridrailError(f"sweep deck {name}: no supply points")
-    edge_out = output_edge(cell, arc, edge)
     times = edge_times(header, slew)
-    threshold_in_pct  = getattr(header, f"input_threshold_pct_{edge}")
-    threshold_out_pct = getattr(header, f"output_threshold_pct_{edge_out}")
+    threshold_in_pct = getattr(header, f"input_threshold_pct_{edge}")
 
     # rails, the swept ones as a parameter
     swept = swept_pins(cell, setting.corner, rail)
@@ -343,13 +350,7 @@ def sweep_deck(setting: Setting, arc: Arc, edge: str, rail: str, reference: tupl
         "swept":             swept,
         "slew":              f"{slew:.7g}",
         "load":              f"{load:.7g}",
-        "related":           arc.related,
-        "related_rail":      cell.pin(arc.related).related_power_pin,
-        "output_rail":       cell.pin(arc.output).related_power_pin,
-        "edge_in":           edge,
-        "edge_out":          edge_out,
-        "threshold_in_pct":  f"{threshold_in_pct:g}",
-        "threshold_out_pct": f"{threshold_out_pct:g}",
+        **_edges(setting, arc, edge),
         "initial_time":      0.9 * EDGE_START_S,
     })
     text = render_deck("sweep.sp.j2", context)
