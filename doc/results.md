@@ -2,15 +2,15 @@
 
 ## 1. Run
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 39dac51, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv and the law's figures from its build/results/law. Its doc/fit_report.md is the committed one.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 757ed1c, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv and the law's figures from its build/results/law. Its doc/fit_report.md is the committed one.
 
 The run took the times below.
 
 | step | seconds |
 |---|---|
-| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, 635 tests, check-pending) | 606 |
-| `signoff run signoff/gridrail.toml`, faults included | 248 |
-| whole run, package installs included | 857 |
+| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, 761 tests, check-pending) | 721 |
+| `signoff run signoff/gridrail.toml`, faults included | 297 |
+| whole run, package installs included | 1021 |
 
 ## 2. Sign-off
 
@@ -86,7 +86,7 @@ Each deck loads only its process section's .param lines and five model files rat
 
 ## 8. Supply law, devices and chain
 
-`make law` ran 3 device decks and 31 chain decks in that run, all by ngspice and none from the cache. The device sweeps took 1.0 s and the chain sweep 14.1 s of wall time. doc/fit_report.md gives every figure of the law, and the table below repeats the gated ones. Each law passed check-law down to its committed floor in law/floors.toml, which equals its growth floor.
+`make law` ran 3 device decks, 31 chain decks and 49 arc decks in that run, all by ngspice and none from the cache. The device sweeps took 0.8 s, the chain sweep 14.0 s and the arc sweeps 75.8 s of wall time. doc/fit_report.md gives every figure of the law, and the table below repeats the gated ones. Each law passed check-law down to its committed floor in law/floors.toml, which equals its growth floor.
 
 | law | K | Vth (V) | alpha | floor (V) | held-out points | worst held-out error (%) |
 |---|---|---|---|---|---|---|
@@ -102,3 +102,31 @@ The chain switched at every point from 2.00 V down to 0.50 V. tPHL grew from 41.
 Two figures of the law were compared apart from the code that made them. The NMOS law at Vgs 1.80 V gives 4.2858e-4 A times 0.99706 raised to 1.1648, which is 4.2711e-4 A. The swept current there is 4.2682e-4 A, 0.07% lower, and tests/test_devices.py finds the same current in a separate operating-point deck. The tPHL law at 1.50 V gives 3.1662e-8 s times 1.50 over 0.75951 raised to 1.9026, which is 80.15 ns, against 79.41 ns measured, a training point 0.93% off. tests/test_chain.py finds the chain's 79.41 ns tPHL and 102.25 ns tPLH at 1.50 V again in a separate deck that loads the kit's whole model library.
 
 signoff's fault fit_exchange gives nfet_01v8 and pfet_01v8 each the other's law. In that run check-law failed on it, as its build/signoff/gridrail/faults/fit_exchange/command.log shows, first with the written law of nfet_01v8 at Vgs 0.97 V, 76.7% below the measured current, and with that of pfet_01v8 at 1.13 V, 234.8% above.
+
+## 9. Supply law per arc
+
+Every arc and output edge of the five cells was swept at its reference point against its input-side rail from 2.00 V down to 0.60 V at tt_025C_1v80, and the shifters' arcs also against VPWR from 2.00 V down to 1.20 V with their input rail at 1.20 V. That makes 18 laws. The 18 first decks and 31 retry decks are the 49 arc decks of section 8. All 18 laws passed check-law down to the required floor of 1.20 V, each on 8 held-out points. The table below gives the worst held-out error of each class inside that floor, under the written law. doc/fit_report.md gives every law with every point.
+
+| class | laws | worst held-out error (%) | growth floors (V) |
+|---|---|---|---|
+| shifter arcs, against the input rail | 4 | 0.54 | 1.00 to 1.10 |
+| shifter arcs, against VPWR | 4 | 0.77 | 1.20 |
+| isolation data arcs | 4 | 1.01 | 1.00 to 1.10 |
+| isolation enable arcs | 4 | 0.70 | 1.00 to 1.10 |
+| always-on arc | 2 | 1.02 | 1.00 |
+
+The isolation cells and the always-on buffer switched at every point down to 0.60 V, where their delays reach 8.7 ns to 0.36 us. The table below gives the two shifters' delays near their switching floor on the input rail, in ns, from lsbuf_lh_isowell_4's sweep. lsbuf_lh_hl_isowell_tap_1 lies within 3% of it at each point.
+
+| input rail (V) | rise (ns) | fall (ns) |
+|---|---|---|
+| 0.95 | 0.33 | 2.29 |
+| 0.90 | 2.01 | 11.92 |
+| 0.85 | 365.8 | 606.0 |
+| 0.80 | 59715 | 40193 |
+| 0.75 | did not switch | 591649 |
+
+A point is recorded as not switching only when its output has not crossed after three retries. The last retry runs 64 times the larger of the table run length and 20 times the delay at the nearest switched point above. By that rule the shifters still switched at 0.80 V and, falling, at 0.75 V, and the highest rail at which they did not switch is 0.75 V for the rise and 0.70 V for the fall. Every growth floor lies at 1.00 V or above, so none of these near-threshold points shapes a law.
+
+Three figures of the per-arc laws were compared apart from the code that made them. The rise law of lsbuf_lh_isowell_4 against LOWLVPWR at 1.50 V gives 1.7127e-10 s times 1.50 over 1.09668 raised to 0.98264, which is 0.2346 ns, against 0.2358 ns measured, a training point 0.49% off. tests/test_sweeps.py runs the same arc at LOWLVPWR 1.20 V in a separate deck written in the test, which gives 0.2553774 ns for the rise and 0.4586813 ns for the fall against the sweep's 0.2553763 ns and 0.4586824 ns. It also runs isobufsrc_4's SLEEP to X arc at 1.80 V and finds the rise and fall of the committed tt_025C_1v80 sample at the reference point, 0.1298966 ns and 0.0549581 ns, to 4e-7 of each. Those two comparisons are from the helper run of tests/test_sweeps.py, not from the CI run of section 1.
+
+The fall law of isobufsrc_4's SLEEP to X arc held within 0.58% with Vth at -0.93 V and alpha at 4.19, values that no device of the cells has. It is gated on its held-out points like the others, and its three parameters are not read as device figures.
