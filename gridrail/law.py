@@ -46,15 +46,13 @@ class Tally:
         else:
             self.runs += 1
 
-    def deck(self, done: int, total: int, deck, cached: bool) -> None:
-        self.count("device", cached)
-        source = "cache" if cached else "ngspice"
-        PROGRESS.info(f"devices, deck {done} of {total}, {deck.name}, {source}")
-
-    def sweep(self, done: int, total: int, deck, cached: bool) -> None:
-        self.count("arc", cached)
-        source = "cache" if cached else "ngspice"
-        PROGRESS.info(f"arcs, deck {done} of {total}, {deck.name}, {source}")
+    def decks_of(self, stage: str):
+        """Progress callback of run_decks for the decks of one stage."""
+        def finished(done: int, total: int, deck, cached: bool) -> None:
+            self.count(stage, cached)
+            source = "cache" if cached else "ngspice"
+            PROGRESS.info(f"{stage}s, deck {done} of {total}, {deck.name}, {source}")
+        return finished
 
     def line(self, text: str, cached: bool) -> None:
         self.count("chain", cached)
@@ -79,7 +77,8 @@ def run_law(cells: list[Cell], pdk_root: Path, build_dir: Path, jobs: int) -> Pa
 
     # devices
     start = time.monotonic()
-    device_sweeps = devices.sweep_devices(pdk_root, build_dir, jobs, progress=tally.deck)
+    device_sweeps = devices.sweep_devices(pdk_root, build_dir, jobs,
+                                          progress=tally.decks_of("device"))
     device_seconds = time.monotonic() - start
     device_fits = devices.fit_devices(device_sweeps)
 
@@ -93,7 +92,7 @@ def run_law(cells: list[Cell], pdk_root: Path, build_dir: Path, jobs: int) -> Pa
     # arcs
     start = time.monotonic()
     plans = plan_sweeps(cells, pdk_root, Path(build_dir) / "netlists")
-    arc_sweeps = sweep_arcs(plans, jobs, build_dir, progress=tally.sweep)
+    arc_sweeps = sweep_arcs(plans, jobs, build_dir, progress=tally.decks_of("arc"))
     arc_seconds = time.monotonic() - start
     arc_fits = fit_arcs(arc_sweeps)
 
@@ -133,10 +132,10 @@ LAW_CORNER  = "tt_025C_1v80"
 VPWR_CORNER = "tt_025C_1v80_1v20"
 
 # Supply axes in hundredths of a volt, top first.
-TOP_CV         = 200
-INPUT_FLOOR_CV = 60
-VPWR_FLOOR_CV  = 120
-STEP_CV        = 5
+TOP_CV          = 200
+INPUT_BOTTOM_CV = 60
+VPWR_BOTTOM_CV  = 120
+STEP_CV         = 5
 
 # A point that has not crossed runs again with its stop time at least
 # STOP_PER_DELAY times the delay at the nearest switched point above.
@@ -152,13 +151,13 @@ EDGES = ("rise", "fall")
 @dataclass(frozen=True)
 class ArcLaw:
     """One arc and input edge against one swept rail, at a corner."""
-    cell:     Cell
-    arc:      Arc
-    edge:     str
-    edge_out: str
-    rail:     str
-    corner:   str
-    floor_cv: int
+    cell:      Cell
+    arc:       Arc
+    edge:      str
+    edge_out:  str
+    rail:      str
+    corner:    str
+    bottom_cv: int
 
     @property
     def name(self) -> str:
@@ -168,7 +167,7 @@ class ArcLaw:
     @property
     def supplies(self) -> tuple[float, ...]:
         return tuple(centivolts / 100
-                     for centivolts in range(TOP_CV, self.floor_cv - 1, -STEP_CV))
+                     for centivolts in range(TOP_CV, self.bottom_cv - 1, -STEP_CV))
 
 
 @dataclass(frozen=True)
@@ -189,16 +188,16 @@ def arc_laws(cells: list[Cell]) -> list[ArcLaw]:
     arcs against VPWR as well."""
     laws = []
     for cell in cells:
-        rails = [(LAW_CORNER, None, INPUT_FLOOR_CV)]
+        rails = [(LAW_CORNER, None, INPUT_BOTTOM_CV)]
         if cell.attributes.get("is_level_shifter"):
-            rails.append((VPWR_CORNER, "VPWR", VPWR_FLOOR_CV))
-        for corner, rail, floor_cv in rails:
+            rails.append((VPWR_CORNER, "VPWR", VPWR_BOTTOM_CV))
+        for corner, rail, bottom_cv in rails:
             for arc in cell.arcs:
                 for edge in EDGES:
                     laws.append(ArcLaw(cell=cell, arc=arc, edge=edge,
                                        edge_out=output_edge(cell, arc, edge),
                                        rail=rail or input_rail(cell, arc), corner=corner,
-                                       floor_cv=floor_cv))
+                                       bottom_cv=bottom_cv))
     names = [law.name for law in laws]
     if len(set(names)) != len(names):
         raise GridrailError("two arc laws share a name")
