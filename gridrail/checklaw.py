@@ -103,7 +103,10 @@ def read_law(name: str, folder: Path, sweep_of: dict | None = None) -> LawFiles:
     `sweep_of` holds the axis and conditions a per-arc sweep must hold,
     so a sweep of the wrong rail, arc or edge fails.
     """
-    law   = GATED.get(name, "delay")
+    # per-arc laws are all delay laws
+    if sweep_of is None and name not in GATED:
+        raise GridrailError(f"{name} is no gated law; the gated laws are {', '.join(GATED)}")
+    law   = GATED[name] if sweep_of is None else "delay"
     path  = fit_path(folder, name)
     fit   = read_fit(path)
 

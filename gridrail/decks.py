@@ -334,9 +334,10 @@ def sweep_deck(setting: Setting, arc: Arc, edge: str, rail: str, reference: tupl
             "threshold_out": delay_threshold_out(at, arc, edge),
         })
 
-    inputs = [{"name": pin_name, "v0": low, "v1": high}
-              for pin_name, (low, high) in input_levels(replace(setting, corner=corners[0]),
-                                                        arc, edge).items()]
+    # first point's levels as the deck's starting values
+    first = rows[0]["levels"]
+    inputs = [{"name": pin.name, "v0": first[f"{pin.name}_v0"], "v1": first[f"{pin.name}_v1"]}
+              for pin in cell.inputs]
     context = _common(setting, arc.output, inputs)
     context.update({
         "title":             (f"* gridrail {cell.name} {arc.label} input {edge}, {rail} from "

@@ -69,6 +69,11 @@ def absolute_for(law: str) -> float:
 # Points
 # ------------------------------------------------------------------
 
+def held_out_place(position: int) -> bool:
+    """Whether a place on the axis, counted from its top, is a held-out one."""
+    return position % 2 == 1
+
+
 def split(sweep: Sweep) -> tuple[list, list]:
     """Training and held-out points, alternating from the top of the axis.
 
@@ -82,7 +87,7 @@ def split(sweep: Sweep) -> tuple[list, list]:
         if point.value <= 0.0:
             raise GridrailError(f"sweep {sweep.name}: value {point.value!r} at {point.x:g} "
                                 "is not positive")
-        (training if position % 2 == 0 else held_out).append((point.x, point.value))
+        (held_out if held_out_place(position) else training).append((point.x, point.value))
     return training, held_out
 
 

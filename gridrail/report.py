@@ -12,7 +12,7 @@ from gridrail.checklaw import (GATED, LawFiles, arc_expectations, judge_law, rea
 from gridrail.corners import MODEL_TEMPERATURE_RANGE, outside_models
 from gridrail.errors import GridrailError
 from gridrail.files import replace_files
-from gridrail.fits import SLACK_V, at_or_above
+from gridrail.fits import SLACK_V, at_or_above, held_out_place
 from gridrail.law import KIT_PREFIX, ArcLaw, arc_laws
 from gridrail.results import (Sweep, fit_path, read_fit, read_prediction, read_run, read_sweep,
                               sweep_path)
@@ -329,7 +329,7 @@ def _arc_error_cell(entry: ArcEntry, x: float) -> str:
                      if math.isclose(point.x, x, abs_tol=SLACK_V)), None)
 
     # not a held-out point of this sweep
-    if position is None or position % 2 == 0:
+    if position is None or not held_out_place(position):
         return ""
     if sweep.points[position].value is None:
         return "did not switch"
@@ -343,7 +343,8 @@ def _arc_error_cell(entry: ArcEntry, x: float) -> str:
 
 def _arc_error_rows(entries: list[ArcEntry]) -> list[list[str]]:
     xs = sorted({point.x for entry in entries
-                 for position, point in enumerate(entry.files.sweep.points) if position % 2},
+                 for position, point in enumerate(entry.files.sweep.points)
+                 if held_out_place(position)},
                 reverse=True)
     return [[f"{x:.2f}"] + [_arc_error_cell(entry, x) for entry in entries] for x in xs]
 

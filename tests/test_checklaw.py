@@ -242,3 +242,9 @@ def test_every_gated_law_needs_its_file(tmp_path, capsys):
         checklaw.check_all(tmp_path, floors, [])
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in lines] == ["FAIL"] * 3 + ["PASS"] + ["FAIL"] * 2
+
+
+def test_unknown_law_without_a_sweep_description_fails(tmp_path):
+    write(tmp_path, delay_sweep(), "delay")
+    with pytest.raises(GridrailError, match="chain_tpmax is no gated law"):
+        checklaw.check_law("chain_tpmax", tmp_path, 0.80)
