@@ -78,5 +78,10 @@ test: lib check-netlists check-map law check-law
 	$(BIN)/pytest -q
 	$(GRIDRAIL) check-pending
 
+# Declared by the plan and not built yet; signoff/pending holds its row.
+bench:
+	@echo "make bench: not built yet, see plan:bench in signoff/pending" >&2
+	@false
+
 clean:
 	rm -rf $(BUILD)

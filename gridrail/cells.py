@@ -350,10 +350,29 @@ def load_cell(path: Path) -> Cell:
     return cell
 
 
+# Prefixes a cell may be named without on the command line.
+SHORT_PREFIXES = ("sky130_fd_sc_hd__", "sky130_fd_sc_hd__lpflow_")
+
+
+def full_names(folder: Path, names: list[str]) -> list[str]:
+    """Full cell names of names given whole or without a prefix of SHORT_PREFIXES."""
+    known = sorted(path.stem for path in Path(folder).glob("*.toml"))
+    found = []
+    for name in names:
+        matches = [full for full in known
+                   if full == name or any(full == prefix + name for prefix in SHORT_PREFIXES)]
+        if len(matches) != 1:
+            listed = ", ".join(full.removeprefix(SHORT_PREFIXES[0]) for full in known) or "none"
+            raise GridrailError(f"{folder}: no cell {name!r}; the cells are {listed}, each "
+                                f"with or without the prefix {SHORT_PREFIXES[0]}")
+        found.append(matches[0])
+    return found
+
+
 def load_cells(folder: Path, names: list[str] | None = None) -> list[Cell]:
     folder = Path(folder)
     if names:
-        paths = [folder / f"{name}.toml" for name in names]
+        paths = [folder / f"{name}.toml" for name in full_names(folder, names)]
     else:
         paths = sorted(folder.glob("*.toml"))
     if not paths:

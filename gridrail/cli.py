@@ -67,6 +67,11 @@ def whole_set(arguments, verb: str) -> list:
     return load_cells(arguments.cells)
 
 
+def usable_cores() -> int:
+    """CPUs this process may run on, which taskset can hold below the machine's count."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def do_law(arguments) -> None:
     from gridrail.law import run_law
     run_law(whole_set(arguments, "the law"), pdk_root(), arguments.build, arguments.jobs)
@@ -97,19 +102,28 @@ def parser() -> argparse.ArgumentParser:
                                   description="Multi-rail characterisation of sky130 lpflow cells")
     top.add_argument("--build", type=Path, default=Path("build"), help="build folder")
     top.add_argument("--cells", type=Path, default=Path("cells"), help="cell descriptions")
-    top.add_argument("--cell", action="append", help="one cell by full name (repeatable)")
+    top.add_argument("--cell", action="append",
+                     help="one cell by name, with or without its sky130_fd_sc_hd__ prefix "
+                          "(repeatable)")
     top.add_argument("--quiet", action="store_true", help="no progress lines")
 
     # A subparser writes its defaults over the values parsed before the
     # verb, so the verb's --cell keeps a name of its own and neither
     # option has a default there.
-    after = argparse.ArgumentParser(add_help=False)
+    quiet = argparse.ArgumentParser(add_help=False)
+    quiet.add_argument("--quiet", action="store_true", default=argparse.SUPPRESS,
+                       help="no progress lines")
+    after = argparse.ArgumentParser(add_help=False, parents=[quiet])
     after.add_argument("--cell", action="append", dest="cell_after", metavar="CELL",
                        default=argparse.SUPPRESS,
-                       help="one cell by full name (repeatable, adds to --cell before the verb)")
-    after.add_argument("--quiet", action="store_true", default=argparse.SUPPRESS,
-                       help="no progress lines")
+                       help="one cell by name, with or without its sky130_fd_sc_hd__ prefix "
+                            "(repeatable, adds to --cell before the verb)")
     verbs = top.add_subparsers(dest="verb", required=True)
+
+    # corner and pool options
+    corner_help = ("corner name PROCESS_TEMPC_VPWR[_VIN][_kaKAPWR], for example tt_025C_1v80 "
+                   "or tt_025C_1v80_1v20_ka1v40 (repeatable)")
+    jobs_help   = "ngspice runs at once (default: the CPUs this process may use, %(default)s)"
 
     verbs.add_parser("netlist", parents=[after],
                      help="write build/netlists/CELL.spice").set_defaults(run=do_netlist)
@@ -117,39 +131,44 @@ def parser() -> argparse.ArgumentParser:
                      help="netgen against the kit CDL").set_defaults(run=do_check_netlists)
 
     lib = verbs.add_parser("lib", parents=[after], help="characterise and write per-cell Liberty")
-    lib.add_argument("--corner", action="append", required=True)
-    lib.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    lib.add_argument("--corner", action="append", required=True, help=corner_help)
+    lib.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
     lib.set_defaults(run=do_lib)
 
     merge = verbs.add_parser("merge", parents=[after],
                              help="merge per-cell Liberty into one library a corner")
-    merge.add_argument("--corner", action="append", required=True)
+    merge.add_argument("--corner", action="append", required=True, help=corner_help)
     merge.set_defaults(run=do_merge)
 
-    check_map = verbs.add_parser("check-map", parents=[after],
+    # The verbs below cover every cell and take no --cell.
+    check_map = verbs.add_parser("check-map", parents=[quiet],
                                  help="map a small design in Yosys with each written library")
-    check_map.add_argument("--corner", action="append", required=True)
+    check_map.add_argument("--corner", action="append", required=True, help=corner_help)
     check_map.set_defaults(run=do_check_map)
 
-    law = verbs.add_parser("law", parents=[after],
-                           help="device and chain sweeps and their alpha-power laws")
-    law.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    law = verbs.add_parser("law", parents=[quiet],
+                           help="device, chain and per-arc sweeps and their alpha-power laws")
+    law.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
     law.set_defaults(run=do_law)
 
-    report = verbs.add_parser("fit-report", parents=[after],
+    report = verbs.add_parser("fit-report", parents=[quiet],
                               help="write the fit report from the law results")
-    report.add_argument("--floors", type=Path, default=Path("law/floors.toml"))
-    report.add_argument("--output", type=Path, default=Path("doc/fit_report.md"))
+    report.add_argument("--floors", type=Path, default=Path("law/floors.toml"),
+                        help="committed floors of the device fits and chain laws")
+    report.add_argument("--output", type=Path, default=Path("doc/fit_report.md"),
+                        help="report file (default: %(default)s)")
     report.set_defaults(run=do_fit_report)
 
-    check_law = verbs.add_parser("check-law", parents=[after],
+    check_law = verbs.add_parser("check-law", parents=[quiet],
                                  help="hold every law to its held-out points")
-    check_law.add_argument("--floors", type=Path, default=Path("law/floors.toml"))
+    check_law.add_argument("--floors", type=Path, default=Path("law/floors.toml"),
+                           help="committed floors of the device fits and chain laws")
     check_law.set_defaults(run=do_check_law)
 
-    check = verbs.add_parser("check-pending", parents=[after],
+    check = verbs.add_parser("check-pending", parents=[quiet],
                              help="build/pending against signoff/pending")
-    check.add_argument("--committed", type=Path, default=Path("signoff/pending"))
+    check.add_argument("--committed", type=Path, default=Path("signoff/pending"),
+                       help="committed pending list (default: %(default)s)")
     check.set_defaults(run=do_check_pending)
     return top
 

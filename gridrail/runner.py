@@ -343,10 +343,10 @@ def _spiceinit_text():
     return SPICEINIT_TEMPLATE.read_text()
 
 
-def _run_ngspice(text, build_dir, spiceinit_text):
+def _run_ngspice(text, run_dir, spiceinit_text):
     """One ngspice run in this worker's own folder."""
     # run folder of this worker
-    folder = Path(build_dir) / "run" / f"worker-{os.getpid()}"
+    folder = Path(run_dir) / f"worker-{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text)
     (folder / "deck.sp").write_text(text)
@@ -508,29 +508,42 @@ def run_decks(decks, jobs, build_dir, base_dir=None, progress=None):
     _ngspice_program()
     keys  = list(misses)
     texts = [_absolute_paths(decks[misses[key][0]].text, base_dir) for key in keys]
-    tasks = (joblib.delayed(_run_one)(position, text, str(build_dir), spiceinit_text)
+    runs  = build_dir / "run"
+    runs.mkdir(parents=True, exist_ok=True)
+    run_dir = tempfile.mkdtemp(dir=runs, prefix=f"{os.getpid()}-")
+    tasks = (joblib.delayed(_run_one)(position, text, run_dir, spiceinit_text)
              for position, text in enumerate(texts))
     pool  = joblib.Parallel(n_jobs=jobs, backend="loky", return_as="generator_unordered")
 
-    for position, stdout_text, stderr_text, returncode in pool(tasks):
-        key = keys[position]
-        for index in misses[key]:
-            deck = decks[index]
-            try:
-                values = parse_output(deck, stdout_text, stderr_text, returncode)
-            except GridrailError as error:
-                folder = _save_failure(deck, texts[position], spiceinit_text,
-                                       stdout_text, stderr_text, build_dir)
-                raise GridrailError(f"{error} (deck and ngspice output in {folder})") from None
-            results[index] = values
-        _store(cache_dir / f"{key}.json", key, results[misses[key][0]])
+    try:
+        for position, stdout_text, stderr_text, returncode in pool(tasks):
+            key = keys[position]
+            for index in misses[key]:
+                deck = decks[index]
+                try:
+                    values = parse_output(deck, stdout_text, stderr_text, returncode)
+                except GridrailError as error:
+                    folder = _save_failure(deck, texts[position], spiceinit_text,
+                                           stdout_text, stderr_text, build_dir)
+                    raise GridrailError(f"{error} (deck and ngspice output in {folder})") \
+                        from None
+                results[index] = values
+            _store(cache_dir / f"{key}.json", key, results[misses[key][0]])
 
-        # decks of one key share the run
-        for index in misses[key]:
-            finished(decks[index], False)
+            # decks of one key share the run
+            for index in misses[key]:
+                finished(decks[index], False)
+    finally:
+        # Loky keeps its workers from call to call, so this call's folders
+        # go at its end; build/run goes too unless another run still uses it.
+        shutil.rmtree(run_dir, ignore_errors=True)
+        try:
+            runs.rmdir()
+        except OSError:
+            pass
 
     return results
 
 
-def _run_one(position, text, build_dir, spiceinit_text):
-    return (position, *_run_ngspice(text, build_dir, spiceinit_text))
+def _run_one(position, text, run_dir, spiceinit_text):
+    return (position, *_run_ngspice(text, run_dir, spiceinit_text))

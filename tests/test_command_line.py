@@ -198,3 +198,52 @@ def test_fit_report_without_results_fails_and_writes_nothing(tmp_path):
     assert completed.returncode == 1
     assert "no run record file; run `make law` first" in completed.stderr
     assert not target.exists()
+
+
+# ------------------------------------------------------------------
+# Names, help and defaults
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", [OTHER, OTHER.removeprefix("sky130_fd_sc_hd__"),
+                                  OTHER.removeprefix("sky130_fd_sc_hd__lpflow_")])
+def test_cell_named_whole_or_without_its_prefix(tmp_path, name):
+    result = gridrail(tmp_path, "--cell", name, "netlist")
+    assert result.returncode == 0, result.stderr
+    assert written_netlists(tmp_path) == [OTHER]
+
+
+def test_unknown_cell_lists_the_cells(tmp_path):
+    result = gridrail(tmp_path, "--cell", "nand2_1", "netlist")
+    assert result.returncode == 1
+    (line,) = result.stderr.splitlines()
+    assert "no cell 'nand2_1'" in line
+    assert "lpflow_inputiso1n_1" in line and "lpflow_lsbuf_lh_isowell_4" in line
+    assert not (tmp_path / "netlists").exists()
+
+
+@pytest.mark.parametrize("verb", ["law", "fit-report", "check-law", "check-map"])
+def test_verbs_of_every_cell_offer_no_cell_option(verb):
+    assert "--cell" not in parser_help(verb)
+    with pytest.raises(SystemExit) as caught:
+        parse([verb, "--cell", CELL, "--corner", CORNER] if verb == "check-map"
+              else [verb, "--cell", CELL])
+    assert caught.value.code == 2
+
+
+def parser_help(verb: str) -> str:
+    completed = subprocess.run([sys.executable, "-m", "gridrail", verb, "--help"], cwd=ROOT,
+                               capture_output=True, text=True)
+    assert completed.returncode == 0, completed.stderr
+    return completed.stdout
+
+
+@pytest.mark.parametrize("verb", ["lib", "law"])
+def test_jobs_default_to_the_cpus_the_process_may_use(verb):
+    cpus = os.sched_getaffinity(0)
+    one  = min(cpus)
+    completed = subprocess.run(["taskset", "-c", str(one), sys.executable, "-m", "gridrail",
+                                verb, "--help"], cwd=ROOT, capture_output=True, text=True)
+    assert completed.returncode == 0, completed.stderr
+    assert "may use, 1)" in " ".join(completed.stdout.split())
+    arguments = parse([verb] + (["--corner", CORNER] if verb == "lib" else []))
+    assert arguments.jobs == len(cpus)

@@ -343,7 +343,16 @@ def test_rc_decks_against_step_response(tmp_path):
 
     entries = sorted(path.name for path in (tmp_path / "build" / "cache").iterdir())
     assert len(entries) == 2 and all(name.endswith(".json") for name in entries)
-    assert (tmp_path / "build" / "run").is_dir()
+    assert not (tmp_path / "build" / "run").exists()
+
+
+def test_run_folders_go_and_another_run_keeps_its_own(tmp_path):
+    build = tmp_path / "build"
+    other = build / "run" / "1-other" / "worker-1"
+    other.mkdir(parents=True)
+    run_decks([rc_deck("1p")], jobs=1, build_dir=build)
+    assert [path.name for path in (build / "run").iterdir()] == ["1-other"]
+    assert other.is_dir()
 
 
 def test_cache_hit_runs_no_ngspice(tmp_path, monkeypatch):
