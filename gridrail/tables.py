@@ -15,7 +15,7 @@ BOUND_NS         = 0.002
 REFINE_SHARE     = 0.5
 
 # Added points per axis of one table, a count.
-REFINE_LIMIT     = 3
+REFINE_LIMIT     = 6
 
 QUANTITIES = ("delay", "transition")
 

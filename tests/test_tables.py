@@ -4,8 +4,9 @@
 
 import pytest
 
+from gridrail import tables
 from gridrail.errors import GridrailError
-from gridrail.tables import (BOUND_NS, CENTRE, MIDPOINT, REFINE_LIMIT, Grid, Probe,
+from gridrail.tables import (BOUND_NS, CENTRE, MIDPOINT, REFINE_LIMIT, REFINE_SHARE, Grid, Probe,
                              allowed_error, bilinear, finished, judge, pin_capacitance,
                              wanted_points, worst_miss)
 
@@ -192,6 +193,29 @@ def test_limit_stops_refinement_and_keeps_the_miss():
     assert grid.misses and all(miss.ratio > 1.0 for miss in grid.misses)
     assert all(miss.quantity == "delay" and miss.intervals[0][0] == 1 for miss in grid.misses)
     assert {miss.kind for miss in grid.misses} == {MIDPOINT, CENTRE}
+
+
+def bowl(x, y):
+    """Curved along both axes and across them; its corners all differ."""
+    return {"delay": 0.1 + 0.2 * (x * x + 100.0 * y * y + 10.0 * x * y),
+            "transition": 0.05 + 0.5 * x + 3.0 * y}
+
+
+def test_table_that_needs_five_points_an_axis_settles_within_the_limit():
+    grid = Grid(index_1=[0.0, 1.0], index_2=[0.0, 0.1])
+    run_rounds(grid, bowl)
+    # Which probe splits first moves the count between five and six.
+    assert min(grid.added.values()) >= 5
+    assert not grid.misses
+    assert grid.kept <= REFINE_SHARE and grid.kept_centre <= REFINE_SHARE
+
+
+def test_table_that_needs_five_points_an_axis_misses_at_three(monkeypatch):
+    monkeypatch.setattr(tables, "REFINE_LIMIT", 3)
+    grid = Grid(index_1=[0.0, 1.0], index_2=[0.0, 0.1])
+    run_rounds(grid, bowl)
+    assert grid.added == {1: 3, 2: 3}
+    assert [miss.kind for miss in grid.misses] == [CENTRE]
 
 
 def test_kept_shares_pick_the_greater_in_both_orders():
