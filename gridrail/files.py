@@ -2,18 +2,37 @@
 # files.py : replace a set of files, all or none
 # ------------------------------------------------------------------
 
+import fcntl
 import os
+import secrets
 import signal
+import sys
 import threading
 from contextlib import contextmanager
 from pathlib import Path
+
+from gridrail.errors import GridrailError
 
 STAGED = ".new"
 KEPT   = ".old"
 
 
-def _beside(path: Path, suffix: str) -> Path:
-    return path.with_name(f".{path.name}{suffix}")
+def _beside(path: Path, run: str, suffix: str) -> Path:
+    return path.with_name(f".{path.name}.{run}{suffix}")
+
+
+def _reason(error: OSError) -> str:
+    return error.strerror or str(error)
+
+
+def check_targets(paths: list[Path]) -> None:
+    """Refuse a path that is a folder or lies below a file."""
+    for path in map(Path, paths):
+        if path.is_dir():
+            raise GridrailError(f"{path}: is a folder; gridrail writes a file of that name")
+        for parent in path.parents:
+            if parent.exists() and not parent.is_dir():
+                raise GridrailError(f"{path}: {parent} is a file, not a folder")
 
 
 @contextmanager
@@ -43,17 +62,24 @@ def replace_files(texts: dict[Path, str], removed: list[Path] = ()) -> None:
     """
     texts   = {Path(path): text for path, text in texts.items()}
     removed = [Path(path) for path in removed if Path(path) not in texts]
+    check_targets(list(texts) + removed)
+
+    # The process id keeps two live runs apart and the random part two
+    # calls of one process, so no run stages over another's files.
+    run = f"{os.getpid()}.{secrets.token_hex(4)}"
 
     # staged copies
     staged = {}
     try:
         for path, text in texts.items():
             path.parent.mkdir(parents=True, exist_ok=True)
-            staged[path] = _beside(path, STAGED)
+            staged[path] = _beside(path, run, STAGED)
             staged[path].write_text(text)
-    except BaseException:
+    except BaseException as error:
         for copy in staged.values():
             copy.unlink(missing_ok=True)
+        if isinstance(error, OSError):
+            raise GridrailError(f"{path}: cannot write it, {_reason(error)}") from error
         raise
 
     # swap
@@ -62,18 +88,46 @@ def replace_files(texts: dict[Path, str], removed: list[Path] = ()) -> None:
         try:
             for path in list(texts) + removed:
                 if path.exists():
-                    os.replace(path, _beside(path, KEPT))
-                    kept[path] = _beside(path, KEPT)
+                    os.replace(path, _beside(path, run, KEPT))
+                    kept[path] = _beside(path, run, KEPT)
             for path in texts:
                 os.replace(staged[path], path)
                 done.append(path)
-        except BaseException:
+        except BaseException as error:
+            failed = path
             for path in done:
                 path.unlink(missing_ok=True)
             for path, copy in kept.items():
                 os.replace(copy, path)
             for copy in staged.values():
                 copy.unlink(missing_ok=True)
+            if isinstance(error, OSError):
+                raise GridrailError(f"{failed}: cannot replace it, {_reason(error)}") from error
             raise
         for copy in kept.values():
             copy.unlink()
+
+
+# ------------------------------------------------------------------
+# Locks
+# ------------------------------------------------------------------
+
+@contextmanager
+def held_lock(path: Path, waiting: str):
+    """Hold the file's lock for the block, saying `waiting` if another run has it."""
+    path = Path(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        stream = open(path, "a")
+    except OSError as error:
+        raise GridrailError(f"{path}: cannot open the lock, {_reason(error)}") from error
+
+    # The lock goes with the open file, so closing it releases the lock
+    # even when the block fails.
+    with stream:
+        try:
+            fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            print(waiting, file=sys.stderr, flush=True)
+            fcntl.flock(stream, fcntl.LOCK_EX)
+        yield

@@ -11,7 +11,7 @@ from gridrail.cells import Cell
 from gridrail.characterise import characterise
 from gridrail.corners import MODEL_TEMPERATURE_RANGE, Corner
 from gridrail.errors import GridrailError
-from gridrail.files import replace_files
+from gridrail.files import held_lock, replace_files
 from gridrail.tables import BOUND_NS, BOUND_PCT
 
 CELL_MARK = "    cell ("
@@ -55,48 +55,65 @@ def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
               f"{low:g} C to {high:g} C; the library is marked extrapolated", file=sys.stderr)
 
     results = characterise(present, corner, pdk_root, build / "netlists", build, jobs)
+    write_results(cells, results, rows, corner, build)
 
-    # per-cell texts; a run of some cells keeps the others' files
-    names   = {cell.name for cell in cells}
-    folder  = cell_folder(build, corner)
-    reports = Path(build) / "reports" / corner.name
-    written = {}
-    report  = [REPORT_COLUMNS] + [row for row in _report_rows(reports / "tables.csv")
-                                  if row[0] not in names]
-    for result in results:
-        header_file = Path(result.header.path).name
-        written[folder / f"{result.cell.name}.lib"] = liberty.render(
-            [result], corner, result.header, header_file)
 
-        for arc_result in result.arcs:
-            for edge, grid in arc_result.grids.items():
-                report.append((result.cell.name, arc_result.arc.label, edge,
-                               len(grid.index_1), len(grid.index_2),
-                               grid.added[1], grid.added[2], f"{grid.kept:.3f}",
-                               f"{grid.kept_centre:.3f}"))
-        for arc_result in result.dropped_arcs:
-            worst = max(arc_result.misses, key=lambda miss: miss.ratio)
-            rows.append((f"arc:{result.cell.name}/{corner.name}/{arc_result.arc.label}",
-                         f"left out: {worst.quantity} at a grid {worst.kind} misses ngspice by "
-                         f"{worst.error_ns * 1000:.2f} ps at slew {worst.point[0]:.4f} ns, "
-                         f"load {worst.point[1]:.5f} pF, against {BOUND_PCT:g}% or "
-                         f"{BOUND_NS * 1000:g} ps"))
-    removed = [folder / f"{name}.lib" for name in names]
-    others  = {path: path.read_text() for path in sorted(folder.glob("*.lib"))
-               if path.stem not in names}
+def corner_lock(build: Path, corner: Corner):
+    path = Path(build) / "locks" / f"{corner.name}.lock"
+    return held_lock(path, f"gridrail lib: corner {corner.name} is being written by another "
+                           f"run; waiting for {path}")
 
-    # pending rows of the other cells stay
-    pending_path = Path(build) / "pending" / corner.name
-    kept = [(key, reason) for key, reason in _pending_rows(pending_path).items()
-            if not any(f"{name}/" in key for name in names)]
 
-    # every file at once, so an interrupt leaves the old set or the new
-    replace_files({**written,
-                   library_path(build, corner): merge_texts({**others, **written}),
-                   reports / "tables.csv": "".join(",".join(map(str, row)) + "\n"
-                                                   for row in report),
-                   pending_path: pending.text(kept + rows)},
-                  removed)
+def write_results(cells: list[Cell], results: list, rows: list[tuple[str, str]],
+                  corner: Corner, build: Path) -> None:
+    """Files of the results merged with those of the corner's other cells.
+
+    Two runs of one corner would each read the old files, and the last
+    to replace them would drop the other's cells, so one run at a time
+    holds the corner from reading to replacing.
+    """
+    with corner_lock(build, corner):
+        # per-cell texts; a run of some cells keeps the others' files
+        names   = {cell.name for cell in cells}
+        folder  = cell_folder(build, corner)
+        reports = Path(build) / "reports" / corner.name
+        written = {}
+        report  = [REPORT_COLUMNS] + [row for row in _report_rows(reports / "tables.csv")
+                                      if row[0] not in names]
+        for result in results:
+            header_file = Path(result.header.path).name
+            written[folder / f"{result.cell.name}.lib"] = liberty.render(
+                [result], corner, result.header, header_file)
+
+            for arc_result in result.arcs:
+                for edge, grid in arc_result.grids.items():
+                    report.append((result.cell.name, arc_result.arc.label, edge,
+                                   len(grid.index_1), len(grid.index_2),
+                                   grid.added[1], grid.added[2], f"{grid.kept:.3f}",
+                                   f"{grid.kept_centre:.3f}"))
+            for arc_result in result.dropped_arcs:
+                worst = max(arc_result.misses, key=lambda miss: miss.ratio)
+                rows.append((f"arc:{result.cell.name}/{corner.name}/{arc_result.arc.label}",
+                             f"left out: {worst.quantity} at a grid {worst.kind} misses "
+                             f"ngspice by {worst.error_ns * 1000:.2f} ps at slew "
+                             f"{worst.point[0]:.4f} ns, load {worst.point[1]:.5f} pF, "
+                             f"against {BOUND_PCT:g}% or {BOUND_NS * 1000:g} ps"))
+        removed = [folder / f"{name}.lib" for name in names]
+        others  = {path: path.read_text() for path in sorted(folder.glob("*.lib"))
+                   if path.stem not in names}
+
+        # pending rows of the other cells stay
+        pending_path = Path(build) / "pending" / corner.name
+        kept = [(key, reason) for key, reason in _pending_rows(pending_path).items()
+                if not any(f"{name}/" in key for name in names)]
+
+        # every file at once, so an interrupt leaves the old set or the new
+        replace_files({**written,
+                       library_path(build, corner): merge_texts({**others, **written}),
+                       reports / "tables.csv": "".join(",".join(map(str, row)) + "\n"
+                                                       for row in report),
+                       pending_path: pending.text(kept + rows)},
+                      removed)
 
 
 def _report_rows(path: Path) -> list[tuple]:

@@ -11,7 +11,7 @@ from gridrail.checklaw import (GATED, LawFiles, arc_expectations, judge_law, rea
                                read_law)
 from gridrail.corners import MODEL_TEMPERATURE_RANGE, outside_models
 from gridrail.errors import GridrailError
-from gridrail.files import replace_files
+from gridrail.files import check_targets, replace_files
 from gridrail.fits import SLACK_V, at_or_above, held_out_place
 from gridrail.law import KIT_PREFIX, ArcLaw, arc_laws
 from gridrail.results import (Sweep, fit_path, read_fit, read_prediction, read_run, read_sweep,
@@ -571,4 +571,6 @@ def render(folder: Path, floors_path: Path, cells: list[Cell]) -> str:
 
 
 def write_report(folder: Path, floors_path: Path, target: Path, cells: list[Cell]) -> None:
+    # a target that cannot be written stops before the render
+    check_targets([target])
     replace_files({Path(target): render(folder, floors_path, cells)})

@@ -198,3 +198,16 @@ def test_fit_report_without_results_fails_and_writes_nothing(tmp_path):
     assert completed.returncode == 1
     assert "no run record file; run `make law` first" in completed.stderr
     assert not target.exists()
+
+
+def test_fit_report_onto_a_folder_fails_in_one_line_and_keeps_it(tmp_path):
+    # The build holds no law results, so the refusal comes before the render.
+    target = tmp_path / "doc"
+    target.mkdir()
+    (target / "fit_report.md").write_text("kept\n")
+    completed = gridrail(tmp_path / "build", "fit-report", "--output", str(target))
+    assert completed.returncode == 1
+    assert completed.stderr == (f"gridrail fit-report: {target}: is a folder; gridrail writes "
+                                "a file of that name\n")
+    assert sorted(path.name for path in tmp_path.rglob("*")) == ["doc", "fit_report.md"]
+    assert (target / "fit_report.md").read_text() == "kept\n"

@@ -3,11 +3,14 @@
 # ------------------------------------------------------------------
 
 import os
+import re
+from pathlib import Path
 
 import pytest
 
 from gridrail import files
-from gridrail.files import replace_files
+from gridrail.errors import GridrailError
+from gridrail.files import held_lock, replace_files
 
 OLD = {"a.lib": "old a\n", "b.lib": "old b\n", "c.lib": "old c\n"}
 
@@ -60,6 +63,11 @@ def test_interrupt_while_staging_keeps_the_old_set(tmp_path, monkeypatch, count)
     assert contents(folder) == OLD
 
 
+# targets of the four renames, in order; the staging names carry the run
+RUN          = rf"{os.getpid()}\.[0-9a-f]+"
+SWAP_TARGETS = (rf"\.b\.lib\.{RUN}\.old", rf"\.c\.lib\.{RUN}\.old", r"b\.lib", r"d\.lib")
+
+
 @pytest.mark.parametrize("count", range(4))
 def test_interrupt_during_the_swap_puts_the_old_set_back(tmp_path, monkeypatch, count):
     # The swap makes four renames here: b and c aside, then b and d in.
@@ -69,7 +77,7 @@ def test_interrupt_during_the_swap_puts_the_old_set_back(tmp_path, monkeypatch, 
     with pytest.raises(Interrupt):
         replace_files(*new_set(folder))
     monkeypatch.undo()
-    assert calls[count][1].name in (".b.lib.old", ".c.lib.old", "b.lib", "d.lib")
+    assert re.fullmatch(SWAP_TARGETS[count], calls[count][1].name)
     assert contents(folder) == OLD
 
 
@@ -80,3 +88,121 @@ def test_swap_of_four_renames_completes_past_the_last(tmp_path, monkeypatch):
     replace_files(*new_set(folder))
     assert len(calls) == 4
     assert contents(folder) == {"a.lib": "old a\n", "b.lib": "new b\n", "d.lib": "new d\n"}
+
+
+# ------------------------------------------------------------------
+# Targets that cannot be written
+# ------------------------------------------------------------------
+
+def tree(folder):
+    return {path.relative_to(folder).as_posix(): path.read_text() if path.is_file() else None
+            for path in sorted(folder.rglob("*"))}
+
+
+def test_target_that_is_a_folder_is_refused_before_staging(tmp_path):
+    folder = folder_with_old_set(tmp_path)
+    (folder / "d.lib").mkdir()
+    (folder / "d.lib" / "inside.txt").write_text("kept\n")
+    before = tree(folder)
+    with pytest.raises(GridrailError, match=re.escape(f"{folder / 'd.lib'}: is a folder")):
+        replace_files(*new_set(folder))
+    assert tree(folder) == before
+
+
+def test_removed_path_that_is_a_folder_is_refused(tmp_path):
+    folder = folder_with_old_set(tmp_path)
+    (folder / "e.lib").mkdir()
+    before = tree(folder)
+    with pytest.raises(GridrailError, match=re.escape(f"{folder / 'e.lib'}: is a folder")):
+        replace_files({folder / "b.lib": "new b\n"}, [folder / "e.lib"])
+    assert tree(folder) == before
+
+
+@pytest.mark.parametrize("below", ["x.lib", "deeper/x.lib"])
+def test_target_below_a_file_is_refused(tmp_path, below):
+    folder = folder_with_old_set(tmp_path)
+    before = tree(folder)
+    target = folder / "a.lib" / below
+    with pytest.raises(GridrailError, match=re.escape(f"{target}: {folder / 'a.lib'} is a file")):
+        replace_files({folder / "b.lib": "new b\n", target: "new x\n"})
+    assert tree(folder) == before
+
+
+# The tests run as root, whom a read-only mode does not stop, so a
+# stand-in raises the PermissionError that a read-only folder gives.
+def denied(*arguments, **keywords):
+    raise PermissionError(13, "Permission denied")
+
+
+@pytest.mark.parametrize("step", ["mkdir", "write_text"])
+def test_read_only_folder_while_staging_fails_in_one_line(tmp_path, monkeypatch, step):
+    folder = folder_with_old_set(tmp_path)
+    before = tree(folder)
+    monkeypatch.setattr(Path, step, denied)
+    with pytest.raises(GridrailError) as caught:
+        replace_files(*new_set(folder))
+    monkeypatch.undo()
+    assert str(caught.value) == f"{folder / 'b.lib'}: cannot write it, Permission denied"
+    assert tree(folder) == before
+
+
+@pytest.mark.parametrize("count, target", [(0, "b.lib"), (1, "c.lib"), (2, "b.lib"),
+                                           (3, "d.lib")])
+def test_read_only_folder_during_the_swap_fails_in_one_line(tmp_path, monkeypatch, count, target):
+    folder = folder_with_old_set(tmp_path)
+    replace, calls = os.replace, []
+
+    def stand_in(*arguments):
+        calls.append(arguments)
+        if len(calls) == count + 1:
+            denied()
+        return replace(*arguments)
+    monkeypatch.setattr(files.os, "replace", stand_in)
+    with pytest.raises(GridrailError) as caught:
+        replace_files(*new_set(folder))
+    monkeypatch.undo()
+    assert str(caught.value) == f"{folder / target}: cannot replace it, Permission denied"
+    assert contents(folder) == OLD
+
+
+# ------------------------------------------------------------------
+# Staging names
+# ------------------------------------------------------------------
+
+def test_two_calls_stage_under_names_of_their_own(tmp_path, monkeypatch):
+    folder = folder_with_old_set(tmp_path)
+    write_text, staged = Path.write_text, []
+
+    def recording(path, text):
+        staged.append(path.name)
+        return write_text(path, text)
+    monkeypatch.setattr(Path, "write_text", recording)
+    replace_files({folder / "b.lib": "new b\n"})
+    replace_files({folder / "b.lib": "newer b\n"})
+    monkeypatch.undo()
+    first, second = staged
+    assert re.fullmatch(rf"\.b\.lib\.{RUN}\.new", first)
+    assert re.fullmatch(rf"\.b\.lib\.{RUN}\.new", second)
+    assert first != second
+    assert (folder / "b.lib").read_text() == "newer b\n"
+
+
+def test_staged_file_of_another_run_is_left_alone(tmp_path):
+    folder = folder_with_old_set(tmp_path)
+    other  = folder / ".b.lib.1.0000abcd.new"
+    other.write_text("another run\n")
+    replace_files(*new_set(folder))
+    assert contents(folder) == {".b.lib.1.0000abcd.new": "another run\n", "a.lib": "old a\n",
+                                "b.lib": "new b\n", "d.lib": "new d\n"}
+
+
+# ------------------------------------------------------------------
+# Locks
+# ------------------------------------------------------------------
+
+def test_lock_below_a_file_fails_naming_it(tmp_path):
+    (tmp_path / "locks").write_text("not a folder\n")
+    with pytest.raises(GridrailError, match=re.escape(f"{tmp_path / 'locks' / 'x.lock'}: cannot "
+                                                      "open the lock")):
+        with held_lock(tmp_path / "locks" / "x.lock", "waiting"):
+            pass

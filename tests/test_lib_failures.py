@@ -2,9 +2,11 @@
 # test_lib_failures.py : a failed run stops gridrail lib
 # ------------------------------------------------------------------
 
+import multiprocessing
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -240,3 +242,128 @@ def test_interrupt_during_the_swap_keeps_the_old_set(sets, monkeypatch, count):
     with pytest.raises(Interrupt):
         write_pair(build)
     assert written_set(build) == old
+
+
+# ------------------------------------------------------------------
+# Two runs of one corner
+# ------------------------------------------------------------------
+
+TIMEOUT = 120   # seconds a writer may take before the test fails
+
+
+@pytest.fixture
+def pair_results(tmp_path, monkeypatch):
+    """Each cell of the pair characterised alone, with a pending row of its own."""
+    from gridrail import netlist
+    from gridrail.cells import load_cell
+    from gridrail.characterise import characterise
+    from gridrail.corners import parse_corner
+    monkeypatch.setenv("PATH", f"{FAKE}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("GRIDRAIL_FAKE", "")
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    kit = pdk / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    netlist.build_all([(name, {}) for name in PAIR], kit, tmp_path / "netlists")
+    corner = parse_corner(CORNER)
+    found  = []
+    for name in PAIR:
+        cell = load_cell(ROOT / "cells" / f"{name}.toml")
+        (result,) = characterise([cell], corner, pdk, tmp_path / "netlists", tmp_path, 1)
+        found.append(([cell], [result], [(f"arc:{name}/{CORNER}/stand-in", "row of this test")]))
+    return corner, found
+
+
+def test_two_writers_of_one_corner_keep_both_sets_of_rows(tmp_path, pair_results, monkeypatch):
+    from gridrail import library
+    corner, found = pair_results
+
+    # one writer after the other gives the rows to expect
+    alone = tmp_path / "alone"
+    for cells, results, rows in found:
+        library.write_results(cells, results, list(rows), corner, alone)
+    expected = written_set(alone)
+
+    # Each writer dwells a second after reading the old report, so that
+    # without the lock both would read it empty and the last would keep
+    # its own rows alone.
+    report_rows = library._report_rows
+
+    def dwelling(path):
+        rows = report_rows(path)
+        time.sleep(1)
+        return rows
+    monkeypatch.setattr(library, "_report_rows", dwelling)
+
+    # two writers at once
+    both    = tmp_path / "both"
+    context = multiprocessing.get_context("fork")
+    writers = [context.Process(target=library.write_results,
+                               args=(cells, results, list(rows), corner, both))
+               for cells, results, rows in found]
+    for writer in writers:
+        writer.start()
+    for writer in writers:
+        writer.join(TIMEOUT)
+    for writer in writers:
+        if writer.is_alive():
+            writer.kill()
+            writer.join()
+    assert [writer.exitcode for writer in writers] == [0, 0]
+
+    # rows in the order the writers came, files as one after the other
+    written = written_set(both)
+    for name in (f"reports/{CORNER}/tables.csv", f"pending/{CORNER}"):
+        assert sorted(written.pop(name).splitlines()) == sorted(expected.pop(name).splitlines())
+    assert written == expected
+    assert sorted(written) == sorted([f"cells/{CORNER}/{name}.lib" for name in PAIR]
+                                     + [f"lib/{CORNER}/gridrail__{CORNER}.lib"])
+
+
+def test_writer_waits_while_the_corner_is_held(tmp_path):
+    from gridrail.corners import parse_corner
+    from gridrail.library import corner_lock
+    environment = dict(os.environ, PATH=f"{FAKE}{os.pathsep}{os.environ['PATH']}", GRIDRAIL_FAKE="")
+
+    def command(cell, *arguments):
+        return [sys.executable, "-m", "gridrail", "--build", str(tmp_path), "--cell", cell,
+                *arguments]
+
+    # netlists of the pair, and the other cell written first
+    for cell in PAIR:
+        assert subprocess.run(command(cell, "netlist"), cwd=ROOT, env=environment).returncode == 0
+    first = subprocess.run(command(PAIR[1], "lib", "--corner", CORNER, "--jobs", "1"),
+                           cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert first.returncode == 0, first.stderr
+    before  = written_set(tmp_path)
+    waiting = (f"gridrail lib: corner {CORNER} is being written by another run; waiting for "
+               f"{tmp_path / 'locks' / f'{CORNER}.lock'}\n")
+
+    # a writer of the held corner prints one line and writes nothing
+    stderr = tmp_path / "stderr.txt"
+    with open(stderr, "w") as stream:
+        writer = subprocess.Popen(command(CELL, "--quiet", "lib", "--corner", CORNER,
+                                          "--jobs", "1"),
+                                  cwd=ROOT, env=environment, stdout=subprocess.DEVNULL,
+                                  stderr=stream)
+    try:
+        with corner_lock(tmp_path, parse_corner(CORNER)):
+            deadline = time.monotonic() + TIMEOUT
+            while (not stderr.read_text() and writer.poll() is None
+                   and time.monotonic() < deadline):
+                time.sleep(0.1)
+            assert stderr.read_text() == waiting
+            assert writer.poll() is None
+            assert written_set(tmp_path) == before
+
+        # after the release it merges its rows with the other cell's
+        assert writer.wait(TIMEOUT) == 0
+    finally:
+        if writer.poll() is None:
+            writer.kill()
+            writer.wait()
+    assert stderr.read_text() == waiting
+    report = (tmp_path / "reports" / CORNER / "tables.csv").read_text().splitlines()
+    kept   = before[f"reports/{CORNER}/tables.csv"].splitlines()
+    assert report[:len(kept)] == kept
+    assert report[len(kept):] and all(row.startswith(f"{CELL},") for row in report[len(kept):])
+    merged = (tmp_path / "lib" / CORNER / f"gridrail__{CORNER}.lib").read_text()
+    assert f'cell ("{CELL}")' in merged and f'cell ("{PAIR[1]}")' in merged
