@@ -16,6 +16,24 @@ SENSES      = ("positive_unate", "negative_unate")
 DIRECTIONS  = ("input", "output")
 VOLTAGES    = ("VPWR", "VGND", "VPB", "VNB", "LOWLVPWR", "VPWRIN", "KAPWR")
 
+# Keys of cells/CELL.toml, by table
+CELL_KEYS    = ("name", "ports", "footprint", "attributes", "netlist", "rails", "law",
+                "pg_pin", "pin", "arc")
+NETLIST_KEYS = ("join",)
+LAW_KEYS     = ("floor",)
+PG_PIN_KEYS  = ("name", "pg_type", "voltage", "related_bias_pin", "main_rail")
+PIN_KEYS     = ("name", "direction", "related_power_pin", "related_ground_pin", "function",
+                "power_down_function", "attributes")
+ARC_KEYS     = ("from", "to", "sense", "side")
+
+# Liberty attributes the writer copies unchanged from [attributes] and
+# from an input pin's attributes.
+CELL_ATTRIBUTES  = ("is_level_shifter", "level_shifter_type", "input_voltage_range",
+                    "output_voltage_range", "is_isolation_cell", "always_on")
+PIN_ATTRIBUTES   = ("level_shifter_data_pin", "input_signal_level", "isolation_cell_data_pin",
+                    "isolation_cell_enable_pin")
+RANGE_ATTRIBUTES = ("input_voltage_range", "output_voltage_range")
+
 # Corner voltages come in whole 10 mV steps; this keeps a value written
 # as the range's end inside it whatever its binary rounding.
 RAIL_SLACK  = 1e-9
@@ -204,10 +222,51 @@ class Cell:
 # Loading
 # ------------------------------------------------------------------
 
-def _require(table: dict, key: str, path: Path, where: str):
-    if key not in table:
-        raise GridrailError(f"{path}: {where} has no {key}")
-    return table[key]
+def _keys(table: dict, known: tuple, required: tuple, path: Path, where: str,
+          kind: str = "key") -> dict:
+    unknown = [key for key in table if key not in known]
+    missing = [key for key in required if key not in table]
+    if unknown or missing:
+        faults = []
+        if unknown:
+            faults.append(f"unknown {kind}{'s' if len(unknown) > 1 else ''} {', '.join(unknown)}")
+        if missing:
+            faults.append(f"no {', '.join(missing)}")
+        raise GridrailError(f"{path}: {where} has {' and '.join(faults)}; "
+                            f"known {kind}s are {', '.join(known)}")
+    return table
+
+
+def _table(value, path: Path, where: str) -> dict:
+    if not isinstance(value, dict):
+        raise GridrailError(f"{path}: {where} must be a table, not {value!r}")
+    return value
+
+
+def _tables(value, path: Path, name: str) -> list[dict]:
+    if (not isinstance(value, list) or not value
+            or not all(isinstance(entry, dict) for entry in value)):
+        raise GridrailError(f"{path}: {name} must be one or more [[{name}]] tables, "
+                            f"not {value!r}")
+    return value
+
+
+def _text(value, path: Path, where: str) -> str:
+    if not isinstance(value, str):
+        raise GridrailError(f"{path}: {where} must be a string, not {value!r}")
+    return value
+
+
+def _is_range(values) -> bool:
+    return (isinstance(values, list) and len(values) == 2
+            and all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                    for value in values))
+
+
+def _place(entry: dict, kind: str, number: int) -> str:
+    """pin X by its name, or pin 2 by its place where the name is missing."""
+    name = entry.get("name")
+    return f"{kind} {name}" if isinstance(name, str) else f"{kind} {number}"
 
 
 def _rail_ranges(table: dict, pg_pins: list[PgPin], path: Path) -> dict:
@@ -218,9 +277,7 @@ def _rail_ranges(table: dict, pg_pins: list[PgPin], path: Path) -> dict:
                             f"rails are {sorted(powered)}")
     ranges = {}
     for rail, values in table.items():
-        if (not isinstance(values, list) or len(values) != 2
-                or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
-                           for value in values)):
+        if not _is_range(values):
             raise GridrailError(f"{path}: [rails] {rail} must be [low, high] in volts, "
                                 f"not {values!r}")
         low, high = float(values[0]), float(values[1])
@@ -229,6 +286,81 @@ def _rail_ranges(table: dict, pg_pins: list[PgPin], path: Path) -> dict:
                                 "rise from above 0 V")
         ranges[rail] = (low, high)
     return ranges
+
+
+def _pg_pin(entry: dict, number: int, path: Path) -> PgPin:
+    where = _place(entry, "pg_pin", number)
+    _keys(entry, PG_PIN_KEYS, ("name", "pg_type", "voltage"), path, where)
+    for key, value in entry.items():
+        if key != "main_rail":
+            _text(value, path, f"{where} {key}")
+    pg_pin = PgPin(name=entry["name"],
+                   pg_type=entry["pg_type"], voltage=entry["voltage"],
+                   related_bias_pin=entry.get("related_bias_pin"),
+                   main_rail=entry.get("main_rail", False))
+    if pg_pin.pg_type not in PG_TYPES:
+        raise GridrailError(f"{path}: pg_pin {pg_pin.name} has pg_type {pg_pin.pg_type!r}")
+    if pg_pin.voltage not in VOLTAGES:
+        raise GridrailError(f"{path}: pg_pin {pg_pin.name} has voltage {pg_pin.voltage!r}, "
+                            f"not one of {', '.join(VOLTAGES)}")
+    if not isinstance(pg_pin.main_rail, bool):
+        raise GridrailError(f"{path}: pg_pin {pg_pin.name} main_rail must be true or false, "
+                            f"not {pg_pin.main_rail!r}")
+    return pg_pin
+
+
+def _pin(entry: dict, number: int, pg_names: set, path: Path) -> Pin:
+    where = _place(entry, "pin", number)
+    _keys(entry, PIN_KEYS, ("name", "direction", "related_power_pin", "related_ground_pin"),
+          path, where)
+    for key, value in entry.items():
+        if key != "attributes":
+            _text(value, path, f"{where} {key}")
+    attributes = _table(entry.get("attributes", {}), path, f"{where} attributes")
+    _keys(attributes, PIN_ATTRIBUTES, (), path, f"{where} attributes", "Liberty attribute")
+    pin = Pin(name=entry["name"],
+              direction=entry["direction"],
+              related_power_pin=entry["related_power_pin"],
+              related_ground_pin=entry["related_ground_pin"],
+              function=entry.get("function"),
+              power_down_function=entry.get("power_down_function"),
+              attributes=attributes)
+    if pin.direction not in DIRECTIONS:
+        raise GridrailError(f"{path}: pin {pin.name} has direction {pin.direction!r}")
+    for rail in (pin.related_power_pin, pin.related_ground_pin):
+        if rail not in pg_names:
+            raise GridrailError(f"{path}: pin {pin.name} is related to {rail}, which is no pg_pin")
+
+    # The writer gives an input neither function nor power_down_function
+    # and an output no pin attributes, so either would be lost.
+    if pin.direction == "input":
+        for key in ("function", "power_down_function"):
+            if key in entry:
+                raise GridrailError(f"{path}: input {pin.name} has {key}, which only an "
+                                    "output takes")
+    else:
+        for key in ("function", "power_down_function"):
+            if not entry.get(key):
+                raise GridrailError(f"{path}: output {pin.name} has no {key}")
+        if attributes:
+            raise GridrailError(f"{path}: output {pin.name} has attributes, which only an "
+                                "input takes")
+    return pin
+
+
+def _arc(entry: dict, number: int, path: Path) -> Arc:
+    named = all(isinstance(entry.get(key), str) for key in ("from", "to"))
+    where = f"arc {entry['from']}-{entry['to']}" if named else f"arc {number}"
+    _keys(entry, ARC_KEYS, ("from", "to", "sense"), path, where)
+    for key, value in entry.items():
+        if key != "side":
+            _text(value, path, f"{where} {key}")
+    side = _table(entry.get("side", {}), path, f"{where} side")
+    for pin, level in side.items():
+        if isinstance(level, bool) or level not in (0, 1):
+            raise GridrailError(f"{path}: {where} side state {pin} must be 0 or 1, "
+                                f"not {level!r}")
+    return Arc(related=entry["from"], output=entry["to"], sense=entry["sense"], side=dict(side))
 
 
 def load_cell(path: Path) -> Cell:
@@ -240,24 +372,32 @@ def load_cell(path: Path) -> Cell:
     except tomllib.TOMLDecodeError as error:
         raise GridrailError(f"{path}: {error}") from None
 
-    name = _require(data, "name", path, "the cell")
+    # tables and keys
+    _keys(data, CELL_KEYS, ("name", "ports", "footprint", "rails", "law", "pg_pin", "pin", "arc"),
+          path, "the top level")
+    name = _text(data["name"], path, "name")
     if path.stem != name:
         raise GridrailError(f"{path}: file name differs from cell name {name}")
+    footprint = _text(data["footprint"], path, "footprint")
+    law = _keys(_table(data["law"], path, "[law]"), LAW_KEYS, ("floor",), path, "[law]")
+    floor = law["floor"]
+    if isinstance(floor, bool) or not isinstance(floor, (int, float)):
+        raise GridrailError(f"{path}: [law] floor must be a number in volts, not {floor!r}")
+    netlist = _keys(_table(data.get("netlist", {}), path, "[netlist]"), NETLIST_KEYS, (),
+                    path, "[netlist]")
+    joins = _table(netlist.get("join", {}), path, "[netlist] join")
+    for net, target in joins.items():
+        _text(target, path, f"[netlist] join of {net}")
+    attributes = _table(data.get("attributes", {}), path, "[attributes]")
+    _keys(attributes, CELL_ATTRIBUTES, (), path, "[attributes]", "Liberty attribute")
+    for attribute in RANGE_ATTRIBUTES:
+        if attribute in attributes and not _is_range(attributes[attribute]):
+            raise GridrailError(f"{path}: [attributes] {attribute} must be [low, high] in "
+                                f"volts, not {attributes[attribute]!r}")
 
     # pg pins
-    pg_pins = []
-    for entry in _require(data, "pg_pin", path, "the cell"):
-        pg_pin = PgPin(name=_require(entry, "name", path, "a pg_pin"),
-                       pg_type=_require(entry, "pg_type", path, "a pg_pin"),
-                       voltage=_require(entry, "voltage", path, "a pg_pin"),
-                       related_bias_pin=entry.get("related_bias_pin"),
-                       main_rail=entry.get("main_rail", False))
-        if pg_pin.pg_type not in PG_TYPES:
-            raise GridrailError(f"{path}: pg_pin {pg_pin.name} has pg_type {pg_pin.pg_type!r}")
-        if pg_pin.voltage not in VOLTAGES:
-            raise GridrailError(f"{path}: pg_pin {pg_pin.name} has voltage {pg_pin.voltage!r}, "
-                                f"not one of {', '.join(VOLTAGES)}")
-        pg_pins.append(pg_pin)
+    pg_pins = [_pg_pin(entry, number, path)
+               for number, entry in enumerate(_tables(data["pg_pin"], path, "pg_pin"), 1)]
     pg_names = {pg_pin.name for pg_pin in pg_pins}
     for pg_pin in pg_pins:
         if pg_pin.related_bias_pin and pg_pin.related_bias_pin not in pg_names:
@@ -265,38 +405,21 @@ def load_cell(path: Path) -> Cell:
                                 f"{pg_pin.related_bias_pin}, which is no pg_pin")
 
     # signal pins
-    pins = []
-    for entry in _require(data, "pin", path, "the cell"):
-        pin = Pin(name=_require(entry, "name", path, "a pin"),
-                  direction=_require(entry, "direction", path, "a pin"),
-                  related_power_pin=_require(entry, "related_power_pin", path, "a pin"),
-                  related_ground_pin=_require(entry, "related_ground_pin", path, "a pin"),
-                  function=entry.get("function"),
-                  power_down_function=entry.get("power_down_function"),
-                  attributes=entry.get("attributes", {}))
-        if pin.direction not in DIRECTIONS:
-            raise GridrailError(f"{path}: pin {pin.name} has direction {pin.direction!r}")
-        for rail in (pin.related_power_pin, pin.related_ground_pin):
-            if rail not in pg_names:
-                raise GridrailError(f"{path}: pin {pin.name} is related to {rail}, which is no pg_pin")
-        if pin.direction == "output" and not pin.function:
-            raise GridrailError(f"{path}: output {pin.name} has no function")
-        pins.append(pin)
+    pins = [_pin(entry, number, pg_names, path)
+            for number, entry in enumerate(_tables(data["pin"], path, "pin"), 1)]
 
-    ports = tuple(_require(data, "ports", path, "the cell"))
+    ports = data["ports"]
+    if not isinstance(ports, list) or not all(isinstance(port, str) for port in ports):
+        raise GridrailError(f"{path}: ports must be a list of names, not {ports!r}")
+    ports = tuple(ports)
     declared = pg_names | {pin.name for pin in pins}
     if set(ports) != declared or len(ports) != len(declared):
         raise GridrailError(f"{path}: ports {sorted(ports)} differ from pins and pg_pins "
                             f"{sorted(declared)}")
 
-    attributes = data.get("attributes", {})
-    rails = _rail_ranges(_require(data, "rails", path, "the cell"), pg_pins, path)
-    cell = Cell(name=name, path=path, ports=ports,
-                footprint=_require(data, "footprint", path, "the cell"),
-                attributes=attributes,
-                joins=data.get("netlist", {}).get("join", {}),
-                law_floor=float(_require(_require(data, "law", path, "the cell"),
-                                         "floor", path, "[law]")),
+    rails = _rail_ranges(_table(data["rails"], path, "[rails]"), pg_pins, path)
+    cell = Cell(name=name, path=path, ports=ports, footprint=footprint,
+                attributes=attributes, joins=joins, law_floor=float(floor),
                 rails=rails, pg_pins=tuple(pg_pins), pins=tuple(pins), arcs=())
 
     # shifter ranges against the declared rails
@@ -318,11 +441,8 @@ def load_cell(path: Path) -> Cell:
     # arcs
     arcs = []
     input_names = {pin.name for pin in cell.inputs}
-    for entry in _require(data, "arc", path, "the cell"):
-        arc = Arc(related=_require(entry, "from", path, "an arc"),
-                  output=_require(entry, "to", path, "an arc"),
-                  sense=_require(entry, "sense", path, "an arc"),
-                  side=dict(entry.get("side", {})))
+    for number, entry in enumerate(_tables(data["arc"], path, "arc"), 1):
+        arc = _arc(entry, number, path)
         if arc.related not in input_names:
             raise GridrailError(f"{path}: arc {arc.label} starts at {arc.related}, which is no input")
         if cell.pin(arc.output).direction != "output":
