@@ -58,9 +58,9 @@ def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
     write_results(cells, results, rows, corner, build)
 
 
-def corner_lock(build: Path, corner: Corner):
+def corner_lock(build: Path, corner: Corner, verb: str = "lib"):
     path = Path(build) / "locks" / f"{corner.name}.lock"
-    return held_lock(path, f"gridrail lib: corner {corner.name} is being written by another "
+    return held_lock(path, f"gridrail {verb}: corner {corner.name} is being written by another "
                            f"run; waiting for {path}")
 
 
@@ -200,9 +200,10 @@ def merge_texts(texts: dict[Path, str]) -> str:
 
 def merge_corner(corner: Corner, build: Path) -> Path:
     """One library of a corner from its per-cell files."""
-    paths = sorted(cell_folder(build, corner).glob("*.lib"))
-    if not paths:
-        raise GridrailError(f"{cell_folder(build, corner)}: no per-cell Liberty to merge")
-    target = library_path(build, corner)
-    replace_files({target: merge_texts({path: path.read_text() for path in paths})})
+    with corner_lock(build, corner, "merge"):
+        paths = sorted(cell_folder(build, corner).glob("*.lib"))
+        if not paths:
+            raise GridrailError(f"{cell_folder(build, corner)}: no per-cell Liberty to merge")
+        target = library_path(build, corner)
+        replace_files({target: merge_texts({path: path.read_text() for path in paths})})
     return target

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import os
+import threading
 from pathlib import Path
 
 import pytest
@@ -14,7 +15,7 @@ from gridrail.results import ArcResult, CellResult
 from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
 from gridrail.liberty import render
-from gridrail.library import cell_folder, library_path, merge_corner
+from gridrail.library import cell_folder, corner_lock, library_path, merge_corner
 from gridrail.tables import MIDPOINT, Grid, Miss
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -210,6 +211,22 @@ def test_merge_keeps_the_union_of_templates(tmp_path):
     assert assert_tables_fit_templates(library) == {"del_1_2_3", "del_1_3_3", "del_1_4_3"}
     assert text.count('lu_table_template ("del_1_2_3")') == 1
     assert len(library.get_groups("cell")) == 2
+
+
+def test_merge_waits_while_the_corner_is_held(tmp_path, capsys):
+    write_cells(tmp_path, "tt_025C_1v80", ["isobufsrc_4", "clkbufkapwr_1"])
+    corner = parse_corner("tt_025C_1v80")
+    merged = []
+    with corner_lock(tmp_path, corner):
+        worker = threading.Thread(target=lambda: merged.append(merge_corner(corner, tmp_path)))
+        worker.start()
+        worker.join(timeout=2.0)
+        assert worker.is_alive() and not library_path(tmp_path, corner).exists()
+    worker.join(timeout=60.0)
+    assert merged == [library_path(tmp_path, corner)]
+    assert capsys.readouterr().err == (
+        "gridrail merge: corner tt_025C_1v80 is being written by another run; waiting for "
+        f"{tmp_path / 'locks' / 'tt_025C_1v80.lock'}\n")
 
 
 def test_merge_of_one_file_gives_it_back(tmp_path):
