@@ -33,7 +33,12 @@ VTH_MARGIN = 1e-3
 ALPHA_LEAST = 0.1
 ALPHA_MOST  = 5.0
 
-LAWS = ("drain", "delay")
+LAWS       = ("drain", "delay")
+PARAMETERS = ("K", "Vth", "alpha")
+
+# lmfit stops on a NaN residual with a ValueError; its own failures
+# and overflow stop it too, and each must reach the user as a message.
+LMFIT_FAILURES = (ValueError, ArithmeticError, lmfit.minimizer.MinimizerException)
 
 
 # ------------------------------------------------------------------
@@ -43,13 +48,19 @@ LAWS = ("drain", "delay")
 def law_value(law: str, parameters: dict, x: float) -> float | None:
     """The law at one point; None where a delay law has no value (x at or below Vth)."""
     k, vth, alpha = parameters["K"], parameters["Vth"], parameters["alpha"]
-    if law == "drain":
-        return k * max(x - vth, 0.0) ** alpha
-    if law == "delay":
-        if x <= vth:
-            return None
+    if law not in LAWS:
+        raise GridrailError(f"law {law!r} is not one of {', '.join(LAWS)}")
+    if law == "delay" and x <= vth:
+        return None
+
+    # a power of Python floats raises where numpy's would give inf
+    try:
+        if law == "drain":
+            return k * max(x - vth, 0.0) ** alpha
         return k * x / (x - vth) ** alpha
-    raise GridrailError(f"law {law!r} is not one of {', '.join(LAWS)}")
+    except ArithmeticError as error:
+        raise GridrailError(f"{law} law of K {k:g}, Vth {vth:g} and alpha {alpha:g} has no "
+                            f"value at {x:g} ({error})") from error
 
 
 def bound_of(relative: float, absolute: float, measured: float) -> float:
@@ -109,7 +120,7 @@ def _log_linear(law: str, xs, values, vth: float):
 
 
 def _residuals(params, law, xs, values):
-    parameters = {name: params[name].value for name in ("K", "Vth", "alpha")}
+    parameters = {name: params[name].value for name in PARAMETERS}
     fitted = numpy.array([law_value(law, parameters, x) for x in xs], dtype=float)
     return (fitted - values) / values
 
@@ -120,6 +131,20 @@ def _arrays(law: str, points) -> tuple:
     xs     = numpy.array([x for x, _ in points], dtype=float)
     values = numpy.array([value for _, value in points], dtype=float)
     return xs, values
+
+
+def _minimize(law: str, params, xs, values) -> dict:
+    """lmfit's least squares from the given start; a failure or a
+    parameter that is not finite stops gridrail."""
+    try:
+        result = lmfit.minimize(_residuals, params, args=(law, xs, values), method="leastsq")
+    except LMFIT_FAILURES as error:
+        raise GridrailError(f"lmfit could not fit the {law} law "
+                            f"({type(error).__name__}: {error})") from error
+    fitted = {name: float(result.params[name].value) for name in PARAMETERS}
+    if not all(math.isfinite(value) for value in fitted.values()):
+        raise GridrailError(f"lmfit fitted the {law} law to {fitted}, which is not finite")
+    return fitted
 
 
 def fit_points(law: str, points: list[tuple[float, float]]) -> dict:
@@ -146,14 +171,11 @@ def fit_points(law: str, points: list[tuple[float, float]]) -> dict:
     params.add("K",     value=start["K"],     min=0.0)
     params.add("Vth",   value=start["Vth"],   max=lowest - VTH_MARGIN)
     params.add("alpha", value=start["alpha"], min=ALPHA_LEAST, max=ALPHA_MOST)
-    result = lmfit.minimize(_residuals, params, args=(law, xs, values), method="leastsq")
-    fitted = {name: float(result.params[name].value) for name in ("K", "Vth", "alpha")}
+    fitted = _minimize(law, params, xs, values)
 
     # the start where lmfit ended worse
     if _squares(law, fitted, xs, values) > _squares(law, start, xs, values):
         fitted = dict(start)
-    if not all(math.isfinite(value) for value in fitted.values()):
-        raise GridrailError(f"fit of {law} law gave {fitted}")
     return fitted
 
 
@@ -171,8 +193,7 @@ def fit_k(law: str, points: list[tuple[float, float]], vth: float, alpha: float)
     params.add("K",     value=float(numpy.exp(numpy.mean(numpy.log(values / shape)))), min=0.0)
     params.add("Vth",   value=vth,   vary=False)
     params.add("alpha", value=alpha, vary=False)
-    result = lmfit.minimize(_residuals, params, args=(law, xs, values), method="leastsq")
-    return {"K": float(result.params["K"].value), "Vth": vth, "alpha": alpha}
+    return {"K": _minimize(law, params, xs, values)["K"], "Vth": vth, "alpha": alpha}
 
 
 def _errors(law, parameters, xs, values):
@@ -224,17 +245,19 @@ def grow(sweep: Sweep, law: str, relative: float = RELATIVE) -> Growth:
     """The law of the widest window from the top whose training points
     all stay within half the bound, grown one training point at a time.
 
-    Growth stops at the first training point that misses, at a point
-    that did not switch and at the end of the sweep. When the first
-    window already misses, its law comes back with no floor.
+    Growth stops at the first training point that misses, above a point
+    that did not switch, above 0 V and at the end of the sweep. When the
+    first window already misses, its law comes back with no floor. A
+    fit that lmfit cannot finish stops gridrail, in any window.
     """
     absolute = absolute_for(law)
     top = _top(sweep)
     training, _ = split(sweep)
     floor = first_floor(top)
 
-    # training points above the first point that did not switch
-    stop = max((point.x for point in sweep.points if point.value is None), default=-math.inf)
+    # training points above the first point that did not switch; a
+    # point at 0 V leaves no threshold below it to fit
+    stop = max([0.0] + [point.x for point in sweep.points if point.value is None])
     usable = [(x, value) for x, value in training if x > stop]
 
     # first window
@@ -242,7 +265,7 @@ def grow(sweep: Sweep, law: str, relative: float = RELATIVE) -> Growth:
     if len(window) < 4:
         raise GridrailError(f"sweep {sweep.name}: {len(window)} training points from "
                             f"{top:g} to {floor:g}, four at least are needed")
-    parameters = fit_points(law, window)
+    parameters = of_sweep(sweep, fit_points, law, window)
     if not within_half(law, parameters, window, relative, absolute):
         return Growth(parameters=parameters, growth_floor=None)
     growth_floor = window[-1][0]
@@ -250,14 +273,19 @@ def grow(sweep: Sweep, law: str, relative: float = RELATIVE) -> Growth:
     # one training point lower at a time
     for count in range(len(window) + 1, len(usable) + 1):
         trial_window = usable[:count]
-        try:
-            trial = fit_points(law, trial_window)
-        except GridrailError:
-            break
+        trial = of_sweep(sweep, fit_points, law, trial_window)
         if not within_half(law, trial, trial_window, relative, absolute):
             break
         parameters, growth_floor = trial, trial_window[-1][0]
     return Growth(parameters=parameters, growth_floor=growth_floor)
+
+
+def of_sweep(sweep: Sweep, fit, *arguments) -> dict:
+    """A fit whose failure names its sweep."""
+    try:
+        return fit(*arguments)
+    except GridrailError as error:
+        raise GridrailError(f"sweep {sweep.name}: {error}") from error
 
 
 def law_fit(sweep: Sweep, law: str, growth: Growth, relative: float = RELATIVE) -> Fit:
@@ -304,7 +332,7 @@ def predict(sweep: Sweep, device: str, device_parameters: dict) -> Prediction:
     training, _ = split(sweep)
     vth, alpha = device_parameters["Vth"], device_parameters["alpha"]
     window = [(x, value) for x, value in window_to(training, floor) if x > vth]
-    parameters = fit_k("delay", window, vth, alpha)
+    parameters = of_sweep(sweep, fit_k, "delay", window, vth, alpha)
 
     # every switching point with a law value, top first
     points = law_points("delay", parameters, [(point.x, point.value) for point in sweep.points

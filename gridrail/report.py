@@ -7,15 +7,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gridrail.cells import Arc, Cell
-from gridrail.checklaw import (GATED, LawFiles, arc_expectations, judge_law, read_floors,
-                               read_law)
+from gridrail.checklaw import LawFiles, arc_expectations, judge_law, read_floors, read_law
 from gridrail.corners import MODEL_TEMPERATURE_RANGE, outside_models
 from gridrail.errors import GridrailError
 from gridrail.files import replace_files
 from gridrail.fits import SLACK_V, at_or_above, held_out_place
 from gridrail.law import KIT_PREFIX, ArcLaw, arc_laws
-from gridrail.results import (Sweep, fit_path, read_fit, read_prediction, read_run, read_sweep,
-                              sweep_path)
+from gridrail.results import Sweep, fit_path, read_prediction, read_run
 
 DEVICES     = ("device_nfet_01v8", "device_pfet_01v8", "device_pfet_01v8_hvt")
 CHAIN       = ("chain_tphl", "chain_tplh", "chain_tpavg")
@@ -142,6 +140,20 @@ def condition_number(sweep: Sweep, key: str) -> float:
             not math.isfinite(value):
         raise GridrailError(f"sweep {sweep.name}: condition {key} {value!r} is not a number")
     return float(value)
+
+
+def gated_laws(folder: Path, floors: dict[str, float]) -> dict[str, LawFiles]:
+    """Every device fit and chain law, read and judged by check-law at
+    its committed floor. Any fault check-law finds stops the report."""
+    laws = {}
+    for name in DEVICES + CHAIN:
+        try:
+            files = read_law(name, folder)
+            judge_law(files, floors.get(name), "committed")
+        except GridrailError as error:
+            raise GridrailError(f"{name} fails check-law: {error}") from error
+        laws[name] = files
+    return laws
 
 
 @dataclass(frozen=True)
@@ -408,17 +420,15 @@ def _corner_rows(families: list[tuple[str, list[Sweep]]]) -> list[list[str]]:
 def render(folder: Path, floors_path: Path, cells: list[Cell]) -> str:
     folder = Path(folder)
     floors = read_floors(floors_path)
-    missing = [name for name in GATED if name not in floors]
-    if missing:
-        raise GridrailError(f"{floors_path}: no floor of {', '.join(missing)}")
     run = read_run(folder / "run.json")
     seconds = run["seconds"]
     lacking = [stage for stage, _ in STAGE_TIMES if stage not in seconds]
     if lacking:
         raise GridrailError(f"{folder / 'run.json'}: seconds lack {', '.join(lacking)}")
-    devices = {name: read_fit(fit_path(folder, name)) for name in DEVICES}
-    chain = {name: read_fit(fit_path(folder, name)) for name in CHAIN}
-    sweeps = {name: read_sweep(sweep_path(folder, name)) for name in DEVICES + CHAIN}
+    gated = gated_laws(folder, floors)
+    devices = {name: gated[name].fit for name in DEVICES}
+    chain = {name: gated[name].fit for name in CHAIN}
+    sweeps = {name: files.sweep for name, files in gated.items()}
     predictions = {name: read_prediction(fit_path(folder, name)) for name, _ in PREDICTIONS}
     entries = arc_entries(folder, cells)
     device_conditions = sweeps[DEVICES[0]].conditions
@@ -457,7 +467,8 @@ def render(folder: Path, floors_path: Path, cells: list[Cell]) -> str:
         "stays within half the bound. check-law refits each law down to its floor and holds "
         "every held-out point there to the bound, 5% of Id for the devices and 5% or 2 ps for "
         "the delays. The floors of the device fits and chain laws are committed in "
-        "law/floors.toml. A per-arc law takes the required floor of its cell in "
+        "law/floors.toml, and the report is written only when each of them passes check-law "
+        "at its committed floor. A per-arc law takes the required floor of its cell in "
         "cells/CELL.toml, and below it the cell's timing is table-only, the near-threshold "
         "region where the study found the law fails.\n\n")
 

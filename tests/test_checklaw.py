@@ -142,6 +142,26 @@ def test_point_that_did_not_switch_above_the_floor_fails(tmp_path):
         checklaw.check_law("chain_tphl", tmp_path, 0.50)
 
 
+@pytest.mark.parametrize("floor, passes", [(1.45, True), (1.40, False)])
+def test_point_that_did_not_switch_keeps_its_place_on_the_axis(tmp_path, floor, passes):
+    # 1.40 V is a training place between switching points
+    sweep = delay_sweep()
+    sweep.points[12] = SweepPoint(1.40, None)
+    write(tmp_path, sweep, "delay")
+    files = checklaw.read_law("chain_tphl", tmp_path)
+    assert (files.training, files.held_out) == fits.split(sweep)
+    assert [x for x, _ in files.training if x < 1.40] == pytest.approx(axis(1.30, 0.10, 8))
+    assert [x for x, _ in files.held_out if x < 1.40] == pytest.approx(axis(1.35, 0.10, 9))
+    assert [row.x for row in files.fit.held_out] == [x for x, _ in files.held_out]
+    if passes:
+        assert ", 1.50 V grown, 6 held-out points," in checklaw.check_law("chain_tphl", tmp_path,
+                                                                          floor)
+    else:
+        with pytest.raises(GridrailError, match="did not switch at 1.4 V, above the committed "
+                                                "floor 1.4 V"):
+            checklaw.check_law("chain_tphl", tmp_path, floor)
+
+
 def test_missing_floor_fails(tmp_path):
     write(tmp_path, delay_sweep(), "delay")
     with pytest.raises(GridrailError, match="no committed floor"):

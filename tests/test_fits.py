@@ -2,6 +2,9 @@
 # test_fits.py : alpha-power laws and the growing-window rule
 # ------------------------------------------------------------------
 
+import math
+from types import SimpleNamespace
+
 import pytest
 
 from gridrail import fits
@@ -51,6 +54,16 @@ def test_unknown_law_fails():
         fits.law_value("power", DRAIN, 1.0)
 
 
+@pytest.mark.parametrize("law, parameters, message", [
+    ("delay", {"K": 1.0, "Vth": -1e200, "alpha": 5.0}, "Numerical result out of range"),
+    ("drain", {"K": 1.0, "Vth": 1.5, "alpha": -1.0}, "cannot be raised to a negative power"),
+])
+def test_law_without_a_value_fails(law, parameters, message):
+    with pytest.raises(GridrailError, match=rf"^{law} law of K 1, .* has no value at 1 "
+                                            rf"\(.*{message}.*\)$"):
+        fits.law_value(law, parameters, 1.0)
+
+
 def test_bound_is_the_larger_of_share_and_floor():
     assert fits.bound_of(0.05, 2e-12, 1e-9) == pytest.approx(5e-11)
     assert fits.bound_of(0.05, 2e-12, 1e-11) == pytest.approx(2e-12)
@@ -84,6 +97,25 @@ def test_training_and_held_out_points_alternate_from_the_top():
 
     # the points that did not switch are neither
     assert 0.5 not in [x for x, _ in training + held_out]
+
+
+@pytest.mark.parametrize("gap, training_below, held_out_below, growth_floor", [
+    (1.40, axis(1.30, 0.10, 8), axis(1.35, 0.10, 9), 1.50),
+    (1.45, axis(1.40, 0.10, 9), axis(1.35, 0.10, 9), 1.50),
+    (1.10, axis(1.00, 0.10, 5), axis(1.05, 0.10, 6), 1.20),
+])
+def test_point_that_did_not_switch_keeps_its_place_on_the_axis(gap, training_below,
+                                                               held_out_below, growth_floor):
+    # one point between switching points did not switch
+    sweep = delay_sweep()
+    place = next(place for place, point in enumerate(sweep.points) if point.x == gap)
+    sweep.points[place] = SweepPoint(gap, None)
+    training, held_out = fits.split(sweep)
+    assert [x for x, _ in training if x < gap] == pytest.approx(training_below)
+    assert [x for x, _ in held_out if x < gap] == pytest.approx(held_out_below)
+
+    # growth ends above it
+    assert fits.grow(sweep, "delay").growth_floor == pytest.approx(growth_floor)
 
 
 def test_first_window_ends_at_a_quarter_of_the_axis():
@@ -128,6 +160,14 @@ def test_window_stops_above_a_point_that_did_not_switch():
     assert growth.growth_floor == pytest.approx(1.1)
 
 
+def test_growth_stops_above_a_training_point_at_zero_volts():
+    # a threshold below 0 V keeps the law exact down to the bottom of the axis
+    law = {"K": 3.0e-4, "Vth": -0.30, "alpha": 1.27}
+    points = [SweepPoint(x, fits.law_value("drain", law, x)) for x in axis(2.0, 0.05, 41)]
+    growth = fits.grow(Sweep("device_test", "drain current", "Vgs", "A", {}, points), "drain")
+    assert growth.growth_floor == pytest.approx(0.10)
+
+
 def test_top_point_that_did_not_switch_fails():
     sweep = delay_sweep()
     points = [SweepPoint(2.0, None)] + sweep.points[1:]
@@ -149,6 +189,51 @@ def test_law_fit_records_every_point_with_its_error():
     assert [row.x for row in fit.held_out][0] == 1.95
     assert all(abs(row.error) < 1e-6 for row in fit.training + fit.held_out)
     assert fit.relative == 0.05 and fit.absolute == 2e-12
+
+
+# ------------------------------------------------------------------
+# Fits that lmfit cannot finish
+# ------------------------------------------------------------------
+
+def poison_residuals(monkeypatch, least: int) -> None:
+    """NaN residuals for every window of `least` points or more."""
+    residuals = fits._residuals
+
+    def poisoned(params, law, xs, values):
+        return residuals(params, law, xs, values) * (math.nan if len(xs) >= least else 1.0)
+    monkeypatch.setattr(fits, "_residuals", poisoned)
+
+
+# The first window of delay_sweep holds six training points.
+@pytest.mark.parametrize("least", [6, 7], ids=["first window", "second window"])
+def test_nan_residual_names_the_sweep(monkeypatch, least):
+    poison_residuals(monkeypatch, least)
+    with pytest.raises(GridrailError, match=r"^sweep chain_test: lmfit could not fit the delay "
+                                            r"law \(ValueError: NaN values detected"):
+        fits.grow(delay_sweep(), "delay")
+
+
+@pytest.mark.parametrize("finished", [0, 1], ids=["first window", "second window"])
+def test_parameters_that_are_not_finite_name_the_sweep(monkeypatch, finished):
+    minimize, calls = fits.lmfit.minimize, []
+
+    def unfinished(*arguments, **options):
+        calls.append(None)
+        if len(calls) <= finished:
+            return minimize(*arguments, **options)
+        return SimpleNamespace(params={name: SimpleNamespace(value=math.nan)
+                                       for name in fits.PARAMETERS})
+    monkeypatch.setattr(fits.lmfit, "minimize", unfinished)
+    with pytest.raises(GridrailError, match=r"^sweep chain_test: lmfit fitted the delay law to "
+                                            r".*, which is not finite$"):
+        fits.grow(delay_sweep(), "delay")
+    assert len(calls) == finished + 1
+
+
+def test_nan_residual_of_a_prediction_names_the_sweep(monkeypatch):
+    poison_residuals(monkeypatch, 1)
+    with pytest.raises(GridrailError, match="^sweep chain_test: lmfit could not fit the delay"):
+        fits.predict(delay_sweep(), "device_nfet_01v8", DELAY)
 
 
 # ------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_report.py : the fit report from law results
 # ------------------------------------------------------------------
 
+import json
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -23,7 +24,7 @@ CELLS = load_cells(ROOT / "cells")
 
 DEVICE_LAWS = {"device_nfet_01v8":     {"K": 4.3e-4, "Vth": 0.80, "alpha": 1.16},
                "device_pfet_01v8":     {"K": 1.5e-4, "Vth": 0.85, "alpha": 1.15},
-               "device_pfet_01v8_hvt": {"K": 1.4e-4, "Vth": 1.00, "alpha": 1.13}}
+               "device_pfet_01v8_hvt": {"K": 1.4e-4, "Vth": 0.90, "alpha": 1.13}}
 CHAIN_LAWS  = {"chain_tphl":  {"K": 4.0e-8, "Vth": 0.40, "alpha": 1.30},
                "chain_tplh":  {"K": 9.0e-8, "Vth": 0.45, "alpha": 1.40},
                "chain_tpavg": {"K": 6.0e-8, "Vth": 0.42, "alpha": 1.35}}
@@ -275,7 +276,8 @@ def test_report_without_a_run_record_fails(folder):
 def test_report_without_a_floor_fails(folder):
     law_folder, floors = folder
     floors.write_text("[floors]\nchain_tphl = 1.0\n")
-    with pytest.raises(GridrailError, match="no floor of device_nfet_01v8"):
+    with pytest.raises(GridrailError, match="^device_nfet_01v8 fails check-law: no committed "
+                                            "floor$"):
         report.render(law_folder, floors, CELLS)
 
 
@@ -284,6 +286,79 @@ def test_report_with_a_garbled_fit_fails(folder):
     path = fit_path(law_folder, "chain_tplh")
     path.write_text(path.read_text().replace('"law": "delay"', '"law": "speed"'))
     with pytest.raises(GridrailError, match="law 'speed'"):
+        report.render(law_folder, floors, CELLS)
+
+
+# ------------------------------------------------------------------
+# Device fits and chain laws held to check-law
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["device_nfet_01v8", "chain_tplh"])
+def test_fit_file_with_k_and_alpha_exchanged_fails_the_report(folder, name):
+    law_folder, floors = folder
+    path = fit_path(law_folder, name)
+    entry = json.loads(path.read_text())
+    parameters = entry["parameters"]
+    parameters["K"], parameters["alpha"] = parameters["alpha"], parameters["K"]
+    path.write_text(json.dumps(entry))
+    with pytest.raises(GridrailError, match=rf"^{name} fails check-law: \S+/{name}.json: "
+                                            r"training point at 2 holds a law value that its "
+                                            r"parameters do not give$"):
+        report.render(law_folder, floors, CELLS)
+
+
+@pytest.mark.parametrize("name, place, x", [("chain_tphl", 1, "1.85"),
+                                            ("device_pfet_01v8", 0, "1.99")])
+def test_edited_held_out_error_fails_the_report(folder, name, place, x):
+    # chain_tphl's point at 1.85 V is the one bent by 3%
+    law_folder, floors = folder
+    path = fit_path(law_folder, name)
+    entry = json.loads(path.read_text())
+    entry["held_out"][place]["error"] -= 0.01
+    path.write_text(json.dumps(entry))
+    with pytest.raises(GridrailError, match=rf"^{name} fails check-law: \S+/{name}.json: "
+                                            rf"held-out point at {x} holds a law value"):
+        report.render(law_folder, floors, CELLS)
+
+
+@pytest.mark.parametrize("floor, passes", [(2.05, False), (1.51, False), (1.50, True)])
+def test_committed_floor_inside_the_first_window_fails_the_report(folder, floor, passes):
+    law_folder, floors = folder
+    floors.write_text(floors.read_text().replace("device_nfet_01v8 = 1.0",
+                                                 f"device_nfet_01v8 = {floor}"))
+    if not passes:
+        with pytest.raises(GridrailError, match=rf"^device_nfet_01v8 fails check-law: committed "
+                                                rf"floor {floor:g} V lies inside the first "
+                                                r"window, which ends at 1.5 V$"):
+            report.render(law_folder, floors, CELLS)
+        return
+    rows = tables(sections(report.render(law_folder, floors, CELLS))["Device fits"])[0]
+    row = dict(zip(rows[0], next(row for row in rows if row[0] == "nfet_01v8")))
+    assert row["committed floor (V)"] == "1.50"
+    assert row["held-out points"] == "25"
+
+
+def test_device_fit_held_out_miss_fails_the_report(tmp_path, texts):
+    # the PMOS law written as the NMOS fit, with law values that agree with it
+    sweep = sweep_of("device_nfet_01v8", "drain", DEVICE_LAWS["device_nfet_01v8"])
+    growth = fits.Growth(parameters=DEVICE_LAWS["device_pfet_01v8"],
+                         growth_floor=fits.grow(sweep, "drain").growth_floor)
+    fit = fits.law_fit(sweep, "drain", growth)
+    law_folder, floors = write_folder(tmp_path, {**texts, fit_path(".", fit.name):
+                                                 fit_text(fit, "test")})
+    with pytest.raises(GridrailError, match=r"^device_nfet_01v8 fails check-law: held-out miss "
+                                            r"at 1.01 V: written law "):
+        report.render(law_folder, floors, CELLS)
+
+
+@pytest.mark.parametrize("path_of, message", [
+    (fit_path,   r"device_pfet_01v8_hvt.json: no fit file"),
+    (sweep_path, r"sweeps/device_pfet_01v8_hvt.json: no sweep file"),
+])
+def test_missing_file_of_a_device_fit_fails_the_report(folder, path_of, message):
+    law_folder, floors = folder
+    path_of(law_folder, "device_pfet_01v8_hvt").unlink()
+    with pytest.raises(GridrailError, match=f"^device_pfet_01v8_hvt fails check-law: .*{message}"):
         report.render(law_folder, floors, CELLS)
 
 
@@ -393,6 +468,34 @@ def test_table_only_region_follows_the_cells_floor(tmp_path, texts):
     other = law_rows(sections(rendered)["lpflow_isobufsrc_4"])[("A-X", "fall", "VPWR")]
     assert other["table-only region"] == "below 1.20 V"
     assert other["held-out points"] == "8"
+
+
+def test_point_that_did_not_switch_keeps_its_place_in_the_error_table(tmp_path, texts):
+    # KAPWR 1.40 V, a training place, did not switch between switching points
+    name = "lpflow_clkbufkapwr_1.A-X.rise.KAPWR"
+    law = next(law for law in arc_laws(CELLS) if law.name == name)
+    sweep = arc_sweep_of(law)
+    place = next(place for place, point in enumerate(sweep.points) if point.x == 1.40)
+    sweep.points[place] = SweepPoint(1.40, None)
+    fit = fits.law_fit(sweep, "delay", fits.grow(sweep, "delay"))
+    moved = {**texts, sweep_path(".", name): sweep_text(sweep, "test"),
+             fit_path(".", name): fit_text(fit, "test")}
+    raised = [replace(cell, law_floor=1.45) if cell.name.endswith("clkbufkapwr_1") else cell
+              for cell in CELLS]
+    body = sections(report.render(*write_folder(tmp_path, moved), raised))["lpflow_clkbufkapwr_1"]
+    row = law_rows(body)[("A-X", "rise", "KAPWR")]
+    assert row["growth floor (V)"] == "1.50"
+    assert row["held-out points"] == "6"
+    assert row["highest rail not switching (V)"] == "1.40"
+
+    # held-out places below the gap stay the odd places of the whole axis
+    errors = tables(body)[-1]
+    column = errors[0].index("A-X rise KAPWR")
+    at = {line[0]: line[column] for line in errors[1:]}
+    assert "1.40" not in at and "1.30" not in at
+    assert at["1.45"].startswith(("+", "-"))
+    assert all(at[f"{1.35 - 0.1 * number:.2f}"].startswith("(") for number in range(7))
+    assert at["0.65"] == "did not switch"
 
 
 # ------------------------------------------------------------------
