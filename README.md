@@ -24,13 +24,35 @@ The tools below come with the machine and are not installed by the project. A mi
 | signoff | the project's sign-off |
 | sky130A in $PDK_ROOT | models, SPICE and CDL netlists, shipped Liberty headers and grids, LEF areas |
 
-The Python packages are those of requirements.txt, installed from PyPI into .venv. All eight packages the plan names are served there, so none is replaced. The package runs from the project folder as `python -m gridrail` and is not installed, so a patched copy of the project runs its own code.
+The Python packages are those of requirements.txt, installed from PyPI into .venv. All eight packages the plan names are served there, so none is replaced. The package is not installed, so a patched copy of the project runs its own code. It runs from the project's root as `.venv/bin/python -m gridrail`, and the machine's own python3 lacks its packages.
+
+The example below characterises one cell at one corner on a fresh clone, from the project's root.
+
+| command | does |
+|---|---|
+| `make venv` | makes .venv from requirements.txt |
+| `.venv/bin/python -m gridrail --cell lpflow_inputiso1n_1 netlist` | writes the cell's netlist |
+| `.venv/bin/python -m gridrail lib --cell lpflow_inputiso1n_1 --corner tt_025C_1v80` | characterises the cell at the corner and writes its Liberty |
+
+Its files land in build/ as the table below gives.
+
+| file | holds |
+|---|---|
+| build/netlists/sky130_fd_sc_hd__lpflow_inputiso1n_1.spice | the cell's netlist |
+| build/cells/tt_025C_1v80/sky130_fd_sc_hd__lpflow_inputiso1n_1.lib | the cell's Liberty at the corner |
+| build/lib/tt_025C_1v80/gridrail__tt_025C_1v80.lib | the corner library, merged from every per-cell file of the corner |
+| build/reports/tt_025C_1v80/tables.csv | each table's size, added points and worst shares of the bound |
+| build/pending/tt_025C_1v80 | the corner's pending rows, none here |
+| build/cache/ | one entry per deck run, 6 here |
+| build/locks/tt_025C_1v80.lock | the corner's lock |
+
+On a clean clone held to 2 cores by `taskset -c 0,1`, with an empty HOME and an empty cache, `make venv` took 33 s, and the lib command took 51 s of wall time and 86 s of user CPU. Other runs shared the machine's other cores at the time.
 
 ## 2. Sign-off
 
 `signoff` is a tool the project needs and does not write. Only a last line SIGNOFF PASS is signed off. CI runs `signoff run signoff/gridrail.toml` whole on the libraries it has just built. The configuration includes signoff/gridrail.limits.toml, a copy of the locked limits that signoff compares with the lock itself.
 
-Open items stand in signoff/pending, one row each, and CI prints them. The list holds every part of the plan not built yet. gridrail writes a row to build/pending for each cell left out of a corner and each arc whose table misses the bound of the architecture document, section 7, after refinement, and `make test` fails when build/pending holds a row that signoff/pending lacks. check-pending also fails on a row keyed on an accuracy check, as the table of own checks below gives.
+Open items stand in signoff/pending, one row each, and CI prints them. The list holds every part of the plan not built yet. build/pending is a folder with one file per corner, build/pending/CORNER. gridrail writes a row there for each cell left out of the corner and each arc whose table misses the bound of the architecture document, section 7, after refinement, and `make test` fails when a file of build/pending holds a row that signoff/pending lacks. check-pending also fails on a row keyed on an accuracy check, as the table of own checks below gives.
 
 ## 3. Products
 
@@ -46,12 +68,17 @@ Each product has a make target.
 | `make law` | the device, chain and per-arc sweeps, their laws and the study prediction in build/results/law, and doc/fit_report.md |
 | `make check-law` | `make law`, then every device fit, chain law and per-arc law held to its held-out points |
 | `make check-pending` | build/pending against signoff/pending |
+| `make bench` | nothing yet; it stops with a message, since signoff/pending still holds plan:bench |
 
 The CI corners are tt_025C_1v80, tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40. A corner name gives the process, the temperature and VPWR, then VIN for LOWLVPWR and VPWRIN where it differs from VPWR, then KAPWR after `ka` where it differs from VPWR. So tt_025C_1v80_1v20 has LOWLVPWR and VPWRIN at 1.20 V and VPWR and KAPWR at 1.80 V, and tt_025C_1v80_1v20_ka1v40 has KAPWR at 1.40 V, so that all three rails differ and a well or source on the wrong rail shows.
 
 Each cell description declares the range of every power rail it has, from 1.20 V to 2.10 V for the five cells, the kit's input_voltage_range of its shifters. The low-to-high shifter also needs VIN no higher than VPWR. A cell outside its ranges is left out of the corner with a present row in build/pending before any deck runs, and a corner with no cell inside its ranges stops with an error. A temperature outside the models' -40 C to 125 C is marked as extrapolated in the Liberty header and on stderr.
 
-While `gridrail lib` runs, each finished deck prints one line on stderr with its round and retry, its count in the round, its cell, corner, arc and input edge, and whether ngspice or the cache gave it. `--quiet` silences these lines but not errors. Both `--quiet` and `--cell` may stand before or after the verb, and cells named in both places add up.
+While `gridrail lib` runs, each finished deck prints one line on stderr with its round and retry, its count in the round, its cell, corner, arc and input edge, and whether ngspice or the cache gave it. `--quiet` silences these lines but not errors. Both `--quiet` and `--cell` may stand before or after the verb, and cells named in both places add up. A cell is named in full or without its prefix sky130_fd_sc_hd__ (lpflow_inputiso1n_1), and an unknown name stops gridrail with a list of the cells. The law, its report and check-law and check-map cover every cell and take no `--cell`. `--jobs` defaults to the CPUs the process may use, so `taskset -c 0,1` gives two.
+
+One run at a time writes a corner. Characterisation runs outside any lock, and the run then holds build/locks/CORNER.lock from reading the corner's old files to the end of their replacement, so a second run of the same corner prints one line saying that it waits and then merges its cells with the first run's. `gridrail merge` takes the same lock. Each run stages its files under names of its own beside their targets. Decks run in folders under build/run that go at the end of each call.
+
+gridrail stops with one line that names the path, and writes nothing, when an output path is a folder or lies below a file, and when a folder cannot be written. A cell description is read strictly. An unknown table or key of cells/CELL.toml stops gridrail naming the file, the table and the key, a misspelt required key names the arc, pin or pg_pin it belongs to, and the Liberty attributes of [attributes] and of an input pin's attributes must be ones the writer knows. Every output needs a function and a power_down_function.
 
 ## 4. Method
 
@@ -59,7 +86,7 @@ Decks are the jinja2 templates in templates/decks. One deck runs every point of 
 
 A deck does not load the kit's whole combined sky130.lib.spice. From the library's section of its process it takes the .param lines and the includes of parameters_fet, parameters_res, parameters_cap, models_global and models_fet, read from the section's own text. Those hold every device of the five cells and of the law's device and chain decks. tests/test_models.py finds one delay of every cell equal, to the last printed digit, through this block and through the whole library at tt, ss and ff. signoff simulates with the whole library.
 
-A table's grid is judged between its points by direct runs at the midpoint of every interval, on each grid line of the other axis, and at the centre of every cell. Where bilinear interpolation misses such a run by more than half of the bound of the architecture document, section 7 (5% or 2 ps, the larger), the grid gains points. A midpoint splits its own interval. A centre splits the axis whose split brings its point within half the bound, judged from the midpoints of its cell, and both axes where neither alone does. Each axis gains at most three points. build/reports/CORNER/tables.csv gives every table's size, the points it gained and the worst midpoint and centre of the final grid as shares of the bound.
+A table's grid is judged between its points by direct runs at the midpoint of every interval, on each grid line of the other axis, and at the centre of every cell. Where bilinear interpolation misses such a run by more than half of the bound of the architecture document, section 7 (5% or 2 ps, the larger), the grid gains points. A midpoint splits its own interval. A centre splits the axis whose split brings its point within half the bound, judged from the midpoints of its cell, and both axes where neither alone does. Each axis gains at most six points, a count. build/reports/CORNER/tables.csv gives every table's size, the points it gained and the worst midpoint and centre of the final grid as shares of the bound.
 
 Every table shape has a lu_table_template of its own, named as the kit names del_1_7_7 (slew rows, then load columns), so a refined 9 by 7 table points at del_1_9_7. abc stops with an assertion on a table whose index size differs from its template's. Each per-cell file holds the templates of its own tables, and the merge takes their union, refusing one name with two bodies and any other difference of header. `gridrail lib` replaces a corner's per-cell files, merged library, table report and pending rows all at once, so an interrupt or a failure while writing leaves the files of the run before.
 
@@ -89,7 +116,7 @@ check-map follows the architecture document, sections 7 and 9. For each corner i
 | `ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").` |
 | `ABC: Warning: Detected 9 multi-output cells (for example, "sky130_fd_sc_hd__fa_1").` |
 
-check-law reads each law's fit file and its sweep from build/results/law and the floors from law/floors.toml. It refits the law on the sweep's training points down to the committed floor of a device fit or chain law, or the required floor of a per-arc law. Every held-out point from the top down to that floor must lie within the bound of the architecture document, section 7, under the refit law and under the written one. The bound is 5% of Id for a device and 5% or 2 ps, the larger, for a delay. A law fails when a held-out point misses, when its range holds fewer than five held-out points, when its first window already missed so that it has no range, when a point above the floor did not switch, when a per-arc law's sweep names another rail, cell, arc, edge or corner, and when its fit file or sweep is missing, garbled, lacks a field or disagrees with the other. Each PASS line gives the committed or required floor and the growth floor side by side.
+check-law reads each law's fit file and its sweep from build/results/law and the floors from law/floors.toml. It refits the law on the sweep's training points down to the committed floor of a device fit or chain law, or the required floor of a per-arc law. Every held-out point from the top down to that floor must lie within the bound of the architecture document, section 7, under the refit law and under the written one. The bound is 5% of Id for a device and 5% or 2 ps, the larger, for a delay. A law fails when a held-out point misses, when its range holds fewer than five held-out points, when its first window already missed so that it has no range, when a point above the floor did not switch, when a per-arc law's sweep names another rail, cell, arc, edge or corner, and when its fit file or sweep is missing, garbled, lacks a field or disagrees with the other. Each PASS line gives the committed or required floor and the growth floor side by side. `gridrail fit-report` reads every fit and sweep through check-law's reader. It stops, naming the law, when a device fit or chain law fails check-law at its committed floor, while a per-arc law that misses stays in its cell's section with check-law's message. A fit that lmfit cannot finish, or whose parameters are not finite, stops gridrail with a message that names its sweep.
 
 The accuracy checks of check-pending are signoff's reference and arcs and the project's check-law, check-paths, check-sdf and check-specify, named as the CHECK of a NAME:CHECK or NAME:CHECK:ITEM key. A row on one of them would turn a miss into SIGNOFF OPEN.
 

@@ -127,6 +127,6 @@ The isolation cells and the always-on buffer switched at every point down to 0.6
 
 A point is recorded as not switching only when its output has not crossed after three retries. The last retry runs 64 times the larger of the table run length and 20 times the delay at the nearest switched point above. By that rule the shifters still switched at 0.80 V and, falling, at 0.75 V, and the highest rail at which they did not switch is 0.75 V for the rise and 0.70 V for the fall. Every growth floor lies at 1.00 V or above, so none of these near-threshold points shapes a law.
 
-Three figures of the per-arc laws were compared apart from the code that made them. The rise law of lsbuf_lh_isowell_4 against LOWLVPWR at 1.50 V gives 1.7127e-10 s times 1.50 over 1.09668 raised to 0.98264, which is 0.2346 ns, against 0.2358 ns measured, a training point 0.49% off. tests/test_sweeps.py runs the same arc at LOWLVPWR 1.20 V in a separate deck written in the test, which gives 0.2553774 ns for the rise and 0.4586813 ns for the fall against the sweep's 0.2553763 ns and 0.4586824 ns. It also runs isobufsrc_4's SLEEP to X arc at 1.80 V and finds the rise and fall of the committed tt_025C_1v80 sample at the reference point, 0.1298966 ns and 0.0549581 ns, to 4e-7 of each. Those two comparisons are from the helper run of tests/test_sweeps.py, not from the CI run of section 1.
+Three figures of the per-arc laws were compared apart from the code that made them. The rise law of lsbuf_lh_isowell_4 against LOWLVPWR at 1.50 V gives 1.7127e-10 s times 1.50 over 1.09668 raised to 0.98264, which is 0.2346 ns, against 0.2358 ns measured, a training point 0.49% off. tests/test_sweeps.py runs the same arc at LOWLVPWR 1.20 V in a separate deck written in the test, which gives 0.2553774 ns for the rise and 0.4586813 ns for the fall against the sweep's 0.2553763 ns and 0.4586824 ns. It also runs isobufsrc_4's SLEEP to X arc at 1.80 V and finds the rise and fall of the committed tt_025C_1v80 sample at the reference point, 0.1298966 ns and 0.0549581 ns, to 4e-7 of each. These four values and the sample's were printed from the module's runs fixture in a run of `taskset -c 0,1 .venv/bin/pytest -q tests/test_sweeps.py` on 2 cores, not in the CI run of section 1.
 
 The fall law of isobufsrc_4's SLEEP to X arc held within 0.58% with Vth at -0.93 V and alpha at 4.19, values that no device of the cells has. It is gated on its held-out points like the others, and its three parameters are not read as device figures.
