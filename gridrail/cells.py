@@ -34,6 +34,12 @@ PIN_ATTRIBUTES   = ("level_shifter_data_pin", "input_signal_level", "isolation_c
                     "isolation_cell_enable_pin")
 RANGE_ATTRIBUTES = ("input_voltage_range", "output_voltage_range")
 
+# Values each attribute other than a range may take; true or false
+# where no words are listed.
+LEVEL_SHIFTER_TYPES = ("LH", "HL", "HL_LH")
+ATTRIBUTE_WORDS     = {"level_shifter_type": LEVEL_SHIFTER_TYPES,
+                       "input_signal_level": VOLTAGES}
+
 # Corner voltages come in whole 10 mV steps; this keeps a value written
 # as the range's end inside it whatever its binary rounding.
 RAIL_SLACK  = 1e-9
@@ -189,6 +195,10 @@ class Cell:
         return [pin for pin in self.pins if pin.direction == "input"]
 
     @property
+    def outputs(self) -> list[Pin]:
+        return [pin for pin in self.pins if pin.direction == "output"]
+
+    @property
     def law_rail(self) -> str:
         """The input-side rail: related_power_pin of the first arc's input."""
         return self.pin(self.arcs[0].related).related_power_pin
@@ -257,6 +267,20 @@ def _text(value, path: Path, where: str) -> str:
     return value
 
 
+def _attribute_values(attributes: dict, path: Path, where: str) -> None:
+    for name, value in attributes.items():
+        if name in RANGE_ATTRIBUTES:
+            if not _is_range(value):
+                raise GridrailError(f"{path}: {where} {name} must be [low, high] in volts, "
+                                    f"not {value!r}")
+        elif name in ATTRIBUTE_WORDS:
+            if value not in ATTRIBUTE_WORDS[name]:
+                raise GridrailError(f"{path}: {where} {name} is {value!r}, not one of "
+                                    f"{', '.join(ATTRIBUTE_WORDS[name])}")
+        elif not isinstance(value, bool):
+            raise GridrailError(f"{path}: {where} {name} must be true or false, not {value!r}")
+
+
 def _is_range(values) -> bool:
     return (isinstance(values, list) and len(values) == 2
             and all(isinstance(value, (int, float)) and not isinstance(value, bool)
@@ -318,6 +342,7 @@ def _pin(entry: dict, number: int, pg_names: set, path: Path) -> Pin:
             _text(value, path, f"{where} {key}")
     attributes = _table(entry.get("attributes", {}), path, f"{where} attributes")
     _keys(attributes, PIN_ATTRIBUTES, (), path, f"{where} attributes", "Liberty attribute")
+    _attribute_values(attributes, path, f"{where} attributes")
     pin = Pin(name=entry["name"],
               direction=entry["direction"],
               related_power_pin=entry["related_power_pin"],
@@ -390,10 +415,7 @@ def load_cell(path: Path) -> Cell:
         _text(target, path, f"[netlist] join of {net}")
     attributes = _table(data.get("attributes", {}), path, "[attributes]")
     _keys(attributes, CELL_ATTRIBUTES, (), path, "[attributes]", "Liberty attribute")
-    for attribute in RANGE_ATTRIBUTES:
-        if attribute in attributes and not _is_range(attributes[attribute]):
-            raise GridrailError(f"{path}: [attributes] {attribute} must be [low, high] in "
-                                f"volts, not {attributes[attribute]!r}")
+    _attribute_values(attributes, path, "[attributes]")
 
     # pg pins
     pg_pins = [_pg_pin(entry, number, path)
@@ -422,6 +444,14 @@ def load_cell(path: Path) -> Cell:
                 attributes=attributes, joins=joins, law_floor=float(floor),
                 rails=rails, pg_pins=tuple(pg_pins), pins=tuple(pins), arcs=())
 
+    # signal level of a shifter input against its rail
+    for pin in cell.inputs:
+        level = pin.attributes.get("input_signal_level")
+        rail = cell.pg_pin(pin.related_power_pin).voltage
+        if level is not None and level != rail:
+            raise GridrailError(f"{path}: pin {pin.name} input_signal_level {level} differs "
+                                f"from {rail}, the voltage of its related_power_pin")
+
     # shifter ranges against the declared rails
     ranged = (("input_voltage_range",
                [pin for pin in cell.inputs if pin.attributes.get("level_shifter_data_pin")]),
@@ -445,7 +475,7 @@ def load_cell(path: Path) -> Cell:
         arc = _arc(entry, number, path)
         if arc.related not in input_names:
             raise GridrailError(f"{path}: arc {arc.label} starts at {arc.related}, which is no input")
-        if cell.pin(arc.output).direction != "output":
+        if arc.output not in {pin.name for pin in cell.outputs}:
             raise GridrailError(f"{path}: arc {arc.label} ends at {arc.output}, which is no output")
         if arc.sense not in SENSES:
             raise GridrailError(f"{path}: arc {arc.label} has sense {arc.sense!r}")

@@ -198,6 +198,11 @@ def main(argv=None) -> int:
     except GridrailError as error:
         print(f"gridrail {arguments.verb}: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        # a build or output folder that cannot be written, in the system's words
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"gridrail {arguments.verb}: {where}{error.strerror or error}", file=sys.stderr)
+        return 1
     finally:
         logger.removeHandler(handler)
         logger.setLevel(level)

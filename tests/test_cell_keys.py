@@ -143,6 +143,22 @@ def test_range_attribute_must_be_two_numbers(tmp_path):
     fails(path, "[attributes] input_voltage_range must be [low, high]")
 
 
+@pytest.mark.parametrize("old, new, cell, parts", [
+    ('level_shifter_type   = "LH"', 'level_shifter_type   = "lh"', LSBUF,
+     ["[attributes] level_shifter_type is 'lh', not one of LH, HL, HL_LH"]),
+    ("is_isolation_cell = true", 'is_isolation_cell = "true"', ISOBUFSRC,
+     ["[attributes] is_isolation_cell must be true or false, not 'true'"]),
+    ("isolation_cell_data_pin = true", "isolation_cell_data_pin = 1", ISOBUFSRC,
+     ["pin A attributes isolation_cell_data_pin must be true or false, not 1"]),
+    ('input_signal_level = "LOWLVPWR"', 'input_signal_level = "LOWVPWR"', LSBUF,
+     ["pin A attributes input_signal_level is 'LOWVPWR', not one of"]),
+    ('input_signal_level = "LOWLVPWR"', 'input_signal_level = "VPWR"', LSBUF,
+     ["pin A input_signal_level VPWR differs from LOWLVPWR"]),
+])
+def test_attribute_of_a_wrong_value_fails(tmp_path, old, new, cell, parts):
+    fails(edited(tmp_path, old, new, cell), *parts)
+
+
 # ------------------------------------------------------------------
 # Wrong types
 # ------------------------------------------------------------------
@@ -213,3 +229,8 @@ def test_output_with_pin_attributes_fails(tmp_path):
     path = edited(tmp_path, 'related_ground_pin  = "VGND"',
                   'related_ground_pin  = "VGND"\nattributes = { isolation_cell_data_pin = true }')
     fails(path, "output X has attributes, which only an input takes")
+
+
+def test_arc_to_no_pin_names_the_arc(tmp_path):
+    path = edited(tmp_path, 'to    = "X"', 'to    = "Y"')
+    fails(path, "arc A-Y ends at Y, which is no output")

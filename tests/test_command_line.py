@@ -260,3 +260,12 @@ def test_jobs_default_to_the_cpus_the_process_may_use(verb):
     assert "may use, 1)" in " ".join(completed.stdout.split())
     arguments = parse([verb] + (["--corner", CORNER] if verb == "lib" else []))
     assert arguments.jobs == len(cpus)
+
+
+def test_build_folder_below_a_file_fails_in_one_line(tmp_path):
+    (tmp_path / "file").write_text("kept\n")
+    result = gridrail(tmp_path / "file" / "build", "--cell", CELL, "netlist")
+    assert result.returncode == 1
+    assert result.stderr == (f"gridrail netlist: {tmp_path / 'file' / 'build' / 'netlists'}: "
+                             "Not a directory\n")
+    assert (tmp_path / "file").read_text() == "kept\n"
