@@ -15,9 +15,9 @@ Every figure below comes from the run that this table describes.
 | decks                          | 3 device, 31 chain, 49 arc                    |
 | ngspice runs                   | 83                                            |
 | results read from build/cache  | 0                                             |
-| wall time of the device sweeps | 0.8 s                                         |
-| wall time of the chain sweep   | 14.0 s                                        |
-| wall time of the arc sweeps    | 75.8 s                                        |
+| wall time of the device sweeps | 0.7 s                                         |
+| wall time of the chain sweep   | 12.4 s                                        |
+| wall time of the arc sweeps    | 59.7 s                                        |
 
 The laws were made at the corners below. A law made at a temperature beyond the models' -40 C to 125 C is marked extrapolated here and beside the law.
 
@@ -28,7 +28,7 @@ The laws were made at the corners below. A law made at a temperature beyond the 
 | 14 per-arc laws at tt_025C_1v80     | tt      | 25              | inside                 |
 | 4 per-arc laws at tt_025C_1v80_1v20 | tt      | 25              | inside                 |
 
-Each law is fitted by the rule of architecture section 6. Training and held-out points alternate from the top of the axis. The first window runs from 2.00 V down to 1.50 V and grows one training point at a time while every training residual stays within half the bound. check-law refits each law down to its floor and holds every held-out point there to the bound, 5% of Id for the devices and 5% or 2 ps for the delays. The floors of the device fits and chain laws are committed in law/floors.toml. A per-arc law takes the required floor of its cell in cells/CELL.toml, and below it the cell's timing is table-only, the near-threshold region where the study found the law fails.
+Each law is fitted by the rule of architecture section 6. Training and held-out points alternate from the top of the axis. The first window runs from 2.00 V down to 1.50 V and grows one training point at a time while every training residual stays within half the bound. check-law refits each law down to its floor and holds every held-out point there to the bound, 5% of Id for the devices and 5% or 2 ps for the delays. The floors of the device fits and chain laws are committed in law/floors.toml, and the report is written only when each of them passes check-law at its committed floor. A per-arc law takes the required floor of its cell in cells/CELL.toml, and below it the cell's timing is table-only, the near-threshold region where the study found the law fails.
 
 ## 2. Device fits
 

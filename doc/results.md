@@ -2,15 +2,15 @@
 
 ## 1. Run
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 757ed1c, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv and the law's figures from its build/results/law. Its doc/fit_report.md is the committed one.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 0141827, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv and the law's figures from its build/results/law. Its doc/fit_report.md is the committed one.
 
 The run took the times below.
 
 | step | seconds |
 |---|---|
-| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, 761 tests, check-pending) | 721 |
-| `signoff run signoff/gridrail.toml`, faults included | 297 |
-| whole run, package installs included | 1021 |
+| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, 871 tests, check-pending) | 714 |
+| `signoff run signoff/gridrail.toml`, faults included | 266 |
+| whole run, package installs included | 984 |
 
 ## 2. Sign-off
 
@@ -26,7 +26,7 @@ The run ended SIGNOFF PASS at the three CI corners. The checks and their items a
 | rebuilt | 15 | 15 |
 | faults | 6 | 6 |
 
-The median error of delays and slews against the kit's tables at tt_025C_1v80 is 12.63%, against a bound of 25% for plain netlists. tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 are not compared, since the kit ships Liberty at equal rails only.
+The median error of delays and slews against the kit's tables at tt_025C_1v80 is 12.25%, against a bound of 25% for plain netlists. tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 are not compared, since the kit ships Liberty at equal rails only.
 
 ## 3. Tables against ngspice
 
@@ -34,18 +34,18 @@ signoff's arcs check simulates each delay and slew table again at one grid point
 
 | corner | points | median (%) | worst (%) | worst item |
 |---|---|---|---|---|
-| tt_025C_1v80 | grid | 0.13 | 0.47 | inputiso1n_1 slew A-X rise |
+| tt_025C_1v80 | grid | 0.16 | 0.47 | inputiso1n_1 slew A-X rise |
 | tt_025C_1v80 | between | 0.71 | 1.95 | isobufsrc_4 delay A-X rise |
 | tt_025C_1v80_1v20 | grid | 0.22 | 0.65 | isobufsrc_4 slew A-X rise |
-| tt_025C_1v80_1v20 | between | 0.50 | 1.04 | inputiso1n_1 slew A-X fall |
+| tt_025C_1v80_1v20 | between | 0.49 | 1.04 | inputiso1n_1 slew A-X fall |
 | tt_025C_1v80_1v20_ka1v40 | grid | 0.28 | 0.72 | inputiso1n_1 slew SLEEP_B-X rise |
-| tt_025C_1v80_1v20_ka1v40 | between | 0.33 | 1.49 | inputiso1n_1 delay SLEEP_B-X rise |
+| tt_025C_1v80_1v20_ka1v40 | between | 0.33 | 1.50 | isobufsrc_4 slew SLEEP-X fall |
 
 Pin capacitance is compared by signoff within a factor of 1.35 only. The measurement itself is held to 0.1% of a 5 fF input capacitor by tests/test_measure.py, which also holds delay to 0.2 ps of a 100 ps line and transition to 0.2% of the input slew.
 
 ## 4. Grids
 
-Every table starts from the kit's 7 by 7 grid of its cell and arc, and is judged at every interval's midpoint and every cell's centre. The table below gives the grids that gained points at tt_025C_1v80, with the worst midpoint and centre of the final grid as shares of the bound. tt_025C_1v80_1v20 gave the same grids. At tt_025C_1v80_1v20_ka1v40, clkbufkapwr_1 kept 7 by 7 on both edges and the other tables were those of tt_025C_1v80_1v20.
+Every table starts from the kit's 7 by 7 grid of its cell and arc, and is judged at every interval's midpoint and every cell's centre. Each axis gains at most six points. The table below gives the grids that gained points at tt_025C_1v80, with the worst midpoint and centre of the final grid as shares of the bound. tt_025C_1v80_1v20 gave the same grids. At tt_025C_1v80_1v20_ka1v40, clkbufkapwr_1 kept 7 by 7 on both edges and the other tables were those of tt_025C_1v80_1v20.
 
 | cell | arc | output edge | rows | columns | worst midpoint share | worst centre share |
 |---|---|---|---|---|---|---|
@@ -55,9 +55,22 @@ Every table starts from the kit's 7 by 7 grid of its cell and arc, and is judged
 | isobufsrc_4 | A-X | rise | 9 | 7 | 0.391 | 0.388 |
 | isobufsrc_4 | A-X | fall | 9 | 7 | 0.371 | 0.433 |
 | isobufsrc_4 | SLEEP-X | rise | 9 | 9 | 0.406 | 0.437 |
-| isobufsrc_4 | SLEEP-X | fall | 10 | 10 | 0.652 | 0.781 |
+| isobufsrc_4 | SLEEP-X | fall | 13 | 12 | 0.349 | 0.405 |
 
-The centres grew three of these tables beyond what the midpoints alone had given them in the run of commit 97d00e4. isobufsrc_4 SLEEP-X rise grew from 7 by 7, isobufsrc_4 A-X fall from 8 by 7 and clkbufkapwr_1 A-X fall from 7 by 7. isobufsrc_4's SLEEP-X fall table reached the limit of three added points on each axis, with its worst centre at 0.781 of the bound, inside the bound. The other tables kept 7 by 7, with a worst midpoint share of 0.14 to 0.47 and a worst centre share of 0.15 to 0.48. No arc was left out, so build/pending holds no row at any corner.
+The centres grew three of these tables beyond what the midpoints alone had given them in the run of commit 97d00e4. isobufsrc_4 SLEEP-X rise grew from 7 by 7, isobufsrc_4 A-X fall from 8 by 7 and clkbufkapwr_1 A-X fall from 7 by 7. isobufsrc_4's SLEEP-X fall table gained six rows and five columns. No table stands at the limit of six on an axis with a share above half the bound. The other tables kept 7 by 7, with a worst midpoint share of 0.14 to 0.47 and a worst centre share of 0.15 to 0.48. No arc was left out, so build/pending holds no row at any corner.
+
+Until commit 113cc70 an axis gained at most three points. isobufsrc_4's SLEEP-X fall table then stopped at 10 by 10 at all three CI corners with its worst midpoint at 0.652 and its worst centre at 0.781 of the bound. At ff_100C_2v00_1v50_ka1v65, a corner the project does not publish, the same table missed the whole bound at a grid centre and left the arc out. The table below gives the cost of the higher limit at tt_025C_1v80. Each column comes from a cold run of `gridrail lib --corner tt_025C_1v80 --jobs 2` held to 2 cores by `taskset`, each on an empty cache and a build folder of its own. The first ran commit f509a92 and the second commit 113cc70. CPU time is the cpuacct usage of a control group that held each run with all its ngspice processes. The two runs and other work shared the machine, so the wall times are less firm than the CPU times.
+
+| figure | three points an axis | six points an axis |
+|---|---|---|
+| isobufsrc_4 SLEEP-X fall table | 10 by 10 | 13 by 12 |
+| its worst midpoint and centre share | 0.652 and 0.781 | 0.349 and 0.405 |
+| other tables | unchanged | unchanged |
+| decks run | 26 | 27 |
+| CPU time (s) | 528 | 572 |
+| wall time (s) | 278 | 326 |
+
+The limit of six cost 44 s of CPU time at tt_025C_1v80, 8% of the corner. A run of `gridrail lib --cell sky130_fd_sc_hd__lpflow_isobufsrc_4 --corner ff_100C_2v00_1v50_ka1v65 --jobs 2` at commit 113cc70, held to 2 cores by `taskset` on an empty cache, wrote both arcs of the cell and no pending row. Its SLEEP-X fall table grew to 13 by 13, at the limit on both axes, with its worst midpoint at 0.407 and its worst centre at 0.487 of the bound. The run took 194 s of wall time and 292 s of CPU time.
 
 ## 5. Mapping
 
@@ -86,7 +99,7 @@ Each deck loads only its process section's .param lines and five model files rat
 
 ## 8. Supply law, devices and chain
 
-`make law` ran 3 device decks, 31 chain decks and 49 arc decks in that run, all by ngspice and none from the cache. The device sweeps took 0.8 s, the chain sweep 14.0 s and the arc sweeps 75.8 s of wall time. doc/fit_report.md gives every figure of the law, and the table below repeats the gated ones. Each law passed check-law down to its committed floor in law/floors.toml, which equals its growth floor.
+`make law` ran 3 device decks, 31 chain decks and 49 arc decks in that run, all by ngspice and none from the cache. The device sweeps took 0.7 s, the chain sweep 12.4 s and the arc sweeps 59.7 s of wall time. doc/fit_report.md gives every figure of the law, and the table below repeats the gated ones. Each law passed check-law down to its committed floor in law/floors.toml, which equals its growth floor.
 
 | law | K | Vth (V) | alpha | floor (V) | held-out points | worst held-out error (%) |
 |---|---|---|---|---|---|---|
@@ -101,7 +114,7 @@ The chain switched at every point from 2.00 V down to 0.50 V. tPHL grew from 41.
 
 Two figures of the law were compared apart from the code that made them. The NMOS law at Vgs 1.80 V gives 4.2858e-4 A times 0.99706 raised to 1.1648, which is 4.2711e-4 A. The swept current there is 4.2682e-4 A, 0.07% lower, and tests/test_devices.py finds the same current in a separate operating-point deck. The tPHL law at 1.50 V gives 3.1662e-8 s times 1.50 over 0.75951 raised to 1.9026, which is 80.15 ns, against 79.41 ns measured, a training point 0.93% off. tests/test_chain.py finds the chain's 79.41 ns tPHL and 102.25 ns tPLH at 1.50 V again in a separate deck that loads the kit's whole model library.
 
-signoff's fault fit_exchange gives nfet_01v8 and pfet_01v8 each the other's law. In that run check-law failed on it, as its build/signoff/gridrail/faults/fit_exchange/command.log shows, first with the written law of nfet_01v8 at Vgs 0.97 V, 76.7% below the measured current, and with that of pfet_01v8 at 1.13 V, 234.8% above.
+signoff's fault fit_exchange gives nfet_01v8 and pfet_01v8 each the other's law. In that run `make law` stopped on it at the fit report, which reads each device fit through check-law, as its build/signoff/gridrail/faults/fit_exchange/command.log shows. The written law of nfet_01v8 at Vgs 0.97 V lay 76.7% below the measured current. check-law itself did not run, because `make law` had already failed.
 
 ## 9. Supply law per arc
 
