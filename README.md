@@ -46,7 +46,7 @@ Its files land in build/ as the table below gives.
 | build/cache/ | one entry per deck run, 6 here |
 | build/locks/tt_025C_1v80.lock | the corner's lock |
 
-On a clean clone held to 2 cores by `taskset -c 0,1`, with an empty HOME and an empty cache, `make venv` took 33 s, and the lib command took 51 s of wall time and 86 s of user CPU. Other runs shared the machine's other cores at the time.
+On a clean clone of commit 3b284f2 held to 2 cores by `taskset -c 0,1`, with an empty HOME and an empty cache, `make venv` took 32 s, and the lib command took 41 s of wall time and 70 s of user CPU. Another run shared the machine's other cores at the time.
 
 ## 2. Sign-off
 

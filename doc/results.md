@@ -59,7 +59,7 @@ Every table starts from the kit's 7 by 7 grid of its cell and arc, and is judged
 
 The centres grew three of these tables beyond what the midpoints alone had given them in the run of commit 97d00e4. isobufsrc_4 SLEEP-X rise grew from 7 by 7, isobufsrc_4 A-X fall from 8 by 7 and clkbufkapwr_1 A-X fall from 7 by 7. isobufsrc_4's SLEEP-X fall table gained six rows and five columns. No table stands at the limit of six on an axis with a share above half the bound. The other tables kept 7 by 7, with a worst midpoint share of 0.14 to 0.47 and a worst centre share of 0.15 to 0.48. No arc was left out, so build/pending holds no row at any corner.
 
-Until commit 113cc70 an axis gained at most three points. isobufsrc_4's SLEEP-X fall table then stopped at 10 by 10 at all three CI corners with its worst midpoint at 0.652 and its worst centre at 0.781 of the bound. At ff_100C_2v00_1v50_ka1v65, a corner the project does not publish, the same table missed the whole bound at a grid centre and left the arc out. The table below gives the cost of the higher limit at tt_025C_1v80. Each column comes from a cold run of `gridrail lib --corner tt_025C_1v80 --jobs 2` held to 2 cores by `taskset`, each on an empty cache and a build folder of its own. The first ran commit f509a92 and the second commit 113cc70. CPU time is the cpuacct usage of a control group that held each run with all its ngspice processes. The two runs and other work shared the machine, so the wall times are less firm than the CPU times.
+Until commit 113cc70 an axis gained at most three points. In the CI run of commit 757ed1c, isobufsrc_4's SLEEP-X fall table stopped there at 10 by 10 at all three CI corners, with its worst midpoint at 0.652 and its worst centre at 0.781 of the bound. The table below gives the cost of the higher limit at tt_025C_1v80. Each column comes from a cold run of `gridrail lib --corner tt_025C_1v80 --jobs 2` held to 2 cores by `taskset`, each on an empty cache and a build folder of its own. The first ran commit f509a92 and the second commit 113cc70. CPU time is the cpuacct usage of a control group that held each run with all its ngspice processes. The two runs and other work shared the machine, so the wall times are less firm than the CPU times.
 
 | figure | three points an axis | six points an axis |
 |---|---|---|
@@ -70,7 +70,19 @@ Until commit 113cc70 an axis gained at most three points. isobufsrc_4's SLEEP-X 
 | CPU time (s) | 528 | 572 |
 | wall time (s) | 278 | 326 |
 
-The limit of six cost 44 s of CPU time at tt_025C_1v80, 8% of the corner. A run of `gridrail lib --cell sky130_fd_sc_hd__lpflow_isobufsrc_4 --corner ff_100C_2v00_1v50_ka1v65 --jobs 2` at commit 113cc70, held to 2 cores by `taskset` on an empty cache, wrote both arcs of the cell and no pending row. Its SLEEP-X fall table grew to 13 by 13, at the limit on both axes, with its worst midpoint at 0.407 and its worst centre at 0.487 of the bound. The run took 194 s of wall time and 292 s of CPU time.
+The limit of six cost 44 s of CPU time at tt_025C_1v80, 8% of the corner.
+
+ff_100C_2v00_1v50_ka1v65 is a corner the project does not publish. The table below gives two runs of `gridrail lib --cell sky130_fd_sc_hd__lpflow_isobufsrc_4 --corner ff_100C_2v00_1v50_ka1v65 --jobs 2` there, each held to 2 cores by `taskset` on an empty cache.
+
+| figure | commit f509a92, three points an axis | commit 113cc70, six points an axis |
+|---|---|---|
+| SLEEP-X fall table | 10 by 10 | 13 by 13 |
+| its worst midpoint and centre share | 0.903 and 1.014 | 0.407 and 0.487 |
+| SLEEP-X arc | left out, a centre 2.16 ps from ngspice against 2 ps | written |
+| pending rows | 1 | none |
+| CPU time (s) | 223 | 292 |
+
+At six points the table stands at the limit on both axes, below half the bound.
 
 ## 5. Mapping
 
