@@ -535,12 +535,9 @@ def run_decks(decks, jobs, build_dir, base_dir=None, progress=None):
                 finished(decks[index], False)
     finally:
         # Loky keeps its workers from call to call, so this call's folders
-        # go at its end; build/run goes too unless another run still uses it.
+        # go at its end. build/run itself stays, since another gridrail
+        # may be about to make its own folder there.
         shutil.rmtree(run_dir, ignore_errors=True)
-        try:
-            runs.rmdir()
-        except OSError:
-            pass
 
     return results
 

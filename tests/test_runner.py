@@ -343,7 +343,7 @@ def test_rc_decks_against_step_response(tmp_path):
 
     entries = sorted(path.name for path in (tmp_path / "build" / "cache").iterdir())
     assert len(entries) == 2 and all(name.endswith(".json") for name in entries)
-    assert not (tmp_path / "build" / "run").exists()
+    assert list((tmp_path / "build" / "run").iterdir()) == []
 
 
 def test_run_folders_go_and_another_run_keeps_its_own(tmp_path):
