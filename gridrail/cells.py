@@ -16,6 +16,9 @@ SENSES      = ("positive_unate", "negative_unate")
 DIRECTIONS  = ("input", "output")
 VOLTAGES    = ("VPWR", "VGND", "VPB", "VNB", "LOWLVPWR", "VPWRIN", "KAPWR")
 
+KIT_PREFIX    = "sky130_fd_sc_hd__"
+LPFLOW_PREFIX = KIT_PREFIX + "lpflow_"
+
 # Keys of cells/CELL.toml, by table
 CELL_KEYS    = ("name", "ports", "footprint", "attributes", "netlist", "rails", "law",
                 "pg_pin", "pin", "arc")
@@ -501,7 +504,7 @@ def load_cell(path: Path) -> Cell:
 
 
 # Prefixes a cell may be named without on the command line.
-SHORT_PREFIXES = ("sky130_fd_sc_hd__", "sky130_fd_sc_hd__lpflow_")
+SHORT_PREFIXES = (KIT_PREFIX, LPFLOW_PREFIX)
 
 
 def full_names(folder: Path, names: list[str]) -> list[str]:
@@ -512,9 +515,9 @@ def full_names(folder: Path, names: list[str]) -> list[str]:
         matches = [full for full in known
                    if full == name or any(full == prefix + name for prefix in SHORT_PREFIXES)]
         if len(matches) != 1:
-            listed = ", ".join(full.removeprefix(SHORT_PREFIXES[0]) for full in known) or "none"
+            listed = ", ".join(full.removeprefix(KIT_PREFIX) for full in known) or "none"
             raise GridrailError(f"{folder}: no cell {name!r}; the cells are {listed}, each "
-                                f"with or without the prefix {SHORT_PREFIXES[0]}")
+                                f"with or without the prefix {KIT_PREFIX}")
         found.append(matches[0])
     return found
 

@@ -14,6 +14,7 @@ from pathlib import Path
 import jinja2
 
 from gridrail import kit
+from gridrail.cells import LPFLOW_PREFIX
 from gridrail.checks import check_each
 from gridrail.corners import Corner
 from gridrail.errors import GridrailError
@@ -26,9 +27,6 @@ TOP          = "gridrail_crossing"
 
 # Short on every machine, whatever TMPDIR the caller has.
 SHORT_TEMPORARY = "/tmp"
-
-KIT_PREFIX    = "sky130_fd_sc_hd__"
-LPFLOW_PREFIX = KIT_PREFIX + "lpflow_"
 
 # abc prints these two on every run with the kit's hd library. Its script
 # runs scorr on a design without flops, and the kit's full and half adders

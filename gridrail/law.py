@@ -9,7 +9,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from gridrail import chain, devices, kit
-from gridrail.cells import Arc, Cell
+from gridrail.cells import KIT_PREFIX, Arc, Cell
 from gridrail.characterise import setting_for
 from gridrail.corners import parse_corner
 from gridrail.decks import (RETRIES, STRETCH, Setting, SupplyPoint, corner_at,
@@ -142,8 +142,6 @@ STEP_CV         = 5
 STOP_PER_DELAY = 20
 
 ARC_GENERATOR = "gridrail/law.py with templates/decks/sweep.sp.j2"
-
-KIT_PREFIX = "sky130_fd_sc_hd__"
 
 EDGES = ("rise", "fall")
 

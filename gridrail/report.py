@@ -6,13 +6,13 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from gridrail.cells import Arc, Cell
+from gridrail.cells import KIT_PREFIX, Arc, Cell
 from gridrail.checklaw import LawFiles, arc_expectations, judge_law, read_floors, read_law
 from gridrail.corners import MODEL_TEMPERATURE_RANGE, outside_models
 from gridrail.errors import GridrailError
 from gridrail.files import check_targets, replace_files
 from gridrail.fits import SLACK_V, at_or_above, held_out_place
-from gridrail.law import KIT_PREFIX, ArcLaw, arc_laws
+from gridrail.law import ArcLaw, arc_laws
 from gridrail.results import Sweep, fit_path, read_prediction, read_run
 
 DEVICES     = ("device_nfet_01v8", "device_pfet_01v8", "device_pfet_01v8_hvt")

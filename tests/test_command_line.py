@@ -235,19 +235,14 @@ def test_unknown_cell_lists_the_cells(tmp_path):
 
 
 @pytest.mark.parametrize("verb", ["law", "fit-report", "check-law", "check-map"])
-def test_verbs_of_every_cell_offer_no_cell_option(verb):
-    assert "--cell" not in parser_help(verb)
+def test_verbs_of_every_cell_offer_no_cell_option(tmp_path, verb):
+    shown = gridrail(tmp_path, verb, "--help")
+    assert shown.returncode == 0, shown.stderr
+    assert "--cell" not in shown.stdout
     with pytest.raises(SystemExit) as caught:
         parse([verb, "--cell", CELL, "--corner", CORNER] if verb == "check-map"
               else [verb, "--cell", CELL])
     assert caught.value.code == 2
-
-
-def parser_help(verb: str) -> str:
-    completed = subprocess.run([sys.executable, "-m", "gridrail", verb, "--help"], cwd=ROOT,
-                               capture_output=True, text=True)
-    assert completed.returncode == 0, completed.stderr
-    return completed.stdout
 
 
 @pytest.mark.parametrize("verb", ["lib", "law"])
