@@ -154,7 +154,8 @@ def characterise(cells: list[Cell], corner: Corner, pdk_root: Path, net_dir: Pat
                             area=kit.read_area("sky130A", cell.name, pdk_root))
         grids = kit.read_grids(path, cell.name)
         for arc in cell.arcs:
-            arc_result = ArcResult(arc=arc)
+            arc_result = ArcResult(arc=arc, reference=kit.reference_point(
+                grids, cell.name, arc.related, arc.output, path))
             for edge in EDGES:
                 edge_out = output_edge(cell, arc, edge)
                 key = (arc.related, arc.output, f"cell_{edge_out}")

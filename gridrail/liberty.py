@@ -6,9 +6,11 @@ from pathlib import Path
 
 import jinja2
 
-from gridrail.results import CellResult
+from gridrail.cells import Cell
 from gridrail.corners import Corner
+from gridrail.errors import GridrailError
 from gridrail.kit import THRESHOLDS
+from gridrail.results import CellRecord
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates" / "liberty"
 
@@ -58,16 +60,13 @@ def _attribute_lines(attributes: dict) -> list[str]:
     return lines
 
 
-def cell_context(result: CellResult) -> dict:
-    cell = result.cell
-    kept = result.kept_arcs
-
+def cell_context(record: CellRecord, cell: Cell) -> dict:
     inputs = []
     for pin in cell.inputs:
-        rise = result.capacitance[pin.name]["rise"]
-        fall = result.capacitance[pin.name]["fall"]
-        slews = [value for arc in result.arcs if arc.arc.related == pin.name
-                 for grid in arc.grids.values() for value in grid.index_1]
+        rise = record.capacitance[pin.name]["rise"]
+        fall = record.capacitance[pin.name]["fall"]
+        slews = [value for arc in record.arcs if arc.related == pin.name
+                 for table in arc.edges.values() for value in table.index_1]
         inputs.append({
             "name":               pin.name,
             "related_power_pin":  pin.related_power_pin,
@@ -80,26 +79,24 @@ def cell_context(result: CellResult) -> dict:
         })
 
     outputs = []
-    for pin in cell.pins:
-        if pin.direction != "output":
-            continue
+    for pin in cell.outputs:
         timings, loads = [], []
-        for arc_result in kept:
-            if arc_result.arc.output != pin.name:
+        for arc in record.written_arcs:
+            if arc.output != pin.name:
                 continue
             tables = []
             for edge in ("rise", "fall"):
-                grid = arc_result.grids[edge]
-                loads.extend(grid.index_2)
+                table = arc.edges[edge]
+                loads.extend(table.index_2)
                 for quantity, table_name in (("delay", f"cell_{edge}"),
                                              ("transition", f"{edge}_transition")):
-                    tables.append({"name": table_name, "index_1": grid.index_1,
-                                   "index_2": grid.index_2, "rows": grid.table(quantity)})
+                    tables.append({"name": table_name, "index_1": table.index_1,
+                                   "index_2": table.index_2, "rows": getattr(table, quantity)})
             tables.sort(key=lambda table: table["name"])
-            timings.append({"related_pin": arc_result.arc.related,
-                            "timing_sense": arc_result.arc.sense, "tables": tables})
-        loads = loads or [value for arc_result in result.arcs
-                          for grid in arc_result.grids.values() for value in grid.index_2]
+            timings.append({"related_pin": arc.related, "timing_sense": arc.sense,
+                            "tables": tables})
+        loads = loads or [value for arc in record.arcs
+                          for table in arc.edges.values() for value in table.index_2]
         outputs.append({
             "name":                pin.name,
             "function":            pin.function,
@@ -112,7 +109,7 @@ def cell_context(result: CellResult) -> dict:
 
     return {
         "name":       cell.name,
-        "area":       result.area,
+        "area":       record.area,
         "footprint":  cell.footprint,
         "attributes": _attribute_lines(cell.attributes),
         "pg_pins":    cell.pg_pins,
@@ -158,21 +155,35 @@ def library_name(corner: Corner) -> str:
     return f"gridrail__{corner.name}"
 
 
-def render(results: list[CellResult], corner: Corner, header, header_file: str) -> str:
-    """Library text of a corner holding the given cells."""
-    cells = [cell_context(result) for result in results]
+def render(records: list[CellRecord], cells: dict[str, Cell]) -> str:
+    """Library text of the written cells of one corner's results."""
+    if not records:
+        raise GridrailError("no cell results to render")
+    corner, header = records[0].corner, records[0].header
+    for record in records:
+        if not record.verdict.written:
+            raise GridrailError(f"{record.cell} is left out at {record.corner.name}; "
+                                "it has no Liberty")
+        if record.corner != corner or record.header != header:
+            raise GridrailError(f"{record.cell}: results of {record.corner.name} from "
+                                f"{record.header.path} cannot share a library with those of "
+                                f"{corner.name} from {header.path}")
+        if record.cell not in cells:
+            raise GridrailError(f"{record.cell}: no cell description")
+
+    contexts = [cell_context(record, cells[record.cell]) for record in records]
     voltages = [(name, corner.rails[name]) for name in VOLTAGE_ORDER]
     context = {
         "library":     library_name(corner),
         "corner":      corner,
         "header":      header,
-        "header_file": header_file,
+        "header_file": Path(header.path).name,
         "thresholds":  [(name, getattr(header, name)) for name in THRESHOLDS],
         "voltages":    voltages,
         "waveform":    header.driver_waveform,
         "variables":   TEMPLATE_VARIABLES,
         "templates":   [(template_name(rows, columns), rows, columns)
-                        for rows, columns in table_shapes(cells)],
-        "cells":       cells,
+                        for rows, columns in table_shapes(contexts)],
+        "cells":       contexts,
     }
     return _environment.get_template("library.lib.j2").render(context)

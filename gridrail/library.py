@@ -12,7 +12,11 @@ from gridrail.characterise import characterise
 from gridrail.corners import MODEL_TEMPERATURE_RANGE, Corner
 from gridrail.errors import GridrailError
 from gridrail.files import held_lock, replace_files
+from gridrail.results import (LEFT_OUT, ArcRecord, CellRecord, CellResult, EdgeTable, Verdict,
+                              cell_results_path, cell_results_text, parse_cell_results)
 from gridrail.tables import BOUND_NS, BOUND_PCT
+
+GENERATOR = "gridrail lib (make lib)"
 
 CELL_MARK = "    cell ("
 
@@ -48,14 +52,13 @@ def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
     if not present:
         raise GridrailError(f"corner {corner.name}: no cell lies inside its declared rail "
                             "ranges; " + "; ".join(f"{name}: {reason}" for name, reason in absent))
-    rows = [(f"gridrail:liberty:{name}/{corner.name}/present", reason) for name, reason in absent]
     if corner.extrapolated:
         low, high = MODEL_TEMPERATURE_RANGE
         print(f"gridrail lib: {corner.name}: {corner.temperature:g} C lies outside the models' "
               f"{low:g} C to {high:g} C; the library is marked extrapolated", file=sys.stderr)
 
     results = characterise(present, corner, pdk_root, build / "netlists", build, jobs)
-    write_results(cells, results, rows, corner, build)
+    write_results(cells, results, corner, build, absent)
 
 
 def corner_lock(build: Path, corner: Corner, verb: str = "lib"):
@@ -64,26 +67,78 @@ def corner_lock(build: Path, corner: Corner, verb: str = "lib"):
                            f"run; waiting for {path}")
 
 
-def write_results(cells: list[Cell], results: list, rows: list[tuple[str, str]],
-                  corner: Corner, build: Path) -> None:
-    """Files of the results merged with those of the corner's other cells.
+# ------------------------------------------------------------------
+# Results of a cell
+# ------------------------------------------------------------------
 
-    Two runs of one corner would each read the old files, and the last
-    to replace them would drop the other's cells, so one run at a time
+def miss_reason(arc_result) -> Verdict:
+    """Verdict of an arc whose table misses ngspice between grid points."""
+    worst = max(arc_result.misses, key=lambda miss: miss.ratio)
+    return Verdict(LEFT_OUT,
+                   f"{worst.quantity} at a grid {worst.kind} misses ngspice by "
+                   f"{worst.error_ns * 1000:.2f} ps at slew {worst.point[0]:.4f} ns, load "
+                   f"{worst.point[1]:.5f} pF, against {BOUND_PCT:g}% or {BOUND_NS * 1000:g} ps",
+                   worst.error_ns)
+
+
+def cell_record(result: CellResult) -> CellRecord:
+    """What the writers read of a characterised cell."""
+    arcs = []
+    for arc_result in result.arcs:
+        arc = arc_result.arc
+        if arc_result.reference is None:
+            raise GridrailError(f"{result.cell.name} {arc.label}: no reference point")
+        edges = {edge: EdgeTable(list(grid.index_1), list(grid.index_2), grid.table("delay"),
+                                 grid.table("transition"))
+                 for edge, grid in arc_result.grids.items()}
+        verdict = miss_reason(arc_result) if arc_result.misses else Verdict("written")
+        arcs.append(ArcRecord(arc.related, arc.output, arc.sense, tuple(arc_result.reference),
+                              edges, verdict))
+    return CellRecord(result.cell.name, result.corner, result.header, result.area,
+                      result.capacitance, arcs, Verdict("written"))
+
+
+def absent_record(name: str, corner: Corner, reason: str) -> CellRecord:
+    """A cell left out before any deck ran, outside its declared rail ranges."""
+    return CellRecord(name, corner, None, None, {}, [], Verdict(LEFT_OUT, reason))
+
+
+# ------------------------------------------------------------------
+# Files of a corner
+# ------------------------------------------------------------------
+
+def write_results(cells: list[Cell], results: list, corner: Corner, build: Path,
+                  absent: list[tuple[str, str]] = (), rows: list[tuple[str, str]] = ()) -> None:
+    """Results, Liberty and reports of the cells, merged with the corner's other cells.
+
+    `absent` holds the cells left out before any deck ran, with their
+    reasons, and `rows` any further pending rows of the run. Two runs
+    of one corner would each read the old files, and the last to
+    replace them would drop the other's cells, so one run at a time
     holds the corner from reading to replacing.
     """
+    by_name = {cell.name: cell for cell in cells}
+    rows    = [(f"gridrail:liberty:{name}/{corner.name}/present", reason)
+               for name, reason in absent] + list(rows)
     with corner_lock(build, corner):
         # per-cell texts; a run of some cells keeps the others' files
-        names   = {cell.name for cell in cells}
+        names   = set(by_name)
         folder  = cell_folder(build, corner)
         reports = Path(build) / "reports" / corner.name
         written = {}
         report  = [REPORT_COLUMNS] + [row for row in _report_rows(reports / "tables.csv")
                                       if row[0] not in names]
+        for name, reason in absent:
+            path = cell_results_path(build, corner.name, name)
+            written[path] = cell_results_text(absent_record(name, corner, reason), GENERATOR)
+
         for result in results:
-            header_file = Path(result.header.path).name
-            written[folder / f"{result.cell.name}.lib"] = liberty.render(
-                [result], corner, result.header, header_file)
+            # The Liberty renders from the stored text, so that it holds
+            # nothing the results file lacks.
+            path = cell_results_path(build, corner.name, result.cell.name)
+            written[path] = cell_results_text(cell_record(result), GENERATOR)
+            record = parse_cell_results(written[path], str(path))
+            written[folder / f"{result.cell.name}.lib"] = liberty.render([record], by_name)
 
             for arc_result in result.arcs:
                 for edge, grid in arc_result.grids.items():
@@ -91,13 +146,9 @@ def write_results(cells: list[Cell], results: list, rows: list[tuple[str, str]],
                                    len(grid.index_1), len(grid.index_2),
                                    grid.added[1], grid.added[2], f"{grid.kept:.3f}",
                                    f"{grid.kept_centre:.3f}"))
-            for arc_result in result.dropped_arcs:
-                worst = max(arc_result.misses, key=lambda miss: miss.ratio)
-                rows.append((f"arc:{result.cell.name}/{corner.name}/{arc_result.arc.label}",
-                             f"left out: {worst.quantity} at a grid {worst.kind} misses "
-                             f"ngspice by {worst.error_ns * 1000:.2f} ps at slew "
-                             f"{worst.point[0]:.4f} ns, load {worst.point[1]:.5f} pF, "
-                             f"against {BOUND_PCT:g}% or {BOUND_NS * 1000:g} ps"))
+            for arc in record.left_out_arcs:
+                rows.append((f"arc:{record.cell}/{corner.name}/{arc.label}",
+                             f"left out: {arc.verdict.reason}"))
         removed = [folder / f"{name}.lib" for name in names]
         others  = {path: path.read_text() for path in sorted(folder.glob("*.lib"))
                    if path.stem not in names}
@@ -109,11 +160,15 @@ def write_results(cells: list[Cell], results: list, rows: list[tuple[str, str]],
 
         # every file at once, so an interrupt leaves the old set or the new
         replace_files({**written,
-                       library_path(build, corner): merge_texts({**others, **written}),
+                       library_path(build, corner): merge_texts({**others, **written_libs(written)}),
                        reports / "tables.csv": "".join(",".join(map(str, row)) + "\n"
                                                        for row in report),
                        pending_path: pending.text(kept + rows)},
                       removed)
+
+
+def written_libs(written: dict[Path, str]) -> dict[Path, str]:
+    return {path: text for path, text in written.items() if path.suffix == ".lib"}
 
 
 def _report_rows(path: Path) -> list[tuple]:

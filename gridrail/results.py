@@ -8,11 +8,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gridrail.cells import Arc, Cell
-from gridrail.corners import Corner
+from gridrail.corners import Corner, parse_corner
 from gridrail.errors import GridrailError
+from gridrail.kit import THRESHOLDS, DriverWaveform, KitHeader
 
 SWEEP_FORMAT = "gridrail sweep 1"
 FIT_FORMAT   = "gridrail fit 1"
+CELL_FORMAT  = "gridrail cell results 1"
 
 
 # ------------------------------------------------------------------
@@ -21,9 +23,14 @@ FIT_FORMAT   = "gridrail fit 1"
 
 @dataclass
 class ArcResult:
-    """Both output edges of one arc, keyed by the output's edge."""
-    arc:   Arc
-    grids: dict = field(default_factory=dict)
+    """Both output edges of one arc, keyed by the output's edge.
+
+    `reference` is the arc's reference point (slew ns, load pF), one
+    grid point of both tables.
+    """
+    arc:       Arc
+    grids:     dict = field(default_factory=dict)
+    reference: tuple | None = None
 
     @property
     def misses(self) -> list:
@@ -157,21 +164,25 @@ def _fields(entry, names: tuple[str, ...], where: str) -> dict:
     return entry
 
 
-def _load(path: Path, kind: str, fmt: str, names: tuple[str, ...]) -> dict:
+def _load(path: Path, kind: str, fmt: str, names: tuple[str, ...], target: str = "law") -> dict:
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise GridrailError(f"{path}: no {kind} file; run `make law` first") from None
+        raise GridrailError(f"{path}: no {kind} file; run `make {target}` first") from None
     except OSError as error:
         raise GridrailError(f"{path}: {kind} file cannot be read ({error})") from None
+    return _entry(text, str(path), kind, fmt, names)
+
+
+def _entry(text: str, where: str, kind: str, fmt: str, names: tuple[str, ...]) -> dict:
     try:
         entry = json.loads(text)
     except ValueError as error:
-        raise GridrailError(f"{path}: {kind} file is not whole JSON ({error})") from None
-    entry = _fields(entry, names, str(path))
+        raise GridrailError(f"{where}: {kind} file is not whole JSON ({error})") from None
+    entry = _fields(entry, names, where)
     if entry["format"] != fmt:
-        raise GridrailError(f"{path}: format {entry['format']!r}, not {fmt!r}")
+        raise GridrailError(f"{where}: format {entry['format']!r}, not {fmt!r}")
     return entry
 
 
@@ -369,3 +380,330 @@ def _count(value, where: str) -> int:
     if isinstance(value, bool) or not isinstance(value, int) or value < 0:
         raise GridrailError(f"{where}: {value!r} is not a count")
     return value
+
+
+# ------------------------------------------------------------------
+# Results of a cell at a corner
+# ------------------------------------------------------------------
+
+WRITTEN  = "written"
+LEFT_OUT = "left out"
+VERDICTS = (WRITTEN, LEFT_OUT)
+EDGES    = ("rise", "fall")
+SENSES   = ("positive_unate", "negative_unate")
+
+
+@dataclass(frozen=True)
+class Verdict:
+    """Written, or left out with its reason.
+
+    error_ns is the measured error of a part left out on value, and
+    None where nothing was measured, as for a corner outside a cell's
+    declared rail range.
+    """
+    state:    str
+    reason:   str | None = None
+    error_ns: float | None = None
+
+    @property
+    def written(self) -> bool:
+        return self.state == WRITTEN
+
+
+@dataclass
+class EdgeTable:
+    """Delay and transition of one output edge, a row per index_1 entry."""
+    index_1:    list
+    index_2:    list
+    delay:      list
+    transition: list
+
+    def value(self, quantity: str, point: tuple) -> float:
+        """Entry at a grid point; a point between entries has none."""
+        slew, load = point
+        if slew not in self.index_1 or load not in self.index_2:
+            raise GridrailError(f"({slew}, {load}) is not a grid point of the table")
+        rows = self.delay if quantity == "delay" else self.transition
+        return rows[self.index_1.index(slew)][self.index_2.index(load)]
+
+
+@dataclass
+class ArcRecord:
+    """One arc's tables by output edge, taken at one reference point (slew ns, load pF)."""
+    related:   str
+    output:    str
+    sense:     str
+    reference: tuple
+    edges:     dict
+    verdict:   Verdict
+
+    @property
+    def label(self) -> str:
+        return f"{self.related}-{self.output}"
+
+    def reference_delay(self, edge: str) -> float:
+        return self.edges[edge].value("delay", self.reference)
+
+
+@dataclass
+class CellRecord:
+    """What the writers know of a cell at a corner.
+
+    A cell left out before any deck ran has no header, area,
+    capacitance or arcs.
+    """
+    cell:        str
+    corner:      Corner
+    header:      KitHeader | None
+    area:        float | None
+    capacitance: dict
+    arcs:        list
+    verdict:     Verdict
+
+    @property
+    def written_arcs(self) -> list[ArcRecord]:
+        return [arc for arc in self.arcs if arc.verdict.written]
+
+    @property
+    def left_out_arcs(self) -> list[ArcRecord]:
+        return [arc for arc in self.arcs if not arc.verdict.written]
+
+
+def cell_results_path(build: Path, corner: str, cell: str) -> Path:
+    return Path(build) / "results" / corner / f"{cell}.json"
+
+
+# ------------------------------------------------------------------
+# Cell results files
+# ------------------------------------------------------------------
+
+CELL_FIELDS    = ("format", "generator", "cell", "corner", "verdict", "header", "area",
+                  "capacitance", "arcs")
+CORNER_FIELDS  = ("name", "process", "temperature", "rails")
+VERDICT_FIELDS = ("state", "reason", "error_ns")
+ARC_FIELDS     = ("related", "output", "sense", "reference", "verdict", "edges")
+EDGE_FIELDS    = ("index_1", "index_2", "delay", "transition", "reference_delay",
+                  "reference_transition")
+HEADER_WORDS   = ("library", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+                  "pulling_resistance_unit")
+HEADER_NUMBERS = ("nom_process", "nom_temperature", "nom_voltage", *THRESHOLDS,
+                  "slew_derate_from_library")
+HEADER_FIELDS  = ("file", *HEADER_WORDS, "capacitive_load_unit", *HEADER_NUMBERS,
+                  "driver_waveform")
+WAVEFORM_FIELDS = ("name", "index_1", "index_2", "values")
+
+
+def _verdict_entry(verdict: Verdict) -> dict:
+    return {"state": verdict.state, "reason": verdict.reason, "error_ns": verdict.error_ns}
+
+
+def _header_entry(header: KitHeader | None) -> dict | None:
+    if header is None:
+        return None
+    waveform = header.driver_waveform
+    return {"file": str(header.path),
+            **{name: getattr(header, name) for name in HEADER_WORDS},
+            "capacitive_load_unit": list(header.capacitive_load_unit),
+            **{name: getattr(header, name) for name in HEADER_NUMBERS},
+            "driver_waveform": {"name": waveform.name, "index_1": list(waveform.index_1),
+                                "index_2": list(waveform.index_2),
+                                "values": [list(row) for row in waveform.values]}}
+
+
+def _arc_entry(arc: ArcRecord) -> dict:
+    edges = {}
+    for edge in EDGES:
+        table = arc.edges[edge]
+        edges[edge] = {"index_1": table.index_1, "index_2": table.index_2,
+                       "delay": table.delay, "transition": table.transition,
+                       "reference_delay": table.value("delay", arc.reference),
+                       "reference_transition": table.value("transition", arc.reference)}
+    return {"related": arc.related, "output": arc.output, "sense": arc.sense,
+            "reference": list(arc.reference), "verdict": _verdict_entry(arc.verdict),
+            "edges": edges}
+
+
+def cell_results_text(record: CellRecord, generator: str) -> str:
+    corner = record.corner
+    return _dump({"format": CELL_FORMAT, "generator": generator, "cell": record.cell,
+                  "corner": {"name": corner.name, "process": corner.process,
+                             "temperature": corner.temperature, "rails": corner.rails},
+                  "verdict": _verdict_entry(record.verdict),
+                  "header": _header_entry(record.header), "area": record.area,
+                  "capacitance": record.capacitance,
+                  "arcs": [_arc_entry(arc) for arc in record.arcs]})
+
+
+def read_cell_results(path: Path) -> CellRecord:
+    entry = _load(path, "cell results", CELL_FORMAT, CELL_FIELDS, target="lib")
+    return _cell_record(entry, str(path))
+
+
+def parse_cell_results(text: str, where: str) -> CellRecord:
+    return _cell_record(_entry(text, where, "cell results", CELL_FORMAT, CELL_FIELDS), where)
+
+
+def read_corner_results(build: Path, corner: str, cells: list[str]) -> list[CellRecord]:
+    """Results of the named cells at a corner, in the order named."""
+    records = []
+    for name in cells:
+        record = read_cell_results(cell_results_path(build, corner, name))
+        if record.cell != name or record.corner.name != corner:
+            raise GridrailError(f"{cell_results_path(build, corner, name)}: holds "
+                                f"{record.cell} at {record.corner.name}")
+        records.append(record)
+    return records
+
+
+# ------------------------------------------------------------------
+# Cell results reader
+# ------------------------------------------------------------------
+
+def _cell_record(entry: dict, where: str) -> CellRecord:
+    cell    = _text(entry["cell"], f"{where}, cell")
+    corner  = _corner(entry["corner"], f"{where}, corner")
+    verdict = _verdict(entry["verdict"], f"{where}, verdict", measured=False)
+
+    # a cell left out before any deck ran
+    if not verdict.written:
+        empty = {"header": None, "area": None, "capacitance": {}, "arcs": []}
+        for name, value in empty.items():
+            if entry[name] != value:
+                raise GridrailError(f"{where}: {name} of a cell left out must be {value!r}")
+        return CellRecord(cell, corner, None, None, {}, [], verdict)
+
+    header = _header(entry["header"], f"{where}, header")
+    area   = _positive(entry["area"], f"{where}, area")
+
+    # pin capacitance in pF
+    if not isinstance(entry["capacitance"], dict) or not entry["capacitance"]:
+        raise GridrailError(f"{where}: capacitance is not an object of pins")
+    capacitance = {}
+    for pin, edges in entry["capacitance"].items():
+        at = f"{where}, capacitance {pin}"
+        edges = _fields(edges, EDGES, at)
+        capacitance[pin] = {edge: _positive(edges[edge], f"{at} {edge}") for edge in EDGES}
+
+    if not isinstance(entry["arcs"], list) or not entry["arcs"]:
+        raise GridrailError(f"{where}: arcs is not a non-empty list")
+    arcs = [_arc(arc, f"{where}, arc {number}") for number, arc in enumerate(entry["arcs"])]
+    return CellRecord(cell, corner, header, area, capacitance, arcs, verdict)
+
+
+def _positive(value, where: str) -> float:
+    number = _number(value, where)
+    if number <= 0.0:
+        raise GridrailError(f"{where}: {number:g} is not above 0")
+    return number
+
+
+def _corner(entry, where: str) -> Corner:
+    entry = _fields(entry, CORNER_FIELDS, where)
+    corner = parse_corner(_text(entry["name"], f"{where}, name"))
+    if not isinstance(entry["rails"], dict):
+        raise GridrailError(f"{where}: rails is not an object")
+    rails = {name: _number(value, f"{where}, rails {name}")
+             for name, value in entry["rails"].items()}
+    stated = (entry["process"], _number(entry["temperature"], f"{where}, temperature"), rails)
+    if stated != (corner.process, corner.temperature, corner.rails):
+        raise GridrailError(f"{where}: process, temperature or rails differ from those of "
+                            f"the corner name {corner.name}")
+    return corner
+
+
+def _verdict(entry, where: str, measured: bool) -> Verdict:
+    """A verdict; an arc left out (measured) must state its error."""
+    entry = _fields(entry, VERDICT_FIELDS, where)
+    state = entry["state"]
+    if state not in VERDICTS:
+        raise GridrailError(f"{where}: state {state!r} is not one of {', '.join(VERDICTS)}")
+    if state == WRITTEN:
+        if entry["reason"] is not None or entry["error_ns"] is not None:
+            raise GridrailError(f"{where}: a written part has no reason or error")
+        return Verdict(WRITTEN)
+    reason = _text(entry["reason"], f"{where}, reason")
+    error = _number(entry["error_ns"], f"{where}, error_ns", allow_none=not measured)
+    return Verdict(LEFT_OUT, reason, error)
+
+
+def _header(entry, where: str) -> KitHeader:
+    entry = _fields(entry, HEADER_FIELDS, where)
+    path = Path(_text(entry["file"], f"{where}, file"))
+    load = entry["capacitive_load_unit"]
+    if not isinstance(load, list) or len(load) != 2:
+        raise GridrailError(f"{where}: capacitive_load_unit is not a value and a unit")
+    waveform = _fields(entry["driver_waveform"], WAVEFORM_FIELDS, f"{where}, driver_waveform")
+    at = f"{where}, driver_waveform"
+    index_1 = _ascending(waveform["index_1"], f"{at} index_1")
+    index_2 = _ascending(waveform["index_2"], f"{at} index_2")
+    values  = _rows(waveform["values"], len(index_1), len(index_2), f"{at} values")
+    return KitHeader(
+        path                 = path,
+        **{name: _text(entry[name], f"{where}, {name}") for name in HEADER_WORDS},
+        capacitive_load_unit = (_positive(load[0], f"{where}, capacitive_load_unit"),
+                                _text(load[1], f"{where}, capacitive_load_unit")),
+        **{name: _number(entry[name], f"{where}, {name}") for name in HEADER_NUMBERS},
+        driver_waveform      = DriverWaveform(path, _text(waveform["name"], f"{at} name"),
+                                              tuple(index_1), tuple(index_2),
+                                              tuple(tuple(row) for row in values)))
+
+
+def _ascending(values, where: str) -> list[float]:
+    """An index of two entries or more, each above the one before."""
+    if not isinstance(values, list) or len(values) < 2:
+        raise GridrailError(f"{where}: is not a list of two numbers or more")
+    numbers = [_number(value, f"{where} entry {number}") for number, value in enumerate(values)]
+    for before, after in zip(numbers, numbers[1:]):
+        if not after > before:
+            raise GridrailError(f"{where}: {after:g} follows {before:g}; entries must rise")
+    return numbers
+
+
+def _rows(rows, count: int, length: int, where: str) -> list[list[float]]:
+    if not isinstance(rows, list) or len(rows) != count:
+        raise GridrailError(f"{where}: is not a list of {count} rows")
+    read = []
+    for number, row in enumerate(rows):
+        if not isinstance(row, list) or len(row) != length:
+            raise GridrailError(f"{where} row {number}: is not a list of {length} numbers")
+        read.append([_number(value, f"{where} row {number}") for value in row])
+    return read
+
+
+def _arc(entry, where: str) -> ArcRecord:
+    entry = _fields(entry, ARC_FIELDS, where)
+    related = _text(entry["related"], f"{where}, related")
+    output  = _text(entry["output"], f"{where}, output")
+    where   = f"{where} ({related}-{output})"
+    if entry["sense"] not in SENSES:
+        raise GridrailError(f"{where}: sense {entry['sense']!r} is not one of "
+                            f"{', '.join(SENSES)}")
+    reference = entry["reference"]
+    if not isinstance(reference, list) or len(reference) != 2:
+        raise GridrailError(f"{where}: reference is not a slew and a load")
+    reference = tuple(_number(value, f"{where}, reference") for value in reference)
+
+    edges = {}
+    for edge, table in _fields(entry["edges"], EDGES, f"{where}, edges").items():
+        at = f"{where}, {edge}"
+        table = _fields(table, EDGE_FIELDS, at)
+        index_1 = _ascending(table["index_1"], f"{at} index_1")
+        index_2 = _ascending(table["index_2"], f"{at} index_2")
+        edges[edge] = EdgeTable(index_1, index_2,
+                                _rows(table["delay"], len(index_1), len(index_2), f"{at} delay"),
+                                _rows(table["transition"], len(index_1), len(index_2),
+                                      f"{at} transition"))
+
+        # the reference point, a grid point of both tables
+        try:
+            stored = {quantity: edges[edge].value(quantity, reference)
+                      for quantity in ("delay", "transition")}
+        except GridrailError as error:
+            raise GridrailError(f"{at}: reference {error}") from None
+        for quantity in ("delay", "transition"):
+            given = _number(table[f"reference_{quantity}"], f"{at} reference_{quantity}")
+            if given != stored[quantity]:
+                raise GridrailError(f"{at}: reference_{quantity} {given:g} differs from the "
+                                    f"table's {stored[quantity]:g} at the reference point")
+    return ArcRecord(related, output, entry["sense"], reference, edges,
+                     _verdict(entry["verdict"], f"{where}, verdict", measured=True))

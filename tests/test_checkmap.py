@@ -19,7 +19,7 @@ from gridrail.checkmap import (ABC_ALLOWED, check_corner, judge_areas, judge_log
 from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
 from gridrail.liberty import render
-from gridrail.library import library_path
+from gridrail.library import cell_record, library_path
 from gridrail.tables import Grid
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -63,11 +63,13 @@ def refined_library() -> str:
         for number, arc in enumerate(cell.arcs):
             rise = REFINED if number == 0 else SLEWS
             result.arcs.append(ArcResult(arc=arc, grids={"rise": grid(rise),
-                                                         "fall": grid(SLEWS)}))
+                                                         "fall": grid(SLEWS)},
+                                         reference=(SLEWS[0], LOADS[0])))
         for pin in cell.inputs:
             result.capacitance[pin.name] = {"rise": 0.0021, "fall": 0.0019}
         results.append(result)
-    return render(results, CORNER, header, path.name)
+    return render([cell_record(result) for result in results],
+                  {cell.name: cell for cell in CELLS})
 
 
 def forced_to_seven(text: str) -> str:

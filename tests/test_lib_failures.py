@@ -164,7 +164,7 @@ class Interrupt(KeyboardInterrupt):
 
 def written_set(build: Path) -> dict[str, str]:
     return {path.relative_to(build).as_posix(): path.read_text()
-            for folder in ("cells", "lib", "reports", "pending")
+            for folder in ("cells", "lib", "reports", "pending", "results")
             for path in sorted((build / folder).rglob("*")) if path.is_file()}
 
 
@@ -200,7 +200,7 @@ def sets(tmp_path, monkeypatch):
         else:
             path.write_text(f"gridrail:liberty:{CELL}/{CORNER}/present  old set\n")
     old = written_set(tmp_path)
-    assert len(new) == 5 and all(old[name] != new[name] for name in new)
+    assert len(new) == 7 and all(old[name] != new[name] for name in new)
     return tmp_path, old, new
 
 
@@ -226,9 +226,9 @@ def test_interrupt_while_rendering_keeps_the_old_set(sets, monkeypatch):
     assert written_set(build) == old
 
 
-@pytest.mark.parametrize("count", [0, 4, 5, 9])
+@pytest.mark.parametrize("count", [0, 6, 7, 13])
 def test_interrupt_during_the_swap_keeps_the_old_set(sets, monkeypatch, count):
-    # Five old files go aside, then five new ones come in: ten renames.
+    # Seven old files go aside, then seven new ones come in: fourteen renames.
     from gridrail import files
     build, old, _ = sets
     replace, calls = os.replace, []
@@ -279,7 +279,7 @@ def test_two_writers_of_one_corner_keep_both_sets_of_rows(tmp_path, pair_results
     # one writer after the other gives the rows to expect
     alone = tmp_path / "alone"
     for cells, results, rows in found:
-        library.write_results(cells, results, list(rows), corner, alone)
+        library.write_results(cells, results, corner, alone, rows=list(rows))
     expected = written_set(alone)
 
     # Each writer dwells a second after reading the old report, so that
@@ -297,7 +297,7 @@ def test_two_writers_of_one_corner_keep_both_sets_of_rows(tmp_path, pair_results
     both    = tmp_path / "both"
     context = multiprocessing.get_context("fork")
     writers = [context.Process(target=library.write_results,
-                               args=(cells, results, list(rows), corner, both))
+                               args=(cells, results, corner, both), kwargs={"rows": list(rows)})
                for cells, results, rows in found]
     for writer in writers:
         writer.start()
@@ -315,6 +315,7 @@ def test_two_writers_of_one_corner_keep_both_sets_of_rows(tmp_path, pair_results
         assert sorted(written.pop(name).splitlines()) == sorted(expected.pop(name).splitlines())
     assert written == expected
     assert sorted(written) == sorted([f"cells/{CORNER}/{name}.lib" for name in PAIR]
+                                     + [f"results/{CORNER}/{name}.json" for name in PAIR]
                                      + [f"lib/{CORNER}/gridrail__{CORNER}.lib"])
 
 

@@ -15,7 +15,7 @@ from gridrail.results import ArcResult, CellResult
 from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
 from gridrail.liberty import render
-from gridrail.library import cell_folder, corner_lock, library_path, merge_corner
+from gridrail.library import cell_folder, cell_record, corner_lock, library_path, merge_corner
 from gridrail.tables import MIDPOINT, Grid, Miss
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -43,7 +43,8 @@ def result_of(cell_, corner: str, dropped: str | None = None,
     result = CellResult(cell=cell_, corner=parse_corner(corner), header=HEADER, area=12.5)
     for number, arc in enumerate(cell_.arcs):
         arc_result = ArcResult(arc=arc, grids={"rise": grid(0.1 + number, rise_slews),
-                                               "fall": grid(0.2 + number)})
+                                               "fall": grid(0.2 + number)},
+                               reference=(0.01, 0.01))
         if arc.related == dropped:
             arc_result.grids["rise"].misses.append(
                 Miss(MIDPOINT, ((1, 0.01, 0.5),), (0.255, 0.001), "delay", 0.01, 0.005))
@@ -54,7 +55,9 @@ def result_of(cell_, corner: str, dropped: str | None = None,
 
 
 def parsed(results, corner: str):
-    text = render(results, parse_corner(corner), HEADER, "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    assert parse_corner(corner) == results[0].corner
+    text = render([cell_record(result) for result in results],
+                  {result.cell.name: result.cell for result in results})
     return text, parse_liberty(text)
 
 
