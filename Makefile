@@ -7,6 +7,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 BUILD   := build
 CORNERS := tt_025C_1v80 tt_025C_1v80_1v20 tt_025C_1v80_1v20_ka1v40
+VIEWS   := tt_025C_1v80_1v20 tt_025C_1v80_1v20_ka1v40
 JOBS    ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
@@ -17,7 +18,8 @@ SOURCES := $(wildcard gridrail/*.py templates/*/*)
 # patched copy of the project runs its own code.
 GRIDRAIL := $(BIN)/python -m gridrail --build $(BUILD)
 
-.PHONY: all venv netlists lib merge samples law check-netlists check-map check-law check-pending test bench clean
+.PHONY: all venv netlists lib merge views samples law check-netlists check-map check-law \
+        check-specify check-pending test bench clean
 
 all: lib
 
@@ -49,14 +51,19 @@ lib: netlists
 merge: $(BIN)/.ready
 	$(GRIDRAIL) merge $(foreach corner,$(CORNERS),--corner $(corner))
 
+# Verilog models of every corner built, from its results.
+views: lib
+	$(GRIDRAIL) views $(foreach corner,$(CORNERS),--corner $(corner))
+
 # Sweeps, fits and the fit report of the supply law.
 law: netlists
 	$(GRIDRAIL) law --jobs $(JOBS)
 	$(GRIDRAIL) fit-report
 
-# Committed samples under libs/ are these files, copied as they are.
-samples: lib
+# Committed samples under libs/ and views/ are these files, copied as they are.
+samples: lib views
 	$(foreach corner,$(CORNERS),mkdir -p libs/$(corner) && cp $(BUILD)/cells/$(corner)/*.lib libs/$(corner)/ &&) true
+	$(foreach corner,$(VIEWS),mkdir -p views/$(corner) && cp $(BUILD)/views/$(corner)/gridrail_cells.v views/$(corner)/ &&) true
 
 # ------------------------------------------------------------------
 # Checks and tests

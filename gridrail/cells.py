@@ -20,8 +20,8 @@ KIT_PREFIX    = "sky130_fd_sc_hd__"
 LPFLOW_PREFIX = KIT_PREFIX + "lpflow_"
 
 # Keys of cells/CELL.toml, by table
-CELL_KEYS    = ("name", "ports", "footprint", "attributes", "netlist", "rails", "law",
-                "pg_pin", "pin", "arc")
+CELL_KEYS    = ("name", "ports", "verilog_ports", "footprint", "attributes", "netlist", "rails",
+                "law", "pg_pin", "pin", "arc")
 NETLIST_KEYS = ("join",)
 LAW_KEYS     = ("floor",)
 PG_PIN_KEYS  = ("name", "pg_type", "voltage", "related_bias_pin", "main_rail")
@@ -67,9 +67,9 @@ def _tokens(text: str) -> list[str]:
     return tokens
 
 
-def evaluate(function: str, values: dict[str, int]) -> int:
-    """Value of a Liberty function: ! and postfix ' negate, & * or a
-    space AND, | + OR, ^ XOR."""
+def _fold(function: str, leaf, negate, both, either, differ):
+    """A Liberty function read into the given operations: ! and postfix '
+    negate, & * or a space AND, | + OR, ^ XOR, AND binding tightest."""
     tokens = _tokens(function)
     position = 0
 
@@ -84,23 +84,19 @@ def evaluate(function: str, values: dict[str, int]) -> int:
     def primary():
         token = take() if peek() is not None else None
         if token == "!":
-            return 1 - primary()
+            return negate(primary())
         if token == "(":
             value = expression()
             if take() != ")":
                 raise GridrailError(f"function {function!r}: unbalanced parenthesis")
             result = value
-        elif token in ("0", "1"):
-            result = int(token)
-        elif token is not None and re.fullmatch(r"[A-Za-z_]\w*", token):
-            if token not in values:
-                raise GridrailError(f"function {function!r}: no value for pin {token}")
-            result = values[token]
+        elif token in ("0", "1") or (token is not None and re.fullmatch(r"[A-Za-z_]\w*", token)):
+            result = leaf(token)
         else:
             raise GridrailError(f"function {function!r}: unexpected {token!r}")
         while peek() == "'":
             take()
-            result = 1 - result
+            result = negate(result)
         return result
 
     def term():
@@ -108,27 +104,50 @@ def evaluate(function: str, values: dict[str, int]) -> int:
         while peek() in ("&", "*") or (peek() not in (None, "|", "+", "^", ")")):
             if peek() in ("&", "*"):
                 take()
-            value &= primary()
+            value = both(value, primary())
         return value
 
     def xor_term():
         value = term()
         while peek() == "^":
             take()
-            value ^= term()
+            value = differ(value, term())
         return value
 
     def expression():
         value = xor_term()
         while peek() in ("|", "+"):
             take()
-            value |= xor_term()
+            value = either(value, xor_term())
         return value
 
     result = expression()
     if position != len(tokens):
         raise GridrailError(f"function {function!r}: unexpected {tokens[position]!r}")
     return result
+
+
+def evaluate(function: str, values: dict[str, int]) -> int:
+    """Value of a Liberty function with every pin given 0 or 1."""
+
+    def leaf(token: str) -> int:
+        if token in ("0", "1"):
+            return int(token)
+        if token not in values:
+            raise GridrailError(f"function {function!r}: no value for pin {token}")
+        return values[token]
+
+    return _fold(function, leaf, lambda value: 1 - value, lambda left, right: left & right,
+                 lambda left, right: left | right, lambda left, right: left ^ right)
+
+
+def verilog_expression(function: str) -> str:
+    """A Liberty function as a Verilog expression, each operation in parentheses."""
+    return _fold(function, lambda token: f"1'b{token}" if token in ("0", "1") else token,
+                 lambda value: f"~{value}",
+                 lambda left, right: f"({left} & {right})",
+                 lambda left, right: f"({left} | {right})",
+                 lambda left, right: f"({left} ^ {right})")
 
 
 # ------------------------------------------------------------------
@@ -169,17 +188,18 @@ class Arc:
 
 @dataclass(frozen=True)
 class Cell:
-    name:       str
-    path:       Path
-    ports:      tuple
-    footprint:  str
-    attributes: dict
-    joins:      dict
-    law_floor:  float
-    rails:      dict
-    pg_pins:    tuple
-    pins:       tuple
-    arcs:       tuple
+    name:          str
+    path:          Path
+    ports:         tuple
+    verilog_ports: tuple
+    footprint:     str
+    attributes:    dict
+    joins:         dict
+    law_floor:     float
+    rails:         dict
+    pg_pins:       tuple
+    pins:          tuple
+    arcs:          tuple
 
     def pin(self, name: str) -> Pin:
         for pin in self.pins:
@@ -401,8 +421,8 @@ def load_cell(path: Path) -> Cell:
         raise GridrailError(f"{path}: {error}") from None
 
     # tables and keys
-    _keys(data, CELL_KEYS, ("name", "ports", "footprint", "rails", "law", "pg_pin", "pin", "arc"),
-          path, "the top level")
+    _keys(data, CELL_KEYS, ("name", "ports", "verilog_ports", "footprint", "rails", "law",
+                            "pg_pin", "pin", "arc"), path, "the top level")
     name = _text(data["name"], path, "name")
     if path.stem != name:
         raise GridrailError(f"{path}: file name differs from cell name {name}")
@@ -442,8 +462,23 @@ def load_cell(path: Path) -> Cell:
         raise GridrailError(f"{path}: ports {sorted(ports)} differ from pins and pg_pins "
                             f"{sorted(declared)}")
 
+    # kit Verilog order, signal ports before power ports
+    verilog_ports = data["verilog_ports"]
+    if not isinstance(verilog_ports, list) or not all(isinstance(port, str)
+                                                      for port in verilog_ports):
+        raise GridrailError(f"{path}: verilog_ports must be a list of names, not {verilog_ports!r}")
+    verilog_ports = tuple(verilog_ports)
+    if sorted(verilog_ports) != sorted(ports):
+        raise GridrailError(f"{path}: verilog_ports {list(verilog_ports)} are not the ports "
+                            f"{list(ports)} in another order")
+    power = [port in pg_names for port in verilog_ports]
+    if power != sorted(power):
+        raise GridrailError(f"{path}: verilog_ports {list(verilog_ports)} put a power port "
+                            "before a signal port")
+
     rails = _rail_ranges(_table(data["rails"], path, "[rails]"), pg_pins, path)
-    cell = Cell(name=name, path=path, ports=ports, footprint=footprint,
+    cell = Cell(name=name, path=path, ports=ports, verilog_ports=verilog_ports,
+                footprint=footprint,
                 attributes=attributes, joins=joins, law_floor=float(floor),
                 rails=rails, pg_pins=tuple(pg_pins), pins=tuple(pins), arcs=())
 

@@ -47,6 +47,31 @@ def do_lib(arguments) -> None:
         write_corner(cells, parse_corner(name), pdk_root(), arguments.build, arguments.jobs)
 
 
+def do_views(arguments) -> None:
+    from gridrail.library import corner_lock, write_corner
+    from gridrail.results import cell_results_path
+    from gridrail.verilog import write_view
+    cells = whole_set(arguments, "the views")
+    for name in arguments.corner:
+        corner = parse_corner(name)
+
+        # characterise what the corner lacks, from the cache where it can
+        missing = [cell for cell in cells
+                   if not cell_results_path(arguments.build, name, cell.name).is_file()]
+        if missing:
+            absent = [cell for cell in missing
+                      if not (arguments.build / "netlists" / f"{cell.name}.spice").is_file()]
+            if absent:
+                netlist.build_all([(cell.name, cell.joins) for cell in absent],
+                                  pdk_root() / KIT_SPICE, arguments.build / "netlists",
+                                  ports={cell.name: list(cell.ports) for cell in absent})
+            write_corner(missing, corner, pdk_root(), arguments.build, arguments.jobs)
+
+        with corner_lock(arguments.build, corner, "views"):
+            path = write_view(cells, name, arguments.build)
+        logging.getLogger("gridrail").info(f"wrote {path}")
+
+
 def do_merge(arguments) -> None:
     from gridrail.library import merge_corner
     for name in arguments.corner:
@@ -145,6 +170,13 @@ def parser() -> argparse.ArgumentParser:
                                  help="map a small design in Yosys with each written library")
     check_map.add_argument("--corner", action="append", required=True, help=corner_help)
     check_map.set_defaults(run=do_check_map)
+
+    views = verbs.add_parser("views", parents=[quiet],
+                             help="write Verilog models of a supply set from its results, "
+                                  "characterising it first where needed")
+    views.add_argument("--corner", action="append", required=True, help=corner_help)
+    views.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    views.set_defaults(run=do_views)
 
     law = verbs.add_parser("law", parents=[quiet],
                            help="device, chain and per-arc sweeps and their alpha-power laws")

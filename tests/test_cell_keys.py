@@ -17,7 +17,7 @@ CELLS     = ROOT / "cells"
 CASES     = ROOT / "tests" / "cases" / "cells"
 ISOBUFSRC = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 LSBUF     = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
-FOOTPRINT = 'footprint = "sky130_fd_sc_hd__isobufsrc"\n'
+FOOTPRINT = 'footprint     = "sky130_fd_sc_hd__isobufsrc"\n'
 
 
 def edited(tmp_path: Path, old: str, new: str, cell: str = ISOBUFSRC) -> Path:
@@ -106,7 +106,7 @@ def test_slope_on_an_arc_fails(tmp_path):
     ('name                = "X"', 'nam = "X"', ("pin 3 has unknown key nam and no name",)),
     ('name    = "VNB"', 'Name = "VNB"', ("pg_pin 2 has unknown key Name and no name",)),
     ('[law]\nfloor', '[law]\nfloors', ("[law] has unknown key floors and no floor",)),
-    ('footprint = ', 'foot_print = ', ("the top level has unknown key foot_print and no footprint",)),
+    ('footprint     = ', 'foot_print = ', ("the top level has unknown key foot_print and no footprint",)),
     ('related_ground_pin = "VGND"', 'related_ground_pin = "VGND"\nrelated_pin = "A"',
      ("pin A has unknown key related_pin",))])
 def test_misspelt_key_names_its_place(tmp_path, old, new, parts):
@@ -187,13 +187,30 @@ def test_table_of_wrong_type_fails(tmp_path, table, line, parts):
     ('related_bias_pin = "VPB"', 'related_bias_pin = 3', ("pg_pin VPWR related_bias_pin must be",)),
     ('function            = "(A&!SLEEP)"', "function            = 1", ("pin X function must be",)),
     ('from  = "A"', "from  = 1", ("arc 1 from must be a string",)),
-    (f'name      = "{ISOBUFSRC}"', "name      = 3", ("name must be a string, not 3",)),
+    (f'name          = "{ISOBUFSRC}"', "name          = 3", ("name must be a string, not 3",)),
     (FOOTPRINT, FOOTPRINT + 'netlist = "VGND"\n', ("[netlist] must be a table",)),
-    ('ports     = ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"]', 'ports     = "A"',
+    ('ports         = ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"]', 'ports         = "A"',
      ("ports must be a list of names",)),
-    ('ports     = ["A", "SLEEP", ', 'ports     = [["A"], "SLEEP", ', ("ports must be a list",))])
+    ('ports         = ["A", "SLEEP", ', 'ports         = [["A"], "SLEEP", ', ("ports must be a list",))])
 def test_value_of_wrong_type_fails(tmp_path, old, new, parts):
     fails(edited(tmp_path, old, new), *parts)
+
+
+VERILOG_PORTS = 'verilog_ports = ["X", "SLEEP", "A", "VPWR", "VGND", "VPB", "VNB"]'
+
+
+@pytest.mark.parametrize("new, parts", [
+    ('verilog_ports = "X"', ("verilog_ports must be a list of names",)),
+    ('verilog_ports = ["X", "SLEEP", "A", "VPWR", "VGND", "VPB"]', ("are not the ports",)),
+    ('verilog_ports = ["X", "SLEEP", "A", "VPWR", "VGND", "VPB", "VPB"]', ("are not the ports",)),
+    ('verilog_ports = ["X", "SLEEP", "VPWR", "A", "VGND", "VPB", "VNB"]',
+     ("put a power port before a signal port",))])
+def test_garbled_verilog_ports_fail(tmp_path, new, parts):
+    fails(edited(tmp_path, VERILOG_PORTS, new), *parts)
+
+
+def test_missing_verilog_ports_fail(tmp_path):
+    fails(edited(tmp_path, VERILOG_PORTS + "\n", ""), "the top level has no verilog_ports")
 
 
 @pytest.mark.parametrize("old, new, parts", [

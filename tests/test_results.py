@@ -1,15 +1,26 @@
 # ------------------------------------------------------------------
-# test_results.py : sweep, fit and prediction files read back
+# test_results.py : results files written and read back
 # ------------------------------------------------------------------
 
+import ast
 import json
+import os
+import re
+from pathlib import Path
 
 import pytest
 
-from gridrail import fits
+from gridrail import fits, kit
+from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
-from gridrail.results import (Sweep, SweepPoint, fit_text, prediction_text, read_fit,
-                              read_prediction, read_run, read_sweep, run_text, sweep_text)
+from gridrail.results import (LEFT_OUT, WRITTEN, ArcRecord, CellRecord, EdgeTable, Sweep,
+                              SweepPoint, Verdict, cell_results_path, cell_results_text,
+                              fit_text, prediction_text, read_cell_results,
+                              read_corner_results, read_fit, read_prediction, read_run,
+                              read_sweep, run_text, sweep_text)
+
+ROOT     = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 LAW = {"K": 2.0e-8, "Vth": 0.45, "alpha": 1.40}
 
@@ -112,3 +123,130 @@ def test_garbled_run_record_fails(tmp_path, field, value, message):
     path.write_text(run_text({**RUN, field: value}))
     with pytest.raises(GridrailError, match=message):
         read_run(path)
+
+
+# ------------------------------------------------------------------
+# Cell results
+# ------------------------------------------------------------------
+
+def table(offset: float) -> EdgeTable:
+    """A 3 by 3 table whose entries all differ."""
+    index_1, index_2 = [0.01, 0.1224745, 1.5], [0.0005, 0.0165730, 0.13]
+    return EdgeTable(index_1, index_2,
+                     [[offset + x + 10 * y for y in index_2] for x in index_1],
+                     [[0.5 * offset + x + 20 * y for y in index_2] for x in index_1])
+
+
+@pytest.fixture
+def record():
+    header = kit.read_header(kit.select_liberty("sky130A", "tt", 25.0, 1.8, PDK_ROOT))
+    arcs = [ArcRecord("A", "X", "positive_unate", (0.1224745, 0.0165730),
+                      {"rise": table(0.25), "fall": table(0.45)}, Verdict(WRITTEN)),
+            ArcRecord("SLEEP", "X", "negative_unate", (0.1224745, 0.0165730),
+                      {"rise": table(0.13), "fall": table(0.05)},
+                      Verdict(LEFT_OUT, "delay at a grid centre misses ngspice", 0.0031))]
+    return CellRecord("sky130_fd_sc_hd__lpflow_isobufsrc_4", parse_corner("tt_025C_1v80_1v20"),
+                      header, 18.768, {"A": {"rise": 0.0045, "fall": 0.0043},
+                                       "SLEEP": {"rise": 0.0024, "fall": 0.0022}},
+                      arcs, Verdict(WRITTEN))
+
+
+def stored(tmp_path, record, change=None) -> Path:
+    """The record's file, its JSON entry first passed through `change`."""
+    entry = json.loads(cell_results_text(record, "test"))
+    if change:
+        change(entry)
+    path = cell_results_path(tmp_path, record.corner.name, record.cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(entry))
+    return path
+
+
+def test_cell_results_read_back_equal(tmp_path, record):
+    again = read_cell_results(stored(tmp_path, record))
+    assert again == record
+    assert [arc.label for arc in again.written_arcs] == ["A-X"]
+    assert again.arcs[0].reference_delay("fall") == pytest.approx(0.45 + 0.1224745 + 0.16573)
+
+
+def test_left_out_cell_reads_back_with_nothing_measured(tmp_path, record):
+    absent = CellRecord(record.cell, record.corner, None, None, {}, [],
+                        Verdict(LEFT_OUT, "VPWR 1.00 V lies outside its declared range"))
+    assert read_cell_results(stored(tmp_path, absent)) == absent
+
+
+def test_corner_results_in_the_order_named(tmp_path, record):
+    stored(tmp_path, record)
+    assert read_corner_results(tmp_path, record.corner.name, [record.cell]) == [record]
+    with pytest.raises(GridrailError, match="run `make lib` first"):
+        read_corner_results(tmp_path, record.corner.name,
+                            [record.cell, "sky130_fd_sc_hd__lpflow_clkbufkapwr_1"])
+
+
+def test_missing_and_truncated_cell_results_fail(tmp_path, record):
+    with pytest.raises(GridrailError, match="no cell results file"):
+        read_cell_results(tmp_path / "absent.json")
+    path = stored(tmp_path, record)
+    path.write_text(path.read_text()[:len(path.read_text()) // 2])
+    with pytest.raises(GridrailError, match="not whole JSON"):
+        read_cell_results(path)
+
+
+def edge_of(entry, arc=0, edge="rise"):
+    return entry["arcs"][arc]["edges"][edge]
+
+
+GARBLED = [
+    ("missing field",         lambda entry: entry.pop("area"),                   "lacks area"),
+    ("unknown field",         lambda entry: entry.update(owner="x"),             "unknown fields owner"),
+    ("missing arc field",     lambda entry: entry["arcs"][0].pop("sense"),       "lacks sense"),
+    ("not finite",            lambda entry: edge_of(entry)["delay"][0].__setitem__(0, float("nan")),
+                                                                                 "not a finite number"),
+    ("a word for a number",   lambda entry: edge_of(entry)["transition"][2].__setitem__(1, "0.3"),
+                                                                                 "not a finite number"),
+    ("index out of order",    lambda entry: edge_of(entry)["index_1"].reverse(), "entries must rise"),
+    ("load out of order",     lambda entry: edge_of(entry, 1, "fall")["index_2"].__setitem__(2, 0.0001),
+                                                                                 "entries must rise"),
+    ("short row",             lambda entry: edge_of(entry)["delay"][1].pop(),    "row 1: is not a list of 3"),
+    ("reference off the grid", lambda entry: entry["arcs"][0].__setitem__("reference", [0.1, 0.0165730]),
+                                                                                 "not a grid point"),
+    ("reference value",       lambda entry: edge_of(entry, 0, "fall").__setitem__("reference_delay", 0.25),
+                                                                                 "differs from the table"),
+    ("unknown verdict",       lambda entry: entry["verdict"].__setitem__("state", "kept"),
+                                                                                 "not one of written"),
+    ("written with a reason", lambda entry: entry["arcs"][0]["verdict"].__setitem__("reason", "x"),
+                                                                                 "no reason or error"),
+    ("left out unmeasured",   lambda entry: entry["arcs"][1]["verdict"].__setitem__("error_ns", None),
+                                                                                 "None is not a finite"),
+    ("unknown edge",          lambda entry: entry["arcs"][0]["edges"].update(both={}),
+                                                                                 "unknown fields both"),
+    ("rails of another name", lambda entry: entry["corner"]["rails"].__setitem__("LOWLVPWR", 1.4),
+                                                                                 "differ from those"),
+    ("unknown sense",         lambda entry: entry["arcs"][0].__setitem__("sense", "non_unate"),
+                                                                                 "sense 'non_unate'"),
+    ("left-out cell with arcs", lambda entry: entry["verdict"].update(state="left out", reason="x"),
+                                                                                 "of a cell left out"),
+]
+
+
+@pytest.mark.parametrize("what, change, message", GARBLED, ids=[case[0] for case in GARBLED])
+def test_garbled_cell_results_fail(tmp_path, record, what, change, message):
+    with pytest.raises(GridrailError, match=re.escape(message)):
+        read_cell_results(stored(tmp_path, record, change))
+
+
+# ------------------------------------------------------------------
+# Writers read results only
+# ------------------------------------------------------------------
+
+MEASURING = {"characterise", "decks", "runner", "tables", "law", "chain", "devices", "fits"}
+
+
+@pytest.mark.parametrize("writer", ["liberty"])
+def test_writers_import_no_measuring_stage(writer):
+    tree = ast.parse((ROOT / "gridrail" / f"{writer}.py").read_text())
+    imported = {node.module.split(".")[-1] for node in ast.walk(tree)
+                if isinstance(node, ast.ImportFrom) and node.module.startswith("gridrail")}
+    imported |= {alias.name.split(".")[-1] for node in ast.walk(tree)
+                 if isinstance(node, (ast.Import, ast.ImportFrom)) for alias in node.names}
+    assert not imported & MEASURING

@@ -2,9 +2,10 @@
 # gridrail_delay_line : test cell, 5 fF input and 100 ps line
 # ------------------------------------------------------------------
 
-name      = "gridrail_delay_line"
-ports     = ["A", "VGND", "VPWR", "X"]
-footprint = "gridrail_delay_line"
+name          = "gridrail_delay_line"
+ports         = ["A", "VGND", "VPWR", "X"]
+verilog_ports = ["X", "A", "VPWR", "VGND"]
+footprint     = "gridrail_delay_line"
 
 [rails]
 VPWR = [1.20, 2.10]
@@ -18,7 +19,7 @@ pg_type = "primary_ground"
 voltage = "VGND"
 
 [[pg_pin]]
-name      = "VPWR"
+name          = "VPWR"
 pg_type   = "primary_power"
 voltage   = "VPWR"
 main_rail = true

@@ -2,9 +2,10 @@
 # gridrail_inverting_line : test cell, inverter and 100 ps line
 # ------------------------------------------------------------------
 
-name      = "gridrail_inverting_line"
-ports     = ["A", "VGND", "VPWR", "X"]
-footprint = "gridrail_inverting_line"
+name          = "gridrail_inverting_line"
+ports         = ["A", "VGND", "VPWR", "X"]
+verilog_ports = ["X", "A", "VPWR", "VGND"]
+footprint     = "gridrail_inverting_line"
 
 [rails]
 VPWR = [1.20, 2.10]
@@ -18,7 +19,7 @@ pg_type = "primary_ground"
 voltage = "VGND"
 
 [[pg_pin]]
-name      = "VPWR"
+name          = "VPWR"
 pg_type   = "primary_power"
 voltage   = "VPWR"
 main_rail = true
