@@ -357,3 +357,78 @@ def sweep_deck(setting: Setting, arc: Arc, edge: str, rail: str, reference: tupl
     text = render_deck("sweep.sp.j2", context)
     return Deck(name=name, text=text, measures=("delay", "initial", "final"),
                 points=len(rows), may_fail=("delay",))
+
+
+# ------------------------------------------------------------------
+# Confirmation deck
+# ------------------------------------------------------------------
+
+def confirm_runs(cell: Cell) -> list[tuple[Arc, str]]:
+    """Arc and input edge of each point of a cell's confirmation deck, in order."""
+    return [(arc, edge) for arc in cell.arcs for edge in ("rise", "fall")]
+
+
+def confirm_deck(setting: Setting, points: dict[str, tuple[float, float]]) -> Deck:
+    """One deck of every arc and input edge of a cell, each arc at its
+    reference point (slew ns, load pF) from `points` by arc label.
+
+    Each point sets every input's levels, the ramp and the load afresh,
+    so only the trigger pin, thresholds and edges differ between points.
+    """
+    cell, header = setting.cell, setting.header
+
+    # one loaded output
+    outputs = sorted({arc.output for arc in cell.arcs})
+    if len(outputs) != 1:
+        raise GridrailError(f"{cell.path}: a confirmation deck loads one output, the arcs "
+                            f"drive {', '.join(outputs)}")
+    output = outputs[0]
+
+    # a point for every arc
+    labels = [arc.label for arc in cell.arcs]
+    missing = [label for label in labels if label not in points]
+    unknown = sorted(set(points) - set(labels))
+    if missing or unknown:
+        raise GridrailError(f"{cell.name}: confirmation points lack arcs "
+                            f"{', '.join(missing) or 'none'} and hold unknown arcs "
+                            f"{', '.join(unknown) or 'none'}")
+
+    # points
+    rows = []
+    for arc, edge in confirm_runs(cell):
+        slew, load = points[arc.label]
+        times = edge_times(header, slew)
+        stop, step = run_length(times, load)
+        levels = {}
+        for name, (low, high) in input_levels(setting, arc, edge).items():
+            levels[f"{name}_v0"] = low
+            levels[f"{name}_v1"] = high
+        threshold_in_pct = getattr(header, f"input_threshold_pct_{edge}")
+        related_volts = cell.pin_volts(cell.pin(arc.related), setting.corner)
+        rows.append({
+            "label":         arc.label,
+            "slew":          f"{slew:.7g}",
+            "knots":         times,
+            "levels":        levels,
+            "load":          load,
+            "stop":          stop,
+            "step":          step,
+            "threshold_in":  related_volts * threshold_in_pct / 100.0,
+            "threshold_out": delay_threshold_out(setting, arc, edge),
+            **_edges(setting, arc, edge),
+        })
+
+    # first point's levels as the deck's starting values
+    first = rows[0]["levels"]
+    inputs = [{"name": pin.name, "v0": first[f"{pin.name}_v0"], "v1": first[f"{pin.name}_v1"]}
+              for pin in cell.inputs]
+    context = _common(setting, output, inputs)
+    context.update({
+        "title":       _title(setting, "confirmation at the reference points"),
+        "points":      rows,
+        "output_rail": cell.pin(output).related_power_pin,
+    })
+    text = render_deck("confirm.sp.j2", context)
+    name = f"{cell.name}/{setting.corner.name}/confirm"
+    return Deck(name=name, text=text, measures=("delay", "final"), points=len(rows),
+                may_fail=("delay",))
