@@ -78,10 +78,13 @@ check-map: lib
 check-law: law
 	$(GRIDRAIL) check-law
 
+check-specify: views
+	$(GRIDRAIL) check-specify $(foreach corner,$(VIEWS),--corner $(corner)) --jobs $(JOBS)
+
 check-pending: $(BIN)/.ready
 	$(GRIDRAIL) check-pending
 
-test: lib check-netlists check-map law check-law
+test: lib check-netlists check-map law check-law check-specify
 	$(BIN)/pytest -q
 	$(GRIDRAIL) check-pending
 

@@ -114,6 +114,13 @@ def do_check_law(arguments) -> None:
               whole_set(arguments, "check-law"))
 
 
+def do_check_specify(arguments) -> None:
+    from gridrail.confirm import check_specify
+    cells = whole_set(arguments, "check-specify")
+    for name in arguments.corner:
+        check_specify(cells, parse_corner(name), pdk_root(), arguments.build, arguments.jobs)
+
+
 def do_check_pending(arguments) -> None:
     pending.check(arguments.build / "pending", arguments.committed)
 
@@ -196,6 +203,13 @@ def parser() -> argparse.ArgumentParser:
     check_law.add_argument("--floors", type=Path, default=Path("law/floors.toml"),
                            help="committed floors of the device fits and chain laws")
     check_law.set_defaults(run=do_check_law)
+
+    specify = verbs.add_parser("check-specify", parents=[quiet],
+                               help="play the views' specify paths in Icarus against the "
+                                    "Liberty and ngspice")
+    specify.add_argument("--corner", action="append", required=True, help=corner_help)
+    specify.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    specify.set_defaults(run=do_check_specify)
 
     check = verbs.add_parser("check-pending", parents=[quiet],
                              help="build/pending against signoff/pending")

@@ -127,3 +127,48 @@ def judge(expected: dict[tuple, float], measured: dict[tuple, float]) -> list[De
         if abs(wanted - direct) > allowed:
             misses.append(DelayMiss(key=key, expected=wanted, measured=direct, allowed=allowed))
     return misses
+
+
+# ------------------------------------------------------------------
+# check-specify of a corner
+# ------------------------------------------------------------------
+
+REPORT_COLUMNS = ("cell", "arc", "output_edge", "icarus_ns", "liberty_ns", "ngspice_ns")
+
+
+def check_specify(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
+                  jobs: int) -> Path:
+    """Icarus against the Liberty, the guards against the kit's Verilog,
+    then the same delays against ngspice; returns the corner's report."""
+    from gridrail.checkspecify import check_corner
+    from gridrail.files import replace_files
+    from gridrail.guards import check_guards
+    from gridrail.results import read_corner_results
+
+    rows = check_corner(corner, build, pdk_root, cells)
+    check_guards(cells, corner.name, build, pdk_root, cells[0].name)
+
+    # ngspice at the written arcs' reference points
+    records = read_corner_results(build, corner.name, [cell.name for cell in cells])
+    written = {(record.cell, arc.label) for record in records if record.verdict.written
+               for arc in record.written_arcs}
+    present = [cell for cell in cells if any(name == cell.name for name, _ in written)]
+    measured = {key: value for key, value in
+                reference_delays(present, corner, pdk_root, Path(build) / "netlists", build,
+                                 jobs).items() if key[:2] in written}
+    expected = {(row.cell, row.arc, row.edge): row.icarus for row in rows}
+    misses = judge(expected, measured)
+    if misses:
+        raise GridrailError(f"check-specify {corner.name}: {len(misses)} delay(s) off ngspice\n"
+                            + "\n".join(miss.line() for miss in misses))
+
+    # report of every compared delay
+    report = Path(build) / "reports" / corner.name / "specify.csv"
+    lines = [",".join(REPORT_COLUMNS)]
+    lines += [f"{row.cell},{row.arc},{row.edge},{row.icarus:.3f},{row.liberty:.7f},"
+              f"{measured[row.cell, row.arc, row.edge]:.7f}" for row in rows]
+    replace_files({report: "\n".join(lines) + "\n"})
+    PROGRESS.info(f"{corner.name}: {len(rows)} delays within 1 ps of the Liberty and within "
+                  "5% or 2 ps of ngspice; the view stops at a left-out cell ahead of the "
+                  "kit's Verilog and is refused after it")
+    return report
