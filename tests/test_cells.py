@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gridrail.cells import evaluate, load_cell, load_cells
+from gridrail.cells import evaluate, load_cell, load_cells, verilog_expression
 from gridrail.corners import Corner, corner_name, parse_corner
 from gridrail.errors import GridrailError
 
@@ -38,6 +38,23 @@ def test_functions():
 def test_garbled_function_fails(function):
     with pytest.raises(GridrailError):
         evaluate(function, {"A": 1, "B": 0})
+
+
+@pytest.mark.parametrize("function, expression", [
+    ("(A&!SLEEP)",        "(A & ~SLEEP)"),
+    ("(A) | (!SLEEP_B)",  "(A | ~SLEEP_B)"),
+    ("(A)",               "A"),
+    ("A' B + C ^ D",      "((~A & B) | (C ^ D))"),
+    ("A + B ^ C * D",     "(A | (B ^ (C & D)))"),
+    ("!(A + 1)",          "~(A | 1'b1)")])
+def test_functions_as_verilog(function, expression):
+    assert verilog_expression(function) == expression
+
+
+@pytest.mark.parametrize("function", ["(A&", "A && B", "A # B", ")"])
+def test_garbled_function_has_no_verilog(function):
+    with pytest.raises(GridrailError):
+        verilog_expression(function)
 
 
 def test_enable_arcs_switch_the_output_the_right_way():

@@ -234,14 +234,15 @@ def test_unknown_cell_lists_the_cells(tmp_path):
     assert not (tmp_path / "netlists").exists()
 
 
-@pytest.mark.parametrize("verb", ["law", "fit-report", "check-law", "check-map"])
+@pytest.mark.parametrize("verb", ["law", "fit-report", "check-law", "check-map", "views",
+                                  "check-specify"])
 def test_verbs_of_every_cell_offer_no_cell_option(tmp_path, verb):
     shown = gridrail(tmp_path, verb, "--help")
     assert shown.returncode == 0, shown.stderr
     assert "--cell" not in shown.stdout
     with pytest.raises(SystemExit) as caught:
-        parse([verb, "--cell", CELL, "--corner", CORNER] if verb == "check-map"
-              else [verb, "--cell", CELL])
+        parse([verb, "--cell", CELL, "--corner", CORNER]
+              if verb in ("check-map", "views", "check-specify") else [verb, "--cell", CELL])
     assert caught.value.code == 2
 
 
@@ -264,3 +265,37 @@ def test_build_folder_below_a_file_fails_in_one_line(tmp_path):
     assert result.stderr == (f"gridrail netlist: {tmp_path / 'file' / 'build' / 'netlists'}: "
                              "Not a directory\n")
     assert (tmp_path / "file").read_text() == "kept\n"
+
+
+# ------------------------------------------------------------------
+# Views of a corner not built
+# ------------------------------------------------------------------
+
+SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+
+
+def test_views_characterise_a_corner_first_and_then_run_no_deck(tmp_path):
+    corner = "tt_025C_1v60_1v80"
+    log = tmp_path / "decks.log"
+    environment = dict(os.environ, PATH=f"{FAKE}{os.pathsep}{os.environ['PATH']}",
+                       GRIDRAIL_FAKE="", GRIDRAIL_FAKE_LOG=str(log))
+    command = [sys.executable, "-m", "gridrail", "--build", str(tmp_path / "build"), "--quiet",
+               "views", "--corner", corner, "--jobs", "2"]
+
+    # netlists, results and view from nothing
+    first = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert first.returncode == 0, first.stderr
+    assert log.read_text()
+    view = tmp_path / "build" / "views" / corner / "gridrail_cells.v"
+    text = view.read_text()
+    assert (f'initial $fatal(1, "{SHIFTER} is left out at corner {corner}: low-to-high shifter '
+            'with VIN 1.80 V above VPWR 1.60 V");') in text
+    stored = json.loads((tmp_path / "build" / "results" / corner / f"{SHIFTER}.json").read_text())
+    assert stored["verdict"]["state"] == "left out" and stored["arcs"] == []
+
+    # built: no deck, the same view
+    log.unlink()
+    again = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert again.returncode == 0, again.stderr
+    assert not log.exists()
+    assert view.read_text() == text
