@@ -232,21 +232,37 @@ pending row of a part not built yet.
      - The reference point is the fourth entry of the kit's index_1 and
        index_2, one for both edges of an arc. Refinement only inserts
        points, so that entry stays a grid point of every table. The
-       per-arc law is taken there. The views that will read it are not
-       built yet.
+       per-arc law and the Verilog specify delays are taken there.
+       check-specify takes the point from the kit, not from the view, and
+       fails when the view names two points for one arc.
      - tests/test_tables.py::test_refinement_keeps_every_starting_point;
        tests/test_kit.py::test_reference_point_of_the_kit,
        ::test_rise_and_fall_apart_at_the_reference_entry_fail and
        ::test_reference_point_is_a_point_of_every_written_table;
-       signoff/pending row plan:views:specify.
+       tests/test_checkspecify.py::test_edges_at_different_points_fail and
+       ::test_point_off_the_kit_reference_fails; ``make check-specify`` at
+       two corners in ``make test``.
    * - 14
      - The views read results while left-out parts stood only in
        build/pending, so a listed miss either failed check-specify or
        shipped a delay that missed its bound.
      - medium
-     - Not built yet. The results will carry each part's verdict, and every
-       writer will read it.
-     - signoff/pending rows plan:views:sdf and plan:views:specify.
+     - Each cell's results file, build/results/CORNER/CELL.json, carries
+       the verdict of the cell and of each arc, written or left out with
+       its reason and measured error. The Liberty and Verilog writers read
+       it. A left-out arc is absent from both and named in the view's
+       header, and a left-out cell is a module that stops the simulation.
+       check-specify fails when the view and the Liberty hold different
+       parts. The SDF writer is not built yet.
+     - tests/test_results.py::test_garbled_cell_results_fail;
+       tests/test_verilog.py::test_left_out_cell_is_a_module_that_stops
+       and ::test_left_out_arc_is_absent_and_named;
+       tests/test_checkspecify.py::test_view_cell_missing_from_liberty_fails,
+       ::test_liberty_cell_missing_from_view_fails,
+       ::test_view_arc_missing_from_liberty_fails,
+       ::test_liberty_arc_missing_from_view_fails and
+       ::test_left_out_cell_in_liberty_fails; signoff/pending row
+       plan:views:sdf.
    * - 15
      - At VIN 0.90 V the level shifter's first deck failed, so no Liberty was
        written for the three cells that do not use VIN, and between 1.00
@@ -373,3 +389,67 @@ that covers it, or the pending row of a part not built yet.
      - medium
      - Not built yet.
      - signoff/pending row plan:views:datasheet.
+
+
+6. Findings on the views, as amended
+====================================
+
+A review of the amended views, run on the committed samples and stand-in
+models in Icarus and OpenSTA, gave findings 23 to 27, numbered as in the
+plan's own review record. The table below gives each with the test or run
+that covers it, or the pending row of a part not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - 23
+     - A design with other hd cells reads the kit's Verilog too. With the
+       kit's include guards copied, a left-out level shifter fell back to
+       the kit's zero delays, and with the kit read first the whole path
+       took no time. Without guards Icarus stopped on the duplicate module.
+     - high
+     - The view defines the kit's include guard of each cell at its top and
+       does not wrap its own modules in them. A left-out cell is a module
+       under the kit's name whose initial block calls $fatal at time 0 with
+       the corner and the reason.
+     - check-specify's guard check at two corners in ``make test``, which
+       compiles a view with one cell left out ahead of the kit's Verilog and
+       requires the stop, and after it requires Icarus's duplicate-module
+       error; tests/test_verilog.py::test_guard_check_passes_on_the_kit,
+       ::test_stop_judgement and ::test_duplicate_judgement.
+   * - 24
+     - One kit gate in a design linked against gridrail's library was a
+       black box, so ``gridrail views`` would stop on every ordinary design.
+     - medium
+     - Not built yet. The SDF verb will take ``--liberty FILE`` for the
+       other cells and list in its header which library timed which
+       instances.
+     - signoff/pending row plan:views:sdf.
+   * - 25
+     - write_sdf's default three decimals moved a path by 0.108%, past the
+       round trip's 0.1%. Each min:typ:max delay made Icarus warn, and
+       Icarus rounds each cell's delay to 1 ps.
+     - medium
+     - The Verilog models write each delay with seven decimals and
+       check-specify holds each one to the Liberty within the 1 ps step.
+       The SDF part is not built yet.
+     - tests/test_checkspecify.py::test_one_step_passes_and_just_past_fails;
+       signoff/pending rows plan:views:sdf and plan:views:check-sdf.
+   * - 26
+     - The datasheet's table-only region below 1.20 V had no table, since no
+       corner or rail pair lies below the declared range.
+     - medium
+     - Not built yet.
+     - signoff/pending row plan:views:datasheet.
+   * - 27
+     - lsbuf_lh_isowell_4's input-rail law was trained and judged at VIN
+       1.85 to 2.00 V with VPWR at 1.80 V, where the cell is illegal.
+     - low
+     - Not built yet. The law's sweep of LOWLVPWR still starts at 2.00 V.
+     - signoff/pending row plan:law:legal-top.

@@ -9,7 +9,7 @@ Two commands set up a fresh machine. Both run from the project's root.
 | command | does |
 |---|---|
 | `make` | makes the virtual environment .venv, writes the netlists and characterises the CI corners into build/lib/CORNER/ |
-| `make test` | everything `make` does, then check-netlists, check-map, `make law`, check-law, the tests and check-pending |
+| `make test` | everything `make` does, then check-netlists, check-map, `make law`, check-law, `make views`, check-specify, the tests and check-pending |
 
 `.ci/run` installs the Debian packages it needs, checks the tools below, runs `make test` and then `signoff run signoff/gridrail.toml`. It prints signoff/pending and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. A cold clean clone held to 2 cores took 984 s through `.ci/run`, of which `make test` took 714 s and signoff 266 s, in the run that doc/results.md names.
 
@@ -21,6 +21,7 @@ The tools below come with the machine and are not installed by the project. A mi
 | netgen | check-netlists |
 | yosys 0.69 | check-map, and read by signoff |
 | sta (OpenSTA) | read by signoff |
+| iverilog and vvp (Icarus Verilog 13) | check-specify and the tests of the Verilog models |
 | signoff | the project's sign-off |
 | sky130A in $PDK_ROOT | models, SPICE and CDL netlists, shipped Liberty headers and grids, LEF areas |
 
@@ -39,6 +40,7 @@ Its files land in build/ as the table below gives.
 | file | holds |
 |---|---|
 | build/netlists/sky130_fd_sc_hd__lpflow_inputiso1n_1.spice | the cell's netlist |
+| build/results/tt_025C_1v80/sky130_fd_sc_hd__lpflow_inputiso1n_1.json | the cell's results at the corner, which the writers read |
 | build/cells/tt_025C_1v80/sky130_fd_sc_hd__lpflow_inputiso1n_1.lib | the cell's Liberty at the corner |
 | build/lib/tt_025C_1v80/gridrail__tt_025C_1v80.lib | the corner library, merged from every per-cell file of the corner |
 | build/reports/tt_025C_1v80/tables.csv | each table's size, added points and worst shares of the bound |
@@ -62,11 +64,13 @@ Each product has a make target.
 |---|---|
 | `make netlists` | build/netlists/CELL.spice, the kit subcircuit with the lower-rail join of lsbuf_lh_isowell_4 |
 | `make lib` | build/cells/CORNER/CELL.lib, one file per cell, merged into build/lib/CORNER/gridrail__CORNER.lib |
-| `make samples` | copies build/cells into libs/, the committed samples that signoff's rebuilt check compares |
+| `make views` | build/views/CORNER/gridrail_cells.v, the Verilog models of each CI corner, from its results |
+| `make samples` | copies build/cells into libs/ and the views of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 into views/, the committed samples that signoff's rebuilt check compares |
 | `make check-netlists` | netgen against the kit CDL, reports in build/netgen |
 | `make check-map` | the design tests/cases/design/gridrail_crossing.v mapped by Yosys and abc with each corner's library, script and log in build/checkmap/CORNER |
 | `make law` | the device, chain and per-arc sweeps, their laws and the study prediction in build/results/law, and doc/fit_report.md |
 | `make check-law` | `make law`, then every device fit, chain law and per-arc law held to its held-out points |
+| `make check-specify` | `make views`, then the specify paths of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 played in Icarus, reports in build/reports/CORNER/specify.csv |
 | `make check-pending` | build/pending against signoff/pending |
 | `make bench` | nothing yet; it stops with a message, since signoff/pending still holds plan:bench |
 
@@ -74,9 +78,17 @@ The CI corners are tt_025C_1v80, tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40.
 
 Each cell description declares the range of every power rail it has, from 1.20 V to 2.10 V for the five cells, the kit's input_voltage_range of its shifters. The low-to-high shifter also needs VIN no higher than VPWR. A cell outside its ranges is left out of the corner with a present row in build/pending before any deck runs, and a corner with no cell inside its ranges stops with an error. A temperature outside the models' -40 C to 125 C is marked as extrapolated in the Liberty header and on stderr.
 
-While `gridrail lib` runs, each finished deck prints one line on stderr with its round and retry, its count in the round, its cell, corner, arc and input edge, and whether ngspice or the cache gave it. `--quiet` silences these lines but not errors. Both `--quiet` and `--cell` may stand before or after the verb, and cells named in both places add up. A cell is named in full or without its prefix sky130_fd_sc_hd__ (lpflow_inputiso1n_1), and an unknown name stops gridrail with a list of the cells. The law, its report and check-law and check-map cover every cell and take no `--cell`. `--jobs` defaults to the CPUs the process may use, so `taskset -c 0,1` gives two.
+While `gridrail lib` runs, each finished deck prints one line on stderr with its round and retry, its count in the round, its cell, corner, arc and input edge, and whether ngspice or the cache gave it. `--quiet` silences these lines but not errors. Both `--quiet` and `--cell` may stand before or after the verb, and cells named in both places add up. A cell is named in full or without its prefix sky130_fd_sc_hd__ (lpflow_inputiso1n_1), and an unknown name stops gridrail with a list of the cells. The law, its report, check-law, check-map, the views and check-specify cover every cell and take no `--cell`. `--jobs` defaults to the CPUs the process may use, so `taskset -c 0,1` gives two.
 
 One run at a time writes a corner. Characterisation runs outside any lock, and the run then holds build/locks/CORNER.lock from reading the corner's old files to the end of their replacement, so a second run of the same corner prints one line saying that it waits and then merges its cells with the first run's. `gridrail merge` takes the same lock. Each run stages its files under names of its own beside their targets. Decks run in folders under build/run that go at the end of each call.
+
+`gridrail lib` writes build/results/CORNER/CELL.json for every cell it characterises or leaves out, in the same replacement as the Liberty. The file holds the corner's process, temperature and rails, the kit header it read, each arc's tables of delay and transition by output edge with its reference point and the delay and transition there, the pin capacitances, and the verdict of the cell and of each arc, written or left out with its reason and measured error. A cell left out before any deck ran has no tables. The Liberty and the Verilog models render from these files alone, and the reader stops, naming the file and field, on a missing or truncated file, a missing or unknown field, a value that is not a finite number, an index out of order, a reference point off the grid or a stored reference value that differs from its table.
+
+`gridrail views --corner CORNER` writes build/views/CORNER/gridrail_cells.v from the corner's results, and characterises the cells whose results are missing first, from the cache where it can. The models follow the kit's own Verilog in libs.ref/sky130_fd_sc_hd/verilog. Each cell is a module under the kit's name with the kit's port order, which the cell description gives as verilog_ports, under `` `timescale 1ns / 1ps``. The power pins are ports only under `` `ifdef USE_POWER_PINS``. The function comes from the cell description, and the specify block uses the kit's polarity operators, (A +=> X) and (SLEEP -=> X). Each path holds the arc's rise and fall delay at its reference point as min:typ:max with all three equal. The header comment names the generator, the corner, every rail's value, the reference point and delay of every arc and edge, and every cell and arc left out. A left-out arc has no path. A left-out cell is a module under the kit's name whose initial block calls $fatal at time 0 with the corner and the reason, so a design that uses it stops instead of running on zero delays.
+
+The file defines the kit's include guard of each of its cells at its top, such as SKY130_FD_SC_HD__LPFLOW_ISOBUFSRC_4_V, and does not wrap its own modules in them. A design that holds other hd cells reads this file ahead of the kit's Verilog, so that its modules stand and the kit's are skipped. Read after the kit's file, Icarus stops on the duplicate modules. Icarus elaborates every module that nothing instantiates as a top, and the kit's Verilog does not elaborate that way, so compile with `-s` naming the design's top. A left-out cell's module would otherwise stop the run even when unused.
+
+signoff reads the models of tt_025C_1v80_1v20 as the Verilog of every corner, since its verilog key names one file. check-specify holds the views of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 to the Liberty of their own corner.
 
 gridrail stops with one line that names the path, and writes nothing, when an output path is a folder or lies below a file, and when a folder cannot be written. A cell description is read strictly. An unknown table or key of cells/CELL.toml stops gridrail naming the file, the table and the key, a misspelt required key names the arc, pin or pg_pin it belongs to, and the Liberty attributes of [attributes] and of an input pin's attributes must be ones the writer knows. Every output needs a function and a power_down_function.
 
@@ -107,6 +119,7 @@ The checks below are the project's own and run in `make test`.
 | check-netlists | a characterised netlist that netgen does not match with the kit's CDL, sizes included |
 | check-map | a written library that Yosys and abc cannot map a design with, as described below |
 | check-law | a device fit, chain law or per-arc law whose held-out points down to its floor miss the bound, as described below |
+| check-specify | a specify delay in Icarus off the Liberty by more than 1 ps or off ngspice by more than the bound, and a view read wrongly beside the kit's Verilog, as described below |
 | check-pending | a row of build/pending that signoff/pending lacks, or a row of signoff/pending keyed on an accuracy check |
 
 check-map follows the architecture document, sections 7 and 9. For each corner it reads the written library and the kit's hd Liberty of the same header file with the five cells cut out, a copy kept in build/checkmap/CORNER. The design places a level shifter on each input crossing, isolation on each output of the block that may sleep and the always-on buffer on the wake path, around a 2-bit adder and comparator that abc maps. The kit's other lpflow cells are dont_use. A corner fails on any Yosys warning or error, an abc assertion, a non-zero exit or a missing ABC RESULTS line. It fails too when the library, the design or yosys is missing, and when a written cell's area in `stat -liberty` differs from its written area at the sixth decimal that `stat -json` prints. abc prints the two warnings below on every run with the kit's hd library, and only these two texts are allowed.
@@ -118,6 +131,10 @@ check-map follows the architecture document, sections 7 and 9. For each corner i
 
 check-law reads each law's fit file and its sweep from build/results/law and the floors from law/floors.toml. It refits the law on the sweep's training points down to the committed floor of a device fit or chain law, or the required floor of a per-arc law. Every held-out point from the top down to that floor must lie within the bound of the architecture document, section 7, under the refit law and under the written one. The bound is 5% of Id for a device and 5% or 2 ps, the larger, for a delay. A law fails when a held-out point misses, when its range holds fewer than five held-out points, when its first window already missed so that it has no range, when a point above the floor did not switch, when a per-arc law's sweep names another rail, cell, arc, edge or corner, and when its fit file or sweep is missing, garbled, lacks a field or disagrees with the other. Each PASS line gives the committed or required floor and the growth floor side by side. `gridrail fit-report` reads every fit and sweep through check-law's reader. It stops, naming the law, when a device fit or chain law fails check-law at its committed floor, while a per-arc law that misses stays in its cell's section with check-law's message. A fit that lmfit cannot finish, or whose parameters are not finite, stops gridrail with a message that names its sweep.
 
+check-specify follows the architecture document, sections 7 and 9, at tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40. It reads the view and the corner's written library, the library with liberty-parser. The reference point of each arc comes from the kit's Liberty, the fourth entry of its index_1 and index_2, and not from the view. A testbench from templates/verilog/testbench.v.j2 plays both input edges of every arc of every cell in Icarus (`iverilog -gspecify -Ttyp`, then `vvp -n`). Each output edge's delay must equal the Liberty's cell_rise or cell_fall at the reference point, chosen by the output edge, within the 1 ps step of the timescale. The check fails when a testbench line never prints or does not read, when the view's header names two points for one arc or a point other than the kit's, and when the view holds a cell or arc that the Liberty lacks or the reverse. One ngspice deck per cell then runs every arc and input edge at its reference point from templates/decks/confirm.sp.j2, and each delay must lie within 5% or 2 ps, the larger, of it. build/reports/CORNER/specify.csv gives every delay from Icarus, the Liberty and ngspice.
+
+check-specify also renders a view from a copy of the corner's results in which the first cell of the set, clkbufkapwr_1, is left out. Compiled ahead of the kit's Verilog with a bench that uses that cell, the run must stop at time 0 with the cell's $fatal message. Compiled after the kit's Verilog, Icarus must fail with its duplicate-module error for every cell of the view.
+
 The accuracy checks of check-pending are signoff's reference and arcs and the project's check-law, check-paths, check-sdf and check-specify, named as the CHECK of a NAME:CHECK or NAME:CHECK:ITEM key. A row on one of them would turn a miss into SIGNOFF OPEN.
 
 ## 6. Layout
@@ -128,10 +145,11 @@ The files of the project lie as the plan's section 10 gives them.
 |---|---|
 | gridrail/ | the package |
 | cells/ | one description per cell |
-| templates/decks, templates/liberty, templates/checkmap | jinja2 templates |
+| templates/decks, templates/liberty, templates/verilog, templates/checkmap | jinja2 templates |
 | law/ | floors.toml, the committed floors of the device fits and chain laws |
 | signoff/ | gridrail.toml, the locked gridrail.limits.toml, pending |
 | libs/ | committed Liberty samples, one file per cell and corner, generated by `make samples` |
+| views/ | committed Verilog models of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40, generated by `make samples` |
 | doc/ | design_review.rst, results.md, fit_report.md (generated by `make law`) |
 | tests/ | pytest; tests/cases for inputs the project writes, tests/faults for the planted faults |
 
