@@ -202,17 +202,21 @@ def _header(lines: list[str], path: Path) -> tuple[list, dict, int, int]:
     return rows, left_out, tables, length
 
 
+def _text(path: Path, kind: str, language: str, verb: str) -> str:
+    try:
+        return path.read_text(encoding="utf-8")
+    except FileNotFoundError as error:
+        raise GridrailError(f"{path}: no {kind}; run {verb} first") from error
+    except OSError as error:
+        raise GridrailError(f"{path}: {kind} cannot be read ({error.strerror})") from error
+    except UnicodeDecodeError as error:
+        raise GridrailError(f"{path}: not {language}, the file is not text") from error
+
+
 def read_view(path: Path) -> View:
     """Modules, specify paths, reference table and left-out list of a written view."""
     path = Path(path)
-    try:
-        lines = path.read_text(encoding="utf-8").splitlines()
-    except FileNotFoundError as error:
-        raise GridrailError(f"{path}: no view; run gridrail views first") from error
-    except OSError as error:
-        raise GridrailError(f"{path}: view cannot be read ({error.strerror})") from error
-    except UnicodeDecodeError as error:
-        raise GridrailError(f"{path}: not Verilog, the file is not text") from error
+    lines = _text(path, "view", "Verilog", "gridrail views").splitlines()
 
     rows, left_out, tables, start = _header(lines, path)
     if not tables:
@@ -374,14 +378,7 @@ def _table(group, templates: dict, where: str) -> Table:
 def read_library(path: Path) -> Library:
     """Time unit and cell_rise and cell_fall of every arc of a written Liberty."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError as error:
-        raise GridrailError(f"{path}: no library; run gridrail lib first") from error
-    except OSError as error:
-        raise GridrailError(f"{path}: library cannot be read ({error.strerror})") from error
-    except UnicodeDecodeError as error:
-        raise GridrailError(f"{path}: not Liberty, the file is not text") from error
+    text = _text(path, "library", "Liberty", "gridrail lib")
     try:
         library = parse_liberty(text)
     except ExceptionWithLineNum as error:

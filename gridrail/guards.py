@@ -2,7 +2,6 @@
 # guards.py : the view read beside the kit's Verilog
 # ------------------------------------------------------------------
 
-import dataclasses
 import shutil
 import subprocess
 from pathlib import Path

@@ -19,6 +19,7 @@ from gridrail.errors import GridrailError
 from gridrail.models import model_block
 from gridrail.netlist import build_all
 from gridrail.runner import run_decks
+from test_measure import setting
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases"
@@ -28,16 +29,6 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LINE_DELAY_NS = 0.100
 POINT         = (0.1224745, 0.0005)
 ISOLATION     = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
-
-
-def setting(name: str, corner: str = "tt_025C_1v80") -> Setting:
-    corner = parse_corner(corner)
-    path = kit.select_liberty("sky130A", corner.process, corner.temperature, corner.vpwr,
-                              PDK_ROOT)
-    return Setting(cell=load_cell(CASES / "cells" / f"{name}.toml"), corner=corner,
-                   header=kit.read_header(path),
-                   netlist=(CASES / "netlists" / f"{name}.spice").resolve(),
-                   models=model_block(PDK_ROOT, corner.process))
 
 
 # ------------------------------------------------------------------
