@@ -237,3 +237,19 @@ def test_rebuilt_view_equals_the_committed_one(corner):
     found = read_corner_results(ROOT / "build", corner, [cell.name for cell in CELLS])
     assert verilog.render(found, BY_NAME) == (ROOT / "views" / corner /
                                              "gridrail_cells.v").read_text()
+
+
+# A written cell whose every arc is left out gets an empty specify block,
+# which check-specify's view reader refuses as a module with neither a
+# path nor a stop. No CI corner leaves an arc out today.
+@pytest.mark.xfail(strict=True, reason="listed miss: check-specify refuses a written cell "
+                                       "whose every arc is left out")
+def test_cell_with_every_arc_left_out_reads_in_check_specify(tmp_path):
+    from gridrail.checkspecify import read_view
+    found = records()
+    isobufsrc = next(each for each in found if each.cell == ISOBUFSRC)
+    isobufsrc.arcs = [dataclasses.replace(arc, verdict=Verdict(LEFT_OUT, "delay misses", 0.003))
+                      for arc in isobufsrc.arcs]
+    view = tmp_path / "gridrail_cells.v"
+    view.write_text(verilog.render(found, BY_NAME))
+    assert read_view(view).modules[ISOBUFSRC].paths == []
