@@ -113,6 +113,7 @@ class View:
     modules:  dict
     rows:     list
     left_out: dict
+    arcs_out: dict = field(default_factory=dict)
 
     @property
     def present(self) -> dict:
@@ -133,6 +134,8 @@ _HEADING = re.compile(r"//\s+cell\s+arc\s+edge\s+slew \(ns\)\s+load \(pF\)\s+del
 _ROW     = re.compile(rf"//\s+(\S+)\s+(\S+-\S+)\s+(rise|fall)\s+({_NUMBER})\s+({_NUMBER})"
                       rf"\s+({_NUMBER})")
 _LEFT    = re.compile(r"// Cells left out\b.*")
+_ARCS    = re.compile(r"// Arcs left out\b.*")
+_ARC_OUT = re.compile(r"//\s+(\S+)\s+(\S+-\S+)\s{2,}\S.*")
 _REASON  = re.compile(r"//\s+(\S+)\s{2,}\S.*")
 
 
@@ -144,14 +147,15 @@ def _triple(values: tuple, where: str) -> float:
     return numbers[0]
 
 
-def _header(lines: list[str], path: Path) -> tuple[list, dict, int, int]:
-    """Reference rows, left-out cells and tables of the opening comment, and its length.
+def _header(lines: list[str], path: Path) -> tuple[list, dict, dict, int, int]:
+    """Reference rows, left-out cells and arcs and tables of the opening
+    comment, and its length.
 
-    The table's rows follow its heading line. The left-out list's rows
+    The table's rows follow its heading line. Each left-out list's rows
     follow its sentence and one blank comment line. A blank comment line
-    ends either.
+    ends any of them.
     """
-    rows, left_out = [], {}
+    rows, left_out, arcs_out = [], {}, {}
     section = None
     tables  = 0
     length  = 0
@@ -172,6 +176,9 @@ def _header(lines: list[str], path: Path) -> tuple[list, dict, int, int]:
         if _LEFT.fullmatch(line):
             section = "left sentence"
             continue
+        if _ARCS.fullmatch(line):
+            section = "arcs sentence"
+            continue
 
         # blank comment lines
         if line == "//":
@@ -179,7 +186,9 @@ def _header(lines: list[str], path: Path) -> tuple[list, dict, int, int]:
                 raise GridrailError(f"{where}: the reference table has no rows")
             if section == "left" and not left_out:
                 raise GridrailError(f"{where}: the left-out list has no rows")
-            section = "left" if section == "left sentence" else None
+            if section == "arcs" and not arcs_out:
+                raise GridrailError(f"{where}: the list of left-out arcs has no rows")
+            section = {"left sentence": "left", "arcs sentence": "arcs"}.get(section)
             continue
 
         # rows
@@ -197,9 +206,16 @@ def _header(lines: list[str], path: Path) -> tuple[list, dict, int, int]:
             if match[1] in left_out:
                 raise GridrailError(f"{where}: {match[1]} is listed as left out twice")
             left_out[match[1]] = number
-        elif section == "left sentence":
+        elif section == "arcs":
+            match = _ARC_OUT.fullmatch(line)
+            if match is None:
+                raise GridrailError(f"{where}: left-out arc row does not read: {line}")
+            if match.group(1, 2) in arcs_out:
+                raise GridrailError(f"{where}: {match[1]} {match[2]} is listed as left out twice")
+            arcs_out[match.group(1, 2)] = number
+        elif section in ("left sentence", "arcs sentence"):
             section = None
-    return rows, left_out, tables, length
+    return rows, left_out, arcs_out, tables, length
 
 
 def _text(path: Path, kind: str, language: str, verb: str) -> str:
@@ -218,7 +234,7 @@ def read_view(path: Path) -> View:
     path = Path(path)
     lines = _text(path, "view", "Verilog", "gridrail views").splitlines()
 
-    rows, left_out, tables, start = _header(lines, path)
+    rows, left_out, arcs_out, tables, start = _header(lines, path)
     if not tables:
         raise GridrailError(f"{path}: no reference table in the opening comment")
 
@@ -252,10 +268,10 @@ def read_view(path: Path) -> View:
             if module is None or specify:
                 what = "an endspecify" if specify else "a module"
                 raise GridrailError(f"{where}: endmodule without {what}")
-            if module.fatal == bool(module.paths):
-                what = "both specify paths and" if module.fatal else "neither a specify path nor"
-                raise GridrailError(f"{path}:{module.line}: module {module.name} has {what} "
-                                    "an initial $fatal")
+            # A written cell whose every arc is left out has neither.
+            if module.fatal and module.paths:
+                raise GridrailError(f"{path}:{module.line}: module {module.name} has both "
+                                    "specify paths and an initial $fatal")
             modules[module.name] = module
             module = None
             continue
@@ -295,7 +311,7 @@ def read_view(path: Path) -> View:
                             f"the file ends at line {len(lines)}")
     if not modules:
         raise GridrailError(f"{path}: no module")
-    return View(path=path, modules=modules, rows=rows, left_out=left_out)
+    return View(path=path, modules=modules, rows=rows, left_out=left_out, arcs_out=arcs_out)
 
 
 # ------------------------------------------------------------------
@@ -454,6 +470,10 @@ def _sets(view: View, library: Library, cells: dict) -> list[str]:
     differ(set(view.stopped), set(view.left_out), "left-out cell", f"{source} as $fatal",
            "view's left-out list")
     differ(set(view.modules), set(cells), "cell", source, "cell descriptions")
+    for cell, arc in sorted(view.arcs_out):
+        if cell not in view.present:
+            failures.append(f"left-out arc {cell} {arc} of {source} belongs to no cell with "
+                            "specify")
 
     # arcs of cells on both sides
     for name in sorted(set(view.present) & set(library.cells)):
@@ -463,7 +483,16 @@ def _sets(view: View, library: Library, cells: dict) -> list[str]:
         differ({f"{name} {path.label}" for path in paths.values()}, labels, "arc", source, lib)
         if name in cells:
             described = {f"{name} {arc.label}" for arc in cells[name].arcs}
-            differ(described, labels, "arc", "cell description", lib)
+            left      = {f"{cell} {arc}" for cell, arc in view.arcs_out if cell == name}
+            drawn     = {f"{name} {path.label}" for path in paths.values()}
+            differ(described - left, labels, "arc", "cell description less the left-out arcs",
+                   lib)
+            for part in sorted(left & drawn):
+                failures.append(f"arc {part} is listed as left out in {source} but has a "
+                                "specify path")
+            for part in sorted(left - described):
+                failures.append(f"left-out arc {part} of {source} is no arc of the cell "
+                                "description")
         for key in sorted(set(paths) & set(arcs)):
             path, sense = paths[key], arcs[key].sense
             if POLARITIES[path.polarity] != sense:

@@ -174,7 +174,10 @@ def test_garbled_table_row_fails(tmp_path):
 
 def test_module_without_specify_or_stop_fails(tmp_path):
     text = VIEW.replace("    initial $fatal(", "    // initial $fatal(")
-    assert f"module {SHIFTER} has neither a specify path nor" in failure(tmp_path, view=text)
+    message = failure(tmp_path, view=text)
+    assert re.search(rf"cell {SHIFTER} is in the view \S+ with specify but not in the Liberty",
+                     message)
+    assert re.search(rf"left-out cell {SHIFTER} is in the view's left-out list but not", message)
 
 
 def test_path_given_twice_fails(tmp_path):
@@ -389,3 +392,49 @@ def test_output_reads():
 def test_faulty_output_fails(text, fault):
     delays, failures = read_output(text, EXPECTED, "output")
     assert any(fault in line for line in failures), failures
+
+
+# ------------------------------------------------------------------
+# Arcs left out
+# ------------------------------------------------------------------
+
+ARCS_OUT = (f"// Arcs left out at this corner, absent from their specify blocks.\n//\n"
+            f"//   {ISOBUF}  SLEEP-X  delay at a grid centre misses ngspice\n//\n")
+
+
+def sleep_arc_left_out(view: str, path: bool = False, rows: bool = False) -> str:
+    """View with isobufsrc_4's SLEEP to X arc listed as left out, keeping
+    its specify path or reference rows where asked."""
+    lines = [line for line in view.splitlines()
+             if (path or not line.startswith("(SLEEP -=> X)"))
+             and (rows or not re.match(rf"//\s+{ISOBUF}\s+SLEEP-X\s", line))]
+    text = "\n".join(lines) + "\n"
+    return text.replace("// The kit's include guards", ARCS_OUT + "// The kit's include guards")
+
+
+def test_arc_left_out_of_view_and_liberty_passes(tmp_path):
+    rows = check(tmp_path, view=sleep_arc_left_out(VIEW),
+                 library=without_timing(LIBRARY, "SLEEP"))
+    assert {(row.cell, row.arc) for row in rows} == {(CLKBUF, "A-X"), (ISOBUF, "A-X")}
+
+
+def test_arc_left_out_but_in_the_liberty_fails(tmp_path):
+    message = failure(tmp_path, view=sleep_arc_left_out(VIEW))
+    assert re.search(rf"arc {ISOBUF} SLEEP-X is in the Liberty \S+ but not in the view", message)
+
+
+def test_arc_left_out_with_a_path_fails(tmp_path):
+    message = failure(tmp_path, view=sleep_arc_left_out(VIEW, path=True, rows=True),
+                      library=without_timing(LIBRARY, "SLEEP"))
+    assert f"arc {ISOBUF} SLEEP-X is listed as left out in view" in message
+
+
+def test_unknown_arc_left_out_fails(tmp_path):
+    text = sleep_arc_left_out(VIEW).replace(f"{ISOBUF}  SLEEP-X  delay", f"{ISOBUF}  B-X  delay")
+    message = failure(tmp_path, view=text, library=without_timing(LIBRARY, "SLEEP"))
+    assert f"left-out arc {ISOBUF} B-X of view" in message
+
+
+def test_garbled_left_out_arc_row_fails(tmp_path):
+    text = sleep_arc_left_out(VIEW).replace(f"//   {ISOBUF}  SLEEP-X  delay", "//   SLEEP-X")
+    assert "left-out arc row does not read" in failure(tmp_path, view=text)

@@ -239,12 +239,7 @@ def test_rebuilt_view_equals_the_committed_one(corner):
                                              "gridrail_cells.v").read_text()
 
 
-# A written cell whose every arc is left out gets an empty specify block,
-# which check-specify's view reader refuses as a module with neither a
-# path nor a stop. No CI corner leaves an arc out today.
-@pytest.mark.xfail(strict=True, reason="listed miss: check-specify refuses a written cell "
-                                       "whose every arc is left out")
-def test_cell_with_every_arc_left_out_reads_in_check_specify(tmp_path):
+def test_cell_with_every_arc_left_out_has_no_specify_and_reads(tmp_path):
     from gridrail.checkspecify import read_view
     found = records()
     isobufsrc = next(each for each in found if each.cell == ISOBUFSRC)
@@ -252,4 +247,7 @@ def test_cell_with_every_arc_left_out_reads_in_check_specify(tmp_path):
                       for arc in isobufsrc.arcs]
     view = tmp_path / "gridrail_cells.v"
     view.write_text(verilog.render(found, BY_NAME))
-    assert read_view(view).modules[ISOBUFSRC].paths == []
+    assert "specify" not in module_text(view.read_text(), ISOBUFSRC)
+    read = read_view(view)
+    assert read.modules[ISOBUFSRC].paths == [] and not read.modules[ISOBUFSRC].fatal
+    assert set(read.arcs_out) == {(ISOBUFSRC, "A-X"), (ISOBUFSRC, "SLEEP-X")}
