@@ -55,17 +55,18 @@ def do_views(arguments) -> None:
     for name in arguments.corner:
         corner = parse_corner(name)
 
-        # characterise what the corner lacks, from the cache where it can
-        missing = [cell for cell in cells
-                   if not cell_results_path(arguments.build, name, cell.name).is_file()]
-        if missing:
-            absent = [cell for cell in missing
-                      if not (arguments.build / "netlists" / f"{cell.name}.spice").is_file()]
-            if absent:
-                netlist.build_all([(cell.name, cell.joins) for cell in absent],
+        # A corner lacking any cell's results is characterised whole, from
+        # the cache where it can, so that a missing cell outside its rail
+        # ranges still gets its left-out results beside the others.
+        if not all(cell_results_path(arguments.build, name, cell.name).is_file()
+                   for cell in cells):
+            unbuilt = [cell for cell in cells
+                       if not (arguments.build / "netlists" / f"{cell.name}.spice").is_file()]
+            if unbuilt:
+                netlist.build_all([(cell.name, cell.joins) for cell in unbuilt],
                                   pdk_root() / KIT_SPICE, arguments.build / "netlists",
-                                  ports={cell.name: list(cell.ports) for cell in absent})
-            write_corner(missing, corner, pdk_root(), arguments.build, arguments.jobs)
+                                  ports={cell.name: list(cell.ports) for cell in unbuilt})
+            write_corner(cells, corner, pdk_root(), arguments.build, arguments.jobs)
 
         with corner_lock(arguments.build, corner, "views"):
             path = write_view(cells, name, arguments.build)

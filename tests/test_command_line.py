@@ -299,3 +299,20 @@ def test_views_characterise_a_corner_first_and_then_run_no_deck(tmp_path):
     assert again.returncode == 0, again.stderr
     assert not log.exists()
     assert view.read_text() == text
+
+
+def test_views_of_a_corner_missing_only_a_cell_outside_its_ranges(tmp_path):
+    corner = "tt_025C_1v60_1v80"
+    environment = dict(os.environ, PATH=f"{FAKE}{os.pathsep}{os.environ['PATH']}",
+                       GRIDRAIL_FAKE="")
+    command = [sys.executable, "-m", "gridrail", "--build", str(tmp_path), "--quiet", "views",
+               "--corner", corner, "--jobs", "2"]
+    assert subprocess.run(command, cwd=ROOT, env=environment, capture_output=True,
+                          text=True).returncode == 0
+
+    # the left-out cell's results gone, the others kept
+    (tmp_path / "results" / corner / f"{SHIFTER}.json").unlink()
+    again = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert again.returncode == 0, again.stderr
+    stored = json.loads((tmp_path / "results" / corner / f"{SHIFTER}.json").read_text())
+    assert stored["verdict"]["reason"] == "low-to-high shifter with VIN 1.80 V above VPWR 1.60 V"
