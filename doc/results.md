@@ -2,15 +2,15 @@
 
 ## 1. Run
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 0141827, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv and the law's figures from its build/results/law. Its doc/fit_report.md is the committed one.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit b53d338, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 2,3` held it to 2 cores of a machine of this project's kind. A run of `.ci/run` on a clone of f41937b, held to cores 0 and 1, shared the machine for nearly all of that time. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv, the specify figures from its build/reports/CORNER/specify.csv and the law's figures from its build/results/law. Its doc/fit_report.md is the committed one.
 
 The run took the times below.
 
 | step | seconds |
 |---|---|
-| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, 871 tests, check-pending) | 714 |
-| `signoff run signoff/gridrail.toml`, faults included | 266 |
-| whole run, package installs included | 984 |
+| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, the views, check-specify, 1017 tests, check-pending) | 823 |
+| `signoff run signoff/gridrail.toml`, faults included | 268 |
+| whole run, package installs included | 1094 |
 
 ## 2. Sign-off
 
@@ -19,12 +19,12 @@ The run ended SIGNOFF PASS at the three CI corners. The checks and their items a
 | check | items passed | of |
 |---|---|---|
 | lock | 2 | 2 |
-| logic | 15 | 15 |
-| liberty | 57 | 57 |
+| logic | 30 | 30 |
+| liberty | 62 | 62 |
 | arcs | 189 | 189 |
 | reference | 1 | 1 |
-| rebuilt | 15 | 15 |
-| faults | 6 | 6 |
+| rebuilt | 17 | 17 |
+| faults | 7 | 7 |
 
 The median error of delays and slews against the kit's tables at tt_025C_1v80 is 12.25%, against a bound of 25% for plain netlists. tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 are not compared, since the kit ships Liberty at equal rails only.
 
@@ -155,3 +155,22 @@ A point is recorded as not switching only when its output has not crossed after 
 Three figures of the per-arc laws were compared apart from the code that made them. The rise law of lsbuf_lh_isowell_4 against LOWLVPWR at 1.50 V gives 1.7127e-10 s times 1.50 over 1.09668 raised to 0.98264, which is 0.2346 ns, against 0.2358 ns measured, a training point 0.49% off. tests/test_sweeps.py runs the same arc at LOWLVPWR 1.20 V in a separate deck written in the test, which gives 0.2553774 ns for the rise and 0.4586813 ns for the fall against the sweep's 0.2553763 ns and 0.4586824 ns. It also runs isobufsrc_4's SLEEP to X arc at 1.80 V and finds the rise and fall of the committed tt_025C_1v80 sample at the reference point, 0.1298966 ns and 0.0549581 ns, to 4e-7 of each. These four values and the sample's were printed from the module's runs fixture in a run of `taskset -c 0,1 .venv/bin/pytest -q tests/test_sweeps.py` on 2 cores, not in the CI run of section 1.
 
 The fall law of isobufsrc_4's SLEEP to X arc held within 0.58% with Vth at -0.93 V and alpha at 4.19, values that no device of the cells has. It is gated on its held-out points like the others, and its three parameters are not read as device figures.
+
+## 10. Verilog models
+
+`make views` wrote the Verilog models of the three CI corners from their results, and the views of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 equal the committed samples under views/, as signoff's rebuilt check found. signoff reads the models of tt_025C_1v80_1v20 as the Verilog of every corner. Its logic check passed 30 of 30 items with them, and its liberty check found, for each of the five cells, no Verilog delay that does not come from the Liberty. check-specify passed at both corners. The table below gives its figures over the 14 arcs and output edges of each corner.
+
+| corner | delays | worst Icarus against Liberty (ps) | worst Liberty against ngspice (%) |
+|---|---|---|---|
+| tt_025C_1v80_1v20 | 14 | 0.39 | 0.00 |
+| tt_025C_1v80_1v20_ka1v40 | 14 | 0.40 | 0.00 |
+
+Icarus prints each delay at the 1 ps precision of the timescale, so its difference from the Liberty is the rounding of the seventh decimal to the third. The ngspice confirmation deck gives every delay to the seventh decimal of the written table, because it holds the same circuit, step and stop time as the characterisation deck of the reference point. It therefore checks the results store and the writers, not the method, whose accuracy signoff's arcs check judges. The level shifter rises in 0.2553763 ns and falls in 0.4586824 ns at tt_025C_1v80_1v20, as its law sweep in section 9 found in a separate deck.
+
+signoff's fault lsbuf_rise_fall_swapped_specify swaps the level shifter's rise and fall tables in the Liberty writer, while the views keep the results' edges. In that run `make check-specify` stopped at tt_025C_1v80_1v20 on the two lines below, as its build/signoff/gridrail/faults/lsbuf_rise_fall_swapped_specify/command.log shows.
+
+| output edge | Icarus (ns) | Liberty (ns) |
+|---|---|---|
+| rise | 0.255 | 0.4586824 |
+| fall | 0.459 | 0.2553763 |
+
