@@ -10,7 +10,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
-import jinja2
 from liberty.parser import ExceptionWithLineNum, parse_liberty
 
 from gridrail import kit, liberty
@@ -19,13 +18,11 @@ from gridrail.corners import Corner
 from gridrail.decks import output_edge, unit_seconds
 from gridrail.errors import GridrailError
 from gridrail.library import library_path
+from gridrail.verilog import POLARITY, render_template, view_path
 
-ROOT         = Path(__file__).resolve().parent.parent
-TEMPLATE_DIR = ROOT / "templates" / "verilog"
 TOP          = "gridrail_specify"
-VIEW_NAME    = "gridrail_cells.v"
 EDGES        = ("rise", "fall")
-POLARITIES   = {"+": "positive_unate", "-": "negative_unate"}
+POLARITIES   = {polarity: sense for sense, polarity in POLARITY.items()}
 
 # The view's timescale; its precision is the step of the check.
 TIMESCALE = "`timescale 1ns / 1ps"
@@ -43,9 +40,6 @@ POINT_TOLERANCE = 1e-9
 # Each step settles and waits this many times the longest delay.
 TIMEOUT_PER_DELAY = 10
 
-_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
-                                  undefined=jinja2.StrictUndefined,
-                                  keep_trailing_newline=True)
 
 
 class Row(NamedTuple):
@@ -617,16 +611,16 @@ def testbench_text(steps: list[Step], corner: Corner, view: Path, timeout: int) 
             "block":   f"step_{place}",
         })
 
-    return _environment.get_template("testbench.v.j2").render(
-        corner    = corner.name,
-        view      = view,
-        top       = TOP,
-        timeout   = timeout,
-        per_delay = TIMEOUT_PER_DELAY,
-        instances = instances,
-        steps     = rendered,
-        width     = max(len(net) for instance in instances for net in instance["inputs"]),
-    )
+    return render_template("testbench.v.j2", {
+        "corner":    corner.name,
+        "view":      view,
+        "top":       TOP,
+        "timeout":   timeout,
+        "per_delay": TIMEOUT_PER_DELAY,
+        "instances": instances,
+        "steps":     rendered,
+        "width":     max(len(net) for instance in instances for net in instance["inputs"]),
+    })
 
 
 _MEASURED = re.compile(r"gridrail-specify (\S+) (\S+) (rise|fall) (rise|fall) (\d+\.\d+)")
@@ -760,13 +754,9 @@ def longest_delay(view: View, library: Library) -> float:
 # One corner
 # ------------------------------------------------------------------
 
-def view_path(build: Path, corner: Corner) -> Path:
-    return Path(build) / "views" / corner.name / VIEW_NAME
-
-
 def check_corner(corner: Corner, build: Path, pdk_root: Path, cells: list[Cell]) -> list[Row]:
     """Compared rows of every arc and output edge; any failure raises, naming them all."""
-    view    = read_view(view_path(build, corner))
+    view    = read_view(view_path(build, corner.name))
     library = read_library(library_path(build, corner))
     by_name = {cell.name: cell for cell in cells}
 

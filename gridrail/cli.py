@@ -26,11 +26,14 @@ def pdk_root() -> Path:
 # Verbs
 # ------------------------------------------------------------------
 
-def do_netlist(arguments) -> None:
-    cells = load_cells(arguments.cells, arguments.cell)
+def write_netlists(cells: list, build: Path) -> None:
     netlist.build_all([(cell.name, cell.joins) for cell in cells],
-                      pdk_root() / KIT_SPICE, arguments.build / "netlists",
+                      pdk_root() / KIT_SPICE, build / "netlists",
                       ports={cell.name: list(cell.ports) for cell in cells})
+
+
+def do_netlist(arguments) -> None:
+    write_netlists(load_cells(arguments.cells, arguments.cell), arguments.build)
 
 
 def do_check_netlists(arguments) -> None:
@@ -63,9 +66,7 @@ def do_views(arguments) -> None:
             unbuilt = [cell for cell in cells
                        if not (arguments.build / "netlists" / f"{cell.name}.spice").is_file()]
             if unbuilt:
-                netlist.build_all([(cell.name, cell.joins) for cell in unbuilt],
-                                  pdk_root() / KIT_SPICE, arguments.build / "netlists",
-                                  ports={cell.name: list(cell.ports) for cell in unbuilt})
+                write_netlists(unbuilt, arguments.build)
             write_corner(cells, corner, pdk_root(), arguments.build, arguments.jobs)
 
         with corner_lock(arguments.build, corner, "views"):

@@ -6,14 +6,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import jinja2
-
 from gridrail.cells import Cell
 from gridrail.errors import GridrailError
 from gridrail.files import replace_files
 from gridrail.results import (LEFT_OUT, CellRecord, Verdict, cell_results_path,
                               cell_results_text, read_corner_results)
-from gridrail.verilog import TEMPLATE_DIR, write_view
+from gridrail.verilog import render_template, write_view
 
 KIT_VERILOG = ("sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
                "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v")
@@ -23,10 +21,6 @@ REASON      = "left out in a copy of the results for check-specify's guard check
 # Icarus exits at once on a compile error; a run that hangs is a fault
 # of the tools, so each step has a fixed allowance.
 STEP_SECONDS = 300
-
-_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DIR)),
-                                  undefined=jinja2.StrictUndefined,
-                                  keep_trailing_newline=True)
 
 
 def _run(command: list[str], where: str) -> subprocess.CompletedProcess:
@@ -57,10 +51,12 @@ def bench(cell: Cell) -> str:
     ports = [port for port in cell.verilog_ports if port not in
              {pg_pin.name for pg_pin in cell.pg_pins}]
     outputs = {pin.name for pin in cell.outputs}
-    return _environment.get_template("guard.v.j2").render(
-        top=TOP, cell=cell.name, ports=ports,
-        inputs=[port for port in ports if port not in outputs],
-        outputs=[port for port in ports if port in outputs])
+    return render_template("guard.v.j2", {
+        "top":     TOP,
+        "cell":    cell.name,
+        "ports":   ports,
+        "inputs":  [port for port in ports if port not in outputs],
+        "outputs": [port for port in ports if port in outputs]})
 
 
 # ------------------------------------------------------------------

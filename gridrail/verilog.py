@@ -21,6 +21,11 @@ _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATE_DI
                                   keep_trailing_newline=True)
 
 
+def render_template(name: str, context: dict) -> str:
+    """Text of a template of templates/verilog."""
+    return _environment.get_template(name).render(context)
+
+
 def view_path(build: Path, corner: str) -> Path:
     return Path(build) / "views" / corner / VIEW_NAME
 
@@ -130,7 +135,7 @@ def render(records: list[CellRecord], cells: dict[str, Cell]) -> str:
         "left_out_arcs":  _columns(left_arcs) if left_arcs else [],
         "modules":        [module_context(record, cells[record.cell]) for record in records],
     }
-    return _environment.get_template("cells.v.j2").render(context)
+    return render_template("cells.v.j2", context)
 
 
 # ------------------------------------------------------------------
