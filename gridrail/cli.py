@@ -12,6 +12,7 @@ from gridrail import netlist, pending
 from gridrail.cells import load_cells
 from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
+from gridrail.sdf import DESIGN, LOAD_PF, SLEW_NS
 
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CDL   = "sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
@@ -53,8 +54,10 @@ def do_lib(arguments) -> None:
 def do_views(arguments) -> None:
     from gridrail.library import corner_lock, write_corner
     from gridrail.results import cell_results_path
+    from gridrail.sdf import write_sdf
     from gridrail.verilog import write_view
     cells = whole_set(arguments, "the views")
+    design_options(arguments)
     for name in arguments.corner:
         corner = parse_corner(name)
 
@@ -71,7 +74,22 @@ def do_views(arguments) -> None:
 
         with corner_lock(arguments.build, corner, "views"):
             path = write_view(cells, name, arguments.build)
-        logging.getLogger("gridrail").info(f"wrote {path}")
+            written = [path]
+            if arguments.design is not None:
+                written += write_sdf(cells, corner, arguments.build, arguments.design,
+                                     arguments.top, arguments.liberty, arguments.slew,
+                                     arguments.load)
+        for path in written:
+            logging.getLogger("gridrail").info(f"wrote {path}")
+
+
+def design_options(arguments) -> None:
+    """Options that only a design gives meaning to, refused without one."""
+    given = [option for option, value in (("--top", arguments.top),
+                                          ("--liberty", arguments.liberty))
+             if value]
+    if arguments.design is None and given:
+        raise GridrailError(f"{' and '.join(given)} need --design")
 
 
 def do_merge(arguments) -> None:
@@ -123,6 +141,26 @@ def do_check_specify(arguments) -> None:
         check_specify(cells, parse_corner(name), pdk_root(), arguments.build, arguments.jobs)
 
 
+def do_check_sdf(arguments) -> None:
+    from gridrail.checksdf import check_sdf
+    from gridrail.sdf import sdf_path
+    cells = whole_set(arguments, "check-sdf")
+    top = arguments.top or arguments.design.stem
+    for name in arguments.corner:
+        check_sdf(cells, parse_corner(name), arguments.build, arguments.design, top,
+                  arguments.slew, arguments.load,
+                  sdf_path(arguments.build, name, top, arguments.slew, arguments.load))
+
+
+def do_check_paths(arguments) -> None:
+    from gridrail.checkpaths import check_paths
+    cells = whole_set(arguments, "check-paths")
+    top = arguments.top or arguments.design.stem
+    for name in arguments.corner:
+        check_paths(cells, parse_corner(name), pdk_root(), arguments.build, arguments.design,
+                    top, arguments.slew, arguments.load, arguments.jobs)
+
+
 def do_check_pending(arguments) -> None:
     pending.check(arguments.build / "pending", arguments.committed)
 
@@ -158,6 +196,7 @@ def parser() -> argparse.ArgumentParser:
     corner_help = ("corner name PROCESS_TEMPC_VPWR[_VIN][_kaKAPWR], for example tt_025C_1v80 "
                    "or tt_025C_1v80_1v20_ka1v40 (repeatable)")
     jobs_help   = "ngspice runs at once (default: the CPUs this process may use, %(default)s)"
+    design_help = "structural Verilog design of gridrail's cells (default: %(default)s)"
 
     verbs.add_parser("netlist", parents=[after],
                      help="write build/netlists/CELL.spice").set_defaults(run=do_netlist)
@@ -185,6 +224,12 @@ def parser() -> argparse.ArgumentParser:
                                   "characterising it first where needed")
     views.add_argument("--corner", action="append", required=True, help=corner_help)
     views.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    views.add_argument("--design", type=Path,
+                       help="structural Verilog design whose SDF OpenSTA writes at each corner")
+    views.add_argument("--liberty", type=Path, action="append", default=[],
+                       help="library of the design's other cells, read after gridrail's "
+                            "(repeatable); its voltage is not judged")
+    stated(views)
     views.set_defaults(run=do_views)
 
     law = verbs.add_parser("law", parents=[quiet],
@@ -213,12 +258,36 @@ def parser() -> argparse.ArgumentParser:
     specify.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
     specify.set_defaults(run=do_check_specify)
 
+    check_sdf = verbs.add_parser("check-sdf", parents=[quiet],
+                                 help="read the SDF back in OpenSTA and annotate it in Icarus")
+    check_sdf.add_argument("--corner", action="append", required=True, help=corner_help)
+    check_sdf.add_argument("--design", type=Path, default=DESIGN, help=design_help)
+    stated(check_sdf)
+    check_sdf.set_defaults(run=do_check_sdf)
+
+    check_paths = verbs.add_parser("check-paths", parents=[quiet],
+                                   help="hold OpenSTA's paths of the design to ngspice")
+    check_paths.add_argument("--corner", action="append", required=True, help=corner_help)
+    check_paths.add_argument("--design", type=Path, default=DESIGN, help=design_help)
+    check_paths.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    stated(check_paths)
+    check_paths.set_defaults(run=do_check_paths)
+
     check = verbs.add_parser("check-pending", parents=[quiet],
                              help="build/pending against signoff/pending")
     check.add_argument("--committed", type=Path, default=Path("signoff/pending"),
                        help="committed pending list (default: %(default)s)")
     check.set_defaults(run=do_check_pending)
     return top
+
+
+def stated(verb: argparse.ArgumentParser) -> None:
+    """Top module, input slew and output load of a design's timing."""
+    verb.add_argument("--top", help="top module (default: the design file's name)")
+    verb.add_argument("--slew", type=float, default=SLEW_NS,
+                      help="input slew in ns on every input port (default: %(default)s)")
+    verb.add_argument("--load", type=float, default=LOAD_PF,
+                      help="load in pF on every output port (default: %(default)s)")
 
 
 def parse(argv=None) -> argparse.Namespace:

@@ -61,8 +61,13 @@ class Setup:
         }
 
 
+def render(template: str, context: dict) -> str:
+    """Text of a template of templates/sta."""
+    return _environment.get_template(template).render(context)
+
+
 def script_text(template: str, setup: Setup, **extra) -> str:
-    return _environment.get_template(template).render({**setup.context(), **extra})
+    return render(template, {**setup.context(), **extra})
 
 
 def run_script(text: str, folder: Path, name: str) -> list[str]:
