@@ -8,7 +8,12 @@ BIN     := $(VENV)/bin
 BUILD   := build
 CORNERS := tt_025C_1v80 tt_025C_1v80_1v20 tt_025C_1v80_1v20_ka1v40
 VIEWS   := tt_025C_1v80_1v20 tt_025C_1v80_1v20_ka1v40
+DESIGN  := tests/cases/design/gridrail_paths.v
 JOBS    ?= $(shell nproc)
+
+# Supply sets of the path design's SDF and its checks. Its outputs drive
+# inputs of the same rail only where KAPWR equals VPWR.
+PATHS_CORNERS := tt_025C_1v80_1v20
 
 export PDK_ROOT ?= /opt/pdk
 CELLS   := $(wildcard cells/*.toml)
@@ -19,7 +24,7 @@ SOURCES := $(wildcard gridrail/*.py templates/*/*)
 GRIDRAIL := $(BIN)/python -m gridrail --build $(BUILD)
 
 .PHONY: all venv netlists lib merge views samples law check-netlists check-map check-law \
-        check-specify check-pending test bench clean
+        check-specify check-sdf check-paths check-pending test bench clean
 
 all: lib
 
@@ -51,9 +56,11 @@ lib: netlists
 merge: $(BIN)/.ready
 	$(GRIDRAIL) merge $(foreach corner,$(CORNERS),--corner $(corner))
 
-# Verilog models of every corner built, from its results.
+# Verilog models of every corner built, from its results, and the SDF of
+# the path design through OpenSTA.
 views: lib
 	$(GRIDRAIL) views $(foreach corner,$(CORNERS),--corner $(corner))
+	$(GRIDRAIL) views $(foreach corner,$(PATHS_CORNERS),--corner $(corner)) --design $(DESIGN)
 
 # Sweeps, fits and the fit report of the supply law.
 law: netlists
@@ -64,6 +71,7 @@ law: netlists
 samples: lib views
 	$(foreach corner,$(CORNERS),mkdir -p libs/$(corner) && cp $(BUILD)/cells/$(corner)/*.lib libs/$(corner)/ &&) true
 	$(foreach corner,$(VIEWS),mkdir -p views/$(corner) && cp $(BUILD)/views/$(corner)/gridrail_cells.v views/$(corner)/ &&) true
+	$(foreach corner,$(PATHS_CORNERS),cp $(BUILD)/views/$(corner)/*.sdf $(BUILD)/views/$(corner)/*.header views/$(corner)/ &&) true
 
 # ------------------------------------------------------------------
 # Checks and tests
@@ -81,10 +89,17 @@ check-law: law
 check-specify: views
 	$(GRIDRAIL) check-specify $(foreach corner,$(VIEWS),--corner $(corner)) --jobs $(JOBS)
 
+check-sdf: views
+	$(GRIDRAIL) check-sdf $(foreach corner,$(PATHS_CORNERS),--corner $(corner)) --design $(DESIGN)
+
+check-paths: lib
+	$(GRIDRAIL) check-paths $(foreach corner,$(PATHS_CORNERS),--corner $(corner)) --design $(DESIGN) \
+	    --jobs $(JOBS)
+
 check-pending: $(BIN)/.ready
 	$(GRIDRAIL) check-pending
 
-test: lib check-netlists check-map law check-law check-specify
+test: lib check-netlists check-map law check-law check-specify check-sdf check-paths
 	$(BIN)/pytest -q
 	$(GRIDRAIL) check-pending
 

@@ -89,7 +89,7 @@ def design_options(arguments) -> None:
                                           ("--liberty", arguments.liberty))
              if value]
     if arguments.design is None and given:
-        raise GridrailError(f"{' and '.join(given)} need --design")
+        raise GridrailError(f"{given[0]} applies only with --design")
 
 
 def do_merge(arguments) -> None:

@@ -9,7 +9,7 @@ Two commands set up a fresh machine. Both run from the project's root.
 | command | does |
 |---|---|
 | `make` | makes the virtual environment .venv, writes the netlists and characterises the CI corners into build/lib/CORNER/ |
-| `make test` | everything `make` does, then check-netlists, check-map, `make law`, check-law, `make views`, check-specify, the tests and check-pending |
+| `make test` | everything `make` does, then check-netlists, check-map, `make law`, check-law, `make views`, check-specify, check-sdf, check-paths, the tests and check-pending |
 
 `.ci/run` installs the Debian packages it needs, checks the tools below, runs `make test` and then `signoff run signoff/gridrail.toml`. It prints signoff/pending and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. A cold clean clone held to 2 cores took 1094 s through `.ci/run`, of which `make test` took 823 s and signoff 268 s, in the run that doc/results.md names.
 
@@ -20,8 +20,8 @@ The tools below come with the machine and are not installed by the project. A mi
 | ngspice 45 | every measurement |
 | netgen | check-netlists |
 | yosys 0.69 | check-map, and read by signoff |
-| sta (OpenSTA) | read by signoff |
-| iverilog and vvp (Icarus Verilog 13) | check-specify and the tests of the Verilog models |
+| sta (OpenSTA 3.1) | the SDF of `make views`, check-sdf and check-paths, and read by signoff |
+| iverilog and vvp (Icarus Verilog 13) | check-specify, check-sdf and the tests of the Verilog models |
 | signoff | the project's sign-off |
 | sky130A in $PDK_ROOT | models, SPICE and CDL netlists, shipped Liberty headers and grids, LEF areas |
 
@@ -64,13 +64,15 @@ Each product has a make target.
 |---|---|
 | `make netlists` | build/netlists/CELL.spice, the kit subcircuit with the lower-rail join of lsbuf_lh_isowell_4 |
 | `make lib` | build/cells/CORNER/CELL.lib, one file per cell, merged into build/lib/CORNER/gridrail__CORNER.lib |
-| `make views` | build/views/CORNER/gridrail_cells.v, the Verilog models of each CI corner, from its results |
-| `make samples` | copies build/cells into libs/ and the views of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 into views/, the committed samples that signoff's rebuilt check compares |
+| `make views` | build/views/CORNER/gridrail_cells.v, the Verilog models of each CI corner, from its results, and the SDF of tests/cases/design/gridrail_paths.v at tt_025C_1v80_1v20 with its header |
+| `make samples` | copies build/cells into libs/, and the views of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 with the SDF and its header into views/, the committed samples that signoff's rebuilt check compares |
 | `make check-netlists` | netgen against the kit CDL, reports in build/netgen |
 | `make check-map` | the design tests/cases/design/gridrail_crossing.v mapped by Yosys and abc with each corner's library, script and log in build/checkmap/CORNER |
 | `make law` | the device, chain and per-arc sweeps, their laws and the study prediction in build/results/law, and doc/fit_report.md |
 | `make check-law` | `make law`, then every device fit, chain law and per-arc law held to its held-out points |
 | `make check-specify` | `make views`, then the specify paths of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 played in Icarus, reports in build/reports/CORNER/specify.csv |
+| `make check-sdf` | `make views`, then the SDF of the path design read back by OpenSTA and annotated in Icarus at tt_025C_1v80_1v20, report in build/reports/CORNER/sdf.csv |
+| `make check-paths` | `make lib`, then every path of the path design in OpenSTA against ngspice at tt_025C_1v80_1v20, report in build/reports/CORNER/paths.csv |
 | `make check-pending` | build/pending against signoff/pending |
 | `make bench` | nothing yet; it stops with a message, since signoff/pending still holds plan:bench |
 
@@ -78,7 +80,7 @@ The CI corners are tt_025C_1v80, tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40.
 
 Each cell description declares the range of every power rail it has, from 1.20 V to 2.10 V for the five cells, the kit's input_voltage_range of its shifters. The low-to-high shifter also needs VIN no higher than VPWR. A cell outside its ranges is left out of the corner with a present row in build/pending before any deck runs, and a corner with no cell inside its ranges stops with an error. A temperature outside the models' -40 C to 125 C is marked as extrapolated in the Liberty header and on stderr.
 
-While `gridrail lib` runs, each finished deck prints one line on stderr with its round and retry, its count in the round, its cell, corner, arc and input edge, and whether ngspice or the cache gave it. `--quiet` silences these lines but not errors. Both `--quiet` and `--cell` may stand before or after the verb, and cells named in both places add up. A cell is named in full or without its prefix sky130_fd_sc_hd__ (lpflow_inputiso1n_1), and an unknown name stops gridrail with a list of the cells. The law, its report, check-law, check-map, the views and check-specify cover every cell and take no `--cell`. `--jobs` defaults to the CPUs the process may use, so `taskset -c 0,1` gives two.
+While `gridrail lib` runs, each finished deck prints one line on stderr with its round and retry, its count in the round, its cell, corner, arc and input edge, and whether ngspice or the cache gave it. `--quiet` silences these lines but not errors. Both `--quiet` and `--cell` may stand before or after the verb, and cells named in both places add up. A cell is named in full or without its prefix sky130_fd_sc_hd__ (lpflow_inputiso1n_1), and an unknown name stops gridrail with a list of the cells. The law, its report, check-law, check-map, the views, check-specify, check-sdf and check-paths cover every cell and take no `--cell`. `--jobs` defaults to the CPUs the process may use, so `taskset -c 0,1` gives two.
 
 One run at a time writes a corner. Characterisation runs outside any lock, and the run then holds build/locks/CORNER.lock from reading the corner's old files to the end of their replacement, so a second run of the same corner prints one line saying that it waits and then merges its cells with the first run's. `gridrail merge` takes the same lock. Each run stages its files under names of its own beside their targets. Decks run in folders under build/run that go at the end of each call.
 
@@ -87,6 +89,22 @@ One run at a time writes a corner. Characterisation runs outside any lock, and t
 `gridrail views --corner CORNER` writes build/views/CORNER/gridrail_cells.v from the corner's results. When any cell's results are missing it characterises the corner first, from the cache where it can. The models follow the kit's own Verilog in libs.ref/sky130_fd_sc_hd/verilog. Each cell is a module under the kit's name with the kit's port order, which the cell description gives as verilog_ports, under `` `timescale 1ns / 1ps``. The power pins are ports only under `` `ifdef USE_POWER_PINS``. The function comes from the cell description, and the specify block uses the kit's polarity operators, (A +=> X) and (SLEEP -=> X). Each path holds the arc's rise and fall delay at its reference point as min:typ:max with all three equal. The header comment names the generator, the corner, every rail's value, the reference point and delay of every arc and edge, and every cell and arc left out. A left-out arc has no path. A left-out cell is a module under the kit's name whose initial block calls $fatal at time 0 with the corner and the reason, so a design that uses it stops instead of running on zero delays.
 
 The file defines the kit's include guard of each of its cells at its top, such as SKY130_FD_SC_HD__LPFLOW_ISOBUFSRC_4_V, and does not wrap its own modules in them. A design that holds other hd cells reads this file ahead of the kit's Verilog, so that its modules stand and the kit's are skipped. Read after the kit's file, Icarus stops on the duplicate modules. Icarus elaborates every module that nothing instantiates as a top, and the kit's Verilog does not elaborate that way, so compile with `-s` naming the design's top. A left-out cell's module would otherwise stop the run even when unused.
+
+`gridrail views --corner CORNER --design FILE` also writes the SDF 3.0 of a structural Verilog design at the corner's supply set. The options are given below.
+
+| option | default | gives |
+|---|---|---|
+| `--design FILE` | none, and no SDF without it | the design, whose instances are of gridrail's cells and of cells whose libraries are named |
+| `--top NAME` | the design file's name without .v | the top module that OpenSTA links |
+| `--liberty FILE` | none | a library of the design's other cells, read after gridrail's; repeatable |
+| `--slew NS` | 0.1 | the input slew on every input port, set_input_transition |
+| `--load PF` | 0.01 | the load on every output port, set_load |
+
+gridrail computes no delay of its own for SDF. It renders a Tcl script from templates/sta/sdf.tcl.j2 that reads gridrail's library of the corner first and each named library after it, links the design, states the slew and load, and runs write_sdf -include_typ -digits 6. Icarus reads the typical field and ignores an SDF whose typical field is empty, and six digits keep a path within the round trip's 0.1%. The SDF lands in build/views/CORNER/TOP_slew_SLEWns_load_LOADpF.sdf, so its name states the slew and load, and its companion header beside it, TOP_slew_SLEWns_load_LOADpF.header, names the design, the corner, every rail's value, the slew, the load, each library with the instances it timed, and the cells left out at the corner. SDF's VOLTAGE field holds VPWR alone, so the header is where the other rails stand. gridrail drops the SDF's DATE line, the time of the run, so that a rebuild is the same file. OpenSTA's script and log stay in build/sta/CORNER.
+
+The first library that holds a cell times its instances, so gridrail's library times the five cells even when a named library holds them too, as the kit's does. gridrail does not judge whether a named library's voltage matches the rails of the instances it times, and the header says so. The kit ships tt Liberty at 1.80 V only. A design with other cells must therefore name a library for them, and that library should be characterised at the rails those instances run on. `gridrail views` stops with a non-zero exit, writing no SDF and keeping the one before, naming each instance whose cell is left out at the corner, each instance that OpenSTA made a black box of, and each instance of gridrail's cells that another library timed. OpenSTA would otherwise write the neighbours' delays from an ideal edge.
+
+tests/cases/design/gridrail_paths.v is the path design of check-sdf and check-paths. It holds the five cells alone, so a check of its paths sees gridrail's tables and no kit table. A port in the VIN domain runs through lsbuf_lh_isowell_4, isobufsrc_4, inputiso1n_1 and clkbufkapwr_1, and a second port through lsbuf_lh_hl_isowell_tap_1. The enable pins SLEEP and SLEEP_B have ports of their own. Every output drives an input of the same rail only where KAPWR equals VPWR, so its SDF and checks run at tt_025C_1v80_1v20. views/tt_025C_1v80_1v20 holds its SDF and header, generated by `make samples`.
 
 signoff reads the models of tt_025C_1v80_1v20 as the Verilog of every corner, since its verilog key names one file. check-specify holds the views of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 to the Liberty of their own corner.
 
@@ -145,11 +163,11 @@ The files of the project lie as the plan's section 10 gives them.
 |---|---|
 | gridrail/ | the package |
 | cells/ | one description per cell |
-| templates/decks, templates/liberty, templates/verilog, templates/checkmap | jinja2 templates |
+| templates/decks, templates/liberty, templates/verilog, templates/checkmap, templates/sta | jinja2 templates |
 | law/ | floors.toml, the committed floors of the device fits and chain laws |
 | signoff/ | gridrail.toml, the locked gridrail.limits.toml, pending |
 | libs/ | committed Liberty samples, one file per cell and corner, generated by `make samples` |
-| views/ | committed Verilog models of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40, generated by `make samples` |
+| views/ | committed Verilog models of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 and the path design's SDF and header at tt_025C_1v80_1v20, generated by `make samples` |
 | doc/ | design_review.rst, results.md, fit_report.md (generated by `make law`) |
 | tests/ | pytest; tests/cases for inputs the project writes, tests/faults for the planted faults |
 
