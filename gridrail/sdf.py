@@ -29,7 +29,7 @@ PROGRESS = logging.getLogger(__name__)
 
 def stem(top: str, slew: float, load: float) -> str:
     """File name of a design's SDF without its suffix, naming the slew and load."""
-    return f"{top}_slew_{slew:g}ns_load_{load:g}pF"
+    return f"{top}_slew_{slew:.7g}ns_load_{load:.7g}pF"
 
 
 def sdf_path(build: Path, corner: str, top: str, slew: float, load: float) -> Path:
@@ -89,8 +89,8 @@ def header_text(name: str, corner: Corner, design: Path, top: str, slew: float, 
                 ("corner",      corner.name),
                 ("process",     corner.process),
                 ("temperature", f"{corner.temperature:g} C"),
-                ("input slew",  f"{slew:g} ns on every input port (set_input_transition)"),
-                ("output load", f"{load:g} pF on every output port (set_load)")]
+                ("input slew",  f"{slew:.7g} ns on every input port (set_input_transition)"),
+                ("output load", f"{load:.7g} pF on every output port (set_load)")]
     timed = [(library, sorted(instance.name for instance in report.instances.values()
                               if instance.library == library))
              for library in libraries]

@@ -95,8 +95,8 @@ def test_header_names_rails_slew_load_and_libraries(project):
 
 
 def test_file_name_states_slew_and_load():
-    path = sdf.sdf_path(Path("build"), CORNER.name, "gridrail_paths", 0.25, 0.005)
-    assert path.name == "gridrail_paths_slew_0.25ns_load_0.005pF.sdf"
+    path = sdf.sdf_path(Path("build"), CORNER.name, "gridrail_paths", 0.1224745, 0.005)
+    assert path.name == "gridrail_paths_slew_0.1224745ns_load_0.005pF.sdf"
     assert sdf.header_path(Path("build"), CORNER.name, "top", 0.1, 0.01).name == \
         "top_slew_0.1ns_load_0.01pF.header"
 
