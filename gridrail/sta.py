@@ -92,7 +92,7 @@ def run_script(text: str, folder: Path, name: str) -> list[str]:
     log.write_text(result.stdout)
     if result.returncode != 0:
         problems = [line for line in result.stdout.splitlines() if _PROBLEM.match(line)]
-        last = problems[0] if problems else "no error line"
+        last = problems[-1] if problems else "no error line"
         raise GridrailError(f"sta exited with status {result.returncode} on {script} "
                             f"({log}): {last}")
     return result.stdout.splitlines()
@@ -197,7 +197,7 @@ def read_records(lines: list[str], where: str) -> Report:
             continue
         if done:
             raise GridrailError(f"{at}: record after the last: {line}")
-        kind, *values = line[len(RECORD) + 1:].split()
+        kind, *values = line[len(RECORD) + 1:].split() or [""]
         if kind not in FIELDS:
             raise GridrailError(f"{at}: unknown record {kind!r}")
         expected = FIELDS[kind]
