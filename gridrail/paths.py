@@ -51,6 +51,18 @@ def design_of(report: Report, cells: dict[str, Cell]) -> Design:
             nets[pin.instance][pin.pin] = pin.net
     inputs  = tuple(sorted(name for name, way in report.ports.items() if way == "input"))
     outputs = tuple(sorted(name for name, way in report.ports.items() if way == "output"))
+
+    # one driver a net
+    drivers = {port: f"input port {port}" for port in inputs}
+    for name, cell in instances.items():
+        for pin in cell.outputs:
+            net = nets[name].get(pin.name)
+            if net is None:
+                continue
+            if net in drivers:
+                raise GridrailError(f"net {net} is driven by {drivers[net]} and by "
+                                    f"{name}/{pin.name}")
+            drivers[net] = f"{name}/{pin.name}"
     return Design(inputs, outputs, instances, nets)
 
 
@@ -156,9 +168,23 @@ def stages_of(path: TimedPath, design: Design) -> tuple:
         arcs = [arc for arc in cell.arcs if (arc.related, arc.output) == (related, output)]
         if not arcs:
             raise GridrailError(f"path {path.label}: {cell.name} has no arc {related}-{output}")
+        flips = {"positive_unate": False, "negative_unate": True}.get(arcs[0].sense)
+        if flips is None or (entry.edge != leave.edge) != flips:
+            raise GridrailError(f"path {path.label}: {entry.pin} {entry.edge} to {leave.pin} "
+                                f"{leave.edge} disagrees with the {arcs[0].sense} arc")
         stages.append(Stage(instance, cell, arcs[0]))
     if not stages:
         raise GridrailError(f"path {path.label}: no instance on it")
+
+    # each stage on the net of the one before
+    net = path.start
+    for stage in stages:
+        if design.net(stage.instance, stage.arc.related) != net:
+            raise GridrailError(f"path {path.label}: {stage.instance}/{stage.arc.related} is "
+                                f"not on net {net}")
+        net = design.net(stage.instance, stage.arc.output)
+    if net != path.end:
+        raise GridrailError(f"path {path.label}: its last stage drives {net}, not {path.end}")
     return tuple(stages)
 
 

@@ -219,6 +219,47 @@ def test_path_of_no_instance_fails():
         side_levels(timed("low_tap", "rise", "tapped", []), DESIGN)
 
 
+def test_stage_off_the_net_of_the_one_before_fails():
+    path = timed("low_in", "rise", "kept", MAIN[:2] + MAIN[4:])
+    with pytest.raises(GridrailError, match="clamp/A is not on net shifted"):
+        side_levels(path, DESIGN)
+
+
+def test_first_stage_off_the_start_fails():
+    path = timed("low_tap", "rise", "kept", MAIN)
+    with pytest.raises(GridrailError, match="shifter/A is not on net low_tap"):
+        side_levels(path, DESIGN)
+
+
+def test_last_stage_off_the_end_fails():
+    path = timed("low_in", "rise", "kept", MAIN[:6])
+    with pytest.raises(GridrailError, match="its last stage drives clamped, not kept"):
+        side_levels(path, DESIGN)
+
+
+@pytest.mark.parametrize("start, pins, inverts", [
+    ("sleep",  ["isolator/SLEEP"] + MAIN[3:], False),
+    ("low_in", MAIN,                          True),
+], ids=["negative arc kept its edge", "positive arc turned its edge"])
+def test_edge_against_the_arc_sense_fails(start, pins, inverts):
+    path = timed(start, "rise", "kept", pins, inverts)
+    with pytest.raises(GridrailError, match="disagrees with the (negative|positive)_unate arc"):
+        side_levels(path, DESIGN)
+
+
+def test_net_with_two_drivers_fails():
+    instances = {**INSTANCES, "tap": (TAP, {"A": "low_tap", "X": "kept"})}
+    with pytest.raises(GridrailError, match="net kept is driven by keeper/X and by tap/X"):
+        design_of(report_of(PORTS, instances), CELLS)
+
+
+def test_instance_driving_an_input_port_fails():
+    instances = {**INSTANCES, "tap": (TAP, {"A": "low_tap", "X": "sleep"})}
+    with pytest.raises(GridrailError, match="net sleep is driven by input port sleep and by "
+                                            "tap/X"):
+        design_of(report_of(PORTS, instances), CELLS)
+
+
 # ------------------------------------------------------------------
 # Port limit
 # ------------------------------------------------------------------
