@@ -4,8 +4,6 @@
 
 import math
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
@@ -17,6 +15,7 @@ from gridrail.cells import LPFLOW_PREFIX, Arc, Cell
 from gridrail.corners import Corner
 from gridrail.decks import output_edge, unit_seconds
 from gridrail.errors import GridrailError
+from gridrail.icarus import programs, run_logged
 from gridrail.library import library_path
 from gridrail.verilog import POLARITY, render_template, view_path
 
@@ -663,29 +662,10 @@ def read_output(text: str, expected: dict, where: str) -> tuple[dict, list[str]]
     return delays, failures
 
 
-def _run(command: list[str], log: Path, what: str) -> tuple[str, list[str]]:
-    """Output of a command, written to log, and a line if it failed."""
-    try:
-        result = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True)
-    except OSError as error:
-        raise GridrailError(f"{what} could not start ({error.strerror})") from error
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        lines = [line.strip() for line in result.stdout.splitlines() if line.strip()]
-        last = lines[-1] if lines else "(no output)"
-        return result.stdout, [f"{what} exited with status {result.returncode} ({log}); "
-                               f"last line: {last}"]
-    return result.stdout, []
-
-
 def play(steps: list[Step], corner: Corner, view: Path, folder: Path,
          timeout: int) -> tuple[dict, list[str]]:
     """Delays in ns of every step in Icarus, and a line for each failure."""
-    tools = {name: shutil.which(name) for name in ("iverilog", "vvp")}
-    for name, found in tools.items():
-        if found is None:
-            raise GridrailError(f"{name} is not on PATH")
+    tools = programs()
 
     # Files of an earlier run must not be read as this one's.
     folder.mkdir(parents=True, exist_ok=True)
@@ -697,12 +677,13 @@ def play(steps: list[Step], corner: Corner, view: Path, folder: Path,
     # Icarus elaborates every module no other instantiates as a root. The
     # view's left-out cells are such modules, and their initial $fatal
     # would stop the run, so the testbench is named the only root.
-    _, failures = _run([tools["iverilog"], "-gspecify", "-Ttyp", "-s", TOP, "-o",
-                        str(compiled), str(view), str(testbench)],
-                       folder / "iverilog.log", "iverilog")
+    _, failures = run_logged([tools["iverilog"], "-gspecify", "-Ttyp", "-s", TOP, "-o",
+                              str(compiled), str(view), str(testbench)],
+                             folder / "iverilog.log", "iverilog")
     if failures:
         return {}, failures
-    output, failures = _run([tools["vvp"], "-n", str(compiled)], folder / "vvp.log", "vvp")
+    output, failures = run_logged([tools["vvp"], "-n", str(compiled)], folder / "vvp.log",
+                                  "vvp")
 
     expected = {(step.cell.name, step.arc.label, step.edge): step.expected for step in steps}
     delays, faults = read_output(output, expected, f"vvp output {folder / 'vvp.log'}")
