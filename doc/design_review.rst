@@ -253,7 +253,11 @@ pending row of a part not built yet.
        it. A left-out arc is absent from both and named in the view's
        header, and a left-out cell is a module that stops the simulation.
        check-specify fails when the view and the Liberty hold different
-       parts. The SDF writer is not built yet.
+       parts. OpenSTA writes the SDF from the Liberty alone, and
+       ``gridrail views`` stops on an instance whose cell is left out, so
+       the SDF cannot hold a left-out part. A path through a left-out arc
+       is missing from OpenSTA's paths, which fails check-sdf and
+       check-paths.
      - tests/test_results.py::test_garbled_cell_results_fail;
        tests/test_verilog.py::test_left_out_cell_is_a_module_that_stops
        and ::test_left_out_arc_is_absent_and_named;
@@ -261,8 +265,9 @@ pending row of a part not built yet.
        ::test_liberty_cell_missing_from_view_fails,
        ::test_view_arc_missing_from_liberty_fails,
        ::test_liberty_arc_missing_from_view_fails and
-       ::test_left_out_cell_in_liberty_fails; signoff/pending row
-       plan:views:sdf.
+       ::test_left_out_cell_in_liberty_fails;
+       tests/test_sdf.py::test_left_out_cell_stops_naming_the_instance;
+       tests/test_checksdf.py::test_path_missing_from_opensta_fails.
    * - 15
      - At VIN 0.90 V the level shifter's first deck failed, so no Liberty was
        written for the three cells that do not use VIN, and between 1.00
@@ -366,14 +371,29 @@ that covers it, or the pending row of a part not built yet.
      - OpenSTA's SDF left the typical field empty, and Icarus ignored the
        whole file.
      - medium
-     - Not built yet.
-     - signoff/pending rows plan:views:sdf and plan:views:check-sdf.
+     - The SDF script runs write_sdf with -include_typ. check-sdf annotates
+       the SDF onto the Verilog models in Icarus with -Ttyp and holds every
+       path to OpenSTA's arrival within 1 ps per cell on the path.
+     - ``make check-sdf`` at tt_025C_1v80_1v20 in ``make test``;
+       tests/test_checksdf.py::test_emptied_typical_fields_fail, where
+       Icarus falls back on the models' own delays, and
+       tests/test_sdf.py::test_sdf_has_typical_values_and_no_date.
    * - 20
      - A cell left out at a supply set became a black box, and the next
        cell's delay came from an ideal edge.
      - medium
-     - Not built yet.
-     - signoff/pending rows plan:views:sdf and plan:views:check-paths.
+     - ``gridrail views`` stops with a non-zero exit, writing no SDF, naming
+       each instance whose cell is left out at the corner, each instance
+       OpenSTA made a black box of, and each instance of gridrail's cells
+       that another library timed. check-sdf and check-paths fail when a
+       path that the cells' arcs join is missing from OpenSTA's paths.
+     - tests/test_sdf.py::test_left_out_cell_stops_naming_the_instance,
+       with and without the kit's library,
+       ::test_library_lacking_a_written_cell_stops_on_the_black_box,
+       ::test_cell_timed_by_another_library_stops and
+       ::test_failed_run_keeps_the_earlier_sdf;
+       tests/test_checksdf.py::test_path_missing_from_opensta_fails and
+       tests/test_paths.py::test_path_opensta_lacks_is_named.
    * - 21
      - The per-arc law was fitted only against the input-side rail, so a
        plot against VPWR had no law to overlay.
@@ -427,10 +447,13 @@ that covers it, or the pending row of a part not built yet.
      - One kit gate in a design linked against gridrail's library was a
        black box, so ``gridrail views`` would stop on every ordinary design.
      - medium
-     - Not built yet. The SDF verb will take ``--liberty FILE`` for the
-       other cells and list in its header which library timed which
-       instances.
-     - signoff/pending row plan:views:sdf.
+     - ``gridrail views`` takes ``--liberty FILE`` for the other cells, read
+       after gridrail's library, and the SDF's header lists which library
+       timed which instances and says that a named library's voltage is not
+       judged.
+     - tests/test_sdf.py::test_kit_gate_timed_by_its_library_is_named_in_the_header,
+       with the kit's tt_025C_1v80 library, and
+       ::test_kit_gate_without_its_library_stops_naming_it.
    * - 25
      - write_sdf's default three decimals moved a path by 0.108%, past the
        round trip's 0.1%. Each min:typ:max delay made Icarus warn, and
@@ -438,9 +461,14 @@ that covers it, or the pending row of a part not built yet.
      - medium
      - The Verilog models write each delay with seven decimals and
        check-specify holds each one to the Liberty within the 1 ps step.
-       The SDF part is not built yet.
+       write_sdf runs with -digits 6, Icarus with -Ttyp, and check-sdf
+       allows one 1 ps step per cell on a path. The round trip of the
+       committed SDF moves no path by more than 0.00015%.
      - tests/test_checkspecify.py::test_one_step_passes_and_just_past_fails;
-       signoff/pending rows plan:views:sdf and plan:views:check-sdf.
+       ``make check-sdf`` in ``make test``;
+       tests/test_checksdf.py::test_round_trip_just_inside_passes_and_just_past_fails,
+       ::test_round_trip_bound_end_to_end and
+       ::test_icarus_within_a_step_a_cell.
    * - 26
      - The datasheet's table-only region below 1.20 V had no table, since no
        corner or rail pair lies below the declared range.

@@ -138,6 +138,8 @@ The checks below are the project's own and run in `make test`.
 | check-map | a written library that Yosys and abc cannot map a design with, as described below |
 | check-law | a device fit, chain law or per-arc law whose held-out points down to its floor miss the bound, as described below |
 | check-specify | a specify delay in Icarus off the Liberty by more than 1 ps or off ngspice by more than the bound, and a view read wrongly beside the kit's Verilog, as described below |
+| check-sdf | an SDF that OpenSTA reads with a message or whose paths move by more than 0.1%, or that Icarus annotates off OpenSTA's arrival by more than 1 ps per cell, as described below |
+| check-paths | a path of the path design whose OpenSTA delay is more than 10% off an ngspice run of the same path, as described below |
 | check-pending | a row of build/pending that signoff/pending lacks, or a row of signoff/pending keyed on an accuracy check |
 
 check-map follows the architecture document, sections 7 and 9. For each corner it reads the written library and the kit's hd Liberty of the same header file with the five cells cut out, a copy kept in build/checkmap/CORNER. The design places a level shifter on each input crossing, isolation on each output of the block that may sleep and the always-on buffer on the wake path, around a 2-bit adder and comparator that abc maps. The kit's other lpflow cells are dont_use. A corner fails on any Yosys warning or error, an abc assertion, a non-zero exit or a missing ABC RESULTS line. It fails too when the library, the design or yosys is missing, and when a written cell's area in `stat -liberty` differs from its written area at the sixth decimal that `stat -json` prints. abc prints the two warnings below on every run with the kit's hd library, and only these two texts are allowed.
@@ -152,6 +154,8 @@ check-law reads each law's fit file and its sweep from build/results/law and the
 check-specify follows the architecture document, sections 7 and 9, at tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40. It reads the view and the corner's written library, the library with liberty-parser. The reference point of each arc comes from the kit's Liberty, the fourth entry of its index_1 and index_2, and not from the view. A testbench from templates/verilog/testbench.v.j2 plays both input edges of every arc of every cell in Icarus (`iverilog -gspecify -Ttyp`, then `vvp -n`). Each output edge's delay must equal the Liberty's cell_rise or cell_fall at the reference point, chosen by the output edge, within the 1 ps step of the timescale. The check fails when a testbench line never prints or does not read, when the view's header names two points for one arc or a point other than the kit's, and when the view holds a cell or arc that the Liberty lacks or the reverse. One ngspice deck per cell then runs every arc and input edge at its reference point from templates/decks/confirm.sp.j2, and each delay must lie within 5% or 2 ps, the larger, of it. build/reports/CORNER/specify.csv gives every delay from Icarus, the Liberty and ngspice.
 
 check-specify also renders a view from a copy of the corner's results in which the first cell of the set, clkbufkapwr_1, is left out. Compiled ahead of the kit's Verilog with a bench that uses that cell, the run must stop at time 0 with the cell's $fatal message. Compiled after the kit's Verilog, Icarus must fail with its duplicate-module error for every cell of the view.
+
+check-sdf follows the architecture document, sections 7 and 9, at tt_025C_1v80_1v20. It renders templates/sta/paths.tcl.j2, which reads gridrail's library of the corner and the path design, states the same slew and load as the SDF, and prints the slowest path from each input port and edge to each output port, first without the SDF and then after read_sdf. Any message of OpenSTA fails the check, so an error or a warning on the library, the design or the SDF does. Every path that the cells' arcs join from an input port to an output port must be there in both sets, and each annotated arrival must lie within 0.1% of the plain one. A testbench from templates/verilog/sdf_testbench.v.j2 then annotates the SDF onto the corner's Verilog models with $sdf_annotate (`iverilog -gspecify -ginterconnect -Ttyp`, then `vvp -n`). For each path it holds the other input ports at the levels under which the start edge reaches the end, found by trying every level through the cells' functions, and toggles the start. Each delay must lie within 1 ps per cell on the path of OpenSTA's annotated arrival, since Icarus rounds each annotated delay to the 1 ps step. Icarus may print only the testbench's lines, one "Chosen value not defined" line on each of the SDF's VOLTAGE and TEMPERATURE lines, whose typical fields OpenSTA leaves empty, and its `$finish` line. Any other line, a path line missing or printed twice, a wrong end edge and a non-zero exit fail. OpenSTA writes each typical value as the mean of min and max, which differ where a pin's slew depends on which input switched, while its max-path arrival takes max. At tt_025C_1v80_1v20 that difference stays under 1 ps per cell. build/reports/CORNER/sdf.csv gives every path's plain, annotated and Icarus delay, and the work files stay in build/check-sdf/CORNER. The round trip judges OpenSTA against itself, so a wrong table value is caught by check-specify and check-paths.
 
 The accuracy checks of check-pending are signoff's reference and arcs and the project's check-law, check-paths, check-sdf and check-specify, named as the CHECK of a NAME:CHECK or NAME:CHECK:ITEM key. A row on one of them would turn a miss into SIGNOFF OPEN.
 
