@@ -392,7 +392,8 @@ that covers it, or the pending row of a part not built yet.
        ::test_library_lacking_a_written_cell_stops_on_the_black_box,
        ::test_cell_timed_by_another_library_stops and
        ::test_failed_run_keeps_the_earlier_sdf;
-       tests/test_checksdf.py::test_path_missing_from_opensta_fails and
+       tests/test_checksdf.py::test_path_missing_from_opensta_fails,
+       tests/test_checkpaths.py::test_missing_path_fails and
        tests/test_paths.py::test_path_opensta_lacks_is_named.
    * - 21
      - The per-arc law was fitted only against the input-side rail, so a

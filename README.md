@@ -157,6 +157,8 @@ check-specify also renders a view from a copy of the corner's results in which t
 
 check-sdf follows the architecture document, sections 7 and 9, at tt_025C_1v80_1v20. It renders templates/sta/paths.tcl.j2, which reads gridrail's library of the corner and the path design, states the same slew and load as the SDF, and prints the slowest path from each input port and edge to each output port, first without the SDF and then after read_sdf. Any message of OpenSTA fails the check, so an error or a warning on the library, the design or the SDF does. Every path that the cells' arcs join from an input port to an output port must be there in both sets, and each annotated arrival must lie within 0.1% of the plain one. A testbench from templates/verilog/sdf_testbench.v.j2 then annotates the SDF onto the corner's Verilog models with $sdf_annotate (`iverilog -gspecify -ginterconnect -Ttyp`, then `vvp -n`). For each path it holds the other input ports at the levels under which the start edge reaches the end, found by trying every level through the cells' functions, and toggles the start. Each delay must lie within 1 ps per cell on the path of OpenSTA's annotated arrival, since Icarus rounds each annotated delay to the 1 ps step. Icarus may print only the testbench's lines, one "Chosen value not defined" line on each of the SDF's VOLTAGE and TEMPERATURE lines, whose typical fields OpenSTA leaves empty, and its `$finish` line. Any other line, a path line missing or printed twice, a wrong end edge and a non-zero exit fail. OpenSTA writes each typical value as the mean of min and max, which differ where a pin's slew depends on which input switched, while its max-path arrival takes max. At tt_025C_1v80_1v20 that difference stays under 1 ps per cell. build/reports/CORNER/sdf.csv gives every path's plain, annotated and Icarus delay, and the work files stay in build/check-sdf/CORNER. The round trip judges OpenSTA against itself, so a wrong table value is caught by check-specify and check-paths.
 
+check-paths follows the architecture document, sections 7 and 9, at tt_025C_1v80_1v20. OpenSTA reads gridrail's library of the corner alone, with no SDF, and prints every path of the path design as check-sdf's script does, keeping its script and log in build/check-paths/CORNER. Each path and start edge becomes one ngspice deck from templates/decks/path.sp.j2 that runs the whole design from the cells' characterised netlists, lsbuf_lh_isowell_4 with its joined rail. Every rail has a source of its own at the corner's value, one per voltage name, so clkbufkapwr_1's VPB sits on the KAPWR source. The start port follows the library's driver waveform at the stated slew, the other input ports hold the levels under which the start edge reaches the end, and every output port carries the stated load and nothing else. The delay runs from the start port's threshold of its own rail to the end port's threshold of its own rail. The stop time is a count, 1 ns and 25 ns per pF of the stated load for each cell on the path, and does not come from OpenSTA. OpenSTA's arrival must lie within 10% of the ngspice delay. A path also fails on any OpenSTA message, on a path that the cells' arcs join and OpenSTA lacks, and on an end that never crosses its threshold or crosses back, which names its final level and never becomes a value. A net whose pins lie on rails of different voltage at the corner is refused naming the net, so the path design cannot run at tt_025C_1v80_1v20_ka1v40. build/reports/CORNER/paths.csv gives every path's cells, OpenSTA and ngspice delays and error.
+
 The accuracy checks of check-pending are signoff's reference and arcs and the project's check-law, check-paths, check-sdf and check-specify, named as the CHECK of a NAME:CHECK or NAME:CHECK:ITEM key. A row on one of them would turn a miss into SIGNOFF OPEN.
 
 ## 6. Layout
