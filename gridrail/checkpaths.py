@@ -16,6 +16,7 @@ from gridrail.characterise import setting_for
 from gridrail.corners import Corner
 from gridrail.decks import EDGE_START_S, edge_times, render_deck, run_length, unit_seconds
 from gridrail.errors import GridrailError
+from gridrail.library import library_path
 from gridrail.models import ModelBlock
 from gridrail.paths import Design, SidedPath, design_of, missing_paths, side_levels
 from gridrail.runner import Deck, run_decks
@@ -355,7 +356,7 @@ def check_paths(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path, 
     from gridrail.files import replace_files
 
     build = Path(build)
-    library = build / "lib" / corner.name / f"gridrail__{corner.name}.lib"
+    library = library_path(build, corner)
     if not library.is_file():
         raise GridrailError(f"{library}: no library of {corner.name}; run gridrail lib first")
     if not Path(design).is_file():
