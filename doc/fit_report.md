@@ -16,8 +16,8 @@ Every figure below comes from the run that this table describes.
 | ngspice runs                   | 83                                            |
 | results read from build/cache  | 0                                             |
 | wall time of the device sweeps | 0.9 s                                         |
-| wall time of the chain sweep   | 13.6 s                                        |
-| wall time of the arc sweeps    | 74.9 s                                        |
+| wall time of the chain sweep   | 15.0 s                                        |
+| wall time of the arc sweeps    | 76.6 s                                        |
 
 The laws were made at the corners below. A law made at a temperature beyond the models' -40 C to 125 C is marked extrapolated here and beside the law.
 

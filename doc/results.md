@@ -2,15 +2,17 @@
 
 ## 1. Run
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit b53d338, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 2,3` held it to 2 cores of a machine of this project's kind. A run of `.ci/run` on a clone of f41937b, held to cores 0 and 1, shared the machine for nearly all of that time. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv, the specify figures from its build/reports/CORNER/specify.csv and the law's figures from its build/results/law. Its doc/fit_report.md is the committed one.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 383ab70, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. No other run shared the machine. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv, the figures of the views from its build/reports/CORNER/specify.csv, sdf.csv and paths.csv, and the law's figures from its build/results/law. Its doc/fit_report.md is the committed one.
 
 The run took the times below.
 
 | step | seconds |
 |---|---|
-| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, the views, check-specify, 1017 tests, check-pending) | 823 |
-| `signoff run signoff/gridrail.toml`, faults included | 268 |
-| whole run, package installs included | 1094 |
+| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, the views and the SDF, check-specify, check-sdf, check-paths, 1210 tests and one listed miss, check-pending) | 881 |
+| `signoff run signoff/gridrail.toml`, faults included | 262 |
+| whole run, package installs included | 1147 |
+
+The listed miss is tests/test_sta.py::test_paths_run_says_nothing. OpenSTA reads the five committed per-cell samples of tt_025C_1v80_1v20 there, each a library of the same name, and warns once for each sample after the first that the library already exists. check-sdf and check-paths read the merged library, on which OpenSTA prints no message.
 
 ## 2. Sign-off
 
@@ -23,23 +25,23 @@ The run ended SIGNOFF PASS at the three CI corners. The checks and their items a
 | liberty | 62 | 62 |
 | arcs | 189 | 189 |
 | reference | 1 | 1 |
-| rebuilt | 17 | 17 |
-| faults | 7 | 7 |
+| rebuilt | 19 | 19 |
+| faults | 8 | 8 |
 
 The median error of delays and slews against the kit's tables at tt_025C_1v80 is 12.25%, against a bound of 25% for plain netlists. tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 are not compared, since the kit ships Liberty at equal rails only.
 
 ## 3. Tables against ngspice
 
-signoff's arcs check simulates each delay and slew table again at one grid point and at one point between grid points. The table gives the error of the written table against that run, as a share of the ngspice value, over the 28 items of each kind at each corner. The bound is 5% or 2 ps, the larger.
+signoff's arcs check simulates each delay and slew table again at one grid point and at one point between grid points. The table gives the error of the written table against that run, as a share of the ngspice value, over the 28 items of each kind at each corner, computed from the table and ngspice values that each item's text prints to four digits. The bound is 5% or 2 ps, the larger.
 
 | corner | points | median (%) | worst (%) | worst item |
 |---|---|---|---|---|
-| tt_025C_1v80 | grid | 0.16 | 0.47 | inputiso1n_1 slew A-X rise |
-| tt_025C_1v80 | between | 0.71 | 1.95 | isobufsrc_4 delay A-X rise |
-| tt_025C_1v80_1v20 | grid | 0.22 | 0.65 | isobufsrc_4 slew A-X rise |
-| tt_025C_1v80_1v20 | between | 0.49 | 1.04 | inputiso1n_1 slew A-X fall |
-| tt_025C_1v80_1v20_ka1v40 | grid | 0.28 | 0.72 | inputiso1n_1 slew SLEEP_B-X rise |
-| tt_025C_1v80_1v20_ka1v40 | between | 0.33 | 1.50 | isobufsrc_4 slew SLEEP-X fall |
+| tt_025C_1v80 | grid | 0.15 | 0.46 | inputiso1n_1 slew A-X rise |
+| tt_025C_1v80 | between | 0.69 | 2.01 | isobufsrc_4 delay A-X rise |
+| tt_025C_1v80_1v20 | grid | 0.21 | 0.65 | isobufsrc_4 slew A-X rise |
+| tt_025C_1v80_1v20 | between | 0.47 | 1.06 | inputiso1n_1 slew A-X fall |
+| tt_025C_1v80_1v20_ka1v40 | grid | 0.25 | 0.72 | inputiso1n_1 slew SLEEP_B-X rise |
+| tt_025C_1v80_1v20_ka1v40 | between | 0.34 | 1.48 | isobufsrc_4 slew SLEEP-X fall |
 
 Pin capacitance is compared by signoff within a factor of 1.35 only. The measurement itself is held to 0.1% of a 5 fF input capacitor by tests/test_measure.py, which also holds delay to 0.2 ps of a 100 ps line and transition to 0.2% of the input slew.
 
@@ -111,7 +113,7 @@ Each deck loads only its process section's .param lines and five model files rat
 
 ## 8. Supply law, devices and chain
 
-`make law` ran 3 device decks, 31 chain decks and 49 arc decks in that run, all by ngspice and none from the cache. The device sweeps took 0.7 s, the chain sweep 12.4 s and the arc sweeps 59.7 s of wall time. doc/fit_report.md gives every figure of the law, and the table below repeats the gated ones. Each law passed check-law down to its committed floor in law/floors.toml, which equals its growth floor.
+`make law` ran 3 device decks, 31 chain decks and 49 arc decks in that run, all by ngspice and none from the cache. The device sweeps took 0.9 s, the chain sweep 15.0 s and the arc sweeps 76.6 s of wall time. doc/fit_report.md gives every figure of the law, and the table below repeats the gated ones. Each law passed check-law down to its committed floor in law/floors.toml, which equals its growth floor.
 
 | law | K | Vth (V) | alpha | floor (V) | held-out points | worst held-out error (%) |
 |---|---|---|---|---|---|---|
@@ -174,3 +176,28 @@ signoff's fault lsbuf_rise_fall_swapped_specify swaps the level shifter's rise a
 | rise | 0.255 | 0.4586824 |
 | fall | 0.459 | 0.2553763 |
 
+## 11. SDF and whole paths
+
+`make views` wrote the SDF of tests/cases/design/gridrail_paths.v at tt_025C_1v80_1v20 through OpenSTA 3.1, with an input slew of 0.1 ns on every input port and a load of 0.01 pF on every output port, and its header. Both equal the committed files under views/tt_025C_1v80_1v20, as signoff's rebuilt check found. check-sdf and check-paths passed. The table below gives each path of the design with OpenSTA's arrival without and with the SDF, Icarus's delay with the SDF annotated, and ngspice's delay of the same path.
+
+| start | edge | end | edge | cells | OpenSTA (ns) | with SDF (ns) | Icarus (ns) | ngspice (ns) | OpenSTA against ngspice (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| low_in | rise | kept | rise | 4 | 0.4757537 | 0.4757540 | 0.474 | 0.48140 | -1.17 |
+| low_in | fall | kept | fall | 4 | 0.7806498 | 0.7806500 | 0.781 | 0.77800 | +0.34 |
+| low_tap | rise | tapped | rise | 1 | 0.2713079 | 0.2713080 | 0.271 | 0.27148 | -0.07 |
+| low_tap | fall | tapped | fall | 1 | 0.3863007 | 0.3863010 | 0.386 | 0.38627 | +0.01 |
+| sleep | rise | kept | fall | 3 | 0.2950782 | 0.2950780 | 0.295 | 0.29094 | +1.42 |
+| sleep | fall | kept | rise | 3 | 0.2707751 | 0.2707750 | 0.270 | 0.27576 | -1.81 |
+| sleep_b | rise | kept | fall | 2 | 0.2775724 | 0.2775720 | 0.277 | 0.27629 | +0.46 |
+| sleep_b | fall | kept | rise | 2 | 0.2667622 | 0.2667620 | 0.266 | 0.26816 | -0.52 |
+
+The SDF's round trip moves no path by more than 0.00015%, against a bound of 0.1%. Icarus lies within 1.75 ps of OpenSTA's annotated arrival on the four-cell rising path, against the 4 ps that one step per cell allows, and within 1 ps on every other path. Of those 1.75 ps, 0.81 ps comes from the typical values of clamp and keeper, which OpenSTA writes as the mean of min and max while its max-path arrival takes max, and 0.94 ps from Icarus rounding each of the four delays down to the 1 ps step. The worst path of check-paths is sleep falling to kept rising, OpenSTA 1.81% below ngspice against a bound of 10%.
+
+Three of these figures were compared apart from the code that made them. tests/test_sta.py reads the tap cell's cell_rise and cell_fall from the committed sample with liberty-parser and interpolates them at 0.1 ns and 0.01 pF, which gives OpenSTA's 0.2713079 ns and 0.3863007 ns. tests/test_checksdf.py sums the typical IOPATH values of the SDF along each main path, each rounded to 1 ps, which gives Icarus's 0.474 ns and 0.781 ns. tests/test_checkpaths.py runs a path of two test cells of 100 ps each through the path deck and finds 0.200 ns within 1 ps on both edges.
+
+signoff's fault lsbuf_rise_fall_swapped_paths applies the same swap as lsbuf_rise_fall_swapped_specify. In that run `make check-paths` stopped at tt_025C_1v80_1v20 on the two lines below, as its build/signoff/gridrail/faults/lsbuf_rise_fall_swapped_paths/command.log shows. The round trip of check-sdf cannot see the swap, since OpenSTA reads the swapped tables on both sides.
+
+| path | OpenSTA (ns) | ngspice (ns) | error (%) |
+|---|---|---|---|
+| low_in rise to kept rise | 0.6833 | 0.4814 | +41.9 |
+| low_in fall to kept fall | 0.5728 | 0.7780 | -26.4 |
