@@ -191,7 +191,7 @@ signoff's fault lsbuf_rise_fall_swapped_specify swaps the level shifter's rise a
 | sleep_b | rise | kept | fall | 2 | 0.2775724 | 0.2775720 | 0.277 | 0.27629 | +0.46 |
 | sleep_b | fall | kept | rise | 2 | 0.2667622 | 0.2667620 | 0.266 | 0.26816 | -0.52 |
 
-The SDF's round trip moves no path by more than 0.00015%, against a bound of 0.1%. Icarus lies within 1.75 ps of OpenSTA's annotated arrival on the four-cell rising path, against the 4 ps that one step per cell allows, and within 1 ps on every other path. Of those 1.75 ps, 0.81 ps comes from the typical values of clamp and keeper, which OpenSTA writes as the mean of min and max while its max-path arrival takes max, and 0.94 ps from Icarus rounding each of the four delays down to the 1 ps step. The worst path of check-paths is sleep falling to kept rising, OpenSTA 1.81% below ngspice against a bound of 10%.
+The SDF's round trip moves no path by more than 0.00015%, against a bound of 0.1%. Icarus lies within 1.75 ps of OpenSTA's annotated arrival on the four-cell rising path, against the 4 ps that one step per cell allows, and within 1 ps on every other path. Of those 1.75 ps, 0.81 ps comes from the typical values of clamp and keeper, which OpenSTA writes as the mean of min and max while its max-path arrival takes max, and 0.94 ps from Icarus rounding the four delays to the 1 ps step. The worst path of check-paths is sleep falling to kept rising, OpenSTA 1.81% below ngspice against a bound of 10%.
 
 Three of these figures were compared apart from the code that made them. tests/test_sta.py reads the tap cell's cell_rise and cell_fall from the committed sample with liberty-parser and interpolates them at 0.1 ns and 0.01 pF, which gives OpenSTA's 0.2713079 ns and 0.3863007 ns. tests/test_checksdf.py sums the typical IOPATH values of the SDF along each main path, each rounded to 1 ps, which gives Icarus's 0.474 ns and 0.781 ns. tests/test_checkpaths.py runs a path of two test cells of 100 ps each through the path deck and finds 0.200 ns within 1 ps on both edges.
 
