@@ -12,7 +12,7 @@ from gridrail import netlist, pending
 from gridrail.cells import load_cells
 from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
-from gridrail.sdf import DESIGN, LOAD_PF, SLEW_NS
+from gridrail.sdf import DESIGN, LOAD_PF, SLEW_NS, sdf_path, top_module, write_sdf
 
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CDL   = "sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
@@ -54,7 +54,6 @@ def do_lib(arguments) -> None:
 def do_views(arguments) -> None:
     from gridrail.library import corner_lock, write_corner
     from gridrail.results import cell_results_path
-    from gridrail.sdf import write_sdf
     from gridrail.verilog import write_view
     cells = whole_set(arguments, "the views")
     design_options(arguments)
@@ -143,9 +142,8 @@ def do_check_specify(arguments) -> None:
 
 def do_check_sdf(arguments) -> None:
     from gridrail.checksdf import check_sdf
-    from gridrail.sdf import sdf_path
     cells = whole_set(arguments, "check-sdf")
-    top = arguments.top or arguments.design.stem
+    top = top_module(arguments.design, arguments.top)
     for name in arguments.corner:
         check_sdf(cells, parse_corner(name), arguments.build, arguments.design, top,
                   arguments.slew, arguments.load,
@@ -155,7 +153,7 @@ def do_check_sdf(arguments) -> None:
 def do_check_paths(arguments) -> None:
     from gridrail.checkpaths import check_paths
     cells = whole_set(arguments, "check-paths")
-    top = arguments.top or arguments.design.stem
+    top = top_module(arguments.design, arguments.top)
     for name in arguments.corner:
         check_paths(cells, parse_corner(name), pdk_root(), arguments.build, arguments.design,
                     top, arguments.slew, arguments.load, arguments.jobs)

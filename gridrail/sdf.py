@@ -27,6 +27,11 @@ _DATE = re.compile(r"^\s*\(DATE\s+\"[^\"]*\"\)\s*$")
 PROGRESS = logging.getLogger(__name__)
 
 
+def top_module(design: Path, top: str | None) -> str:
+    """The top module named, or else the design file's name without .v."""
+    return top or Path(design).stem
+
+
 def stem(top: str, slew: float, load: float) -> str:
     """File name of a design's SDF without its suffix, naming the slew and load."""
     return f"{top}_slew_{slew:.7g}ns_load_{load:.7g}pF"
@@ -118,7 +123,7 @@ def write_sdf(cells: list[Cell], corner: Corner, build: Path, design: Path, top:
     from gridrail.files import replace_files
 
     stated(slew, load)
-    top = top or Path(design).stem
+    top = top_module(design, top)
     for path, what in [(design, "design"), *((library, "library") for library in libraries)]:
         if not Path(path).is_file():
             raise GridrailError(f"{what} {path}: no such file")

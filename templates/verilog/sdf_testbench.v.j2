@@ -1,6 +1,7 @@
 {# ------------------------------------------------------------------
    sdf_testbench.v.j2 : check-sdf testbench of one design
    ------------------------------------------------------------------ -#}
+{% from "measure.v.j2" import timed_change -%}
 // ------------------------------------------------------------------
 // sdf_testbench.v : check-sdf of {{ top }} at {{ corner }} in Icarus
 // ------------------------------------------------------------------
@@ -40,25 +41,7 @@ module {{ bench }};
 {% endfor %}        #{{ timeout }};
         {{ start }} = $realtime;
         {{ path.start }} = 1'b{{ path.after }};
-        begin : {{ path.block }}
-            fork
-                begin
-                    @({{ path.end }});
-                    if ({{ path.end }} === 1'b1)
-                        $display("{{ record }} {{ path.key }} rise %.3f", $realtime - {{ start }});
-                    else if ({{ path.end }} === 1'b0)
-                        $display("{{ record }} {{ path.key }} fall %.3f", $realtime - {{ start }});
-                    else
-                        $display("{{ record }} {{ path.key }} %b %.3f", {{ path.end }}, $realtime - {{ start }});
-                    disable {{ path.block }};
-                end
-                begin
-                    #{{ timeout }};
-                    $display("{{ record }} {{ path.key }} never changed within {{ timeout }} ns");
-                    disable {{ path.block }};
-                end
-            join
-        end
+        {{ timed_change(path.block, path.end, record ~ " " ~ path.key, start, timeout) }}
 {% endfor %}
         $finish;
     end

@@ -1,6 +1,7 @@
 {# ------------------------------------------------------------------
    testbench.v.j2 : check-specify testbench of one corner
    ------------------------------------------------------------------ -#}
+{% from "measure.v.j2" import timed_change -%}
 // ------------------------------------------------------------------
 // testbench.v : check-specify of {{ corner }} in Icarus
 // ------------------------------------------------------------------
@@ -40,25 +41,7 @@ module {{ top }};
 {% endfor %}        #{{ timeout }};
         start = $realtime;
         {{ step.related }} = 1'b{{ step.after }};
-        begin : {{ step.block }}
-            fork
-                begin
-                    @({{ step.output }});
-                    if ({{ step.output }} === 1'b1)
-                        $display("gridrail-specify {{ step.cell }} {{ step.arc }} {{ step.edge }} rise %.3f", $realtime - start);
-                    else if ({{ step.output }} === 1'b0)
-                        $display("gridrail-specify {{ step.cell }} {{ step.arc }} {{ step.edge }} fall %.3f", $realtime - start);
-                    else
-                        $display("gridrail-specify {{ step.cell }} {{ step.arc }} {{ step.edge }} %b %.3f", {{ step.output }}, $realtime - start);
-                    disable {{ step.block }};
-                end
-                begin
-                    #{{ timeout }};
-                    $display("gridrail-specify {{ step.cell }} {{ step.arc }} {{ step.edge }} never changed within {{ timeout }} ns");
-                    disable {{ step.block }};
-                end
-            join
-        end
+        {{ timed_change(step.block, step.output, "gridrail-specify " ~ step.cell ~ " " ~ step.arc ~ " " ~ step.edge, "start", timeout) }}
 {% endfor %}
         $finish;
     end
