@@ -121,6 +121,11 @@ def do_law(arguments) -> None:
     run_law(whole_set(arguments, "the law"), pdk_root(), arguments.build, arguments.jobs)
 
 
+def do_pairs(arguments) -> None:
+    from gridrail.pairs import run_pairs
+    run_pairs(whole_set(arguments, "the rail pairs"), pdk_root(), arguments.build, arguments.jobs)
+
+
 def do_fit_report(arguments) -> None:
     from gridrail.report import write_report
     write_report(arguments.build / "results" / "law", arguments.floors, arguments.output,
@@ -234,6 +239,12 @@ def parser() -> argparse.ArgumentParser:
                            help="device, chain and per-arc sweeps and their alpha-power laws")
     law.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
     law.set_defaults(run=do_law)
+
+    pairs = verbs.add_parser("pairs", parents=[quiet],
+                             help="delay of every arc and edge at every legal pair of its "
+                                  "cell's own rails")
+    pairs.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    pairs.set_defaults(run=do_pairs)
 
     report = verbs.add_parser("fit-report", parents=[quiet],
                               help="write the fit report from the law results")

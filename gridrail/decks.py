@@ -271,6 +271,14 @@ class SupplyPoint:
     stop:   float
 
 
+@dataclass(frozen=True)
+class PairPoint:
+    """One rail pair of a pair deck, as the corner that holds it, with
+    its transient's stop time in s."""
+    corner: Corner
+    stop:   float
+
+
 def corner_at(corner: Corner, rail: str, supply: float) -> Corner:
     """The corner with one rail, and every rail that shares its value, at a supply."""
     if rail not in SWEPT_VALUE:
@@ -287,6 +295,58 @@ def swept_pins(cell: Cell, corner: Corner, rail: str) -> list[str]:
             if low.rails[pg_pin.voltage] != high.rails[pg_pin.voltage]]
 
 
+def _supply_rows(setting: Setting, arc: Arc, edge: str, reference: tuple[float, float],
+                 corners: list[Corner], stops: list[float]) -> list[dict]:
+    """Levels, thresholds and run length of each point, at its own rails."""
+    cell, header = setting.cell, setting.header
+    slew, load = reference
+    times = edge_times(header, slew)
+    threshold_in_pct = getattr(header, f"input_threshold_pct_{edge}")
+    rows = []
+    for corner, stop in zip(corners, stops):
+        at = replace(setting, corner=corner)
+        levels = {}
+        for pin_name, (low, high) in input_levels(at, arc, edge).items():
+            levels[f"{pin_name}_v0"] = low
+            levels[f"{pin_name}_v1"] = high
+        rows.append({
+            "knots":         times,
+            "load":          load,
+            "levels":        levels,
+            "stop":          stop,
+            "step":          stop / STEPS_PER_RUN,
+            "threshold_in":  cell.pin_volts(cell.pin(arc.related), corner)
+                             * threshold_in_pct / 100.0,
+            "threshold_out": delay_threshold_out(at, arc, edge),
+        })
+    return rows
+
+
+def _supply_deck(setting: Setting, arc: Arc, edge: str, reference: tuple[float, float],
+                 rails: list[dict], rows: list[dict], context: dict, name: str) -> Deck:
+    """A deck of one arc and input edge whose points differ in their rails."""
+    cell = setting.cell
+    slew, load = reference
+
+    # first point's levels as the deck's starting values
+    first = rows[0]["levels"]
+    inputs = [{"name": pin.name, "v0": first[f"{pin.name}_v0"], "v1": first[f"{pin.name}_v1"]}
+              for pin in cell.inputs]
+    values = _common(setting, arc.output, inputs)
+    values.update({
+        "rails":        rails,
+        "points":       rows,
+        "slew":         f"{slew:.7g}",
+        "load":         f"{load:.7g}",
+        **_edges(setting, arc, edge),
+        "initial_time": 0.9 * EDGE_START_S,
+        **context,
+    })
+    text = render_deck("sweep.sp.j2", values)
+    return Deck(name=name, text=text, measures=("delay", "initial", "final"),
+                points=len(rows), may_fail=("delay",))
+
+
 def sweep_deck(setting: Setting, arc: Arc, edge: str, rail: str, reference: tuple[float, float],
                points: list[SupplyPoint], name: str) -> Deck:
     """One deck of an arc and input edge at the reference point, one
@@ -297,12 +357,9 @@ def sweep_deck(setting: Setting, arc: Arc, edge: str, rail: str, reference: tupl
     before the input edge, and `final`, its level just before the stop
     time, tell a cell that did not switch from a faulty run.
     """
-    cell, header = setting.cell, setting.header
-    slew, load = reference
+    cell = setting.cell
     if not points:
         raise GridrailError(f"sweep deck {name}: no supply points")
-    times = edge_times(header, slew)
-    threshold_in_pct = getattr(header, f"input_threshold_pct_{edge}")
 
     # rails, the swept ones as a parameter
     swept = swept_pins(cell, setting.corner, rail)
@@ -315,48 +372,68 @@ def sweep_deck(setting: Setting, arc: Arc, edge: str, rail: str, reference: tupl
     corners = [corner_at(setting.corner, rail, point.supply) for point in points]
 
     # points
-    rows = []
-    for point, corner in zip(points, corners):
-        at = replace(setting, corner=corner)
-        levels = {}
-        for pin_name, (low, high) in input_levels(at, arc, edge).items():
-            levels[f"{pin_name}_v0"] = low
-            levels[f"{pin_name}_v1"] = high
-        rows.append({
-            "supply":        point.supply,
-            "knots":         times,
-            "load":          load,
-            "levels":        levels,
-            "stop":          point.stop,
-            "step":          point.stop / STEPS_PER_RUN,
-            "threshold_in":  cell.pin_volts(cell.pin(arc.related), corner)
-                             * threshold_in_pct / 100.0,
-            "threshold_out": delay_threshold_out(at, arc, edge),
-        })
+    rows = _supply_rows(setting, arc, edge, reference, corners,
+                        [point.stop for point in points])
+    for row, point in zip(rows, points):
+        row["label"]  = f"{rail} {point.supply:.2f} V"
+        row["values"] = {"supply": point.supply}
 
-    # first point's levels as the deck's starting values
-    first = rows[0]["levels"]
-    inputs = [{"name": pin.name, "v0": first[f"{pin.name}_v0"], "v1": first[f"{pin.name}_v1"]}
-              for pin in cell.inputs]
-    context = _common(setting, arc.output, inputs)
-    context.update({
-        "title":             (f"* gridrail {cell.name} {arc.label} input {edge}, {rail} from "
-                              f"{points[0].supply:.2f} to {points[-1].supply:.2f} V, "
-                              f"{setting.corner.process} {setting.corner.temperature:g} C, "
-                              + ", ".join(f"{entry['name']} {entry['volts']:.2f} V"
-                                          for entry in rails if entry["name"] not in swept)),
-        "rails":             rails,
-        "points":            rows,
-        "axis":              rail,
-        "swept":             swept,
-        "slew":              f"{slew:.7g}",
-        "load":              f"{load:.7g}",
-        **_edges(setting, arc, edge),
-        "initial_time":      0.9 * EDGE_START_S,
-    })
-    text = render_deck("sweep.sp.j2", context)
-    return Deck(name=name, text=text, measures=("delay", "initial", "final"),
-                points=len(rows), may_fail=("delay",))
+    held = ", ".join(f"{entry['name']} {entry['volts']:.2f} V"
+                     for entry in rails if entry["name"] not in swept)
+    return _supply_deck(setting, arc, edge, reference, rails, rows, {
+        "title":      (f"* gridrail {cell.name} {arc.label} input {edge}, {rail} from "
+                       f"{points[0].supply:.2f} to {points[-1].supply:.2f} V, "
+                       f"{setting.corner.process} {setting.corner.temperature:g} C, {held}"),
+        "parameters": ["supply"],
+        "following":  f"{' and '.join(swept)} on the swept supply",
+    }, name)
+
+
+def pair_deck(setting: Setting, arc: Arc, edge: str, rails: list[str],
+              reference: tuple[float, float], points: list[PairPoint], name: str) -> Deck:
+    """One deck of an arc and input edge at the reference point, one
+    point per pair of the cell's own rails.
+
+    Each rail of the pair is a parameter named after its corner value
+    (vpwr, vin, kapwr), and every pg_pin whose voltage follows it takes
+    it, as in a supply sweep.
+    """
+    cell = setting.cell
+    if not points:
+        raise GridrailError(f"pair deck {name}: no rail pairs")
+
+    # rails, each of the pair as a parameter
+    following = {}
+    for rail in rails:
+        pins = swept_pins(cell, setting.corner, rail)
+        if rail not in pins:
+            raise GridrailError(f"{cell.path}: no pg_pin {rail} to set")
+        following[SWEPT_VALUE[rail]] = pins
+    entries = _rails(setting)
+    for entry in entries:
+        for parameter, pins in following.items():
+            if entry["name"] in pins:
+                entry["source"] = "{" + parameter + "}"
+
+    # points
+    corners = [point.corner for point in points]
+    rows = _supply_rows(setting, arc, edge, reference, corners,
+                        [point.stop for point in points])
+    for row, corner in zip(rows, corners):
+        row["label"]  = ", ".join(f"{rail} {corner.rails[rail]:.2f} V" for rail in rails)
+        row["values"] = {SWEPT_VALUE[rail]: corner.rails[rail] for rail in rails}
+
+    moved = {pin for pins in following.values() for pin in pins}
+    held = ", ".join(f"{entry['name']} {entry['volts']:.2f} V"
+                     for entry in entries if entry["name"] not in moved)
+    return _supply_deck(setting, arc, edge, reference, entries, rows, {
+        "title":      (f"* gridrail {cell.name} {arc.label} input {edge}, rail pairs of "
+                       f"{' and '.join(rails)}, {setting.corner.process} "
+                       f"{setting.corner.temperature:g} C, {held}"),
+        "parameters": list(following),
+        "following":  "; ".join(f"{' and '.join(pins)} on {parameter}"
+                                for parameter, pins in following.items()),
+    }, name)
 
 
 # ------------------------------------------------------------------
@@ -432,3 +509,35 @@ def confirm_deck(setting: Setting, points: dict[str, tuple[float, float]]) -> De
     name = f"{cell.name}/{setting.corner.name}/confirm"
     return Deck(name=name, text=text, measures=("delay", "final"), points=len(rows),
                 may_fail=("delay",))
+
+
+# ------------------------------------------------------------------
+# Supply point verdict
+# ------------------------------------------------------------------
+
+def output_switched(setting: Setting, arc: Arc, edge: str, row: dict, where: str) -> bool:
+    """Whether a point of a supply deck measured, at the point's own
+    rails; False when the output did not cross.
+
+    The output must start on the far side of its delay threshold. One
+    that starts past it never switched; one that started right, ended
+    past it and gave no delay is a fault, and stops gridrail.
+    """
+    threshold = delay_threshold_out(setting, arc, edge)
+    rising = output_edge(setting.cell, arc, edge) == "rise"
+    started = row["initial"] < threshold if rising else row["initial"] > threshold
+    ended   = row["final"] > threshold if rising else row["final"] < threshold
+
+    if row["delay"] is not None:
+        if not started:
+            raise GridrailError(f"{where}: delay {row['delay']:.4e} s measured although the "
+                                f"output started at {row['initial']:.4f} V, past "
+                                f"{threshold:.4f} V")
+        if not row["delay"] > 0:
+            raise GridrailError(f"{where}: delay {row['delay']:.4e} s is not positive")
+        return True
+    if started and ended:
+        raise GridrailError(f"{where}: delay failed although the output went from "
+                            f"{row['initial']:.4f} V to {row['final']:.4f} V across "
+                            f"{threshold:.4f} V")
+    return False

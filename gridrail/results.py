@@ -707,3 +707,170 @@ def _arc(entry, where: str) -> ArcRecord:
                                     f"table's {stored[quantity]:g} at the reference point")
     return ArcRecord(related, output, entry["sense"], reference, edges,
                      _verdict(entry["verdict"], f"{where}, verdict", measured=True))
+
+
+# ------------------------------------------------------------------
+# Rail pairs
+# ------------------------------------------------------------------
+
+PAIRS_FORMAT = "gridrail pairs 1"
+PAIRS_FIELDS = ("format", "generator", "cell", "process", "temperature", "rails", "unit",
+                "arcs")
+PAIR_ARC_FIELDS   = ("related", "output", "sense", "reference", "edges")
+PAIR_EDGE_FIELDS  = ("input_edge", "points")
+PAIR_POINT_FIELDS = ("rails", "switched", "delay")
+
+
+@dataclass(frozen=True)
+class PairDelay:
+    """Delay in s at one pair of a cell's own rails, volts by rail name;
+    None where the output did not switch."""
+    rails: dict
+    delay: float | None
+
+    @property
+    def switched(self) -> bool:
+        return self.delay is not None
+
+
+@dataclass(frozen=True)
+class PairArc:
+    """One arc's delays over the rail pairs, by output edge.
+
+    `edges` maps each output edge to its input edge and its points, in
+    the order the deck ran them.
+    """
+    related:   str
+    output:    str
+    sense:     str
+    reference: tuple
+    edges:     dict
+
+    @property
+    def label(self) -> str:
+        return f"{self.related}-{self.output}"
+
+    def input_edge(self, edge_out: str) -> str:
+        return self.edges[edge_out][0]
+
+    def points(self, edge_out: str) -> list[PairDelay]:
+        return self.edges[edge_out][1]
+
+
+@dataclass(frozen=True)
+class PairsRecord:
+    """Reference-point delays of every arc and output edge of a cell at
+    every legal pair of its own rails."""
+    cell:        str
+    process:     str
+    temperature: float
+    rails:       tuple
+    arcs:        tuple
+
+    def arc(self, label: str) -> PairArc:
+        for arc in self.arcs:
+            if arc.label == label:
+                return arc
+        raise GridrailError(f"rail pairs of {self.cell}: no arc {label}")
+
+
+def pairs_path(build: Path, cell: str) -> Path:
+    return Path(build) / "results" / "pairs" / f"{cell}.json"
+
+
+def pairs_text(record: PairsRecord, generator: str) -> str:
+    arcs = []
+    for arc in record.arcs:
+        edges = {edge: {"input_edge": arc.input_edge(edge),
+                        "points": [{"rails": dict(point.rails), "switched": point.switched,
+                                    "delay": point.delay} for point in arc.points(edge)]}
+                 for edge in EDGES}
+        arcs.append({"related": arc.related, "output": arc.output, "sense": arc.sense,
+                     "reference": list(arc.reference), "edges": edges})
+    return _dump({"format": PAIRS_FORMAT, "generator": generator, "cell": record.cell,
+                  "process": record.process, "temperature": record.temperature,
+                  "rails": list(record.rails), "unit": "s", "arcs": arcs})
+
+
+def read_pairs(path: Path) -> PairsRecord:
+    entry = _load(path, "rail pairs", PAIRS_FORMAT, PAIRS_FIELDS, target="pairs")
+    return _pairs_record(entry, str(path))
+
+
+def _pairs_record(entry: dict, where: str) -> PairsRecord:
+    cell = _text(entry["cell"], f"{where}, cell")
+    process = _text(entry["process"], f"{where}, process")
+    temperature = _number(entry["temperature"], f"{where}, temperature")
+    if entry["unit"] != "s":
+        raise GridrailError(f"{where}: unit {entry['unit']!r}, the delays are in 's'")
+
+    # the cell's own rails, one or two
+    rails = entry["rails"]
+    if not isinstance(rails, list) or not 1 <= len(rails) <= 2 or \
+            len(set(map(str, rails))) != len(rails):
+        raise GridrailError(f"{where}: rails {rails!r} is not a list of one or two names")
+    rails = tuple(_text(rail, f"{where}, rails") for rail in rails)
+
+    if not isinstance(entry["arcs"], list) or not entry["arcs"]:
+        raise GridrailError(f"{where}: arcs is not a non-empty list")
+    arcs = []
+    for number, arc in enumerate(entry["arcs"]):
+        arcs.append(_pair_arc(arc, rails, f"{where}, arc {number}"))
+    labels = [arc.label for arc in arcs]
+    if len(set(labels)) != len(labels):
+        raise GridrailError(f"{where}: an arc is given twice in {labels}")
+    return PairsRecord(cell=cell, process=process, temperature=temperature, rails=rails,
+                       arcs=tuple(arcs))
+
+
+def _pair_arc(entry, rails: tuple, where: str) -> PairArc:
+    entry = _fields(entry, PAIR_ARC_FIELDS, where)
+    related = _text(entry["related"], f"{where}, related")
+    output  = _text(entry["output"], f"{where}, output")
+    where   = f"{where} ({related}-{output})"
+    if entry["sense"] not in SENSES:
+        raise GridrailError(f"{where}: sense {entry['sense']!r} is not one of "
+                            f"{', '.join(SENSES)}")
+    reference = entry["reference"]
+    if not isinstance(reference, list) or len(reference) != 2:
+        raise GridrailError(f"{where}: reference is not a slew and a load")
+    reference = tuple(_positive(value, f"{where}, reference") for value in reference)
+
+    edges = {}
+    for edge, table in _fields(entry["edges"], EDGES, f"{where}, edges").items():
+        at = f"{where}, {edge}"
+        table = _fields(table, PAIR_EDGE_FIELDS, at)
+        if table["input_edge"] not in EDGES:
+            raise GridrailError(f"{at}: input_edge {table['input_edge']!r} is not one of "
+                                f"{', '.join(EDGES)}")
+        if not isinstance(table["points"], list) or not table["points"]:
+            raise GridrailError(f"{at}: points is not a non-empty list")
+        points = [_pair_delay(point, rails, f"{at}, point {number}")
+                  for number, point in enumerate(table["points"])]
+        pairs = [tuple(point.rails[rail] for rail in rails) for point in points]
+        if len(set(pairs)) != len(pairs):
+            raise GridrailError(f"{at}: a rail pair is given twice")
+        edges[edge] = (table["input_edge"], points)
+
+    # both output edges over the same pairs
+    if [point.rails for point in edges["rise"][1]] != [point.rails for point in edges["fall"][1]]:
+        raise GridrailError(f"{where}: the rise and fall points hold different rail pairs")
+    if edges["rise"][0] == edges["fall"][0]:
+        raise GridrailError(f"{where}: both output edges come from input "
+                            f"{edges['rise'][0]}")
+    return PairArc(related=related, output=output, sense=entry["sense"], reference=reference,
+                   edges=edges)
+
+
+def _pair_delay(entry, rails: tuple, where: str) -> PairDelay:
+    entry = _fields(entry, PAIR_POINT_FIELDS, where)
+    volts = _fields(entry["rails"], rails, f"{where}, rails")
+    volts = {rail: _positive(volts[rail], f"{where}, rails {rail}") for rail in rails}
+    if not isinstance(entry["switched"], bool):
+        raise GridrailError(f"{where}: switched {entry['switched']!r} is not true or false")
+    if entry["switched"]:
+        return PairDelay(rails=volts, delay=_positive(entry["delay"], f"{where}, delay"))
+    if entry["delay"] is not None:
+        raise GridrailError(f"{where}: a point that did not switch holds delay "
+                            f"{entry['delay']!r}")
+    return PairDelay(rails=volts, delay=None)
