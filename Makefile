@@ -23,8 +23,9 @@ SOURCES := $(wildcard gridrail/*.py templates/*/*)
 # patched copy of the project runs its own code.
 GRIDRAIL := $(BIN)/python -m gridrail --build $(BUILD)
 
-.PHONY: all venv netlists lib merge views samples law check-netlists check-map check-law \
-        check-specify check-sdf check-paths check-pending test bench clean
+.PHONY: all venv netlists lib merge views samples law pairs datasheet check-netlists check-map \
+        check-law check-specify check-sdf check-paths check-datasheet check-pending test bench \
+        clean
 
 all: lib
 
@@ -67,6 +68,14 @@ law: netlists
 	$(GRIDRAIL) law --jobs $(JOBS)
 	$(GRIDRAIL) fit-report
 
+# Delay of every arc at every legal pair of its cell's own rails.
+pairs: netlists
+	$(GRIDRAIL) pairs --jobs $(JOBS)
+
+# Datasheets of every cell into doc/datasheet, from the pairs and the laws.
+datasheet: law pairs
+	$(GRIDRAIL) datasheet
+
 # Committed samples under libs/ and views/ are these files, copied as they are.
 samples: lib views
 	$(foreach corner,$(CORNERS),mkdir -p libs/$(corner) && cp $(BUILD)/cells/$(corner)/*.lib libs/$(corner)/ &&) true
@@ -96,10 +105,14 @@ check-paths: lib
 	$(GRIDRAIL) check-paths $(foreach corner,$(PATHS_CORNERS),--corner $(corner)) --design $(DESIGN) \
 	    --jobs $(JOBS)
 
+check-datasheet: datasheet
+	$(GRIDRAIL) check-datasheet --jobs $(JOBS)
+
 check-pending: $(BIN)/.ready
 	$(GRIDRAIL) check-pending
 
-test: lib check-netlists check-map law check-law check-specify check-sdf check-paths
+test: lib check-netlists check-map law check-law datasheet check-datasheet check-specify \
+      check-sdf check-paths
 	$(BIN)/pytest -q
 	$(GRIDRAIL) check-pending
 

@@ -126,6 +126,17 @@ def do_pairs(arguments) -> None:
     run_pairs(whole_set(arguments, "the rail pairs"), pdk_root(), arguments.build, arguments.jobs)
 
 
+def do_datasheet(arguments) -> None:
+    from gridrail.datasheet import write_datasheets
+    write_datasheets(whole_set(arguments, "the datasheet"), arguments.build, arguments.output)
+
+
+def do_check_datasheet(arguments) -> None:
+    from gridrail.checkdatasheet import check_datasheet
+    check_datasheet(whole_set(arguments, "check-datasheet"), arguments.folder, pdk_root(),
+                    arguments.build, arguments.jobs)
+
+
 def do_fit_report(arguments) -> None:
     from gridrail.report import write_report
     write_report(arguments.build / "results" / "law", arguments.floors, arguments.output,
@@ -245,6 +256,21 @@ def parser() -> argparse.ArgumentParser:
                                   "cell's own rails")
     pairs.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
     pairs.set_defaults(run=do_pairs)
+
+    datasheet = verbs.add_parser("datasheet", parents=[quiet],
+                                 help="write each cell's datasheet and plots from the rail "
+                                      "pairs and the laws")
+    datasheet.add_argument("--output", type=Path, default=Path("doc/datasheet"),
+                           help="datasheet folder (default: %(default)s)")
+    datasheet.set_defaults(run=do_datasheet)
+
+    check_datasheet = verbs.add_parser("check-datasheet", parents=[quiet],
+                                       help="hold the rendered datasheet to ngspice at one "
+                                            "rail pair")
+    check_datasheet.add_argument("--folder", type=Path, default=Path("doc/datasheet"),
+                                 help="datasheet folder (default: %(default)s)")
+    check_datasheet.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    check_datasheet.set_defaults(run=do_check_datasheet)
 
     report = verbs.add_parser("fit-report", parents=[quiet],
                               help="write the fit report from the law results")

@@ -52,8 +52,8 @@ def _interrupts_held():
             signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
 
 
-def replace_files(texts: dict[Path, str], removed: list[Path] = ()) -> None:
-    """Write every text to its path and remove the others, all or none.
+def replace_files(texts: dict[Path, str | bytes], removed: list[Path] = ()) -> None:
+    """Write every text, or bytes, to its path and remove the others, all or none.
 
     Each text is first written beside its path under a staged name, so a
     failure while writing leaves every old file as it was. The swap then
@@ -74,7 +74,10 @@ def replace_files(texts: dict[Path, str], removed: list[Path] = ()) -> None:
         for path, text in texts.items():
             path.parent.mkdir(parents=True, exist_ok=True)
             staged[path] = _beside(path, run, STAGED)
-            staged[path].write_text(text)
+            if isinstance(text, bytes):
+                staged[path].write_bytes(text)
+            else:
+                staged[path].write_text(text)
     except BaseException as error:
         for copy in staged.values():
             copy.unlink(missing_ok=True)
