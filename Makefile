@@ -24,7 +24,7 @@ SOURCES := $(wildcard gridrail/*.py templates/*/*)
 GRIDRAIL := $(BIN)/python -m gridrail --build $(BUILD)
 
 .PHONY: all venv netlists lib merge views samples law check-netlists check-map check-law \
-        check-specify check-sdf check-paths check-pending test bench clean
+        check-specify check-sdf check-paths check-reports check-pending test bench clean
 
 all: lib
 
@@ -95,6 +95,10 @@ check-sdf: views
 check-paths: lib
 	$(GRIDRAIL) check-paths $(foreach corner,$(PATHS_CORNERS),--corner $(corner)) --design $(DESIGN) \
 	    --jobs $(JOBS)
+
+# The regenerated reports under doc/ against git HEAD, run tables apart.
+check-reports: $(BIN)/.ready
+	$(GRIDRAIL) check-reports
 
 check-pending: $(BIN)/.ready
 	$(GRIDRAIL) check-pending

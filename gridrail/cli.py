@@ -18,6 +18,9 @@ KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CDL   = "sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
 KIT_SETUP = "sky130A/libs.tech/netgen/sky130A_setup.tcl"
 
+# Generated reports committed under doc/, held to git HEAD by check-reports.
+REPORTS = ("doc/fit_report.md", "doc/datasheet")
+
 
 def pdk_root() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -159,6 +162,13 @@ def do_check_paths(arguments) -> None:
                     top, arguments.slew, arguments.load, arguments.jobs)
 
 
+def do_check_reports(arguments) -> None:
+    from gridrail.checkreports import check_reports
+    if arguments.cell:
+        raise GridrailError("check-reports holds whole reports; --cell does not apply")
+    check_reports(Path.cwd(), arguments.path or list(REPORTS))
+
+
 def do_check_pending(arguments) -> None:
     pending.check(arguments.build / "pending", arguments.committed)
 
@@ -270,6 +280,14 @@ def parser() -> argparse.ArgumentParser:
     check_paths.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
     stated(check_paths)
     check_paths.set_defaults(run=do_check_paths)
+
+    check_reports = verbs.add_parser("check-reports", parents=[quiet],
+                                     help="hold the regenerated reports to git HEAD outside "
+                                          "their run tables")
+    check_reports.add_argument("--path", action="append",
+                               help="report file or folder inside the project (repeatable, "
+                                    f"default: {' and '.join(REPORTS)})")
+    check_reports.set_defaults(run=do_check_reports)
 
     check = verbs.add_parser("check-pending", parents=[quiet],
                              help="build/pending against signoff/pending")

@@ -74,6 +74,7 @@ Each product has a make target.
 | `make check-sdf` | `make views`, then the SDF of the path design read back by OpenSTA and annotated in Icarus at tt_025C_1v80_1v20, report in build/reports/CORNER/sdf.csv |
 | `make check-paths` | `make lib`, then every path of the path design in OpenSTA against ngspice at tt_025C_1v80_1v20, report in build/reports/CORNER/paths.csv |
 | `make check-pending` | build/pending against signoff/pending |
+| `make check-reports` | doc/fit_report.md and every file under doc/datasheet against git HEAD, their run tables apart |
 | `make bench` | nothing yet; it stops with a message, since signoff/pending still holds plan:bench |
 
 The CI corners are tt_025C_1v80, tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40. A corner name gives the process, the temperature and VPWR, then VIN for LOWLVPWR and VPWRIN where it differs from VPWR, then KAPWR after `ka` where it differs from VPWR. So tt_025C_1v80_1v20 has LOWLVPWR and VPWRIN at 1.20 V and VPWR and KAPWR at 1.80 V, and tt_025C_1v80_1v20_ka1v40 has KAPWR at 1.40 V, so that all three rails differ and a well or source on the wrong rail shows.
