@@ -24,8 +24,8 @@ SOURCES := $(wildcard gridrail/*.py templates/*/*)
 GRIDRAIL := $(BIN)/python -m gridrail --build $(BUILD)
 
 .PHONY: all venv netlists lib merge views samples law pairs datasheet check-netlists check-map \
-        check-law check-specify check-sdf check-paths check-datasheet check-pending test bench \
-        clean
+        check-law check-specify check-sdf check-paths check-datasheet check-reports \
+        check-pending test bench clean
 
 all: lib
 
@@ -108,6 +108,10 @@ check-paths: lib
 check-datasheet: datasheet
 	$(GRIDRAIL) check-datasheet --jobs $(JOBS)
 
+# The regenerated reports under doc/ against git HEAD, run tables apart.
+check-reports: $(BIN)/.ready
+	$(GRIDRAIL) check-reports
+
 check-pending: $(BIN)/.ready
 	$(GRIDRAIL) check-pending
 
@@ -115,6 +119,7 @@ test: lib check-netlists check-map law check-law datasheet check-datasheet check
       check-sdf check-paths
 	$(BIN)/pytest -q
 	$(GRIDRAIL) check-pending
+	$(GRIDRAIL) check-reports
 
 # Declared by the plan and not built yet; signoff/pending holds its row.
 bench:
