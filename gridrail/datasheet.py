@@ -394,8 +394,8 @@ def _pairs_section(data: CellData) -> str:
         illegal = next(dict(zip(rails, values)) for values in grid
                        if dict(zip(rails, values)) not in pairs)
         text += (f" {len(grid) - len(pairs)} of the {len(grid)} pairs lie outside the cell's "
-                 f"legal range and are not run, as at {pair_words(illegal)}, where the "
-                 f"{cell.absent_reason(pair_corner(illegal))}.")
+                 f"legal range and are not run, as at {pair_words(illegal)} "
+                 f"({cell.absent_reason(pair_corner(illegal))}).")
     header = [f"{rail} (V)" for rail in rails]
     for arc in record.arcs:
         header += [column(arc.label, edge) for edge in EDGES]
@@ -449,7 +449,7 @@ def _held_words(entries: list[ArcEntry], rail: str, cell: Cell) -> str:
         if None in values:
             raise GridrailError(f"sweeps against {rail} of {cell.name} do not give {name}")
         clauses.append(f"{name} at {' and '.join(volts(value) for value in values)} V")
-    return f", with {words(clauses)}" if clauses else ""
+    return f" ({words(clauses)})" if clauses else ""
 
 
 def _rail_section(number: str, data: CellData, rail: str, entries: list[ArcEntry],
@@ -465,8 +465,8 @@ def _rail_section(number: str, data: CellData, rail: str, entries: list[ArcEntry
     tops = sorted({sweep_top(entry) for entry in entries}, reverse=True)
     text = (f"### {number} {rail}\n\n"
             f"The plot gives the delay of each arc and output edge against {rail}, measured by "
-            f"the law's sweep of `make law` at {words(corners)}{_held_words(entries, rail, cell)}, "
-            "with the law t = K V / (V - Vth)^alpha fitted to it and drawn from the sweep's "
+            f"the law's sweep of `make law` at {words(corners)}{_held_words(entries, rail, cell)}. "
+            "The law t = K V / (V - Vth)^alpha is fitted to the sweep and drawn from its "
             "top down to its growth floor. The band from the growth floor up to the required "
             "floor is fitted but not judged, and the region below the growth floor is shaded "
             "table-only. The rail pairs of section 5 at the same rails are drawn as squares. "
