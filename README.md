@@ -9,7 +9,7 @@ Two commands set up a fresh machine. Both run from the project's root.
 | command | does |
 |---|---|
 | `make` | makes the virtual environment .venv, writes the netlists and characterises the CI corners into build/lib/CORNER/ |
-| `make test` | everything `make` does, then check-netlists, check-map, `make law`, check-law, `make views`, check-specify, check-sdf, check-paths, the tests and check-pending |
+| `make test` | everything `make` does, then check-netlists, check-map, `make law`, check-law, `make datasheet`, check-datasheet, `make views`, check-specify, check-sdf, check-paths, the tests, check-pending and check-reports |
 
 `.ci/run` installs the Debian packages it needs, checks the tools below, runs `make test` and then `signoff run signoff/gridrail.toml`. It prints signoff/pending and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. A cold clean clone held to 2 cores took 1147 s through `.ci/run`, of which `make test` took 881 s and signoff 262 s, in the run that doc/results.md names.
 
@@ -70,6 +70,9 @@ Each product has a make target.
 | `make check-map` | the design tests/cases/design/gridrail_crossing.v mapped by Yosys and abc with each corner's library, script and log in build/checkmap/CORNER |
 | `make law` | the device, chain and per-arc sweeps, their laws and the study prediction in build/results/law, and doc/fit_report.md |
 | `make check-law` | `make law`, then every device fit, chain law and per-arc law held to its held-out points |
+| `make pairs` | the delay of every arc and edge at every legal pair of its cell's own rails, in build/results/pairs |
+| `make datasheet` | `make law` and `make pairs`, then doc/datasheet/CELL.md with its PNG plots, one datasheet per cell |
+| `make check-datasheet` | `make datasheet`, then the rendered datasheet of lsbuf_lh_isowell_4 held to ngspice at one rail pair |
 | `make check-specify` | `make views`, then the specify paths of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 played in Icarus, reports in build/reports/CORNER/specify.csv |
 | `make check-sdf` | `make views`, then the SDF of the path design read back by OpenSTA and annotated in Icarus at tt_025C_1v80_1v20, report in build/reports/CORNER/sdf.csv |
 | `make check-paths` | `make lib`, then every path of the path design in OpenSTA against ngspice at tt_025C_1v80_1v20, report in build/reports/CORNER/paths.csv |
@@ -111,6 +114,22 @@ signoff reads the models of tt_025C_1v80_1v20 as the Verilog of every corner, si
 
 gridrail stops with one line that names the path, and writes nothing, when an output path is a folder or lies below a file, and when a folder cannot be written. A cell description is read strictly. An unknown table or key of cells/CELL.toml stops gridrail naming the file, the table and the key, a misspelt required key names the arc, pin or pg_pin it belongs to, and the Liberty attributes of [attributes] and of an input pin's attributes must be ones the writer knows. Every output needs a function and a power_down_function.
 
+The datasheet follows the architecture document, section 9. `gridrail pairs` runs the reference-point delay of every arc and output edge at every legal pair of the cell's own rails, at tt and 25 C. The rails of a pair are those the cell description declares a range for, each at 1.20, 1.40, 1.60, 1.80, 1.95 and 2.10 V inside its range and at both ends of it. The table below gives them.
+
+| cell | rails of a pair | legal pairs |
+|---|---|---|
+| lpflow_lsbuf_lh_isowell_4 | VPWR and LOWLVPWR, LOWLVPWR no higher than VPWR | 21 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR and VPWRIN | 36 |
+| lpflow_clkbufkapwr_1 | VPWR and KAPWR | 36 |
+| lpflow_isobufsrc_4 | VPWR | 6 |
+| lpflow_inputiso1n_1 | VPWR | 6 |
+
+One deck per cell, arc and input edge holds every pair, rendered from templates/decks/sweep.sp.j2 with each rail of the pair a parameter of its own, so 14 decks cover the five cells. Every pg_pin whose voltage follows a rail of the pair takes it, as in a supply sweep. The kit header and the reference points are those of tt_025C_1v80. A point whose output has not crossed runs again four times longer, three times at most, and one that never crosses is recorded as not switching, never as a value. build/results/pairs/CELL.json holds each cell's pairs, and its reader stops, naming the file and field, on a missing or truncated file, a missing or unknown field, a value that is not a finite number and a pair given twice.
+
+The worst delay of an arc is the largest over its pairs and both output edges. On a tie the first pair in the file's order stands, and the rise before the fall. It is refused when a corner of the cell's declared ranges is missing from the pairs, when a pair is not legal and when a legal pair did not switch.
+
+`gridrail datasheet` writes doc/datasheet/CELL.md and one PNG plot per rail of its pairs, from the pairs, the laws of build/results/law and the cell description. Each datasheet gives the run of its pairs and laws, the pins, the supplies with their declared ranges, the function and attributes, the delay over rail pairs, the worst delay, the plots of delay against each rail, and the law sweep's delays outside the declared range. The plots use matplotlib's Agg canvas without the software stamp, so a rebuild is byte-identical, and each stays under 100 KB. A rail with no law, VPWR on clkbufkapwr_1, gets the measured pairs and their spread. Every file of the folder that no cell writes any longer is removed.
+
 ## 4. Method
 
 Decks are the jinja2 templates in templates/decks. One deck runs every point of a table in one ngspice process, so the models load once per table. Delay runs from the input's 50% of its own rail to the output's 50% of its own rail. Transition is the 20% to 80% time divided by slew_derate_from_library. The input edge is the library's driver waveform named ramp. Thresholds, units and the waveform come from the header of the kit's shipped Liberty of the same process at the nearest voltage, and the grids start from the same file's index_1 and index_2 of the cell and arc. No table value of a shipped Liberty is read.
@@ -141,7 +160,9 @@ The checks below are the project's own and run in `make test`.
 | check-specify | a specify delay in Icarus off the Liberty by more than 1 ps or off ngspice by more than the bound, and a view read wrongly beside the kit's Verilog, as described below |
 | check-sdf | an SDF that OpenSTA reads with a message or whose paths move by more than 0.1%, or that Icarus annotates off OpenSTA's arrival by more than 1 ps per cell, as described below |
 | check-paths | a path of the path design whose OpenSTA delay is more than 10% off an ngspice run of the same path, as described below |
+| check-datasheet | a datasheet without its tables or plots, or whose rise, fall or worst delay of lsbuf_lh_isowell_4 is more than 5% or 2 ps off ngspice, as described below |
 | check-pending | a row of build/pending that signoff/pending lacks, or a row of signoff/pending keyed on an accuracy check |
+| check-reports | a regenerated doc/fit_report.md or file of doc/datasheet that differs from git HEAD outside its run table |
 
 check-map follows the architecture document, sections 7 and 9. For each corner it reads the written library and the kit's hd Liberty of the same header file with the five cells cut out, a copy kept in build/checkmap/CORNER. The design places a level shifter on each input crossing, isolation on each output of the block that may sleep and the always-on buffer on the wake path, around a 2-bit adder and comparator that abc maps. The kit's other lpflow cells are dont_use. A corner fails on any Yosys warning or error, an abc assertion, a non-zero exit or a missing ABC RESULTS line. It fails too when the library, the design or yosys is missing, and when a written cell's area in `stat -liberty` differs from its written area at the sixth decimal that `stat -json` prints. abc prints the two warnings below on every run with the kit's hd library, and only these two texts are allowed.
 
@@ -160,6 +181,10 @@ check-sdf follows the architecture document, sections 7 and 9, at tt_025C_1v80_1
 
 check-paths follows the architecture document, sections 7 and 9, at tt_025C_1v80_1v20. OpenSTA reads gridrail's library of the corner alone, with no SDF, and prints every path of the path design as check-sdf's script does, keeping its script and log in build/check-paths/CORNER. Each path and start edge becomes one ngspice deck from templates/decks/path.sp.j2 that runs the whole design from the cells' characterised netlists, lsbuf_lh_isowell_4 with its joined rail. Every rail has a source of its own at the corner's value, one per voltage name, so clkbufkapwr_1's VPB sits on the KAPWR source. The start port follows the library's driver waveform at the stated slew, the other input ports hold the levels under which the start edge reaches the end, and every output port carries the stated load and nothing else. The delay runs from the start port's threshold of its own rail to the end port's threshold of its own rail. The stop time is a count, 1 ns and 25 ns per pF of the stated load for each cell on the path, and does not come from OpenSTA. OpenSTA's arrival must lie within 10% of the ngspice delay. A path also fails on any OpenSTA message, on a path that the cells' arcs join and OpenSTA lacks, and on an end that never crosses its threshold or crosses back, which names its final level and never becomes a value. A net whose pins lie on rails of different voltage at the corner is refused naming the net, so the path design cannot run at tt_025C_1v80_1v20_ka1v40. build/reports/CORNER/paths.csv gives every path's cells, OpenSTA and ngspice delays and error.
 
+check-datasheet follows the architecture document, sections 7 and 9. It reads the rendered Markdown of doc/datasheet, not the results. Every datasheet must hold its table of delay over rail pairs and of worst delay, and link one plot per rail of its pairs, each a PNG under 100 KB. At VPWR 1.80 V and LOWLVPWR 1.20 V, where lsbuf_lh_isowell_4 rises in 0.255 ns and falls in 0.459 ns, the datasheet's rise and fall of A-X must lie within 5% or 2 ps of an ngspice deck from templates/decks/confirm.sp.j2, and so must its worst delay at the pair and edge it names. The check fails when ngspice's rise and fall there lie within the bound of each other, since a swap would then pass. The first value of the table of delays outside the declared range must equal the law sweep's value to the printed 0.1 ps.
+
+check-reports runs last in `make test`, after `make law` and `make datasheet` have rewritten doc/fit_report.md and doc/datasheet. Each file must equal its version at git HEAD, but for the first table under the heading `## 1. Run`, which names the run that made it. A file that HEAD lacks, or that the tree lacks, fails, and so does a report with no run table and a folder that is no git checkout.
+
 The accuracy checks of check-pending are signoff's reference and arcs and the project's check-law, check-paths, check-sdf and check-specify, named as the CHECK of a NAME:CHECK or NAME:CHECK:ITEM key. A row on one of them would turn a miss into SIGNOFF OPEN.
 
 ## 6. Layout
@@ -175,7 +200,7 @@ The files of the project lie as the plan's section 10 gives them.
 | signoff/ | gridrail.toml, the locked gridrail.limits.toml, pending |
 | libs/ | committed Liberty samples, one file per cell and corner, generated by `make samples` |
 | views/ | committed Verilog models of tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 and the path design's SDF and header at tt_025C_1v80_1v20, generated by `make samples` |
-| doc/ | design_review.rst, results.md, fit_report.md (generated by `make law`) |
+| doc/ | design_review.rst, results.md, fit_report.md (generated by `make law`), datasheet/ (generated by `make datasheet`) |
 | tests/ | pytest; tests/cases for inputs the project writes, tests/faults for the planted faults |
 
 doc/results.md reports the figures of the CI corners and the runs that made them.
