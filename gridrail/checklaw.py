@@ -101,7 +101,8 @@ def read_law(name: str, folder: Path, sweep_of: dict | None = None) -> LawFiles:
     garbled, of another law or apart from its sweep.
 
     `sweep_of` holds the axis and conditions a per-arc sweep must hold,
-    so a sweep of the wrong rail, arc or edge fails.
+    so a sweep of the wrong rail, arc or edge fails, and under "top" the
+    law's legal top in V, where the sweep's first point must lie.
     """
     # per-arc laws are all delay laws
     if sweep_of is None and name not in GATED:
@@ -123,11 +124,17 @@ def read_law(name: str, folder: Path, sweep_of: dict | None = None) -> LawFiles:
     sweep = read_sweep(sweep_path(folder, fit.sweep))
     if sweep.name != fit.sweep:
         raise GridrailError(f"{path}: names sweep {fit.sweep}, whose file holds {sweep.name}")
-    for key, value in (sweep_of or {}).items():
+    expected = dict(sweep_of or {})
+    legal_top = expected.pop("top", None)
+    for key, value in expected.items():
         held = sweep.axis if key == "axis" else sweep.conditions.get(key)
         if held != value:
             raise GridrailError(f"{sweep_path(folder, fit.sweep)}: {key} {held!r}, the law "
                                 f"is of {value!r}")
+    first = sweep.points[0].x
+    if legal_top is not None and not math.isclose(first, legal_top, abs_tol=SLACK_V):
+        raise GridrailError(f"{sweep_path(folder, fit.sweep)}: first point at {first:.2f} V, "
+                            f"the law's legal top is {legal_top:.2f} V")
     training, held_out = split(sweep)
     _same_points(fit.training, law_points(law, fit.parameters, training), f"{path}: training")
     _same_points(fit.held_out, law_points(law, fit.parameters, held_out), f"{path}: held-out")
@@ -200,10 +207,11 @@ def check_law(name: str, folder: Path, floor: float | None, sweep_of: dict | Non
 # ------------------------------------------------------------------
 
 def arc_expectations(cells: list) -> dict[str, tuple[float, dict]]:
-    """Required floor and sweep of every per-arc law, by name."""
+    """Required floor and sweep of every per-arc law, by name; the sweep
+    starts at the law's legal top."""
     return {law.name: (law.cell.law_floor,
                        {"axis": law.rail, "cell": law.cell.name, "arc": law.arc.label,
-                        "output_edge": law.edge_out, "corner": law.corner})
+                        "output_edge": law.edge_out, "corner": law.corner, "top": law.top})
             for law in arc_laws(cells)}
 
 

@@ -131,7 +131,9 @@ def run_law(cells: list[Cell], pdk_root: Path, build_dir: Path, jobs: int) -> Pa
 LAW_CORNER  = "tt_025C_1v80"
 VPWR_CORNER = "tt_025C_1v80_1v20"
 
-# Supply axes in hundredths of a volt, top first.
+# Supply axes in hundredths of a volt, top first. A sweep starts at
+# the highest value of its axis at which the cell is legal at the
+# sweep's corner (architecture section 6, item 5).
 TOP_CV          = 200
 INPUT_BOTTOM_CV = 60
 VPWR_BOTTOM_CV  = 120
@@ -148,7 +150,8 @@ EDGES = ("rise", "fall")
 
 @dataclass(frozen=True)
 class ArcLaw:
-    """One arc and input edge against one swept rail, at a corner."""
+    """One arc and input edge against one swept rail, at a corner, swept
+    from `top_cv`, the highest legal value of the axis, down."""
     cell:      Cell
     arc:       Arc
     edge:      str
@@ -156,6 +159,7 @@ class ArcLaw:
     rail:      str
     corner:    str
     bottom_cv: int
+    top_cv:    int
 
     @property
     def name(self) -> str:
@@ -163,9 +167,13 @@ class ArcLaw:
         return f"{short_name}.{self.arc.label}.{self.edge_out}.{self.rail}"
 
     @property
+    def top(self) -> float:
+        return self.top_cv / 100
+
+    @property
     def supplies(self) -> tuple[float, ...]:
         return tuple(centivolts / 100
-                     for centivolts in range(TOP_CV, self.bottom_cv - 1, -STEP_CV))
+                     for centivolts in range(self.top_cv, self.bottom_cv - 1, -STEP_CV))
 
 
 @dataclass(frozen=True)
@@ -181,9 +189,34 @@ def input_rail(cell: Cell, arc: Arc) -> str:
     return cell.pin(arc.related).related_power_pin
 
 
+def legal_top(law: ArcLaw) -> int:
+    """The highest value of the axis from TOP_CV down to the law's
+    bottom, in hundredths of a volt, at which its cell is legal at the
+    law's corner by the cell's own rule (Cell.absent_reason); no legal
+    value stops gridrail naming the law. The law's own top_cv is not read."""
+    corner = parse_corner(law.corner)
+    axis = range(TOP_CV, law.bottom_cv - 1, -STEP_CV)
+    for centivolts in axis:
+        if law.cell.absent_reason(corner_at(corner, law.rail, centivolts / 100)) is None:
+            return centivolts
+    reason = law.cell.absent_reason(corner_at(corner, law.rail, TOP_CV / 100))
+    raise GridrailError(f"law {law.name}: {law.cell.name} is legal at no {law.rail} value from "
+                        f"{TOP_CV / 100:.2f} V down to {law.bottom_cv / 100:.2f} V at "
+                        f"{law.corner} (at {TOP_CV / 100:.2f} V: {reason})")
+
+
+def illegal_above(law: ArcLaw) -> str | None:
+    """Why the cell is illegal at the axis value just above the law's
+    top, or None for a law that starts at the top of the axis."""
+    if law.top_cv >= TOP_CV:
+        return None
+    corner = corner_at(parse_corner(law.corner), law.rail, (law.top_cv + STEP_CV) / 100)
+    return law.cell.absent_reason(corner)
+
+
 def arc_laws(cells: list[Cell]) -> list[ArcLaw]:
     """Every arc and edge against its input-side rail, and the shifters'
-    arcs against VPWR as well."""
+    arcs against VPWR as well, each from its highest legal value."""
     laws = []
     for cell in cells:
         rails = [(LAW_CORNER, None, INPUT_BOTTOM_CV)]
@@ -192,10 +225,11 @@ def arc_laws(cells: list[Cell]) -> list[ArcLaw]:
         for corner, rail, bottom_cv in rails:
             for arc in cell.arcs:
                 for edge in EDGES:
-                    laws.append(ArcLaw(cell=cell, arc=arc, edge=edge,
-                                       edge_out=output_edge(cell, arc, edge),
-                                       rail=rail or input_rail(cell, arc), corner=corner,
-                                       bottom_cv=bottom_cv))
+                    law = ArcLaw(cell=cell, arc=arc, edge=edge,
+                                 edge_out=output_edge(cell, arc, edge),
+                                 rail=rail or input_rail(cell, arc), corner=corner,
+                                 bottom_cv=bottom_cv, top_cv=TOP_CV)
+                    laws.append(replace(law, top_cv=legal_top(law)))
     names = [law.name for law in laws]
     if len(set(names)) != len(names):
         raise GridrailError("two arc laws share a name")

@@ -12,7 +12,7 @@ from gridrail.corners import MODEL_TEMPERATURE_RANGE, outside_models
 from gridrail.errors import GridrailError
 from gridrail.files import check_targets, replace_files
 from gridrail.fits import SLACK_V, at_or_above, held_out_place
-from gridrail.law import ArcLaw, arc_laws
+from gridrail.law import STEP_CV, TOP_CV, ArcLaw, arc_laws, illegal_above
 from gridrail.results import Sweep, fit_path, read_prediction, read_run
 
 DEVICES     = ("device_nfet_01v8", "device_pfet_01v8", "device_pfet_01v8_hvt")
@@ -323,7 +323,28 @@ def _cell_opening(cell: Cell, entries: list[ArcEntry]) -> str:
             sentences.append(f"{words(following)} {verb} {axis}.")
         if rails:
             sentences.append(_held_rails(dict(rails)) + ".")
+        sentences += _lower_tops([entry for entry in entries
+                                  if (entry.law.rail, entry.law.corner) == (axis, corner)])
     return " ".join(sentences)
+
+
+def _lower_tops(entries: list[ArcEntry]) -> list[str]:
+    """Sentences on sweeps of one rail and corner that start below the
+    top of the axis, at the highest value where the cell is legal."""
+    sentences, said = [], set()
+    for entry in entries:
+        law, fit = entry.law, entry.files.fit
+        if law.top_cv >= TOP_CV or law.top_cv in said:
+            continue
+        said.add(law.top_cv)
+        sentences.append(f"The {law.rail} sweeps start at {law.top:.2f} V, the highest value of "
+                         f"the axis at which the cell is legal at {law.corner}, so their first "
+                         f"window runs from {fit.top:.2f} V down to {fit.first_floor:.2f} V.")
+        reason = illegal_above(law)
+        if reason:
+            above = (law.top_cv + STEP_CV) / 100
+            sentences.append(f"At {law.rail} {above:.2f} V the cell is illegal: {reason}.")
+    return sentences
 
 
 def _arc_row(entry: ArcEntry) -> list[str]:
@@ -331,7 +352,8 @@ def _arc_row(entry: ArcEntry) -> list[str]:
     judged = _in_range(fit, entry.floor)
     temperature = condition_number(sweep, "temperature")
     return [law.arc.label, law.edge_out, law.rail, temperature_words(temperature),
-            *_parameters(fit), volts(fit.growth_floor), volts(entry.floor), str(len(judged)),
+            *_parameters(fit), volts(fit.top), f"{fit.top:.2f} to {fit.first_floor:.2f}",
+            volts(fit.growth_floor), volts(entry.floor), str(len(judged)),
             _worst(judged), volts(sweep.highest_not_switching), f"below {entry.floor:.2f} V"]
 
 
@@ -371,11 +393,12 @@ def cell_section(section: int, cell: Cell, entries: list[ArcEntry]) -> str:
     # laws
     if kept:
         add("The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept "
-            "rail in V, beside the temperature of its corner. The worst held-out error is in "
-            "%, at the rail in V, inside the required floor. Below the floor the region is "
-            "table-only.\n\n")
+            "rail in V, beside the temperature of its corner, the top of its sweep and its "
+            "first window. The worst held-out error is in %, at the rail in V, inside the "
+            "required floor. Below the floor the region is table-only.\n\n")
         add(table(["arc", "output edge", "swept rail", "temperature", "K", "Vth (V)", "alpha",
-                   "growth floor (V)", "required floor (V)", "held-out points",
+                   "sweep top (V)", "first window (V)", "growth floor (V)",
+                   "required floor (V)", "held-out points",
                    "worst error (%)", "highest rail not switching (V)", "table-only region"],
                   [_arc_row(entry) for entry in kept]))
     else:
@@ -399,6 +422,24 @@ def cell_section(section: int, cell: Cell, entries: list[ArcEntry]) -> str:
 # ------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------
+
+def _lower_top_words(entries: list[ArcEntry]) -> str:
+    """A sentence naming the per-arc laws whose sweep starts below the
+    top of the axis, with their tops and first windows."""
+    groups = {}
+    for entry in entries:
+        if entry.law.top_cv < TOP_CV:
+            fit = entry.files.fit
+            groups.setdefault((fit.top, fit.first_floor), []).append(entry.law.name)
+    if not groups:
+        return f"Every per-arc sweep starts at {TOP_CV / 100:.2f} V."
+    clauses = []
+    for (top, floor), names in groups.items():
+        verb, their = ("starts", "its") if len(names) == 1 else ("start", "their")
+        clauses.append(f"{words(names)}, which {verb} at {top:.2f} V with {their} first window "
+                       f"down to {floor:.2f} V")
+    return f"The per-arc sweeps start at {TOP_CV / 100:.2f} V, except {'; '.join(clauses)}."
+
 
 def _corner_rows(families: list[tuple[str, list[Sweep]]]) -> list[list[str]]:
     """One row a family of laws and the corner its sweeps ran at."""
@@ -461,16 +502,22 @@ def render(folder: Path, floors_path: Path, cells: list[Cell]) -> str:
               _corner_rows([("device fits", [sweeps[name] for name in DEVICES]),
                             ("chain laws", [sweeps[name] for name in CHAIN]),
                             ("per-arc laws", [entry.files.sweep for entry in entries])])))
-    add("\nEach law is fitted by the rule of architecture section 6. Training and held-out "
-        "points alternate from the top of the axis. The first window runs from 2.00 V down "
-        "to 1.50 V and grows one training point at a time while every training residual "
-        "stays within half the bound. check-law refits each law down to its floor and holds "
-        "every held-out point there to the bound, 5% of Id for the devices and 5% or 2 ps for "
-        "the delays. The floors of the device fits and chain laws are committed in "
-        "law/floors.toml, and the report is written only when each of them passes check-law "
-        "at its committed floor. A per-arc law takes the required floor of its cell in "
-        "cells/CELL.toml, and below it the cell's timing is table-only, the near-threshold "
-        "region where the study found the law fails.\n\n")
+    add("\nEach law is fitted by the rule of architecture section 6. A sweep runs from its "
+        "top down, and training and held-out points alternate from that top. The first "
+        "window holds the top quarter of the axis from the sweep's top, the training points "
+        "from the top down to three quarters of it, so a sweep from 2.00 V has its first "
+        "window from 2.00 V down to 1.50 V. The device and chain tables give each law's first "
+        "window. A per-arc sweep starts at the highest value of its axis, from "
+        f"{TOP_CV / 100:.2f} V down in {STEP_CV / 100:.2f} V steps, at which its cell is legal "
+        "at the sweep's corner, and each cell's table gives the sweep top and first window of "
+        f"every law. {_lower_top_words(entries)} The first window grows one training point at "
+        "a time while every training residual stays within half the bound. check-law refits "
+        "each law down to its floor and holds every held-out point there to the bound, 5% of "
+        "Id for the devices and 5% or 2 ps for the delays. The floors of the device fits and "
+        "chain laws are committed in law/floors.toml, and the report is written only when "
+        "each of them passes check-law at its committed floor. A per-arc law takes the "
+        "required floor of its cell in cells/CELL.toml, and below it the cell's timing is "
+        "table-only, the near-threshold region where the study found the law fails.\n\n")
 
     # devices
     add("## 2. Device fits\n\n")
@@ -509,10 +556,15 @@ def render(folder: Path, floors_path: Path, cells: list[Cell]) -> str:
 
     # study prediction
     add("\n## 5. Study prediction\n\n")
+    windows = {(predictions[name].top, predictions[name].first_floor) for name, _ in PREDICTIONS}
+    if len(windows) != 1:
+        raise GridrailError("the study predictions were fitted in different first windows, "
+                            + ", ".join(f"{top:g} to {floor:g} V" for top, floor in windows))
+    (top, floor), = windows
     add("As the study does, tPHL is predicted from the NMOS device fit and tPLH from the PMOS "
         "device fit, with Vth and alpha of the device and K alone fitted to the chain's "
-        "training points from 2.00 V to 1.50 V. The table gives each prediction and the "
-        "widest range of VDD in which every point stays within 5% and within 10%.\n\n")
+        f"training points from {top:.2f} V to {floor:.2f} V. The table gives each prediction "
+        "and the widest range of VDD in which every point stays within 5% and within 10%.\n\n")
     rows = []
     for name, label in PREDICTIONS:
         prediction = predictions[name]
@@ -523,8 +575,9 @@ def render(folder: Path, floors_path: Path, cells: list[Cell]) -> str:
                      f"{prediction.parameters['alpha']:.4f}",
                      f"{100 * worst_top:.2f}", span(prediction.range_5),
                      span(prediction.range_10)])
-    add(table(["delay", "device fit", "K", "Vth (V)", "alpha", "worst error 2.00 to 1.50 V (%)",
-               "within 5% (V)", "within 10% (V)"], rows))
+    add(table(["delay", "device fit", "K", "Vth (V)", "alpha",
+               f"worst error {top:.2f} to {floor:.2f} V (%)", "within 5% (V)", "within 10% (V)"],
+              rows))
     add("\nThe error of every point follows, in %.\n\n")
     xs = sorted({point.x for name, _ in PREDICTIONS for point in predictions[name].points},
                 reverse=True)

@@ -3,12 +3,17 @@
 # ------------------------------------------------------------------
 
 import json
+from pathlib import Path
 
 import pytest
 
 from gridrail import checklaw, fits
+from gridrail.cells import load_cells
 from gridrail.errors import GridrailError
 from gridrail.results import Sweep, SweepPoint, fit_text, sweep_path, sweep_text
+
+ROOT  = Path(__file__).resolve().parent.parent
+CELLS = load_cells(ROOT / "cells")
 
 NMOS  = {"K": 3.0e-4, "Vth": 0.62, "alpha": 1.27}
 PMOS  = {"K": 1.0e-4, "Vth": 0.85, "alpha": 1.45}
@@ -268,3 +273,68 @@ def test_unknown_law_without_a_sweep_description_fails(tmp_path):
     write(tmp_path, delay_sweep(), "delay")
     with pytest.raises(GridrailError, match="chain_tpmax is no gated law"):
         checklaw.check_law("chain_tpmax", tmp_path, 0.80)
+
+
+# ------------------------------------------------------------------
+# The legal top of a per-arc sweep
+# ------------------------------------------------------------------
+
+# The LH shifter's LOWLVPWR may not pass VPWR, 1.80 V at tt_025C_1v80.
+LH_INPUT  = "lpflow_lsbuf_lh_isowell_4.A-X.rise.LOWLVPWR"
+ISOLATION = "lpflow_isobufsrc_4.A-X.rise.VPWR"
+
+
+def arc_sweep(name: str, top: float) -> Sweep:
+    """A per-arc sweep of DELAY from a top down to 0.60 V, with the
+    conditions the law's expectations ask for."""
+    floor, sweep_of = checklaw.arc_expectations(CELLS)[name]
+    conditions = {key: value for key, value in sweep_of.items() if key not in ("axis", "top")}
+    count = round((top - 0.60) / 0.05) + 1
+    points = [SweepPoint(x, fits.law_value("delay", DELAY, x)) for x in axis(top, 0.05, count)]
+    return Sweep(name, "cell_rise", sweep_of["axis"], "s", conditions, points)
+
+
+def test_arc_expectations_hold_each_laws_legal_top():
+    tops = {name: sweep_of["top"] for name, (_, sweep_of) in
+            checklaw.arc_expectations(CELLS).items()}
+    assert len(tops) == 18
+    assert {name for name, top in tops.items() if top != 2.00} == \
+        {LH_INPUT, "lpflow_lsbuf_lh_isowell_4.A-X.fall.LOWLVPWR"}
+    assert tops[LH_INPUT] == 1.80
+
+
+def test_sweep_from_the_legal_top_passes(tmp_path):
+    write(tmp_path, arc_sweep(LH_INPUT, 1.80), "delay")
+    floor, sweep_of = checklaw.arc_expectations(CELLS)[LH_INPUT]
+    summary = checklaw.check_law(LH_INPUT, tmp_path, floor, sweep_of)
+    assert summary.startswith(f"{LH_INPUT}: floor 1.20 V required, ")
+    assert ", 6 held-out points, " in summary
+
+    # held out from 1.75 V, the first window from 1.80 down to 1.35 V
+    files = checklaw.read_law(LH_INPUT, tmp_path, sweep_of)
+    assert [x for x, _ in files.held_out][:6] == pytest.approx(axis(1.75, 0.10, 6))
+    assert (files.fit.top, files.fit.first_floor) == (1.80, 1.35)
+
+
+@pytest.mark.parametrize("name, top, legal", [
+    # the LH shifter above its legal top, and a law whose top is 2.00 V below it
+    (LH_INPUT,  2.00, 1.80),
+    (ISOLATION, 1.80, 2.00),
+])
+def test_sweep_not_from_the_legal_top_fails(tmp_path, name, top, legal):
+    write(tmp_path, arc_sweep(name, top), "delay")
+    floor, sweep_of = checklaw.arc_expectations(CELLS)[name]
+    with pytest.raises(GridrailError, match=rf"sweeps/{name}.json: first point at {top:.2f} V, "
+                                            rf"the law's legal top is {legal:.2f} V$"):
+        checklaw.check_law(name, tmp_path, floor, sweep_of)
+
+
+def test_sweep_from_above_the_legal_top_fails_check_all(tmp_path, capsys):
+    write(tmp_path, arc_sweep(LH_INPUT, 2.00), "delay")
+    floors = tmp_path / "floors.toml"
+    floors.write_text("[floors]\n")
+    with pytest.raises(GridrailError, match="^24 of 24 laws failed"):
+        checklaw.check_all(tmp_path, floors, CELLS)
+    lines = capsys.readouterr().out.splitlines()
+    [line] = [line for line in lines if line.startswith(f"FAIL {LH_INPUT}:")]
+    assert line.endswith("first point at 2.00 V, the law's legal top is 1.80 V")

@@ -383,8 +383,52 @@ def test_cell_section_opens_with_rail_reference_point_and_corners(text):
         "The input-side rail of lpflow_lsbuf_lh_isowell_4 is LOWLVPWR. Its laws are taken at "
         "the reference point of 0.122474 ns input slew and 0.016573 pF load. The LOWLVPWR "
         "sweeps run at tt_025C_1v80, process tt at 25 C. VPB and VPWR stay at 1.80 V, and "
-        "VGND and VNB at 0.00 V. The VPWR sweeps run at tt_025C_1v80_1v20, process tt at "
-        "25 C. VPB follows VPWR. LOWLVPWR stays at 1.20 V, and VGND and VNB at 0.00 V.\n")
+        "VGND and VNB at 0.00 V. The LOWLVPWR sweeps start at 1.80 V, the highest value of "
+        "the axis at which the cell is legal at tt_025C_1v80, so their first window runs "
+        "from 1.80 V down to 1.35 V. At LOWLVPWR 1.85 V the cell is illegal: low-to-high "
+        "shifter with VIN 1.85 V above VPWR 1.80 V. The VPWR sweeps run at "
+        "tt_025C_1v80_1v20, process tt at 25 C. VPB follows VPWR. LOWLVPWR stays at 1.20 V, "
+        "and VGND and VNB at 0.00 V.\n")
+
+
+def test_cell_whose_sweeps_start_at_2v00_says_nothing_of_a_lower_top(text):
+    for cell in CELLS:
+        body = sections(text)[cell.name.removeprefix("sky130_fd_sc_hd__")]
+        assert ("sweeps start at" in body) is cell.name.endswith("lpflow_lsbuf_lh_isowell_4")
+    assert text.count("sweeps start at 1.80 V") == 1
+
+
+def test_method_states_the_window_rule_and_the_laws_that_start_lower(text):
+    method = next(line for line in sections(text)["Run"].splitlines()
+                  if line.startswith("Each law is fitted"))
+    assert "The first window runs from 2.00 V down to 1.50 V" not in text
+    assert "The first window holds the top quarter of the axis from the sweep's top" in method
+    assert ("The per-arc sweeps start at 2.00 V, except "
+            "lpflow_lsbuf_lh_isowell_4.A-X.rise.LOWLVPWR and "
+            "lpflow_lsbuf_lh_isowell_4.A-X.fall.LOWLVPWR, which start at 1.80 V with their "
+            "first window down to 1.35 V.") in method
+
+
+def test_law_rows_give_the_sweep_top_and_first_window(text):
+    for cell in CELLS:
+        rows = law_rows(sections(text)[cell.name.removeprefix("sky130_fd_sc_hd__")])
+        for key, row in rows.items():
+            lower = cell.name.endswith("lpflow_lsbuf_lh_isowell_4") and key[2] == "LOWLVPWR"
+            window = ("1.80", "1.80 to 1.35", "6") if lower else ("2.00", "2.00 to 1.50", "8")
+            assert (row["sweep top (V)"], row["first window (V)"],
+                    row["held-out points"]) == window, (cell.name, key)
+
+
+def test_sweep_from_above_the_legal_top_stops_the_report(tmp_path, texts):
+    # the LH shifter's LOWLVPWR law swept from 2.00 V, as before its legal top
+    law = next(law for law in arc_laws(CELLS) if law.name == SLOW)
+    sweep = arc_sweep_of(replace(law, top_cv=200))
+    fit = fits.law_fit(sweep, "delay", fits.grow(sweep, "delay"))
+    moved = {**texts, sweep_path(".", SLOW): sweep_text(sweep, "test"),
+             fit_path(".", SLOW): fit_text(fit, "test")}
+    with pytest.raises(GridrailError, match=rf"sweeps/{SLOW}.json: first point at 2.00 V, the "
+                                            r"law's legal top is 1.80 V$"):
+        report.render(*write_folder(tmp_path, moved), CELLS)
 
 
 def test_reference_points_that_differ_are_given_per_arc(tmp_path, texts):
@@ -538,11 +582,13 @@ def test_histogram_counts_held_out_points_per_class(text):
     assert sum(rows["chain"]) == 30
     assert rows["chain"][3] == 1
 
-    # Each per-arc law holds 8 held-out points from 1.95 to 1.25 V. The
-    # shifters have 8 laws, with their VPWR laws, and the isolation cells
-    # 4 data and 4 enable laws, of which MISSED is not counted. BENT puts
-    # one data point at -2.91%; every other point fits the exact law.
-    assert rows["shifter arcs"]          == [64, 0, 0, 0, 0, 0, 0]
+    # Each per-arc law holds 8 held-out points from 1.95 to 1.25 V, but
+    # the LH shifter's two LOWLVPWR laws, which start at 1.80 V, hold 6
+    # from 1.75 V. The shifters have 8 laws, with their VPWR laws, and the
+    # isolation cells 4 data and 4 enable laws, of which MISSED is not
+    # counted. BENT puts one data point at -2.91%; every other point fits
+    # the exact law.
+    assert rows["shifter arcs"]          == [60, 0, 0, 0, 0, 0, 0]
     assert rows["isolation data arcs"]   == [31, 0, 0, 1, 0, 0, 0]
     assert rows["isolation enable arcs"] == [24, 0, 0, 0, 0, 0, 0]
     assert rows["always-on arc"]         == [16, 0, 0, 0, 0, 0, 0]

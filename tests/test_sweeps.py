@@ -4,6 +4,7 @@
 
 import os
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -12,7 +13,9 @@ from liberty.parser import parse_liberty
 from gridrail import fits, law
 from gridrail.cells import load_cells
 from gridrail.cli import KIT_SPICE
-from gridrail.decks import STEPS_PER_RUN, STRETCH, SupplyPoint, sweep_deck, unit_seconds
+from gridrail.corners import parse_corner
+from gridrail.decks import (STEPS_PER_RUN, STRETCH, SupplyPoint, corner_at, sweep_deck,
+                            unit_seconds)
 from gridrail.errors import GridrailError
 from gridrail.liberty import number
 from gridrail.netlist import build_all
@@ -24,8 +27,11 @@ FAKE     = ROOT / "tests" / "cases" / "fake_ngspice"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS    = load_cells(ROOT / "cells")
 
-# Supply axis of a per-arc law against its input-side rail, top first.
-AXIS = [centivolts / 100 for centivolts in range(200, 59, -5)]
+# Supply axis of a per-arc law against its input-side rail, top first,
+# and the same axis from 1.80 V, the legal top of the LH shifter's
+# LOWLVPWR with VPWR at 1.80 V.
+AXIS      = [centivolts / 100 for centivolts in range(200, 59, -5)]
+AXIS_1V80 = [centivolts / 100 for centivolts in range(180, 59, -5)]
 
 
 @pytest.fixture(scope="module")
@@ -41,43 +47,101 @@ def plans(tmp_path_factory):
 # Laws of the five cells
 # ------------------------------------------------------------------
 
-# Input edge, corner and lowest supply of every law. Its name gives the
-# output edge and the swept rail.
+# Input edge, corner, highest and lowest supply of every law. Its name
+# gives the output edge and the swept rail. The LH shifter's LOWLVPWR
+# may not pass VPWR, 1.80 V at tt_025C_1v80, so its laws start there.
 LAWS = {
-    "lpflow_clkbufkapwr_1.A-X.rise.KAPWR":              ("rise", "tt_025C_1v80",      0.60),
-    "lpflow_clkbufkapwr_1.A-X.fall.KAPWR":              ("fall", "tt_025C_1v80",      0.60),
-    "lpflow_inputiso1n_1.A-X.rise.VPWR":                ("rise", "tt_025C_1v80",      0.60),
-    "lpflow_inputiso1n_1.A-X.fall.VPWR":                ("fall", "tt_025C_1v80",      0.60),
-    "lpflow_inputiso1n_1.SLEEP_B-X.fall.VPWR":          ("rise", "tt_025C_1v80",      0.60),
-    "lpflow_inputiso1n_1.SLEEP_B-X.rise.VPWR":          ("fall", "tt_025C_1v80",      0.60),
-    "lpflow_isobufsrc_4.A-X.rise.VPWR":                 ("rise", "tt_025C_1v80",      0.60),
-    "lpflow_isobufsrc_4.A-X.fall.VPWR":                 ("fall", "tt_025C_1v80",      0.60),
-    "lpflow_isobufsrc_4.SLEEP-X.fall.VPWR":             ("rise", "tt_025C_1v80",      0.60),
-    "lpflow_isobufsrc_4.SLEEP-X.rise.VPWR":             ("fall", "tt_025C_1v80",      0.60),
-    "lpflow_lsbuf_lh_hl_isowell_tap_1.A-X.rise.VPWRIN": ("rise", "tt_025C_1v80",      0.60),
-    "lpflow_lsbuf_lh_hl_isowell_tap_1.A-X.fall.VPWRIN": ("fall", "tt_025C_1v80",      0.60),
-    "lpflow_lsbuf_lh_hl_isowell_tap_1.A-X.rise.VPWR":   ("rise", "tt_025C_1v80_1v20", 1.20),
-    "lpflow_lsbuf_lh_hl_isowell_tap_1.A-X.fall.VPWR":   ("fall", "tt_025C_1v80_1v20", 1.20),
-    "lpflow_lsbuf_lh_isowell_4.A-X.rise.LOWLVPWR":      ("rise", "tt_025C_1v80",      0.60),
-    "lpflow_lsbuf_lh_isowell_4.A-X.fall.LOWLVPWR":      ("fall", "tt_025C_1v80",      0.60),
-    "lpflow_lsbuf_lh_isowell_4.A-X.rise.VPWR":          ("rise", "tt_025C_1v80_1v20", 1.20),
-    "lpflow_lsbuf_lh_isowell_4.A-X.fall.VPWR":          ("fall", "tt_025C_1v80_1v20", 1.20),
+    "lpflow_clkbufkapwr_1.A-X.rise.KAPWR":              ("rise", "tt_025C_1v80",      2.00, 0.60),
+    "lpflow_clkbufkapwr_1.A-X.fall.KAPWR":              ("fall", "tt_025C_1v80",      2.00, 0.60),
+    "lpflow_inputiso1n_1.A-X.rise.VPWR":                ("rise", "tt_025C_1v80",      2.00, 0.60),
+    "lpflow_inputiso1n_1.A-X.fall.VPWR":                ("fall", "tt_025C_1v80",      2.00, 0.60),
+    "lpflow_inputiso1n_1.SLEEP_B-X.fall.VPWR":          ("rise", "tt_025C_1v80",      2.00, 0.60),
+    "lpflow_inputiso1n_1.SLEEP_B-X.rise.VPWR":          ("fall", "tt_025C_1v80",      2.00, 0.60),
+    "lpflow_isobufsrc_4.A-X.rise.VPWR":                 ("rise", "tt_025C_1v80",      2.00, 0.60),
+    "lpflow_isobufsrc_4.A-X.fall.VPWR":                 ("fall", "tt_025C_1v80",      2.00, 0.60),
+    "lpflow_isobufsrc_4.SLEEP-X.fall.VPWR":             ("rise", "tt_025C_1v80",      2.00, 0.60),
+    "lpflow_isobufsrc_4.SLEEP-X.rise.VPWR":             ("fall", "tt_025C_1v80",      2.00, 0.60),
+    "lpflow_lsbuf_lh_hl_isowell_tap_1.A-X.rise.VPWRIN": ("rise", "tt_025C_1v80",      2.00, 0.60),
+    "lpflow_lsbuf_lh_hl_isowell_tap_1.A-X.fall.VPWRIN": ("fall", "tt_025C_1v80",      2.00, 0.60),
+    "lpflow_lsbuf_lh_hl_isowell_tap_1.A-X.rise.VPWR":   ("rise", "tt_025C_1v80_1v20", 2.00, 1.20),
+    "lpflow_lsbuf_lh_hl_isowell_tap_1.A-X.fall.VPWR":   ("fall", "tt_025C_1v80_1v20", 2.00, 1.20),
+    "lpflow_lsbuf_lh_isowell_4.A-X.rise.LOWLVPWR":      ("rise", "tt_025C_1v80",      1.80, 0.60),
+    "lpflow_lsbuf_lh_isowell_4.A-X.fall.LOWLVPWR":      ("fall", "tt_025C_1v80",      1.80, 0.60),
+    "lpflow_lsbuf_lh_isowell_4.A-X.rise.VPWR":          ("rise", "tt_025C_1v80_1v20", 2.00, 1.20),
+    "lpflow_lsbuf_lh_isowell_4.A-X.fall.VPWR":          ("fall", "tt_025C_1v80_1v20", 2.00, 1.20),
 }
+
+# Points of an axis from its top down to its bottom in 50 mV steps.
+POINTS = {(2.00, 0.60): 29, (1.80, 0.60): 25, (2.00, 1.20): 17}
 
 
 def test_eighteen_laws_of_the_five_cells():
     laws = law.arc_laws(CELLS)
     names = [item.name for item in laws]
     assert len(laws) == 18 and len(set(names)) == 18
-    assert {item.name: (item.edge, item.corner, item.supplies[-1]) for item in laws} == LAWS
+    assert {item.name: (item.edge, item.corner, item.supplies[0], item.supplies[-1])
+            for item in laws} == LAWS
 
 
-def test_each_law_sweeps_its_rail_from_2v00_in_50_mv_steps():
+def test_each_law_sweeps_its_rail_from_its_legal_top_in_50_mv_steps():
     for item in law.arc_laws(CELLS):
-        assert item.supplies[0] == 2.00
+        _, _, top, bottom = LAWS[item.name]
+        assert (item.top, item.supplies[0]) == (top, top), item.name
         steps = {round(high - low, 9) for high, low in zip(item.supplies, item.supplies[1:])}
         assert steps == {0.05}, item.name
-        assert len(item.supplies) == (29 if item.supplies[-1] == 0.60 else 17), item.name
+        assert len(item.supplies) == POINTS[(top, bottom)], item.name
+
+
+# ------------------------------------------------------------------
+# Legal top of a sweep
+# ------------------------------------------------------------------
+
+LH_INPUT = ("lpflow_lsbuf_lh_isowell_4.A-X.rise.LOWLVPWR",
+            "lpflow_lsbuf_lh_isowell_4.A-X.fall.LOWLVPWR")
+
+
+def law_of(cells, name: str):
+    return next(item for item in law.arc_laws(cells) if item.name == name)
+
+
+def test_legal_top_comes_from_the_cells_legality():
+    # LOWLVPWR 1.85 V lies above VPWR 1.80 V, where the LH shifter is left out
+    for item in law.arc_laws(CELLS):
+        assert law.legal_top(item) == (180 if item.name in LH_INPUT else 200), item.name
+        corner = parse_corner(item.corner)
+        assert item.cell.absent_reason(corner_at(corner, item.rail, item.top)) is None
+        if item.name in LH_INPUT:
+            assert item.cell.absent_reason(corner_at(corner, item.rail, 1.85)) == \
+                "low-to-high shifter with VIN 1.85 V above VPWR 1.80 V"
+            assert law.illegal_above(item) == \
+                "low-to-high shifter with VIN 1.85 V above VPWR 1.80 V"
+        else:
+            assert law.illegal_above(item) is None
+
+
+def test_legal_top_follows_the_rule_not_the_name():
+    # the same cell without the low-to-high rule sweeps from 2.00 V
+    shifter = next(cell for cell in CELLS if cell.name.endswith("lpflow_lsbuf_lh_isowell_4"))
+    unruled = replace(shifter, attributes={**shifter.attributes, "level_shifter_type": "HL_LH"})
+    assert law_of([unruled], LH_INPUT[0]).supplies[0] == 2.00
+
+    # a declared range that ends at 1.70 V starts the sweep there
+    always_on = next(cell for cell in CELLS if cell.name.endswith("lpflow_clkbufkapwr_1"))
+    narrowed = replace(always_on, rails={**always_on.rails, "KAPWR": (1.20, 1.70)})
+    item = law_of([narrowed], "lpflow_clkbufkapwr_1.A-X.rise.KAPWR")
+    assert (item.top, item.supplies[0], len(item.supplies)) == (1.70, 1.70, 23)
+    assert law.illegal_above(item) == "KAPWR 1.75 V lies outside its declared 1.20 V to 1.70 V"
+
+
+def test_cell_legal_at_no_value_of_the_axis_fails():
+    isolation = next(cell for cell in CELLS if cell.name.endswith("lpflow_isobufsrc_4"))
+    beyond = replace(isolation, rails={**isolation.rails, "VPWR": (2.50, 3.00)})
+    with pytest.raises(GridrailError, match=r"^law lpflow_isobufsrc_4.A-X.rise.VPWR: "
+                                            r"sky130_fd_sc_hd__lpflow_isobufsrc_4 is legal at no "
+                                            r"VPWR value from 2.00 V down to 0.60 V at "
+                                            r"tt_025C_1v80 \(at 2.00 V: VPWR 2.00 V lies outside "
+                                            r"its declared 2.50 V to 3.00 V\)$"):
+        law.arc_laws([beyond])
 
 
 def test_input_side_rail_but_vpwr_on_the_shifter_corner():
@@ -495,6 +559,15 @@ def test_sweep_carries_its_conditions(floor_sweep):
     }
 
 
+def test_shifter_input_rail_is_swept_from_its_legal_top(plans, monkeypatch, tmp_path):
+    name = "lpflow_lsbuf_lh_isowell_4.A-X.rise.LOWLVPWR"
+    sweeps, decks, _ = stand_in(monkeypatch, tmp_path, "sweep-switch", plans[name])
+    assert decks[0].name == f"law/tt_025C_1v80/{name}"
+    assert [point["supply"] for point in control_points(decks[0].text)] == AXIS_1V80
+    assert "LOWLVPWR from 1.80 to 0.60 V" in decks[0].text.splitlines()[0]
+    assert [point.x for point in sweeps[name].points] == AXIS_1V80
+
+
 def test_failed_delay_whose_output_crossed_stops_the_sweep(plans, monkeypatch, tmp_path):
     with pytest.raises(GridrailError, match=rf"deck {re.escape(DECK)}, VPWR 1.90 V: delay failed "
                                             rf"although the output went from 0.0000 V to "
@@ -515,30 +588,39 @@ def test_garbled_output_stops_the_sweep(plans, monkeypatch, tmp_path):
 KNOWN = {"K": 6.0e-11, "Vth": 0.45, "alpha": 1.5}
 
 
-def known_sweep(dead_from: float) -> Sweep:
-    """The known law on the per-arc axis, not switching from a supply down."""
+def known_sweep(dead_from: float, axis: list[float] = AXIS) -> Sweep:
+    """The known law on a per-arc axis, not switching from a supply down."""
     points = [SweepPoint(x, None if x <= dead_from else fits.law_value("delay", KNOWN, x))
-              for x in AXIS]
+              for x in axis]
     return Sweep(name="known.A-X.rise.VPWR", quantity="cell_rise", axis="VPWR", unit="s",
                  conditions={}, points=points)
 
 
+@pytest.mark.parametrize("axis, first_floor", [(AXIS, 1.50), (AXIS_1V80, 1.35)])
 @pytest.mark.parametrize("dead_from, growth_floor", [
     # highest point not switching on a held-out place, then on a training place
     (0.85, 0.90),
     (0.90, 1.00),
 ])
-def test_known_law_is_fitted_back(dead_from, growth_floor):
-    sweep = known_sweep(dead_from)
+def test_known_law_is_fitted_back(dead_from, growth_floor, axis, first_floor):
+    sweep = known_sweep(dead_from, axis)
     fit = law.fit_arcs({sweep.name: sweep})[sweep.name]
     assert fit.parameters == pytest.approx(KNOWN, rel=1e-4)
-    assert (fit.top, fit.first_floor, fit.growth_floor) == (2.00, 1.50, growth_floor)
+    assert (fit.top, fit.first_floor, fit.growth_floor) == (axis[0], first_floor, growth_floor)
 
-    # training and held-out points alternate from 2.00 V
-    switching = [x for x in AXIS if x > dead_from]
+    # training and held-out points alternate from the sweep's top
+    switching = [x for x in axis if x > dead_from]
     assert [point.x for point in fit.training] == switching[0::2]
     assert [point.x for point in fit.held_out] == switching[1::2]
     assert max(abs(point.error) for point in fit.training + fit.held_out) < 1e-4
+
+
+def test_sweep_from_1v80_trains_from_its_top():
+    # the first window of the LH shifter's LOWLVPWR law, the top quarter
+    # of the axis from 1.80 V, ends at 1.35 V
+    fit = law.fit_arcs({"known": known_sweep(0.85, AXIS_1V80)})["known"]
+    assert [point.x for point in fit.training][:5] == [1.80, 1.70, 1.60, 1.50, 1.40]
+    assert [point.x for point in fit.held_out][:6] == [1.75, 1.65, 1.55, 1.45, 1.35, 1.25]
 
 
 # ------------------------------------------------------------------
