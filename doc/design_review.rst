@@ -480,5 +480,25 @@ that covers it, or the pending row of a part not built yet.
      - lsbuf_lh_isowell_4's input-rail law was trained and judged at VIN
        1.85 to 2.00 V with VPWR at 1.80 V, where the cell is illegal.
      - low
-     - Not built yet. The law's sweep of LOWLVPWR still starts at 2.00 V.
-     - signoff/pending row plan:law:legal-top.
+     - Each per-arc sweep starts at the highest value of its axis, 2.00 V
+       down in 0.05 V steps, at which the cell is legal at the sweep's
+       corner by its own rail ranges and rules, and a law legal at no value
+       stops gridrail naming it. That cell's LOWLVPWR laws sweep from
+       1.80 V, with their first window down to 1.35 V and held-out points
+       from 1.75 V, and every other law and its decks are unchanged.
+       check-law fails a per-arc sweep that does not start at its law's
+       legal top, naming both values, and the fit report gives each law's
+       sweep top and first window.
+     - tests/test_sweeps.py::test_legal_top_comes_from_the_cells_legality,
+       ::test_legal_top_follows_the_rule_not_the_name,
+       ::test_cell_legal_at_no_value_of_the_axis_fails,
+       ::test_each_law_sweeps_its_rail_from_its_legal_top_in_50_mv_steps
+       and ::test_shifter_input_rail_is_swept_from_its_legal_top;
+       tests/test_checklaw.py::test_sweep_from_the_legal_top_passes,
+       ::test_sweep_not_from_the_legal_top_fails and
+       ::test_sweep_from_above_the_legal_top_fails_check_all;
+       tests/test_report.py::test_law_rows_give_the_sweep_top_and_first_window
+       and ::test_sweep_from_above_the_legal_top_stops_the_report; ``make
+       check-law`` on lsbuf_lh_isowell_4's two LOWLVPWR laws, whose sweep
+       files start at 1.80 V and which pass at the required floor of 1.20 V
+       on 6 held-out points each (doc/fit_report.md, section 10).

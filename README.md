@@ -124,9 +124,9 @@ Runs are cached in build/cache under the SHA-256 of the deck, with the path of e
 
 The supply law follows the architecture document, section 6, and the study Verification of the Alpha-Power Law by a CMOS Inverter Chain, sections IV and V. `gridrail law` sweeps Id against Vgs for nfet_01v8, pfet_01v8 and pfet_01v8_hvt (W 1 um, L 0.15 um, Vds 0.90 V, tt, 25 C) from 0 to 2.00 V in 10 mV steps, one deck per device. It sweeps a five-stage chain of nfet_01v8 and pfet_01v8 inverters, 10 pF on every stage, from VDD 2.00 V down to 0.50 V in 0.05 V steps, one deck per VDD, and takes tPHL and tPLH at the third stage. The chain runs from the top down, because each point's stop time is 20 times the larger delay at the point above. An edge that has not crossed 50% by its stop time runs again, four times longer each time and three times at most, and one that never crosses is recorded as not switching. A failed delay whose output had passed 50% stops gridrail.
 
-Every arc and output edge of the five cells is swept at its reference point, the fourth entry of the kit's index_1 and index_2 of that cell and arc, taken for both edges. Refinement only inserts points, so the reference point stays a grid point of every written table. The sweep runs the arc's input-side rail, the related_power_pin of its input, from 2.00 V down to 0.60 V in 0.05 V steps at tt_025C_1v80, with the other rails at that corner's values. Every pg_pin whose voltage follows the rail moves with it, so VPB moves with VPWR and, in clkbufkapwr_1, with KAPWR. The two shifters' arcs are also swept against VPWR from 2.00 V down to 1.20 V with their input rail at 1.20 V. One deck per arc, edge and rail holds every point, and the inputs and thresholds of each point follow its own rails. The first run of a point lasts as long as a table deck's. A point whose output has not crossed runs again, at least 20 times the delay at the nearest switched point above and four times longer at each retry, three times at most. The output level just before the input edge tells a cell that never switched from one still on its way, and a point that never crosses is recorded as not switching.
+Every arc and output edge of the five cells is swept at its reference point, the fourth entry of the kit's index_1 and index_2 of that cell and arc, taken for both edges. Refinement only inserts points, so the reference point stays a grid point of every written table. The sweep runs the arc's input-side rail, the related_power_pin of its input, from 2.00 V down to 0.60 V in 0.05 V steps at tt_025C_1v80, with the other rails at that corner's values. A sweep starts at the highest value of its axis at which the cell is legal at the sweep's corner, by the cell's own rail ranges and rules, so lsbuf_lh_isowell_4, whose LOWLVPWR may not pass VPWR, sweeps LOWLVPWR from 1.80 V; a law whose cell is legal at no value of its axis stops gridrail. Every pg_pin whose voltage follows the rail moves with it, so VPB moves with VPWR and, in clkbufkapwr_1, with KAPWR. The two shifters' arcs are also swept against VPWR from 2.00 V down to 1.20 V with their input rail at 1.20 V. One deck per arc, edge and rail holds every point, and the inputs and thresholds of each point follow its own rails. The first run of a point lasts as long as a table deck's. A point whose output has not crossed runs again, at least 20 times the delay at the nearest switched point above and four times longer at each retry, three times at most. The output level just before the input edge tells a cell that never switched from one still on its way, and a point that never crosses is recorded as not switching.
 
-Each law is fitted with lmfit. Id = K (Vgs - Vth)^alpha for a device, and t = K V / (V - Vth)^alpha for each chain delay and each arc's delay with all three parameters free. Training and held-out points alternate from the top of the axis, so the devices train on the even 20 mV steps and the chain and the arcs on 2.00, 1.90 V and so on. The first window holds the training points from 2.00 V down to 1.50 V. It grows one training point at a time, with residuals relative to the measured value, until a training residual passes half the bound. The law of the last window that held is written with its growth floor. The study's prediction, tPHL from the NMOS fit and tPLH from the PMOS fit with K alone fitted, is written beside the chain laws and reported, not gated. law/floors.toml holds the floor of each device fit and chain law, committed from the first measured run. Each per-arc law takes the required floor of its cell description, 1.20 V for every arc of the five cells.
+Each law is fitted with lmfit. Id = K (Vgs - Vth)^alpha for a device, and t = K V / (V - Vth)^alpha for each chain delay and each arc's delay with all three parameters free. Training and held-out points alternate from the top of the axis, so the devices train on the even 20 mV steps and the chain and the arcs on 2.00, 1.90 V and so on, or 1.80, 1.70 V and so on for a sweep from 1.80 V. The first window holds the training points in the top quarter of the axis from the sweep's top, 2.00 V down to 1.50 V for a sweep from 2.00 V and 1.80 V down to 1.35 V for one from 1.80 V. It grows one training point at a time, with residuals relative to the measured value, until a training residual passes half the bound. The law of the last window that held is written with its growth floor. The study's prediction, tPHL from the NMOS fit and tPLH from the PMOS fit with K alone fitted, is written beside the chain laws and reported, not gated. law/floors.toml holds the floor of each device fit and chain law, committed from the first measured run. Each per-arc law takes the required floor of its cell description, 1.20 V for every arc of the five cells.
 
 ## 5. Own checks
 
@@ -149,7 +149,7 @@ check-map follows the architecture document, sections 7 and 9. For each corner i
 | `ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").` |
 | `ABC: Warning: Detected 9 multi-output cells (for example, "sky130_fd_sc_hd__fa_1").` |
 
-check-law reads each law's fit file and its sweep from build/results/law and the floors from law/floors.toml. It refits the law on the sweep's training points down to the committed floor of a device fit or chain law, or the required floor of a per-arc law. Every held-out point from the top down to that floor must lie within the bound of the architecture document, section 7, under the refit law and under the written one. The bound is 5% of Id for a device and 5% or 2 ps, the larger, for a delay. A law fails when a held-out point misses, when its range holds fewer than five held-out points, when its first window already missed so that it has no range, when a point above the floor did not switch, when a per-arc law's sweep names another rail, cell, arc, edge or corner, and when its fit file or sweep is missing, garbled, lacks a field or disagrees with the other. Each PASS line gives the committed or required floor and the growth floor side by side. `gridrail fit-report` reads every fit and sweep through check-law's reader. It stops, naming the law, when a device fit or chain law fails check-law at its committed floor, while a per-arc law that misses stays in its cell's section with check-law's message. A fit that lmfit cannot finish, or whose parameters are not finite, stops gridrail with a message that names its sweep.
+check-law reads each law's fit file and its sweep from build/results/law and the floors from law/floors.toml. It refits the law on the sweep's training points down to the committed floor of a device fit or chain law, or the required floor of a per-arc law. Every held-out point from the top down to that floor must lie within the bound of the architecture document, section 7, under the refit law and under the written one. The bound is 5% of Id for a device and 5% or 2 ps, the larger, for a delay. A law fails when a held-out point misses, when its range holds fewer than five held-out points, when its first window already missed so that it has no range, when a point above the floor did not switch, when a per-arc law's sweep names another rail, cell, arc, edge or corner, when it does not start at the law's legal top (the message gives its first point and that top), and when its fit file or sweep is missing, garbled, lacks a field or disagrees with the other. Each PASS line gives the committed or required floor and the growth floor side by side. `gridrail fit-report` reads every fit and sweep through check-law's reader. It stops, naming the law, when a device fit or chain law fails check-law at its committed floor, while a per-arc law that misses stays in its cell's section with check-law's message. A fit that lmfit cannot finish, or whose parameters are not finite, stops gridrail with a message that names its sweep.
 
 check-specify follows the architecture document, sections 7 and 9, at tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40. It reads the view and the corner's written library, the library with liberty-parser. The reference point of each arc comes from the kit's Liberty, the fourth entry of its index_1 and index_2, and not from the view. A testbench from templates/verilog/testbench.v.j2 plays both input edges of every arc of every cell in Icarus (`iverilog -gspecify -Ttyp`, then `vvp -n`). Each output edge's delay must equal the Liberty's cell_rise or cell_fall at the reference point, chosen by the output edge, within the 1 ps step of the timescale. The check fails when a testbench line never prints or does not read, when the view's header names two points for one arc or a point other than the kit's, and when the view holds a cell or arc that the Liberty lacks or the reverse. One ngspice deck per cell then runs every arc and input edge at its reference point from templates/decks/confirm.sp.j2, and each delay must lie within 5% or 2 ps, the larger, of it. build/reports/CORNER/specify.csv gives every delay from Icarus, the Liberty and ngspice.
 

@@ -9,15 +9,15 @@ Every figure below comes from the run that this table describes.
 | item                           | value                                         |
 |--------------------------------|-----------------------------------------------|
 | command                        | `gridrail law --jobs 2`                       |
-| cores                          | 2                                             |
+| cores                          | 8                                             |
 | simulator                      | ngspice-45 : Circuit level simulation program |
 | models                         | sky130A                                       |
 | decks                          | 3 device, 31 chain, 49 arc                    |
-| ngspice runs                   | 83                                            |
-| results read from build/cache  | 0                                             |
-| wall time of the device sweeps | 0.9 s                                         |
-| wall time of the chain sweep   | 15.0 s                                        |
-| wall time of the arc sweeps    | 76.6 s                                        |
+| ngspice runs                   | 2                                             |
+| results read from build/cache  | 81                                            |
+| wall time of the device sweeps | 0.1 s                                         |
+| wall time of the chain sweep   | 0.1 s                                         |
+| wall time of the arc sweeps    | 11.5 s                                        |
 
 The laws were made at the corners below. A law made at a temperature beyond the models' -40 C to 125 C is marked extrapolated here and beside the law.
 
@@ -28,7 +28,7 @@ The laws were made at the corners below. A law made at a temperature beyond the 
 | 14 per-arc laws at tt_025C_1v80     | tt      | 25              | inside                 |
 | 4 per-arc laws at tt_025C_1v80_1v20 | tt      | 25              | inside                 |
 
-Each law is fitted by the rule of architecture section 6. Training and held-out points alternate from the top of the axis. The first window runs from 2.00 V down to 1.50 V and grows one training point at a time while every training residual stays within half the bound. check-law refits each law down to its floor and holds every held-out point there to the bound, 5% of Id for the devices and 5% or 2 ps for the delays. The floors of the device fits and chain laws are committed in law/floors.toml, and the report is written only when each of them passes check-law at its committed floor. A per-arc law takes the required floor of its cell in cells/CELL.toml, and below it the cell's timing is table-only, the near-threshold region where the study found the law fails.
+Each law is fitted by the rule of architecture section 6. A sweep runs from its top down, and training and held-out points alternate from that top. The first window holds the top quarter of the axis from the sweep's top, the training points from the top down to three quarters of it, so a sweep from 2.00 V has its first window from 2.00 V down to 1.50 V. The device and chain tables give each law's first window. A per-arc sweep starts at the highest value of its axis, from 2.00 V down in 0.05 V steps, at which its cell is legal at the sweep's corner, and each cell's table gives the sweep top and first window of every law. The per-arc sweeps start at 2.00 V, except lpflow_lsbuf_lh_isowell_4.A-X.rise.LOWLVPWR and lpflow_lsbuf_lh_isowell_4.A-X.fall.LOWLVPWR, which start at 1.80 V with their first window down to 1.35 V. The first window grows one training point at a time while every training residual stays within half the bound. check-law refits each law down to its floor and holds every held-out point there to the bound, 5% of Id for the devices and 5% or 2 ps for the delays. The floors of the device fits and chain laws are committed in law/floors.toml, and the report is written only when each of them passes check-law at its committed floor. A per-arc law takes the required floor of its cell in cells/CELL.toml, and below it the cell's timing is table-only, the near-threshold region where the study found the law fails.
 
 ## 2. Device fits
 
@@ -217,12 +217,12 @@ The study found its prediction under 10% between the extremes of its supply rang
 
 The input-side rail of lpflow_clkbufkapwr_1 is KAPWR. Its laws are taken at the reference point of 0.122474 ns input slew and 0.00809106 pF load. The KAPWR sweeps run at tt_025C_1v80, process tt at 25 C. VPB follows KAPWR. VPWR stays at 1.80 V, and VGND and VNB at 0.00 V.
 
-The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
+The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner, the top of its sweep and its first window. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
 
-| arc | output edge | swept rail | temperature | K          | Vth (V) | alpha  | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
-|-----|-------------|------------|-------------|------------|---------|--------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
-| A-X | rise        | KAPWR      | 25 C        | 7.3413e-11 | 0.8175  | 1.5657 | 1.00             | 1.20               | 8               | 0.28 at 1.25    | none                           | below 1.20 V      |
-| A-X | fall        | KAPWR      | 25 C        | 6.8937e-11 | 0.8402  | 1.2098 | 1.00             | 1.20               | 8               | 1.02 at 1.65    | none                           | below 1.20 V      |
+| arc | output edge | swept rail | temperature | K          | Vth (V) | alpha  | sweep top (V) | first window (V) | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
+|-----|-------------|------------|-------------|------------|---------|--------|---------------|------------------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
+| A-X | rise        | KAPWR      | 25 C        | 7.3413e-11 | 0.8175  | 1.5657 | 2.00          | 2.00 to 1.50     | 1.00             | 1.20               | 8               | 0.28 at 1.25    | none                           | below 1.20 V      |
+| A-X | fall        | KAPWR      | 25 C        | 6.8937e-11 | 0.8402  | 1.2098 | 2.00          | 2.00 to 1.50     | 1.00             | 1.20               | 8               | 1.02 at 1.65    | none                           | below 1.20 V      |
 
 The held-out error of every point follows, in %, one column a law by arc, output edge and swept rail. An error in parentheses lies below the required floor and is not judged. A point where the rail lies at or below the law's Vth has no value.
 
@@ -247,14 +247,14 @@ The held-out error of every point follows, in %, one column a law by arc, output
 
 The input-side rail of lpflow_inputiso1n_1 is VPWR. Its laws are taken at the reference point of 0.122474 ns input slew and 0.00920279 pF load. The VPWR sweeps run at tt_025C_1v80, process tt at 25 C. VPB follows VPWR. VGND and VNB stay at 0.00 V.
 
-The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
+The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner, the top of its sweep and its first window. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
 
-| arc       | output edge | swept rail | temperature | K          | Vth (V) | alpha  | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
-|-----------|-------------|------------|-------------|------------|---------|--------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
-| A-X       | rise        | VPWR       | 25 C        | 7.5193e-11 | 0.8478  | 1.4224 | 1.00             | 1.20               | 8               | 0.49 at 1.25    | none                           | below 1.20 V      |
-| A-X       | fall        | VPWR       | 25 C        | 1.3052e-10 | 0.8286  | 1.5822 | 1.00             | 1.20               | 8               | 1.01 at 1.45    | none                           | below 1.20 V      |
-| SLEEP_B-X | fall        | VPWR       | 25 C        | 1.2465e-10 | 0.8077  | 1.7209 | 1.00             | 1.20               | 8               | 0.48 at 1.55    | none                           | below 1.20 V      |
-| SLEEP_B-X | rise        | VPWR       | 25 C        | 9.9521e-11 | 0.8940  | 1.2976 | 1.10             | 1.20               | 8               | 0.57 at 1.25    | none                           | below 1.20 V      |
+| arc       | output edge | swept rail | temperature | K          | Vth (V) | alpha  | sweep top (V) | first window (V) | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
+|-----------|-------------|------------|-------------|------------|---------|--------|---------------|------------------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
+| A-X       | rise        | VPWR       | 25 C        | 7.5193e-11 | 0.8478  | 1.4224 | 2.00          | 2.00 to 1.50     | 1.00             | 1.20               | 8               | 0.49 at 1.25    | none                           | below 1.20 V      |
+| A-X       | fall        | VPWR       | 25 C        | 1.3052e-10 | 0.8286  | 1.5822 | 2.00          | 2.00 to 1.50     | 1.00             | 1.20               | 8               | 1.01 at 1.45    | none                           | below 1.20 V      |
+| SLEEP_B-X | fall        | VPWR       | 25 C        | 1.2465e-10 | 0.8077  | 1.7209 | 2.00          | 2.00 to 1.50     | 1.00             | 1.20               | 8               | 0.48 at 1.55    | none                           | below 1.20 V      |
+| SLEEP_B-X | rise        | VPWR       | 25 C        | 9.9521e-11 | 0.8940  | 1.2976 | 2.00          | 2.00 to 1.50     | 1.10             | 1.20               | 8               | 0.57 at 1.25    | none                           | below 1.20 V      |
 
 The held-out error of every point follows, in %, one column a law by arc, output edge and swept rail. An error in parentheses lies below the required floor and is not judged. A point where the rail lies at or below the law's Vth has no value.
 
@@ -279,14 +279,14 @@ The held-out error of every point follows, in %, one column a law by arc, output
 
 The input-side rail of lpflow_isobufsrc_4 is VPWR. Its laws are taken at the reference point of 0.122474 ns input slew and 0.0112811 pF load. The VPWR sweeps run at tt_025C_1v80, process tt at 25 C. VPB follows VPWR. VGND and VNB stay at 0.00 V.
 
-The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
+The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner, the top of its sweep and its first window. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
 
-| arc     | output edge | swept rail | temperature | K          | Vth (V) | alpha  | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
-|---------|-------------|------------|-------------|------------|---------|--------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
-| A-X     | rise        | VPWR       | 25 C        | 7.7768e-11 | 0.8509  | 1.4465 | 1.00             | 1.20               | 8               | 0.89 at 1.35    | none                           | below 1.20 V      |
-| A-X     | fall        | VPWR       | 25 C        | 8.0911e-11 | 0.9023  | 1.2497 | 1.10             | 1.20               | 8               | 0.50 at 1.25    | none                           | below 1.20 V      |
-| SLEEP-X | fall        | VPWR       | 25 C        | 2.0403e-09 | -0.9281 | 4.1894 | 1.10             | 1.20               | 8               | 0.58 at 1.25    | none                           | below 1.20 V      |
-| SLEEP-X | rise        | VPWR       | 25 C        | 6.65e-11   | 0.8511  | 1.5004 | 1.00             | 1.20               | 8               | 0.70 at 1.35    | none                           | below 1.20 V      |
+| arc     | output edge | swept rail | temperature | K          | Vth (V) | alpha  | sweep top (V) | first window (V) | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
+|---------|-------------|------------|-------------|------------|---------|--------|---------------|------------------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
+| A-X     | rise        | VPWR       | 25 C        | 7.7768e-11 | 0.8509  | 1.4465 | 2.00          | 2.00 to 1.50     | 1.00             | 1.20               | 8               | 0.89 at 1.35    | none                           | below 1.20 V      |
+| A-X     | fall        | VPWR       | 25 C        | 8.0911e-11 | 0.9023  | 1.2497 | 2.00          | 2.00 to 1.50     | 1.10             | 1.20               | 8               | 0.50 at 1.25    | none                           | below 1.20 V      |
+| SLEEP-X | fall        | VPWR       | 25 C        | 2.0403e-09 | -0.9281 | 4.1894 | 2.00          | 2.00 to 1.50     | 1.10             | 1.20               | 8               | 0.58 at 1.25    | none                           | below 1.20 V      |
+| SLEEP-X | rise        | VPWR       | 25 C        | 6.65e-11   | 0.8511  | 1.5004 | 2.00          | 2.00 to 1.50     | 1.00             | 1.20               | 8               | 0.70 at 1.35    | none                           | below 1.20 V      |
 
 The held-out error of every point follows, in %, one column a law by arc, output edge and swept rail. An error in parentheses lies below the required floor and is not judged. A point where the rail lies at or below the law's Vth has no value.
 
@@ -311,14 +311,14 @@ The held-out error of every point follows, in %, one column a law by arc, output
 
 The input-side rail of lpflow_lsbuf_lh_hl_isowell_tap_1 is VPWRIN. Its laws are taken at the reference point of 0.122474 ns input slew and 0.00800574 pF load. The VPWRIN sweeps run at tt_025C_1v80, process tt at 25 C. VPB and VPWR stay at 1.80 V, and VGND at 0.00 V. The VPWR sweeps run at tt_025C_1v80_1v20, process tt at 25 C. VPB follows VPWR. VPWRIN stays at 1.20 V, and VGND at 0.00 V.
 
-The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
+The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner, the top of its sweep and its first window. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
 
-| arc | output edge | swept rail | temperature | K          | Vth (V) | alpha  | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
-|-----|-------------|------------|-------------|------------|---------|--------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
-| A-X | rise        | VPWRIN     | 25 C        | 1.8104e-10 | 0.3884  | 0.9830 | 1.00             | 1.20               | 8               | 0.48 at 1.45    | 0.75                           | below 1.20 V      |
-| A-X | fall        | VPWRIN     | 25 C        | 8.6011e-11 | 0.9607  | 0.9301 | 1.10             | 1.20               | 8               | 0.54 at 1.75    | 0.70                           | below 1.20 V      |
-| A-X | rise        | VPWR       | 25 C        | 1.2107e-10 | 0.9789  | 1.0160 | 1.20             | 1.20               | 8               | 0.77 at 1.35    | none                           | below 1.20 V      |
-| A-X | fall        | VPWR       | 25 C        | 1.981e-10  | 0.9745  | 0.5026 | 1.20             | 1.20               | 8               | 0.12 at 1.75    | none                           | below 1.20 V      |
+| arc | output edge | swept rail | temperature | K          | Vth (V) | alpha  | sweep top (V) | first window (V) | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
+|-----|-------------|------------|-------------|------------|---------|--------|---------------|------------------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
+| A-X | rise        | VPWRIN     | 25 C        | 1.8104e-10 | 0.3884  | 0.9830 | 2.00          | 2.00 to 1.50     | 1.00             | 1.20               | 8               | 0.48 at 1.45    | 0.75                           | below 1.20 V      |
+| A-X | fall        | VPWRIN     | 25 C        | 8.6011e-11 | 0.9607  | 0.9301 | 2.00          | 2.00 to 1.50     | 1.10             | 1.20               | 8               | 0.54 at 1.75    | 0.70                           | below 1.20 V      |
+| A-X | rise        | VPWR       | 25 C        | 1.2107e-10 | 0.9789  | 1.0160 | 2.00          | 2.00 to 1.50     | 1.20             | 1.20               | 8               | 0.77 at 1.35    | none                           | below 1.20 V      |
+| A-X | fall        | VPWR       | 25 C        | 1.981e-10  | 0.9745  | 0.5026 | 2.00          | 2.00 to 1.50     | 1.20             | 1.20               | 8               | 0.12 at 1.75    | none                           | below 1.20 V      |
 
 The held-out error of every point follows, in %, one column a law by arc, output edge and swept rail. An error in parentheses lies below the required floor and is not judged. A point where the rail lies at or below the law's Vth has no value.
 
@@ -341,32 +341,32 @@ The held-out error of every point follows, in %, one column a law by arc, output
 
 ## 10. lpflow_lsbuf_lh_isowell_4
 
-The input-side rail of lpflow_lsbuf_lh_isowell_4 is LOWLVPWR. Its laws are taken at the reference point of 0.122474 ns input slew and 0.016573 pF load. The LOWLVPWR sweeps run at tt_025C_1v80, process tt at 25 C. VPB and VPWR stay at 1.80 V, and VGND and VNB at 0.00 V. The VPWR sweeps run at tt_025C_1v80_1v20, process tt at 25 C. VPB follows VPWR. LOWLVPWR stays at 1.20 V, and VGND and VNB at 0.00 V.
+The input-side rail of lpflow_lsbuf_lh_isowell_4 is LOWLVPWR. Its laws are taken at the reference point of 0.122474 ns input slew and 0.016573 pF load. The LOWLVPWR sweeps run at tt_025C_1v80, process tt at 25 C. VPB and VPWR stay at 1.80 V, and VGND and VNB at 0.00 V. The LOWLVPWR sweeps start at 1.80 V, the highest value of the axis at which the cell is legal at tt_025C_1v80, so their first window runs from 1.80 V down to 1.35 V. At LOWLVPWR 1.85 V the cell is illegal: low-to-high shifter with VIN 1.85 V above VPWR 1.80 V. The VPWR sweeps run at tt_025C_1v80_1v20, process tt at 25 C. VPB follows VPWR. LOWLVPWR stays at 1.20 V, and VGND and VNB at 0.00 V.
 
-The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
+The table gives each law t = K V / (V - Vth)^alpha, with t in s and V the swept rail in V, beside the temperature of its corner, the top of its sweep and its first window. The worst held-out error is in %, at the rail in V, inside the required floor. Below the floor the region is table-only.
 
-| arc | output edge | swept rail | temperature | K          | Vth (V) | alpha  | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
-|-----|-------------|------------|-------------|------------|---------|--------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
-| A-X | rise        | LOWLVPWR   | 25 C        | 1.7127e-10 | 0.4033  | 0.9826 | 1.00             | 1.20               | 8               | 0.47 at 1.55    | 0.75                           | below 1.20 V      |
-| A-X | fall        | LOWLVPWR   | 25 C        | 1.1914e-10 | 0.9696  | 0.7910 | 1.10             | 1.20               | 8               | 0.49 at 1.75    | 0.70                           | below 1.20 V      |
-| A-X | rise        | VPWR       | 25 C        | 1.1827e-10 | 0.9722  | 0.9800 | 1.20             | 1.20               | 8               | 0.59 at 1.35    | none                           | below 1.20 V      |
-| A-X | fall        | VPWR       | 25 C        | 2.1934e-10 | 1.0177  | 0.6129 | 1.20             | 1.20               | 8               | 0.48 at 1.25    | none                           | below 1.20 V      |
+| arc | output edge | swept rail | temperature | K          | Vth (V) | alpha  | sweep top (V) | first window (V) | growth floor (V) | required floor (V) | held-out points | worst error (%) | highest rail not switching (V) | table-only region |
+|-----|-------------|------------|-------------|------------|---------|--------|---------------|------------------|------------------|--------------------|-----------------|-----------------|--------------------------------|-------------------|
+| A-X | rise        | LOWLVPWR   | 25 C        | 1.6254e-10 | 0.4575  | 0.9189 | 1.80          | 1.80 to 1.35     | 1.00             | 1.20               | 6               | 0.53 at 1.45    | 0.75                           | below 1.20 V      |
+| A-X | fall        | LOWLVPWR   | 25 C        | 1.1941e-10 | 0.9727  | 0.7810 | 1.80          | 1.80 to 1.35     | 1.10             | 1.20               | 6               | 0.36 at 1.35    | 0.70                           | below 1.20 V      |
+| A-X | rise        | VPWR       | 25 C        | 1.1827e-10 | 0.9722  | 0.9800 | 2.00          | 2.00 to 1.50     | 1.20             | 1.20               | 8               | 0.59 at 1.35    | none                           | below 1.20 V      |
+| A-X | fall        | VPWR       | 25 C        | 2.1934e-10 | 1.0177  | 0.6129 | 2.00          | 2.00 to 1.50     | 1.20             | 1.20               | 8               | 0.48 at 1.25    | none                           | below 1.20 V      |
 
 The held-out error of every point follows, in %, one column a law by arc, output edge and swept rail. An error in parentheses lies below the required floor and is not judged. A point where the rail lies at or below the law's Vth has no value.
 
 | rail (V) | A-X rise LOWLVPWR | A-X fall LOWLVPWR | A-X rise VPWR | A-X fall VPWR |
 |----------|-------------------|-------------------|---------------|---------------|
-| 1.95     | +0.33             | +0.23             | -0.35         | -0.18         |
-| 1.85     | +0.10             | -0.30             | +0.15         | -0.03         |
-| 1.75     | -0.13             | -0.49             | +0.44         | +0.13         |
-| 1.65     | -0.34             | -0.34             | +0.50         | +0.25         |
-| 1.55     | -0.47             | -0.00             | +0.33         | +0.27         |
-| 1.45     | -0.47             | +0.35             | -0.07         | +0.09         |
-| 1.35     | -0.26             | +0.45             | -0.59         | -0.31         |
-| 1.25     | +0.26             | -0.01             | -0.57         | -0.48         |
-| 1.15     | (+0.99)           | (-0.77)           |               |               |
-| 1.05     | (+1.06)           | (+6.29)           |               |               |
-| 0.95     | (-10.31)          | no value          |               |               |
+| 1.95     |                   |                   | -0.35         | -0.18         |
+| 1.85     |                   |                   | +0.15         | -0.03         |
+| 1.75     | +0.31             | -0.20             | +0.44         | +0.13         |
+| 1.65     | -0.08             | -0.14             | +0.50         | +0.25         |
+| 1.55     | -0.39             | +0.10             | +0.33         | +0.27         |
+| 1.45     | -0.53             | +0.35             | -0.07         | +0.09         |
+| 1.35     | -0.42             | +0.36             | -0.59         | -0.31         |
+| 1.25     | +0.05             | -0.17             | -0.57         | -0.48         |
+| 1.15     | (+0.82)           | (-0.89)           |               |               |
+| 1.05     | (+1.09)           | (+7.15)           |               |               |
+| 0.95     | (-9.86)           | no value          |               |               |
 | 0.85     | (-99.91)          | no value          |               |               |
 | 0.75     | did not switch    | no value          |               |               |
 | 0.65     | did not switch    | did not switch    |               |               |
@@ -379,7 +379,7 @@ The table counts the held-out points of each class inside each law's floor by th
 |-----------------------|-----------|-----------|---------|---------|---------|---------|---------|
 | devices               | 44        | 50        | 40      | 2       | 0       | 0       | 0       |
 | chain                 | 6         | 15        | 10      | 0       | 0       | 0       | 0       |
-| shifter arcs          | 55        | 9         | 0       | 0       | 0       | 0       | 0       |
+| shifter arcs          | 50        | 10        | 0       | 0       | 0       | 0       | 0       |
 | isolation data arcs   | 24        | 6         | 2       | 0       | 0       | 0       | 0       |
 | isolation enable arcs | 28        | 4         | 0       | 0       | 0       | 0       | 0       |
 | always-on arc         | 11        | 4         | 1       | 0       | 0       | 0       | 0       |
