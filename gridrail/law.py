@@ -12,9 +12,8 @@ from gridrail import chain, devices, kit
 from gridrail.cells import KIT_PREFIX, Arc, Cell
 from gridrail.characterise import setting_for
 from gridrail.corners import parse_corner
-from gridrail.decks import (RETRIES, STRETCH, Setting, SupplyPoint, corner_at,
-                            delay_threshold_out, edge_times, output_edge, run_length, sweep_deck,
-                            swept_pins)
+from gridrail.decks import (RETRIES, STRETCH, Setting, SupplyPoint, corner_at, edge_times,
+                            output_edge, output_switched, run_length, sweep_deck, swept_pins)
 from gridrail.errors import GridrailError
 from gridrail.files import replace_files
 from gridrail.fits import grow, law_fit
@@ -262,32 +261,11 @@ def stop_time(plan: ArcSweep, values: list, position: int, retry: int) -> float:
 
 
 def switched(plan: ArcSweep, supply: float, row: dict, where: str) -> bool:
-    """Whether a point measured; False when the output did not cross.
-
-    The output must start on the far side of its delay threshold. One
-    that starts past it never switched; one that started right, ended
-    past it and gave no delay is a fault, and stops gridrail.
-    """
+    """Whether a point measured, at the point's supply; False when the
+    output did not cross."""
     corner  = corner_at(plan.setting.corner, plan.law.rail, supply)
     setting = replace(plan.setting, corner=corner)
-    threshold = delay_threshold_out(setting, plan.law.arc, plan.law.edge)
-    rising = plan.law.edge_out == "rise"
-    started = row["initial"] < threshold if rising else row["initial"] > threshold
-    ended   = row["final"] > threshold if rising else row["final"] < threshold
-
-    if row["delay"] is not None:
-        if not started:
-            raise GridrailError(f"{where}: delay {row['delay']:.4e} s measured although the "
-                                f"output started at {row['initial']:.4f} V, past "
-                                f"{threshold:.4f} V")
-        if not row["delay"] > 0:
-            raise GridrailError(f"{where}: delay {row['delay']:.4e} s is not positive")
-        return True
-    if started and ended:
-        raise GridrailError(f"{where}: delay failed although the output went from "
-                            f"{row['initial']:.4f} V to {row['final']:.4f} V across "
-                            f"{threshold:.4f} V")
-    return False
+    return output_switched(setting, plan.law.arc, plan.law.edge, row, where)
 
 
 def sweep_deck_name(plan: ArcSweep, retry: int) -> str:
