@@ -229,7 +229,7 @@ def _law_panel(axis, data: CellData, entry: ArcEntry) -> None:
         axis.plot([x for x, _ in above], [delay * 1e9 for _, delay in above], "^",
                   color=colour, markersize=7, label="rail pairs above the sweep, table values")
     axis.set_title(f"{law.arc.label} output {law.edge_out}, growth floor {floor:.2f} V"
-                   + ("" if dead is None else f", none below {dead:.2f} V"), fontsize=9)
+                   + ("" if dead is None else f", not switching at {dead:.2f} V"), fontsize=9)
 
     _delay_axis(axis)
     axis.set_xlim(low, high)
