@@ -125,21 +125,27 @@ def worst_delay(cell: Cell, record: PairsRecord, label: str) -> Worst:
                             f"{pair_rails(cell)}")
     arc = record.arc(label)
 
-    # pairs against the declared ranges
+    # each edge's pairs against the declared ranges
     legal = [tuple(pair.values()) for pair in legal_pairs(cell)]
-    held = [tuple(point.rails[rail] for rail in record.rails) for point in arc.points("rise")]
-    outside = [pair for pair in held if pair not in legal]
-    if outside:
-        named = pair_words(dict(zip(record.rails, outside[0])))
-        raise GridrailError(f"{where}: pair {named} is not a legal pair of the cell")
-    for corner in declared_corners(cell):
-        if tuple(corner.values()) not in held:
-            raise GridrailError(f"{where}: the corner {pair_words(corner)} of the declared "
-                                "range is missing from the pairs")
+    held = {}
+    for edge in EDGES:
+        held[edge] = [tuple(point.rails[rail] for rail in record.rails)
+                      for point in arc.points(edge)]
+        outside = [pair for pair in held[edge] if pair not in legal]
+        if outside:
+            named = pair_words(dict(zip(record.rails, outside[0])))
+            raise GridrailError(f"{where}, output {edge}: pair {named} is not a legal pair "
+                                "of the cell")
+        for corner in declared_corners(cell):
+            if tuple(corner.values()) not in held[edge]:
+                raise GridrailError(f"{where}, output {edge}: the corner {pair_words(corner)} "
+                                    "of the declared range is missing from the pairs")
+    if held["rise"] != held["fall"]:
+        raise GridrailError(f"{where}: the rise and fall points hold different rail pairs")
 
     # slowest point
     worst = None
-    for number in range(len(held)):
+    for number in range(len(held["rise"])):
         for edge in EDGES:
             point = arc.points(edge)[number]
             if not point.switched:
