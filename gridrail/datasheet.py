@@ -538,12 +538,17 @@ def _table_only_section(number: int, data: CellData) -> str:
     floors = sorted({entry.floor for entry in columns})
     header = ["rail (V)"] + [f"{entry.law.arc.label} {entry.law.edge_out} {entry.law.rail} (ns)"
                              for entry in columns]
+    dead = [entry for entry in columns if entry.files.sweep.highest_not_switching is not None]
+    end = ("the highest rail at which the cell did not switch" if len(dead) == len(columns)
+           else "the highest rail at which the cell did not switch, or the sweep's lowest "
+                "point where it switched throughout" if dead
+           else "the sweep's lowest point, since the cell switched throughout")
     return (text
             + "The table gives the delays that the laws' sweeps measured below the required "
-              f"floor of {' and '.join(volts(floor) for floor in floors)} V, down to the "
-              "highest rail at which the cell did not switch. These rails lie outside the "
-              "declared range, where no Liberty is written, and the values are table-only. "
-              "Each column is one law's sweep, with the other rails as section 7 gives them.\n\n"
+              f"floor of {' and '.join(volts(floor) for floor in floors)} V, down to {end}. "
+              "These rails lie outside the declared range, where no Liberty is written, and "
+              "the values are table-only. Each column is one law's sweep, with the other rails "
+              "as section 7 gives them.\n\n"
             + table(header, rows))
 
 
