@@ -27,6 +27,9 @@ PRINTED_NS = 0.5e-4
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
+# A table-only point whose output did not cross.
+NOT_SWITCHING = "did not switch"
+
 
 # ------------------------------------------------------------------
 # Markdown
@@ -115,6 +118,17 @@ def stated(text: str, cell: Cell, label: str, pair: dict[str, float], where: str
     delays = {edge: number(cell_value(row, f"{label} {edge} (ns)", where),
                            f"{where}, {label} {edge} at {pair_words(pair)}") for edge in EDGES}
 
+    # the slowest entry of the arc's columns
+    slowest = None
+    for entry in rows:
+        entry = dict(zip(header, entry))
+        for edge in EDGES:
+            at = ", ".join(f"{rail} {entry[f'{rail} (V)']} V" for rail in rails)
+            value = number(cell_value(entry, f"{label} {edge} (ns)", where),
+                           f"{where}, {label} {edge} at {at}")
+            if slowest is None or value > slowest[0]:
+                slowest = (value, edge, at)
+
     # worst delay
     header, rows = section_table(text, WORST_HEADING, where)
     row = row_of(header, rows, {"arc": label}, where)
@@ -124,6 +138,10 @@ def stated(text: str, cell: Cell, label: str, pair: dict[str, float], where: str
     worst_pair = {rail: number(cell_value(row, f"{rail} (V)", where), f"{where}, worst {rail}")
                   for rail in rails}
     worst = number(cell_value(row, "worst delay (ns)", where), f"{where}, worst of {label}")
+    if slowest is None or not math.isclose(worst, slowest[0], abs_tol=1e-9):
+        raise GridrailError(f"{where}: worst delay of {label} {worst:.4f} ns, where its table "
+                            f"of rail pairs is slowest at {slowest[0]:.4f} ns, output "
+                            f"{slowest[1]} at {slowest[2]}")
     return Stated(arc=label, rise=delays["rise"], fall=delays["fall"], worst=worst,
                   worst_edge=edge, worst_pair=worst_pair)
 
@@ -166,8 +184,8 @@ def judge_delay(what: str, written: float, direct: float) -> str:
     allowed = allowed_error(direct)
     if not abs(written - direct) <= allowed:
         raise GridrailError(f"{what}: datasheet {written:.4f} ns against ngspice "
-                            f"{direct:.4f} ns, off by {abs(written - direct):.4f} ns where "
-                            f"{allowed:.4f} ns is allowed")
+                            f"{direct:.4f} ns, off by {abs(written - direct):.5f} ns where "
+                            f"{allowed:.5f} ns is allowed")
     return f"{what}: datasheet {written:.4f} ns, ngspice {direct:.4f} ns"
 
 
@@ -193,14 +211,21 @@ def judge_table_only(text: str, cell: Cell, law_folder: Path, where: str) -> str
     if row is None:
         raise GridrailError(f"{where}: column {label!r} is empty")
     x = number(row[0], f"{where}, rail")
-    written = number(row[1], f"{where}, {label} at {row[0]} V")
 
     # the sweep's own point
     name = f"{short_name(cell)}.{arc}.{edge}.{rail}"
     sweep = read_sweep(sweep_path(law_folder, name))
     point = next((point for point in sweep.points if math.isclose(point.x, x, abs_tol=1e-9)),
                  None)
-    if point is None or point.value is None:
+    if point is None:
+        raise GridrailError(f"{where}: sweep {name} has no delay at {x:.2f} V")
+    if row[1] == NOT_SWITCHING:
+        if point.value is not None:
+            raise GridrailError(f"{where}: table-only {label} at {x:.2f} V did not switch, "
+                                f"the sweep holds {point.value * 1e9:.6f} ns")
+        return f"table-only {label} at {x:.2f} V: did not switch, as in the sweep"
+    written = number(row[1], f"{where}, {label} at {row[0]} V")
+    if point.value is None:
         raise GridrailError(f"{where}: sweep {name} has no delay at {x:.2f} V")
     measured = point.value * 1e9
     if not abs(written - measured) <= PRINTED_NS + 1e-9 * abs(measured):

@@ -92,6 +92,11 @@ class CellData:
 def cell_data(cell: Cell, pairs: PairsRecord, entries: list[ArcEntry]) -> CellData:
     """A cell's pairs and laws, held to its description."""
     where = f"rail pairs of {cell.name}"
+    if pairs.cell != cell.name:
+        raise GridrailError(f"{where}: the record is not of {cell.name}, it holds {pairs.cell}")
+    if list(pairs.rails) != pair_rails(cell):
+        raise GridrailError(f"{where}: rails {list(pairs.rails)}, the cell's are "
+                            f"{pair_rails(cell)}")
     labels = [arc.label for arc in cell.arcs]
     if [arc.label for arc in pairs.arcs] != labels:
         raise GridrailError(f"{where}: arcs {[arc.label for arc in pairs.arcs]}, the cell's "
@@ -106,6 +111,17 @@ def cell_data(cell: Cell, pairs: PairsRecord, entries: list[ArcEntry]) -> CellDa
                 raise GridrailError(f"{where}, {arc.label}: output {edge_out} is held under "
                                     f"input {record.input_edge(edge_out)}, which the "
                                     "function does not give")
+
+    # every arc and edge over the legal pairs, in their order
+    legal = legal_pairs(cell)
+    for arc in pairs.arcs:
+        for edge in EDGES:
+            held = [point.rails for point in arc.points(edge)]
+            if held != legal:
+                missing = [pair for pair in legal if pair not in held]
+                said = (f"lacks the legal pair {pair_words(missing[0])}" if missing
+                        else "holds the legal pairs in another order or a pair more")
+                raise GridrailError(f"{where}, {arc.label} output {edge}: {said}")
     worst = {arc.label: worst_delay(cell, pairs, arc.label) for arc in cell.arcs}
     return CellData(cell=cell, pairs=pairs, entries=entries, worst=worst)
 
@@ -275,7 +291,7 @@ def spread_plot(data: CellData, rail: str) -> bytes:
             switched = [(x, delay) for x, delay in points if delay is not None]
             label = ", ".join(f"{name} {value:.2f} V" for name, value in zip(other, level))
             axis.plot([x for x, _ in switched], [delay * 1e9 for _, delay in switched], "o-",
-                      markersize=3.5, linewidth=1, label=label)
+                      markersize=3.5, linewidth=1, label=label or "measured")
         _delay_axis(axis)
         axis.set_xlabel(f"{rail} (V)")
         axis.set_title(f"{arc.label} output {edge}, no law", fontsize=10)
@@ -488,6 +504,7 @@ def _rail_section(number: str, data: CellData, rail: str, entries: list[ArcEntry
 def _spread_section(number: str, data: CellData, rail: str, name: str) -> str:
     cell = data.cell
     other = [rail_name for rail_name in data.pairs.rails if rail_name != rail]
+    at = f" at each value of {words(other)}" if other else ""
     rows = []
     for arc in cell.arcs:
         for edge in EDGES:
@@ -501,9 +518,9 @@ def _spread_section(number: str, data: CellData, rail: str, name: str) -> str:
                 rows.append([arc.label, edge] + [volts(value) for value in level] + spread)
     return (f"### {number} {rail}\n\n"
             f"No arc of this cell takes its input from {rail}, and no law is fitted against "
-            f"it. The plot gives the measured rail pairs against {rail} at each value of "
-            f"{words(other)}, and the table their spread over {rail}, the greatest delay less "
-            "the least as a share of the least.\n\n"
+            f"it. The plot gives the measured rail pairs against {rail}{at}, and the table "
+            f"their spread over {rail}, the greatest delay less the least as a share of the "
+            "least.\n\n"
             + table(["arc", "output edge"] + [f"{name_} (V)" for name_ in other]
                     + ["least (ns)", "greatest (ns)", "spread (%)"], rows)
             + f"\n![Delay against {rail}]({name})\n")
