@@ -363,10 +363,24 @@ that covers it, or the pending row of a part not built yet.
      - The worst delay over rail pairs missed the corners of the declared
        range, where the shifter is slowest.
      - high
-     - Not built yet. The rail pairs will include both ends of every
-       declared range.
-     - signoff/pending rows plan:views:datasheet and
-       plan:corners:rail-grid.
+     - The rail pairs take each rail the cell declares a range for at 1.20,
+       1.40, 1.60, 1.80, 1.95 and 2.10 V inside its range and at both ends
+       of it, legal pairs only. The worst delay over the pairs and both
+       output edges is refused when a corner of the declared ranges is
+       missing from either edge's pairs, when a pair is not legal and when
+       a legal pair did not switch. The datasheet gives each arc's worst
+       delay with its pair and edge. At VPWR 1.20 V and LOWLVPWR 1.20 V
+       lsbuf_lh_isowell_4 falls in 0.746 ns, its worst.
+     - tests/test_pairs.py::test_rail_values_hold_both_ends_and_the_grid_inside,
+       ::test_declared_corners_are_the_legal_ones,
+       ::test_worst_delay_takes_the_slowest_pair_and_edge,
+       ::test_worst_delay_on_a_tie_keeps_the_first,
+       ::test_worst_delay_without_a_declared_corner_fails, the (1.20, 1.20)
+       pair among them, and
+       ::test_worst_delay_with_a_fault_on_the_fall_edge_alone_fails;
+       check-datasheet holds the worst delay to ngspice at its pair in
+       ``make test``. The full tables of the rail grid remain
+       signoff/pending row plan:corners:rail-grid.
    * - 19
      - OpenSTA's SDF left the typical field empty, and Icarus ignored the
        whole file.
@@ -404,12 +418,29 @@ that covers it, or the pending row of a part not built yet.
        and gated by check-law down to 1.20 V.
      - ``make check-law`` on the four VPWR laws in ``make test``;
        tests/test_sweeps.py::test_input_side_rail_but_vpwr_on_the_shifter_corner
-       and ::test_swept_rails_take_the_supply.
+       and ::test_swept_rails_take_the_supply. Each shifter's datasheet
+       plots delay against VPWR with these laws overlaid, and against its
+       input rail with the input-side laws.
    * - 22
      - No check compared the datasheet's figures with a simulation.
      - medium
-     - Not built yet.
-     - signoff/pending row plan:views:datasheet.
+     - check-datasheet reads the rendered Markdown of lsbuf_lh_isowell_4 at
+       VPWR 1.80 V and LOWLVPWR 1.20 V, where it rises in 0.255 ns and falls
+       in 0.459 ns, and holds the rise, the fall and the worst delay at its
+       own pair to an ngspice deck from templates/decks/confirm.sp.j2 within
+       5% or 2 ps. It fails when ngspice's rise and fall there lie within
+       the bound of each other.
+     - ``make check-datasheet`` in ``make test``; signoff fault
+       datasheet_rise_fall_swapped, which swaps the rise and fall columns
+       in the datasheet writer and fails on value, 0.4587 ns against
+       ngspice's 0.2554 ns;
+       tests/test_checkdatasheet.py::test_judge_delay_at_the_bound, at 5%
+       and at 2 ps just inside and just past in both directions,
+       ::test_rise_and_fall_swapped_in_the_markdown_fail_on_the_rise,
+       ::test_worst_delay_off_at_its_pair_fails,
+       ::test_worst_delay_that_is_not_the_slowest_fails,
+       ::test_datasheet_lacking_a_part_fails and ::test_removed_plot_fails;
+       tests/test_datasheet.py::test_pairs_table_holds_rise_and_fall_in_their_columns.
 
 
 6. Findings on the views, as amended
@@ -474,8 +505,19 @@ that covers it, or the pending row of a part not built yet.
      - The datasheet's table-only region below 1.20 V had no table, since no
        corner or rail pair lies below the declared range.
      - medium
-     - Not built yet.
-     - signoff/pending row plan:views:datasheet.
+     - Each datasheet's section 8 gives the law sweeps' delays below the
+       required floor down to the highest rail at which the cell did not
+       switch, labelled outside the declared range, where no Liberty is
+       written. Each plot shades the region below the growth floor
+       table-only and marks the band up to the required floor fitted, not
+       judged.
+     - check-datasheet holds the first value of that table to its sweep
+       file in ``make test``;
+       tests/test_datasheet.py::test_table_only_rows_run_down_to_the_rail_not_switching,
+       ::test_table_only_rows_empty_when_the_sweep_ends_at_the_floor and
+       ::test_table_only_section_holds_the_rows;
+       tests/test_checkdatasheet.py::test_table_only_value_past_its_last_digit_fails
+       and ::test_table_only_column_that_did_not_switch_at_its_first_rail_passes.
    * - 27
      - lsbuf_lh_isowell_4's input-rail law was trained and judged at VIN
        1.85 to 2.00 V with VPWR at 1.80 V, where the cell is illegal.
