@@ -126,7 +126,8 @@ def do_law(arguments) -> None:
 
 def do_pairs(arguments) -> None:
     from gridrail.pairs import run_pairs
-    run_pairs(whole_set(arguments, "the rail pairs"), pdk_root(), arguments.build, arguments.jobs)
+    run_pairs(whole_set(arguments, "the rail pair stage"), pdk_root(), arguments.build,
+              arguments.jobs)
 
 
 def do_datasheet(arguments) -> None:

@@ -601,7 +601,7 @@ def write_datasheets(cells: list[Cell], build: Path, target: Path) -> list[Path]
     """Every cell's datasheet and plots into the target folder, all or
     none; files of the folder that no cell writes any longer go."""
     build, target = Path(build), Path(target)
-    pairs_run = read_run(build / "results" / "pairs" / "run.json")
+    pairs_run = read_run(build / "results" / "pairs" / "run.json", target="pairs")
     law_run = read_run(build / "results" / "law" / "run.json")
     entries = arc_entries(build / "results" / "law", cells)
 

@@ -359,8 +359,9 @@ def run_text(record: dict) -> str:
     return _dump({"format": RUN_FORMAT, **record})
 
 
-def read_run(path: Path) -> dict:
-    entry = _load(path, "run record", RUN_FORMAT, RUN_FIELDS)
+def read_run(path: Path, target: str = "law") -> dict:
+    """A stage's run record; `target` is the make target that writes it."""
+    entry = _load(path, "run record", RUN_FORMAT, RUN_FIELDS, target=target)
     where = str(path)
     _text(entry["command"], f"{where}, command")
     _text(entry["ngspice"], f"{where}, ngspice")
