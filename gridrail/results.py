@@ -671,8 +671,10 @@ def _rows(rows, count: int, length: int, where: str) -> list[list[float]]:
     return read
 
 
-def _arc(entry, where: str) -> ArcRecord:
-    entry = _fields(entry, ARC_FIELDS, where)
+def _arc_head(entry, names: tuple[str, ...], where: str) -> tuple:
+    """An arc entry's fields, pins, sense and reference point, and its
+    place named by its pins."""
+    entry = _fields(entry, names, where)
     related = _text(entry["related"], f"{where}, related")
     output  = _text(entry["output"], f"{where}, output")
     where   = f"{where} ({related}-{output})"
@@ -682,7 +684,12 @@ def _arc(entry, where: str) -> ArcRecord:
     reference = entry["reference"]
     if not isinstance(reference, list) or len(reference) != 2:
         raise GridrailError(f"{where}: reference is not a slew and a load")
-    reference = tuple(_number(value, f"{where}, reference") for value in reference)
+    reference = tuple(_positive(value, f"{where}, reference") for value in reference)
+    return entry, related, output, reference, where
+
+
+def _arc(entry, where: str) -> ArcRecord:
+    entry, related, output, reference, where = _arc_head(entry, ARC_FIELDS, where)
 
     edges = {}
     for edge, table in _fields(entry["edges"], EDGES, f"{where}, edges").items():
@@ -825,17 +832,7 @@ def _pairs_record(entry: dict, where: str) -> PairsRecord:
 
 
 def _pair_arc(entry, rails: tuple, where: str) -> PairArc:
-    entry = _fields(entry, PAIR_ARC_FIELDS, where)
-    related = _text(entry["related"], f"{where}, related")
-    output  = _text(entry["output"], f"{where}, output")
-    where   = f"{where} ({related}-{output})"
-    if entry["sense"] not in SENSES:
-        raise GridrailError(f"{where}: sense {entry['sense']!r} is not one of "
-                            f"{', '.join(SENSES)}")
-    reference = entry["reference"]
-    if not isinstance(reference, list) or len(reference) != 2:
-        raise GridrailError(f"{where}: reference is not a slew and a load")
-    reference = tuple(_positive(value, f"{where}, reference") for value in reference)
+    entry, related, output, reference, where = _arc_head(entry, PAIR_ARC_FIELDS, where)
 
     edges = {}
     for edge, table in _fields(entry["edges"], EDGES, f"{where}, edges").items():
