@@ -8,7 +8,7 @@ Every figure below comes from the run that this table describes.
 
 | item                           | value                                         |
 |--------------------------------|-----------------------------------------------|
-| command                        | `gridrail law --jobs 2`                       |
+| command                        | `gridrail law --jobs 4`                       |
 | cores                          | 8                                             |
 | simulator                      | ngspice-45 : Circuit level simulation program |
 | models                         | sky130A                                       |
@@ -17,7 +17,7 @@ Every figure below comes from the run that this table describes.
 | results read from build/cache  | 81                                            |
 | wall time of the device sweeps | 0.1 s                                         |
 | wall time of the chain sweep   | 0.1 s                                         |
-| wall time of the arc sweeps    | 11.5 s                                        |
+| wall time of the arc sweeps    | 16.6 s                                        |
 
 The laws were made at the corners below. A law made at a temperature beyond the models' -40 C to 125 C is marked extrapolated here and beside the law.
 
