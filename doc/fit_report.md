@@ -8,16 +8,16 @@ Every figure below comes from the run that this table describes.
 
 | item                           | value                                         |
 |--------------------------------|-----------------------------------------------|
-| command                        | `gridrail law --jobs 4`                       |
-| cores                          | 8                                             |
+| command                        | `gridrail law --jobs 2`                       |
+| cores                          | 2                                             |
 | simulator                      | ngspice-45 : Circuit level simulation program |
 | models                         | sky130A                                       |
 | decks                          | 3 device, 31 chain, 49 arc                    |
-| ngspice runs                   | 2                                             |
-| results read from build/cache  | 81                                            |
-| wall time of the device sweeps | 0.1 s                                         |
-| wall time of the chain sweep   | 0.1 s                                         |
-| wall time of the arc sweeps    | 16.6 s                                        |
+| ngspice runs                   | 83                                            |
+| results read from build/cache  | 0                                             |
+| wall time of the device sweeps | 1.0 s                                         |
+| wall time of the chain sweep   | 17.3 s                                        |
+| wall time of the arc sweeps    | 86.8 s                                        |
 
 The laws were made at the corners below. A law made at a temperature beyond the models' -40 C to 125 C is marked extrapolated here and beside the law.
 

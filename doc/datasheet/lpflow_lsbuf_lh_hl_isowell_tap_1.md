@@ -8,13 +8,13 @@ This file is generated. `make datasheet` writes it with `gridrail datasheet` (gr
 
 | item                          | rail pairs                                    | laws                                          |
 |-------------------------------|-----------------------------------------------|-----------------------------------------------|
-| command                       | `gridrail pairs --jobs 4`                     | `gridrail law --jobs 4`                       |
-| cores                         | 8                                             | 8                                             |
+| command                       | `gridrail pairs --jobs 2`                     | `gridrail law --jobs 2`                       |
+| cores                         | 2                                             | 2                                             |
 | simulator                     | ngspice-45 : Circuit level simulation program | ngspice-45 : Circuit level simulation program |
 | decks                         | 14 pairs                                      | 3 device, 31 chain, 49 arc                    |
-| ngspice runs                  | 0                                             | 2                                             |
-| results read from build/cache | 14                                            | 81                                            |
-| wall time                     | 1.0 s                                         | 16.8 s                                        |
+| ngspice runs                  | 14                                            | 83                                            |
+| results read from build/cache | 0                                             | 0                                             |
+| wall time                     | 31.1 s                                        | 105.1 s                                       |
 
 ## 2. Pins
 
