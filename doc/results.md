@@ -2,15 +2,32 @@
 
 ## 1. Run
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 383ab70, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. No other run shared the machine. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv, the figures of the views from its build/reports/CORNER/specify.csv, sdf.csv and paths.csv, and the law's figures from its build/results/law. Its doc/fit_report.md is the committed one.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 2d5a61d, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. No other run shared the machine. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv, the figures of the views from its build/reports/CORNER/specify.csv, sdf.csv and paths.csv, the law's figures from its build/results/law and the rail pairs' from its build/results/pairs. Its doc/fit_report.md and the Markdown files of its doc/datasheet are the committed ones, and its plots equal the committed plots byte for byte.
 
 The run took the times below.
 
 | step | seconds |
 |---|---|
-| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, the views and the SDF, check-specify, check-sdf, check-paths, 1210 tests and one listed miss, check-pending) | 881 |
-| `signoff run signoff/gridrail.toml`, faults included | 262 |
-| whole run, package installs included | 1147 |
+| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, the rail pairs, the datasheet, check-datasheet, the views and the SDF, check-specify, check-sdf, check-paths, 1488 tests and one listed miss, check-pending, check-reports) | 1277 |
+| `signoff run signoff/gridrail.toml`, faults included | 357 |
+| whole run, package installs included | 1640 |
+
+The modification times of the files each step wrote give the split of `make test` below, in seconds from the end of the virtual environment, about 45 s after `make test` began.
+
+| step | seconds |
+|---|---|
+| netlists | 2 |
+| tt_025C_1v80, cold | 474 |
+| tt_025C_1v80_1v20, from the cache where its cells' rails equal tt_025C_1v80's | 125 |
+| tt_025C_1v80_1v20_ka1v40 | 16 |
+| check-netlists and check-map | 9 |
+| the law and its fit report | 115 |
+| the rail pairs | 38 |
+| the datasheet | 12 |
+| check-datasheet, the views, check-specify, check-sdf and check-paths | 22 |
+| the tests | 415 |
+
+The cold run at commit 383ab70, held to 2 cores before the rail pairs and the datasheet, took 1147 s, with 881 s for `make test` and 262 s for signoff. Of the 493 s more, the rail pairs, the datasheet, check-datasheet and its tests account for about 100 s and signoff's added fault for some of the 95 s more in signoff. The rest was not traced, since the run of 383ab70 left no file times to compare.
 
 The listed miss is tests/test_sta.py::test_paths_run_says_nothing. OpenSTA reads the five committed per-cell samples of tt_025C_1v80_1v20 there, each a library of the same name, and warns once for each sample after the first that the library already exists. check-sdf and check-paths read the merged library, on which OpenSTA prints no message.
 
@@ -26,7 +43,7 @@ The run ended SIGNOFF PASS at the three CI corners. The checks and their items a
 | arcs | 189 | 189 |
 | reference | 1 | 1 |
 | rebuilt | 19 | 19 |
-| faults | 8 | 8 |
+| faults | 9 | 9 |
 
 The median error of delays and slews against the kit's tables at tt_025C_1v80 is 12.25%, against a bound of 25% for plain netlists. tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 are not compared, since the kit ships Liberty at equal rails only.
 
@@ -113,7 +130,7 @@ Each deck loads only its process section's .param lines and five model files rat
 
 ## 8. Supply law, devices and chain
 
-`make law` ran 3 device decks, 31 chain decks and 49 arc decks in that run, all by ngspice and none from the cache. The device sweeps took 0.9 s, the chain sweep 15.0 s and the arc sweeps 76.6 s of wall time. doc/fit_report.md gives every figure of the law, and the table below repeats the gated ones. Each law passed check-law down to its committed floor in law/floors.toml, which equals its growth floor.
+`make law` ran 3 device decks, 31 chain decks and 49 arc decks in that run, all by ngspice and none from the cache. The device sweeps took 1.0 s, the chain sweep 17.3 s and the arc sweeps 86.8 s of wall time. doc/fit_report.md gives every figure of the law, and the table below repeats the gated ones. Each law passed check-law down to its committed floor in law/floors.toml, which equals its growth floor.
 
 | law | K | Vth (V) | alpha | floor (V) | held-out points | worst held-out error (%) |
 |---|---|---|---|---|---|---|
@@ -132,7 +149,7 @@ signoff's fault fit_exchange gives nfet_01v8 and pfet_01v8 each the other's law.
 
 ## 9. Supply law per arc
 
-Every arc and output edge of the five cells was swept at its reference point against its input-side rail from 2.00 V down to 0.60 V at tt_025C_1v80, and the shifters' arcs also against VPWR from 2.00 V down to 1.20 V with their input rail at 1.20 V. That makes 18 laws. The 18 first decks and 31 retry decks are the 49 arc decks of section 8. All 18 laws passed check-law down to the required floor of 1.20 V, each on 8 held-out points. The table below gives the worst held-out error of each class inside that floor, under the written law. doc/fit_report.md gives every law with every point.
+Every arc and output edge of the five cells was swept at its reference point against its input-side rail down to 0.60 V at tt_025C_1v80, and the shifters' arcs also against VPWR from 2.00 V down to 1.20 V with their input rail at 1.20 V. That makes 18 laws. A sweep starts at the highest value of its axis at which the cell is legal at the sweep's corner. That is 2.00 V for every law but lsbuf_lh_isowell_4's two laws against LOWLVPWR, which start at 1.80 V, since the cell is illegal with LOWLVPWR above VPWR. The 18 first decks and 31 retry decks are the 49 arc decks of section 8. All 18 laws passed check-law down to the required floor of 1.20 V, each on 8 held-out points but those two, which have 6. The table below gives the worst held-out error of each class inside that floor, under the written law. doc/fit_report.md gives every law with every point.
 
 | class | laws | worst held-out error (%) | growth floors (V) |
 |---|---|---|---|
@@ -154,7 +171,7 @@ The isolation cells and the always-on buffer switched at every point down to 0.6
 
 A point is recorded as not switching only when its output has not crossed after three retries. The last retry runs 64 times the larger of the table run length and 20 times the delay at the nearest switched point above. By that rule the shifters still switched at 0.80 V and, falling, at 0.75 V, and the highest rail at which they did not switch is 0.75 V for the rise and 0.70 V for the fall. Every growth floor lies at 1.00 V or above, so none of these near-threshold points shapes a law.
 
-Three figures of the per-arc laws were compared apart from the code that made them. The rise law of lsbuf_lh_isowell_4 against LOWLVPWR at 1.50 V gives 1.7127e-10 s times 1.50 over 1.09668 raised to 0.98264, which is 0.2346 ns, against 0.2358 ns measured, a training point 0.49% off. tests/test_sweeps.py runs the same arc at LOWLVPWR 1.20 V in a separate deck written in the test, which gives 0.2553774 ns for the rise and 0.4586813 ns for the fall against the sweep's 0.2553763 ns and 0.4586824 ns. It also runs isobufsrc_4's SLEEP to X arc at 1.80 V and finds the rise and fall of the committed tt_025C_1v80 sample at the reference point, 0.1298966 ns and 0.0549581 ns, to 4e-7 of each. These four values and the sample's were printed from the module's runs fixture in a run of `taskset -c 0,1 .venv/bin/pytest -q tests/test_sweeps.py` on 2 cores, not in the CI run of section 1.
+Three figures of the per-arc laws were compared apart from the code that made them. The rise law of lsbuf_lh_isowell_4 against LOWLVPWR at 1.50 V gives 1.6254e-10 s times 1.50 over 1.04247 raised to 0.91886, which is 0.2347 ns, against 0.2358 ns measured, a training point 0.48% off. tests/test_sweeps.py runs the same arc at LOWLVPWR 1.20 V in a separate deck written in the test, which gives 0.2553774 ns for the rise and 0.4586813 ns for the fall against the sweep's 0.2553763 ns and 0.4586824 ns. It also runs isobufsrc_4's SLEEP to X arc at 1.80 V and finds the rise and fall of the committed tt_025C_1v80 sample at the reference point, 0.1298966 ns and 0.0549581 ns, to 4e-7 of each. These four values and the sample's were printed from the module's runs fixture in a run of `taskset -c 0,1 .venv/bin/pytest -q tests/test_sweeps.py` on 2 cores, not in the CI run of section 1.
 
 The fall law of isobufsrc_4's SLEEP to X arc held within 0.58% with Vth at -0.93 V and alpha at 4.19, values that no device of the cells has. It is gated on its held-out points like the others, and its three parameters are not read as device figures.
 
@@ -201,3 +218,37 @@ signoff's fault lsbuf_rise_fall_swapped_paths applies the same swap as lsbuf_ris
 |---|---|---|---|
 | low_in rise to kept rise | 0.6833 | 0.4814 | +41.9 |
 | low_in fall to kept fall | 0.5728 | 0.7780 | -26.4 |
+
+## 12. Rail pairs and datasheet
+
+`make datasheet` ran the rail pairs in 14 decks, one per cell, arc and input edge, all by ngspice, in 31.1 s of wall time on the run's 2 cores. The table below gives each cell's pairs and its worst delay over them and both output edges.
+
+| cell | rails of a pair | legal pairs | arc | worst delay (ns) | output edge | at |
+|---|---|---|---|---|---|---|
+| lpflow_lsbuf_lh_isowell_4 | VPWR, LOWLVPWR | 21 | A-X | 0.7455 | fall | VPWR 1.20 V, LOWLVPWR 1.20 V |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR, VPWRIN | 36 | A-X | 0.6701 | rise | VPWR 1.20 V, VPWRIN 1.20 V |
+| lpflow_clkbufkapwr_1 | VPWR, KAPWR | 36 | A-X | 0.3956 | rise | VPWR 1.20 V, KAPWR 1.20 V |
+| lpflow_isobufsrc_4 | VPWR | 6 | A-X | 0.4446 | fall | VPWR 1.20 V |
+| lpflow_isobufsrc_4 | VPWR | 6 | SLEEP-X | 0.3877 | rise | VPWR 1.20 V |
+| lpflow_inputiso1n_1 | VPWR | 6 | A-X | 0.7566 | fall | VPWR 1.20 V |
+| lpflow_inputiso1n_1 | VPWR | 6 | SLEEP_B-X | 0.7517 | fall | VPWR 1.20 V |
+
+Every worst delay lies at the lowest corner of the declared ranges. clkbufkapwr_1's delay does not move with VPWR, whose spread over its six values is 0.000% at every KAPWR, so its worst stands at the first of six equal pairs, VPWR 1.20 V. lsbuf_lh_isowell_4 rises in 0.6026 ns at VPWR and LOWLVPWR 1.20 V, 2.03 times its 0.2973 ns at VPWR 1.60 V and LOWLVPWR 1.20 V.
+
+check-datasheet passed. The table below gives the figures it read from the rendered datasheet of lsbuf_lh_isowell_4 against its ngspice decks from templates/decks/confirm.sp.j2, whose bound is 5% or 2 ps.
+
+| figure | datasheet (ns) | ngspice (ns) |
+|---|---|---|
+| A-X rise at VPWR 1.80 V, LOWLVPWR 1.20 V | 0.2554 | 0.2554 |
+| A-X fall at VPWR 1.80 V, LOWLVPWR 1.20 V | 0.4587 | 0.4587 |
+| A-X worst, fall at VPWR 1.20 V, LOWLVPWR 1.20 V | 0.7455 | 0.7455 |
+
+The confirmation deck holds the same circuit, step and stop time as the pair deck, so it checks the pairs' store and the datasheet writer, not the method. tests/test_pairs.py::test_pair_delay_matches_the_separate_deck runs the rise of the same arc at VPWR 1.80 V and at VPWR 1.20 V, with LOWLVPWR at 1.20 V, through a pair deck and through a separate deck written in the test, and holds the two to 1% of each other, while the two pairs' delays lie more than twice that apart. The first value of the table-only table, A-X rise at LOWLVPWR 1.15 V, reads 0.2599 ns, and the sweep file holds 0.259880 ns.
+
+signoff's fault datasheet_rise_fall_swapped swaps the rise and fall columns of the datasheet writer's table of rail pairs. In that run `make datasheet check-datasheet` stopped on the line below, as its build/signoff/gridrail/faults/datasheet_rise_fall_swapped/command.log shows.
+
+| figure | datasheet (ns) | ngspice (ns) | allowed (ns) |
+|---|---|---|---|
+| A-X rise at VPWR 1.80 V, LOWLVPWR 1.20 V | 0.4587 | 0.2554 | 0.01277 |
+
+check-reports found the fit report and the five datasheets equal to those of commit 2d5a61d outside their run tables, and the eight plots equal byte for byte.
