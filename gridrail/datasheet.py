@@ -18,8 +18,8 @@ from gridrail.decks import output_edge, swept_pins
 from gridrail.errors import GridrailError
 from gridrail.files import check_targets, replace_files
 from gridrail.fits import SLACK_V, law_value
-from gridrail.pairs import (Worst, declared_corners, legal_pairs, pair_corner, pair_rails,
-                            pair_words, rail_values, worst_delay)
+from gridrail.pairs import (Worst, declared_corners, legal_pairs, of_cell, pair_corner,
+                            pair_rails, pair_words, rail_values, worst_delay)
 from gridrail.report import ArcEntry, arc_entries, condition, table, temperature_words, words
 from gridrail.results import EDGES, PairsRecord, pairs_path, read_pairs, read_run
 
@@ -92,11 +92,7 @@ class CellData:
 def cell_data(cell: Cell, pairs: PairsRecord, entries: list[ArcEntry]) -> CellData:
     """A cell's pairs and laws, held to its description."""
     where = f"rail pairs of {cell.name}"
-    if pairs.cell != cell.name:
-        raise GridrailError(f"{where}: the record is not of {cell.name}, it holds {pairs.cell}")
-    if list(pairs.rails) != pair_rails(cell):
-        raise GridrailError(f"{where}: rails {list(pairs.rails)}, the cell's are "
-                            f"{pair_rails(cell)}")
+    of_cell(cell, pairs, where)
     labels = [arc.label for arc in cell.arcs]
     if [arc.label for arc in pairs.arcs] != labels:
         raise GridrailError(f"{where}: arcs {[arc.label for arc in pairs.arcs]}, the cell's "

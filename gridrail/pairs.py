@@ -109,6 +109,15 @@ class Worst:
     edge:  str
 
 
+def of_cell(cell: Cell, record: PairsRecord, where: str) -> None:
+    """A pairs record must be of the cell and over its own rails."""
+    if record.cell != cell.name:
+        raise GridrailError(f"{where}: the record is not of {cell.name}, it holds {record.cell}")
+    if list(record.rails) != pair_rails(cell):
+        raise GridrailError(f"{where}: rails {list(record.rails)}, the cell's are "
+                            f"{pair_rails(cell)}")
+
+
 def worst_delay(cell: Cell, record: PairsRecord, label: str) -> Worst:
     """The slowest legal pair and output edge of an arc.
 
@@ -118,11 +127,7 @@ def worst_delay(cell: Cell, record: PairsRecord, label: str) -> Worst:
     rise before the fall.
     """
     where = f"rail pairs of {record.cell}, {label}"
-    if record.cell != cell.name:
-        raise GridrailError(f"{where}: the record is not of {cell.name}")
-    if list(record.rails) != pair_rails(cell):
-        raise GridrailError(f"{where}: rails {list(record.rails)}, the cell's are "
-                            f"{pair_rails(cell)}")
+    of_cell(cell, record, where)
     arc = record.arc(label)
 
     # each edge's pairs against the declared ranges
