@@ -429,10 +429,10 @@ def _worst_section(data: CellData) -> str:
         rows.append([arc.label, ns(worst.delay), worst.edge]
                     + [volts(worst.rails[rail]) for rail in rails])
     return (f"## 6. {WORST_HEADING}\n\n"
-            "The table gives each arc's worst delay over its legal pairs and both output "
-            "edges, with the output edge and the pair where it lies. The pairs hold every "
-            f"corner of the declared ranges, {words(corners)}, since the slowest legal pair "
-            "lies on one.\n\n"
+            "The table gives each arc's worst delay over its legal pairs of section 5 and "
+            "both output edges, with the output edge and the pair where it lies. The pairs "
+            f"hold every corner of the declared ranges, {words(corners)}, since the slowest "
+            "legal pair lies on one.\n\n"
             + table(["arc", "worst delay (ns)", "output edge"] + [f"{rail} (V)" for rail in rails],
                     rows))
 
@@ -557,8 +557,9 @@ def _table_only_section(number: int, data: CellData) -> str:
                 "point where it switched throughout" if dead
            else "the sweep's lowest point, since the cell switched throughout")
     return (text
-            + "The table gives the delays that the laws' sweeps measured below the required "
-              f"floor of {' and '.join(volts(floor) for floor in floors)} V, down to {end}. "
+            + "The table gives the delays that the laws' sweeps of `make law` measured below "
+              f"the required floor of {' and '.join(volts(floor) for floor in floors)} V, down "
+              f"to {end}. "
               "These rails lie outside the declared range, where no Liberty is written, and "
               "the values are table-only. Each column is one law's sweep, with the other rails "
               "as section 7 gives them.\n\n"

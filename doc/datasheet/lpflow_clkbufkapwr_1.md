@@ -92,7 +92,7 @@ The table gives the delay in ns of each arc and output edge at every legal pair 
 
 ## 6. Worst delay
 
-The table gives each arc's worst delay over its legal pairs and both output edges, with the output edge and the pair where it lies. The pairs hold every corner of the declared ranges, (VPWR 1.20 V, KAPWR 1.20 V), (VPWR 1.20 V, KAPWR 2.10 V), (VPWR 2.10 V, KAPWR 1.20 V) and (VPWR 2.10 V, KAPWR 2.10 V), since the slowest legal pair lies on one.
+The table gives each arc's worst delay over its legal pairs of section 5 and both output edges, with the output edge and the pair where it lies. The pairs hold every corner of the declared ranges, (VPWR 1.20 V, KAPWR 1.20 V), (VPWR 1.20 V, KAPWR 2.10 V), (VPWR 2.10 V, KAPWR 1.20 V) and (VPWR 2.10 V, KAPWR 2.10 V), since the slowest legal pair lies on one.
 
 | arc | worst delay (ns) | output edge | VPWR (V) | KAPWR (V) |
 |-----|------------------|-------------|----------|-----------|
@@ -138,7 +138,7 @@ The table gives each law with t in s and V in volts, its sweep's top and the flo
 
 ## 8. Outside the declared range
 
-The table gives the delays that the laws' sweeps measured below the required floor of 1.20 V, down to the sweep's lowest point, since the cell switched throughout. These rails lie outside the declared range, where no Liberty is written, and the values are table-only. Each column is one law's sweep, with the other rails as section 7 gives them.
+The table gives the delays that the laws' sweeps of `make law` measured below the required floor of 1.20 V, down to the sweep's lowest point, since the cell switched throughout. These rails lie outside the declared range, where no Liberty is written, and the values are table-only. Each column is one law's sweep, with the other rails as section 7 gives them.
 
 | rail (V) | A-X rise KAPWR (ns) | A-X fall KAPWR (ns) |
 |----------|---------------------|---------------------|
