@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 2d5a61d, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. No other run shared the machine. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv, the figures of the views from its build/reports/CORNER/specify.csv, sdf.csv and paths.csv, the law's figures from its build/results/law and the rail pairs' from its build/results/pairs. Its doc/fit_report.md and the Markdown files of its doc/datasheet are the committed ones, and its plots equal the committed plots byte for byte.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 2d5a61d, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. No other run shared the machine. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv, the figures of the views from its build/reports/CORNER/specify.csv, sdf.csv and paths.csv, the law's figures from its build/results/law and the rail pairs' from its build/results/pairs. Its doc/fit_report.md is the committed one. The committed datasheets were written from that run's build by `gridrail datasheet` of commit 2f52f91, whose generator words two sentences otherwise, so their figures and run tables are that run's, and the run's plots equal the committed plots byte for byte.
 
 The run took the times below.
 
@@ -251,4 +251,4 @@ signoff's fault datasheet_rise_fall_swapped swaps the rise and fall columns of t
 |---|---|---|---|
 | A-X rise at VPWR 1.80 V, LOWLVPWR 1.20 V | 0.4587 | 0.2554 | 0.01277 |
 
-check-reports found the fit report and the five datasheets equal to those of commit 2d5a61d outside their run tables, and the eight plots equal byte for byte.
+In that run check-reports found the fit report and the five datasheets equal to those of commit 2d5a61d outside their run tables, and the eight plots equal byte for byte.
