@@ -14,6 +14,7 @@ from gridrail.datasheet import (PAIRS_HEADING, PLOT_LIMIT, TABLE_ONLY_HEADING, W
                                 datasheet_path, plot_name, short_name)
 from gridrail.errors import GridrailError
 from gridrail.pairs import pair_corner, pair_rails, pair_words
+from gridrail.report import words
 from gridrail.results import EDGES, read_sweep, sweep_path
 from gridrail.tables import allowed_error
 
@@ -110,7 +111,7 @@ def stated(text: str, cell: Cell, label: str, pair: dict[str, float], where: str
     """Rise and fall at a pair and the worst delay of an arc, as rendered."""
     rails = pair_rails(cell)
     if sorted(pair) != sorted(rails):
-        raise GridrailError(f"{where}: pair {pair_words(pair)} is not of {words_of(rails)}")
+        raise GridrailError(f"{where}: pair {pair_words(pair)} is not of {words(rails)}")
 
     # rise and fall at the pair
     header, rows = section_table(text, PAIRS_HEADING, where)
@@ -144,10 +145,6 @@ def stated(text: str, cell: Cell, label: str, pair: dict[str, float], where: str
                             f"{slowest[1]} at {slowest[2]}")
     return Stated(arc=label, rise=delays["rise"], fall=delays["fall"], worst=worst,
                   worst_edge=edge, worst_pair=worst_pair)
-
-
-def words_of(items: list[str]) -> str:
-    return " and ".join(items)
 
 
 def plots_of(text: str, folder: Path, cell: Cell, where: str) -> list[Path]:
@@ -282,17 +279,27 @@ def check_datasheet(cells: list[Cell], folder: Path, pdk_root: Path, build: Path
 
     def pair_items() -> list[str]:
         text = read_datasheet(folder, checked)
+
+        # one ngspice deck a pair, every arc in it
+        runs = {}
+
+        def measured(pair: dict) -> dict:
+            key = tuple(sorted(pair.items()))
+            if key not in runs:
+                runs[key] = measured_at(checked, pair, pdk_root, build, jobs)
+            return runs[key]
+
         lines = []
         for arc in checked.arcs:
             written = stated(text, checked, arc.label, CHECKED_PAIR, where)
-            direct = measured_at(checked, CHECKED_PAIR, pdk_root, build, jobs)[arc.label]
+            direct = measured(CHECKED_PAIR)[arc.label]
             telling(direct["rise"], direct["fall"], f"{where}, {arc.label}")
             at = pair_words(CHECKED_PAIR)
             lines += [judge_delay(f"{arc.label} output rise at {at}", written.rise,
                                   direct["rise"]),
                       judge_delay(f"{arc.label} output fall at {at}", written.fall,
                                   direct["fall"])]
-            worst = measured_at(checked, written.worst_pair, pdk_root, build, jobs)[arc.label]
+            worst = measured(written.worst_pair)[arc.label]
             lines.append(judge_delay(f"{arc.label} worst, output {written.worst_edge} at "
                                      f"{pair_words(written.worst_pair)}", written.worst,
                                      worst[written.worst_edge]))

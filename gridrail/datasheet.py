@@ -20,7 +20,8 @@ from gridrail.files import check_targets, replace_files
 from gridrail.fits import SLACK_V, law_value
 from gridrail.pairs import (Worst, declared_corners, legal_pairs, of_cell, pair_corner,
                             pair_rails, pair_words, rail_values, worst_delay)
-from gridrail.report import ArcEntry, arc_entries, condition, table, temperature_words, words
+from gridrail.report import (ArcEntry, arc_entries, condition, table, temperature_words,
+                             volts, words)
 from gridrail.results import EDGES, PairsRecord, pairs_path, read_pairs, read_run
 
 GENERATOR = "gridrail datasheet (gridrail/datasheet.py)"
@@ -66,10 +67,6 @@ def plot_name(cell: Cell, rail: str) -> str:
 def ns(seconds: float | None) -> str:
     """Delay in ns to 0.1 ps, or the words for a point that did not switch."""
     return "did not switch" if seconds is None else f"{seconds * 1e9:.4f}"
-
-
-def volts(value: float) -> str:
-    return f"{value:.2f}"
 
 
 def column(label: str, edge: str) -> str:
@@ -440,12 +437,11 @@ def _worst_section(data: CellData) -> str:
 def _law_rows(entries: list[ArcEntry]) -> list[list[str]]:
     rows = []
     for entry in entries:
-        fit, sweep = entry.files.fit, entry.files.sweep
-        dead = sweep.highest_not_switching
+        fit = entry.files.fit
         rows.append([entry.law.arc.label, entry.law.edge_out, f"{fit.parameters['K']:.5g}",
                      f"{fit.parameters['Vth']:.4f}", f"{fit.parameters['alpha']:.4f}",
                      volts(sweep_top(entry)), volts(growth_floor(entry)), volts(entry.floor),
-                     "none" if dead is None else volts(dead),
+                     volts(entry.files.sweep.highest_not_switching),
                      "pass" if entry.missed is None else "miss"])
     return rows
 
