@@ -5,6 +5,8 @@
 import argparse
 import logging
 import os
+import shlex
+import signal
 import sys
 from pathlib import Path
 
@@ -20,6 +22,9 @@ KIT_SETUP = "sky130A/libs.tech/netgen/sky130A_setup.tcl"
 
 # Generated reports committed under doc/, held to git HEAD by check-reports.
 REPORTS = ("doc/fit_report.md", "doc/datasheet")
+
+# Exit status of a run stopped by Ctrl-C, as a shell gives it.
+INTERRUPTED = 128 + signal.SIGINT
 
 
 def pdk_root() -> Path:
@@ -47,11 +52,21 @@ def do_check_netlists(arguments) -> None:
                       arguments.build / "netgen")
 
 
+def unbuilt_netlists(cells: list, build: Path) -> None:
+    """Netlists of the cells that lack one, as the netlist stage writes them."""
+    unbuilt = [cell for cell in cells
+               if not (build / "netlists" / f"{cell.name}.spice").is_file()]
+    if unbuilt:
+        write_netlists(unbuilt, build)
+
+
 def do_lib(arguments) -> None:
     from gridrail.library import write_corner
-    cells = load_cells(arguments.cells, arguments.cell)
-    for name in arguments.corner:
-        write_corner(cells, parse_corner(name), pdk_root(), arguments.build, arguments.jobs)
+    cells   = load_cells(arguments.cells, arguments.cell)
+    corners = [parse_corner(name) for name in arguments.corner]
+    unbuilt_netlists(cells, arguments.build)
+    for corner in corners:
+        write_corner(cells, corner, pdk_root(), arguments.build, arguments.jobs)
 
 
 def do_views(arguments) -> None:
@@ -68,19 +83,16 @@ def do_views(arguments) -> None:
         # ranges still gets its left-out results beside the others.
         if not all(cell_results_path(arguments.build, name, cell.name).is_file()
                    for cell in cells):
-            unbuilt = [cell for cell in cells
-                       if not (arguments.build / "netlists" / f"{cell.name}.spice").is_file()]
-            if unbuilt:
-                write_netlists(unbuilt, arguments.build)
+            unbuilt_netlists(cells, arguments.build)
             write_corner(cells, corner, pdk_root(), arguments.build, arguments.jobs)
 
         with corner_lock(arguments.build, corner, "views"):
-            path = write_view(cells, name, arguments.build)
+            path = write_view(cells, name, arguments.build, arguments.command)
             written = [path]
             if arguments.design is not None:
                 written += write_sdf(cells, corner, arguments.build, arguments.design,
                                      arguments.top, arguments.liberty, arguments.slew,
-                                     arguments.load)
+                                     arguments.load, arguments.command)
         for path in written:
             logging.getLogger("gridrail").info(f"wrote {path}")
 
@@ -112,6 +124,17 @@ def whole_set(arguments, verb: str) -> list:
     if arguments.cell:
         raise GridrailError(f"{verb} covers every cell; --cell does not apply")
     return load_cells(arguments.cells)
+
+
+def job_count(text: str) -> int:
+    """A --jobs value, a whole number from 1, refused alike by every verb."""
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number from 1")
+    return count
 
 
 def usable_cores() -> int:
@@ -230,7 +253,7 @@ def parser() -> argparse.ArgumentParser:
 
     lib = verbs.add_parser("lib", parents=[after], help="characterise and write per-cell Liberty")
     lib.add_argument("--corner", action="append", required=True, help=corner_help)
-    lib.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    lib.add_argument("--jobs", type=job_count, default=usable_cores(), help=jobs_help)
     lib.set_defaults(run=do_lib)
 
     merge = verbs.add_parser("merge", parents=[after],
@@ -248,7 +271,7 @@ def parser() -> argparse.ArgumentParser:
                              help="write Verilog models of a supply set from its results, "
                                   "characterising it first where needed")
     views.add_argument("--corner", action="append", required=True, help=corner_help)
-    views.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    views.add_argument("--jobs", type=job_count, default=usable_cores(), help=jobs_help)
     views.add_argument("--design", type=Path,
                        help="structural Verilog design whose SDF OpenSTA writes at each corner")
     views.add_argument("--liberty", type=Path, action="append", default=[],
@@ -259,13 +282,13 @@ def parser() -> argparse.ArgumentParser:
 
     law = verbs.add_parser("law", parents=[quiet],
                            help="device, chain and per-arc sweeps and their alpha-power laws")
-    law.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    law.add_argument("--jobs", type=job_count, default=usable_cores(), help=jobs_help)
     law.set_defaults(run=do_law)
 
     pairs = verbs.add_parser("pairs", parents=[quiet],
                              help="delay of every arc and edge at every legal pair of its "
                                   "cell's own rails")
-    pairs.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    pairs.add_argument("--jobs", type=job_count, default=usable_cores(), help=jobs_help)
     pairs.set_defaults(run=do_pairs)
 
     datasheet = verbs.add_parser("datasheet", parents=[quiet],
@@ -280,7 +303,7 @@ def parser() -> argparse.ArgumentParser:
                                             "rail pair")
     check_datasheet.add_argument("--folder", type=Path, default=Path("doc/datasheet"),
                                  help="datasheet folder (default: %(default)s)")
-    check_datasheet.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    check_datasheet.add_argument("--jobs", type=job_count, default=usable_cores(), help=jobs_help)
     check_datasheet.set_defaults(run=do_check_datasheet)
 
     report = verbs.add_parser("fit-report", parents=[quiet],
@@ -301,7 +324,7 @@ def parser() -> argparse.ArgumentParser:
                                help="play the views' specify paths in Icarus against the "
                                     "Liberty and ngspice")
     specify.add_argument("--corner", action="append", required=True, help=corner_help)
-    specify.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    specify.add_argument("--jobs", type=job_count, default=usable_cores(), help=jobs_help)
     specify.set_defaults(run=do_check_specify)
 
     check_sdf = verbs.add_parser("check-sdf", parents=[quiet],
@@ -315,7 +338,7 @@ def parser() -> argparse.ArgumentParser:
                                    help="hold OpenSTA's paths of the design to ngspice")
     check_paths.add_argument("--corner", action="append", required=True, help=corner_help)
     check_paths.add_argument("--design", type=Path, default=DESIGN, help=design_help)
-    check_paths.add_argument("--jobs", type=int, default=usable_cores(), help=jobs_help)
+    check_paths.add_argument("--jobs", type=job_count, default=usable_cores(), help=jobs_help)
     stated(check_paths)
     check_paths.set_defaults(run=do_check_paths)
 
@@ -344,11 +367,23 @@ def stated(verb: argparse.ArgumentParser) -> None:
                       help="load in pF on every output port (default: %(default)s)")
 
 
+def replaced_words() -> str:
+    """What an interrupted run leaves, in the words of its one line."""
+    from gridrail.files import replaced_count
+    count = replaced_count()
+    if count == 0:
+        return "no file was replaced"
+    return f"the {count} file{'s' if count > 1 else ''} replaced before it stand, no other was"
+
+
 def parse(argv=None) -> argparse.Namespace:
-    """Arguments with the cells named before and after the verb together."""
-    arguments = parser().parse_args(argv)
+    """Arguments with the cells named before and after the verb together,
+    and the command's own words, which a view's header names."""
+    words = sys.argv[1:] if argv is None else list(argv)
+    arguments = parser().parse_args(words)
     names = (arguments.cell or []) + vars(arguments).pop("cell_after", [])
     arguments.cell = list(dict.fromkeys(names)) or None
+    arguments.command = shlex.join(["gridrail", *words])
     return arguments
 
 
@@ -366,6 +401,9 @@ def main(argv=None) -> int:
 
     try:
         arguments.run(arguments)
+    except KeyboardInterrupt:
+        print(f"gridrail {arguments.verb}: interrupted; {replaced_words()}", file=sys.stderr)
+        return INTERRUPTED
     except GridrailError as error:
         print(f"gridrail {arguments.verb}: {error}", file=sys.stderr)
         return 1

@@ -31,6 +31,13 @@ def outside_models(temperature: float) -> bool:
     return not low <= temperature <= high
 
 
+def extrapolation_line(temperature: float) -> str:
+    """The one line a view gives a temperature outside the models."""
+    low, high = MODEL_TEMPERATURE_RANGE
+    return (f"{temperature:g} C lies outside the models' {low:g} C to {high:g} C, so every "
+            "value here is extrapolated.")
+
+
 @dataclass(frozen=True)
 class Corner:
     """A process, a temperature and a value for every rail by name.

@@ -14,6 +14,7 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import FormatStrFormatter, LogLocator
 
 from gridrail.cells import KIT_PREFIX, Cell
+from gridrail.corners import extrapolation_line
 from gridrail.decks import output_edge, swept_pins
 from gridrail.errors import GridrailError
 from gridrail.files import check_targets, replace_files
@@ -405,6 +406,8 @@ def _pairs_section(data: CellData) -> str:
         text += (f" {len(grid) - len(pairs)} of the {len(grid)} pairs lie outside the cell's "
                  f"legal range and are not run, as at {pair_words(illegal)} "
                  f"({cell.absent_reason(pair_corner(illegal))}).")
+    if record.extrapolated:
+        text += "\n\n" + extrapolation_line(record.temperature)
     header = [f"{rail} (V)" for rail in rails]
     for arc in record.arcs:
         header += [column(arc.label, edge) for edge in EDGES]

@@ -16,6 +16,13 @@ from gridrail.errors import GridrailError
 STAGED = ".new"
 KEPT   = ".old"
 
+# Files this process has replaced or removed, for the line of an interrupt.
+_replaced = 0
+
+
+def replaced_count() -> int:
+    return _replaced
+
 
 def _beside(path: Path, run: str, suffix: str) -> Path:
     return path.with_name(f".{path.name}.{run}{suffix}")
@@ -60,6 +67,7 @@ def replace_files(texts: dict[Path, str | bytes], removed: list[Path] = ()) -> N
     keeps each old file under a kept name until all are in place, and
     puts them back if any step of it fails.
     """
+    global _replaced
     texts   = {Path(path): text for path, text in texts.items()}
     removed = [Path(path) for path in removed if Path(path) not in texts]
     check_targets(list(texts) + removed)
@@ -109,6 +117,9 @@ def replace_files(texts: dict[Path, str | bytes], removed: list[Path] = ()) -> N
             raise
         for copy in kept.values():
             copy.unlink()
+
+        # counted while Ctrl-C is still held
+        _replaced += len(texts) + len(kept.keys() - texts.keys())
 
 
 # ------------------------------------------------------------------

@@ -13,10 +13,11 @@ from gridrail.results import (LEFT_OUT, CellRecord, Verdict, cell_results_path,
                               cell_results_text, read_corner_results)
 from gridrail.verilog import render_template, write_view
 
-KIT_VERILOG = ("sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
-               "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v")
-TOP         = "gridrail_guard"
-REASON      = "left out in a copy of the results for check-specify's guard check"
+KIT_VERILOG   = ("sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
+                 "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v")
+TOP           = "gridrail_guard"
+REASON        = "left out in a copy of the results for check-specify's guard check"
+GUARD_COMMAND = "gridrail check-specify, its guard check on a copy of the results"
 
 # Icarus exits at once on a compile error; a run that hangs is a fault
 # of the tools, so each step has a fixed allowance.
@@ -44,7 +45,7 @@ def left_out_copy(cells: list[Cell], corner: str, build: Path, work: Path, cell:
         texts[cell_results_path(work, corner, record.cell)] = cell_results_text(
             record, "gridrail check-specify")
     replace_files(texts)
-    return write_view(cells, corner, work)
+    return write_view(cells, corner, work, GUARD_COMMAND)
 
 
 def bench(cell: Cell) -> str:

@@ -8,13 +8,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gridrail.cells import Arc, Cell
-from gridrail.corners import Corner, parse_corner
+from gridrail.corners import Corner, outside_models, parse_corner
 from gridrail.errors import GridrailError
 from gridrail.kit import THRESHOLDS, DriverWaveform, KitHeader
 
 SWEEP_FORMAT = "gridrail sweep 1"
 FIT_FORMAT   = "gridrail fit 1"
-CELL_FORMAT  = "gridrail cell results 1"
+CELL_FORMAT  = "gridrail cell results 2"
 
 
 # ------------------------------------------------------------------
@@ -480,7 +480,7 @@ def cell_results_path(build: Path, corner: str, cell: str) -> Path:
 
 CELL_FIELDS    = ("format", "generator", "cell", "corner", "verdict", "header", "area",
                   "capacitance", "arcs")
-CORNER_FIELDS  = ("name", "process", "temperature", "rails")
+CORNER_FIELDS  = ("name", "process", "temperature", "extrapolated", "rails")
 VERDICT_FIELDS = ("state", "reason", "error_ns")
 ARC_FIELDS     = ("related", "output", "sense", "reference", "verdict", "edges")
 EDGE_FIELDS    = ("index_1", "index_2", "delay", "transition", "reference_delay",
@@ -528,7 +528,8 @@ def cell_results_text(record: CellRecord, generator: str) -> str:
     corner = record.corner
     return _dump({"format": CELL_FORMAT, "generator": generator, "cell": record.cell,
                   "corner": {"name": corner.name, "process": corner.process,
-                             "temperature": corner.temperature, "rails": corner.rails},
+                             "temperature": corner.temperature,
+                             "extrapolated": corner.extrapolated, "rails": corner.rails},
                   "verdict": _verdict_entry(record.verdict),
                   "header": _header_entry(record.header), "area": record.area,
                   "capacitance": record.capacitance,
@@ -609,7 +610,19 @@ def _corner(entry, where: str) -> Corner:
     if stated != (corner.process, corner.temperature, corner.rails):
         raise GridrailError(f"{where}: process, temperature or rails differ from those of "
                             f"the corner name {corner.name}")
+    _extrapolated(entry["extrapolated"], corner.temperature, where)
     return corner
+
+
+def _extrapolated(value, temperature: float, where: str) -> bool:
+    """The stored mark of a temperature outside the models, which must be its own."""
+    if not isinstance(value, bool):
+        raise GridrailError(f"{where}: extrapolated {value!r} is not true or false")
+    if value != outside_models(temperature):
+        raise GridrailError(f"{where}: extrapolated is {str(value).lower()}, but "
+                            f"{temperature:g} C lies {'outside' if not value else 'inside'} "
+                            "the models' range")
+    return value
 
 
 def _verdict(entry, where: str, measured: bool) -> Verdict:
@@ -721,9 +734,9 @@ def _arc(entry, where: str) -> ArcRecord:
 # Rail pairs
 # ------------------------------------------------------------------
 
-PAIRS_FORMAT = "gridrail pairs 1"
-PAIRS_FIELDS = ("format", "generator", "cell", "process", "temperature", "rails", "unit",
-                "arcs")
+PAIRS_FORMAT = "gridrail pairs 2"
+PAIRS_FIELDS = ("format", "generator", "cell", "process", "temperature", "extrapolated",
+                "rails", "unit", "arcs")
 PAIR_ARC_FIELDS   = ("related", "output", "sense", "reference", "edges")
 PAIR_EDGE_FIELDS  = ("input_edge", "points")
 PAIR_POINT_FIELDS = ("rails", "switched", "delay")
@@ -775,6 +788,10 @@ class PairsRecord:
     rails:       tuple
     arcs:        tuple
 
+    @property
+    def extrapolated(self) -> bool:
+        return outside_models(self.temperature)
+
     def arc(self, label: str) -> PairArc:
         for arc in self.arcs:
             if arc.label == label:
@@ -797,7 +814,8 @@ def pairs_text(record: PairsRecord, generator: str) -> str:
                      "reference": list(arc.reference), "edges": edges})
     return _dump({"format": PAIRS_FORMAT, "generator": generator, "cell": record.cell,
                   "process": record.process, "temperature": record.temperature,
-                  "rails": list(record.rails), "unit": "s", "arcs": arcs})
+                  "extrapolated": record.extrapolated, "rails": list(record.rails), "unit": "s",
+                  "arcs": arcs})
 
 
 def read_pairs(path: Path) -> PairsRecord:
@@ -809,6 +827,7 @@ def _pairs_record(entry: dict, where: str) -> PairsRecord:
     cell = _text(entry["cell"], f"{where}, cell")
     process = _text(entry["process"], f"{where}, process")
     temperature = _number(entry["temperature"], f"{where}, temperature")
+    _extrapolated(entry["extrapolated"], temperature, where)
     if entry["unit"] != "s":
         raise GridrailError(f"{where}: unit {entry['unit']!r}, the delays are in 's'")
 

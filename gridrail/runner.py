@@ -9,6 +9,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import tempfile
 from dataclasses import dataclass
@@ -31,6 +32,9 @@ ERROR_LINE       = re.compile(r"\b(?:error|fatal|aborted|interrupted)\b|timestep
 REFERENCE        = re.compile(r"""^(?P<head>[ \t]*\.(?P<card>inc\w*|lib)[ \t]+)"""
                               r"""(?P<path>"[^"]*"|'[^']*'|[^\s"']\S*)(?P<rest>.*)$""",
                               re.IGNORECASE | re.DOTALL)
+
+# Exit of an ngspice stopped by Ctrl-C, by its own handler or by the signal.
+INTERRUPTED = (128 + signal.SIGINT, -signal.SIGINT)
 
 
 # ------------------------------------------------------------------
@@ -517,6 +521,11 @@ def run_decks(decks, jobs, build_dir, base_dir=None, progress=None):
 
     try:
         for position, stdout_text, stderr_text, returncode in pool(tasks):
+            # Ctrl-C reaches ngspice too, which then exits with 130. That
+            # is the interrupt, not a failed deck, and it writes no
+            # failure folder.
+            if returncode in INTERRUPTED:
+                raise KeyboardInterrupt
             key = keys[position]
             for index in misses[key]:
                 deck = decks[index]

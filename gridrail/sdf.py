@@ -9,13 +9,12 @@ from pathlib import Path
 
 from gridrail import sta
 from gridrail.cells import Cell
-from gridrail.corners import Corner
+from gridrail.corners import Corner, extrapolation_line
 from gridrail.errors import GridrailError
 from gridrail.liberty import VOLTAGE_ORDER
 from gridrail.library import library_path
 from gridrail.results import read_corner_results
 
-GENERATOR = "gridrail views (make views)"
 DESIGN    = Path("tests/cases/design/gridrail_paths.v")
 
 # Stated input slew on every input port and load on every output port.
@@ -88,7 +87,7 @@ def stops(report: sta.Report, records: dict, own: str, corner: str) -> list[str]
 
 
 def header_text(name: str, corner: Corner, design: Path, top: str, slew: float, load: float,
-                libraries: list[str], report: sta.Report, records: dict) -> str:
+                libraries: list[str], report: sta.Report, records: dict, command: str) -> str:
     settings = [("design",      str(design)),
                 ("top",         top),
                 ("corner",      corner.name),
@@ -102,14 +101,18 @@ def header_text(name: str, corner: Corner, design: Path, top: str, slew: float, 
     left = sorted((cell, record.verdict.reason) for cell, record in records.items()
                   if not record.verdict.written)
     width = max(len(cell) for cell, _ in left) if left else 0
+
+    # the results' own mark of a temperature outside the models
+    extrapolated = any(record.corner.extrapolated for record in records.values())
     return sta.render("header.txt.j2", {
-        "stem":      name,
-        "generator": GENERATOR,
-        "settings":  settings,
-        "width":     max(len(key) for key, _ in settings),
-        "rails":     [(rail, corner.rails[rail]) for rail in VOLTAGE_ORDER],
-        "libraries": [(library, instances or ["(none)"]) for library, instances in timed],
-        "left_out":  [f"{cell.ljust(width)}  {reason}" for cell, reason in left],
+        "stem":          name,
+        "command":       command,
+        "settings":      settings,
+        "width":         max(len(key) for key, _ in settings),
+        "extrapolation": extrapolation_line(corner.temperature) if extrapolated else "",
+        "rails":         [(rail, corner.rails[rail]) for rail in VOLTAGE_ORDER],
+        "libraries":     [(library, instances or ["(none)"]) for library, instances in timed],
+        "left_out":      [f"{cell.ljust(width)}  {reason}" for cell, reason in left],
     })
 
 
@@ -118,7 +121,8 @@ def header_text(name: str, corner: Corner, design: Path, top: str, slew: float, 
 # ------------------------------------------------------------------
 
 def write_sdf(cells: list[Cell], corner: Corner, build: Path, design: Path, top: str | None,
-              libraries: list[Path], slew: float, load: float) -> tuple[Path, Path]:
+              libraries: list[Path], slew: float, load: float,
+              command: str) -> tuple[Path, Path]:
     """The design's SDF and its header at the corner; returns both paths."""
     from gridrail.files import replace_files
 
@@ -156,5 +160,5 @@ def write_sdf(cells: list[Cell], corner: Corner, build: Path, design: Path, top:
     header = header_path(build, corner.name, top, slew, load)
     replace_files({sdf:    drop_date(scratch.read_text(), str(scratch)),
                    header: header_text(name, corner, Path(design), top, slew, load, read,
-                                       report, records)})
+                                       report, records, command)})
     return sdf, header

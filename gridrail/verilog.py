@@ -7,12 +7,12 @@ from pathlib import Path
 import jinja2
 
 from gridrail.cells import Cell, verilog_expression
+from gridrail.corners import extrapolation_line
 from gridrail.errors import GridrailError
 from gridrail.liberty import VOLTAGE_ORDER, number
 from gridrail.results import CellRecord
 
 TEMPLATE_DIR = Path(__file__).resolve().parent.parent / "templates" / "verilog"
-GENERATOR    = "gridrail views (make views)"
 VIEW_NAME    = "gridrail_cells.v"
 POLARITY     = {"positive_unate": "+", "negative_unate": "-"}
 
@@ -99,8 +99,9 @@ def module_context(record: CellRecord, cell: Cell) -> dict:
 # File
 # ------------------------------------------------------------------
 
-def render(records: list[CellRecord], cells: dict[str, Cell]) -> str:
-    """Models of every cell of one corner's results, in the order given."""
+def render(records: list[CellRecord], cells: dict[str, Cell], command: str) -> str:
+    """Models of every cell of one corner's results, in the order given,
+    their header naming the command that wrote them."""
     if not records:
         raise GridrailError("no cell results to render")
     corner = records[0].corner
@@ -127,9 +128,11 @@ def render(records: list[CellRecord], cells: dict[str, Cell]) -> str:
                   for arc in record.left_out_arcs]
 
     context = {
-        "generator":      GENERATOR,
+        "command":        command,
         "corner":         corner,
         "rails":          [(name, corner.rails[name]) for name in VOLTAGE_ORDER],
+        "extrapolation":  (extrapolation_line(corner.temperature) if corner.extrapolated
+                           else ""),
         "points":         _columns(points) if len(points) > 1 else [],
         "left_out_cells": _columns(left_cells) if left_cells else [],
         "left_out_arcs":  _columns(left_arcs) if left_arcs else [],
@@ -142,12 +145,12 @@ def render(records: list[CellRecord], cells: dict[str, Cell]) -> str:
 # Views of a corner
 # ------------------------------------------------------------------
 
-def write_view(cells: list[Cell], corner: str, build: Path) -> Path:
+def write_view(cells: list[Cell], corner: str, build: Path, command: str) -> Path:
     """The corner's view from its results, whose files must all be there."""
     from gridrail.files import replace_files
     from gridrail.results import read_corner_results
 
     records = read_corner_results(build, corner, [cell.name for cell in cells])
     target = view_path(build, corner)
-    replace_files({target: render(records, {cell.name: cell for cell in cells})})
+    replace_files({target: render(records, {cell.name: cell for cell in cells}, command)})
     return target

@@ -258,6 +258,44 @@ def test_jobs_default_to_the_cpus_the_process_may_use(verb):
     assert arguments.jobs == len(cpus)
 
 
+@pytest.mark.parametrize("verb", ["lib", "views", "pairs", "check-paths"])
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_jobs_below_one_are_refused_alike(verb, jobs):
+    with pytest.raises(SystemExit) as caught:
+        parse([verb, "--jobs", jobs] + (["--corner", CORNER] if verb != "pairs" else []))
+    assert caught.value.code == 2
+    assert parse([verb, "--jobs", "1"] + (["--corner", CORNER] if verb != "pairs" else [])).jobs == 1
+
+
+def test_jobs_zero_on_a_built_corner_is_refused_before_anything(tmp_path):
+    built = gridrail(tmp_path, "--quiet", "views", "--corner", CORNER, "--jobs", "2")
+    assert built.returncode == 0, built.stderr
+    view = tmp_path / "views" / CORNER / "gridrail_cells.v"
+    before = view.read_bytes()
+    for verb in ("views", "lib"):
+        result = gridrail(tmp_path, verb, "--corner", CORNER, "--jobs", "0")
+        assert result.returncode == 2
+        assert result.stderr.splitlines()[-1].endswith(
+            "argument --jobs: '0' is not a whole number from 1")
+    assert view.read_bytes() == before
+
+
+def test_lib_on_a_fresh_build_writes_the_netlists_it_lacks(tmp_path):
+    result = lib(tmp_path, "--quiet", "--cell", CELL, "lib")
+    assert result.returncode == 0, result.stderr
+    assert written_netlists(tmp_path) == [CELL]
+    assert (tmp_path / "cells" / CORNER / f"{CELL}.lib").is_file()
+
+
+def test_views_by_hand_name_their_command(tmp_path):
+    arguments = ["--quiet", "views", "--corner", CORNER, "--jobs", "2"]
+    result = gridrail(tmp_path, *arguments)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "views" / CORNER / "gridrail_cells.v").read_text()
+    assert f"//   gridrail --build {tmp_path} {' '.join(arguments)}\n" in text
+    assert "make views" not in text
+
+
 def test_build_folder_below_a_file_fails_in_one_line(tmp_path):
     (tmp_path / "file").write_text("kept\n")
     result = gridrail(tmp_path / "file" / "build", "--cell", CELL, "netlist")

@@ -453,7 +453,10 @@ def test_pairs_temperature_in_the_datasheet(temperature, words):
     data = datasheet.cell_data(ALWAYS_ON, pairs_record(ALWAYS_ON, temperature), [])
     text, _ = datasheet.render(data, RUN, RUN)
     assert f"at process tt and {words}, in one deck per arc" in text
-    if "extrapolated" not in words:
+    line = "150 C lies outside the models' -40 C to 125 C, so every value here is extrapolated."
+    if "extrapolated" in words:
+        assert text.splitlines().count(line) == 1
+    else:
         assert "extrapolated" not in text
 
 

@@ -597,7 +597,7 @@ def both_edges(change):
 # Each fault of the file, with the words its message must hold.
 GARBLED = [
     ("format",                  lambda entry: entry.update(format="gridrail pairs 0"),
-                                "format 'gridrail pairs 0', not 'gridrail pairs 1'"),
+                                "format 'gridrail pairs 0', not 'gridrail pairs 2'"),
     ("missing field",           lambda entry: entry.pop("unit"),
                                 "pairs.json: lacks unit"),
     ("unknown field",           lambda entry: entry.update(owner="x"),
@@ -636,6 +636,10 @@ GARBLED = [
                                 "point 4, delay: None is not a finite number"),
     ("switched not a bool",     lambda entry: point_of(entry, 5).update(switched="yes"),
                                 "point 5: switched 'yes' is not true or false"),
+    ("extrapolated inside",     lambda entry: entry.update(extrapolated=True),
+                                "extrapolated is true, but 25 C lies inside"),
+    ("extrapolated missing",    lambda entry: entry.pop("extrapolated"),
+                                "pairs.json: lacks extrapolated"),
     ("pair twice",              both_edges(lambda edge: edge["points"][1].update(
                                     rails={"VPWR": 1.20, "LOWLVPWR": 1.20})),
                                 "rise: a rail pair is given twice"),

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import ast
+import dataclasses
 import json
 import os
 import re
@@ -226,6 +227,11 @@ GARBLED = [
                                                                                  "sense 'non_unate'"),
     ("left-out cell with arcs", lambda entry: entry["verdict"].update(state="left out", reason="x"),
                                                                                  "of a cell left out"),
+    ("missing extrapolated",  lambda entry: entry["corner"].pop("extrapolated"), "lacks extrapolated"),
+    ("extrapolated inside",   lambda entry: entry["corner"].update(extrapolated=True),
+                                                                                 "extrapolated is true, but 25 C lies inside"),
+    ("extrapolated a word",   lambda entry: entry["corner"].update(extrapolated="no"),
+                                                                                 "extrapolated 'no' is not true or false"),
 ]
 
 
@@ -233,6 +239,21 @@ GARBLED = [
 def test_garbled_cell_results_fail(tmp_path, record, what, change, message):
     with pytest.raises(GridrailError, match=re.escape(message)):
         read_cell_results(stored(tmp_path, record, change))
+
+
+@pytest.mark.parametrize("corner, extrapolated", [("tt_125C_1v80_1v20", False),
+                                                  ("tt_126C_1v80_1v20", True),
+                                                  ("tt_n40C_1v80_1v20", False),
+                                                  ("tt_n41C_1v80_1v20", True)])
+def test_extrapolated_is_stored_at_the_models_ends(tmp_path, record, corner, extrapolated):
+    hot = dataclasses.replace(record, corner=parse_corner(corner))
+    assert json.loads(cell_results_text(hot, "test"))["corner"]["extrapolated"] is extrapolated
+    assert read_cell_results(stored(tmp_path, hot)).corner.extrapolated is extrapolated
+
+    # the other mark is refused
+    with pytest.raises(GridrailError, match=f"extrapolated is {str(not extrapolated).lower()}"):
+        read_cell_results(stored(tmp_path, hot,
+                                 lambda entry: entry["corner"].update(extrapolated=not extrapolated)))
 
 
 # ------------------------------------------------------------------

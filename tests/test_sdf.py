@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import cli, sdf
+from gridrail import cli, sdf, sta
 from gridrail.cells import load_cells
 from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
@@ -26,6 +26,7 @@ LSBUF    = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 PATHS    = Path("tests/cases/design/gridrail_paths.v")
 KIT_GATE = Path("tests/cases/design/gridrail_kit_gate.v")
 REASON   = "left out in a copy of the results for test_sdf"
+COMMAND  = "gridrail views --corner tt_025C_1v80_1v20 --design tests/cases/design/gridrail_paths.v"
 
 
 # ------------------------------------------------------------------
@@ -57,9 +58,17 @@ def without(build: Path, cell: str, verdict: bool) -> None:
     merge_corner(CORNER, build)
 
 
-def write(build: Path, design: Path = PATHS, libraries: tuple = ()) -> tuple[Path, Path]:
+def written_by(text: str) -> str:
+    """The command a committed header names, on the line after 'by the command'."""
+    lines = text.splitlines()
+    place = next(number for number, line in enumerate(lines) if line.endswith("by the command"))
+    return lines[place + 1].lstrip("/# ")
+
+
+def write(build: Path, design: Path = PATHS, libraries: tuple = (),
+          command: str = COMMAND) -> tuple[Path, Path]:
     return sdf.write_sdf(CELLS, CORNER, build, design, None, list(libraries), sdf.SLEW_NS,
-                         sdf.LOAD_PF)
+                         sdf.LOAD_PF, command)
 
 
 # ------------------------------------------------------------------
@@ -68,7 +77,9 @@ def write(build: Path, design: Path = PATHS, libraries: tuple = ()) -> tuple[Pat
 
 def test_rebuilt_sdf_and_header_equal_the_committed_ones(project):
     merge_corner(CORNER, project)
-    written = write(project)
+    header  = ROOT / "views" / CORNER.name / sdf.header_path(project, CORNER.name, "gridrail_paths",
+                                                             sdf.SLEW_NS, sdf.LOAD_PF).name
+    written = write(project, command=written_by(header.read_text()))
     for path in written:
         committed = ROOT / "views" / CORNER.name / path.name
         assert path.read_text() == committed.read_text(), f"{path.name} differs from views/"
@@ -92,6 +103,19 @@ def test_header_names_rails_slew_load_and_libraries(project):
     assert "library    build/lib/tt_025C_1v80_1v20/gridrail__tt_025C_1v80_1v20.lib\n" \
            "instances  clamp isolator keeper shifter tap\n" in header
     assert "No cell is left out at this corner." in header
+
+
+@pytest.mark.parametrize("corner, marked", [("tt_125C_1v80_1v20", False),
+                                             ("tt_150C_1v80_1v20", True)])
+def test_header_marks_a_temperature_past_the_models_in_one_line(corner, marked):
+    corner  = parse_corner(corner)
+    records = {cell.name: CellRecord(cell.name, corner, None, None, {}, [],
+                                     Verdict(LEFT_OUT, REASON)) for cell in CELLS}
+    text = sdf.header_text("top", corner, PATHS, "top", sdf.SLEW_NS, sdf.LOAD_PF, [],
+                           sta.Report(), records, COMMAND)
+    lines = [line for line in text.splitlines() if "extrapolated" in line]
+    assert lines == (["# 150 C lies outside the models' -40 C to 125 C, so every value here "
+                      "is extrapolated."] if marked else [])
 
 
 def test_file_name_states_slew_and_load():

@@ -30,6 +30,14 @@ HEADER   = kit.read_header(kit.select_liberty("sky130A", "tt", 25.0, 1.8, PDK_RO
 ISOBUFSRC = "sky130_fd_sc_hd__lpflow_isobufsrc_4"
 LSBUF     = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 REFERENCE = (0.1224745, 0.0112811)
+COMMAND   = "gridrail views --corner tt_025C_1v80_1v20"
+
+
+def written_by(text: str) -> str:
+    """The command a committed header names, on the line after 'by the command'."""
+    lines = text.splitlines()
+    place = next(number for number, line in enumerate(lines) if line.endswith("by the command"))
+    return lines[place + 1].lstrip("/# ")
 
 
 def table(offset: float) -> EdgeTable:
@@ -71,13 +79,13 @@ def left_out(found: list[CellRecord], name: str, reason: str) -> list[CellRecord
 # ------------------------------------------------------------------
 
 def test_module_equals_the_committed_expected_file():
-    text = verilog.render(records(), BY_NAME)
+    text = verilog.render(records(), BY_NAME, COMMAND)
     assert module_text(text, ISOBUFSRC) == (CASES / "isobufsrc_4_module.v").read_text()
 
 
 def test_path_delays_are_the_reference_delays_by_output_edge():
     found = records()
-    text = verilog.render(found, BY_NAME)
+    text = verilog.render(found, BY_NAME, COMMAND)
     arc = next(each for each in found if each.cell == ISOBUFSRC).arcs[1]
     rise, fall = arc.reference_delay("rise"), arc.reference_delay("fall")
     assert rise != fall
@@ -86,7 +94,7 @@ def test_path_delays_are_the_reference_delays_by_output_edge():
 
 
 def test_header_names_corner_rails_and_points():
-    text = verilog.render(records(), BY_NAME)
+    text = verilog.render(records(), BY_NAME, COMMAND)
     head = text.split("`define")[0]
     assert "Verilog models at tt_025C_1v80_1v20" in head
     assert re.search(r"//   LOWLVPWR +1\.20 V", head)
@@ -97,9 +105,22 @@ def test_header_names_corner_rails_and_points():
     assert "`ifndef" not in text
 
 
+@pytest.mark.parametrize("corner, marked", [("tt_125C_1v80_1v20", False),
+                                             ("tt_150C_1v80_1v20", True)])
+def test_header_marks_a_temperature_past_the_models_in_one_line(corner, marked):
+    found = [dataclasses.replace(each, corner=parse_corner(corner)) for each in records()]
+    head = verilog.render(found, BY_NAME, COMMAND).split("`define")[0]
+    lines = [line for line in head.splitlines() if "extrapolated" in line]
+    if marked:
+        assert lines == ["// 150 C lies outside the models' -40 C to 125 C, so every value "
+                         "here is extrapolated."]
+    else:
+        assert lines == []
+
+
 def test_left_out_cell_is_a_module_that_stops():
     reason = 'VPWR 1.00 V lies outside its "declared" range'
-    text = verilog.render(left_out(records(), LSBUF, reason), BY_NAME)
+    text = verilog.render(left_out(records(), LSBUF, reason), BY_NAME, COMMAND)
     module = module_text(text, LSBUF)
     assert (f'initial $fatal(1, "{LSBUF} is left out at corner tt_025C_1v80_1v20: '
             'VPWR 1.00 V lies outside its \\"declared\\" range");') in module
@@ -113,7 +134,7 @@ def test_left_out_arc_is_absent_and_named():
     isobufsrc = next(each for each in found if each.cell == ISOBUFSRC)
     isobufsrc.arcs[1] = dataclasses.replace(isobufsrc.arcs[1],
                                             verdict=Verdict(LEFT_OUT, "delay misses", 0.003))
-    text = verilog.render(found, BY_NAME)
+    text = verilog.render(found, BY_NAME, COMMAND)
     assert "(SLEEP -=> X)" not in module_text(text, ISOBUFSRC)
     assert "(A +=> X)" in module_text(text, ISOBUFSRC)
     assert re.search(rf"//   {ISOBUFSRC} +SLEEP-X +delay misses", text)
@@ -124,12 +145,12 @@ def test_results_of_two_corners_fail():
     found = records()
     found[1] = dataclasses.replace(found[1], corner=parse_corner("tt_025C_1v80"))
     with pytest.raises(GridrailError, match="cannot share a view"):
-        verilog.render(found, BY_NAME)
+        verilog.render(found, BY_NAME, COMMAND)
 
 
 def test_cell_without_description_fails():
     with pytest.raises(GridrailError, match="no cell description"):
-        verilog.render(records(), {ISOBUFSRC: BY_NAME[ISOBUFSRC]})
+        verilog.render(records(), {ISOBUFSRC: BY_NAME[ISOBUFSRC]}, COMMAND)
 
 
 # ------------------------------------------------------------------
@@ -156,7 +177,7 @@ def test_port_order_is_the_kits(cell):
 @pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
 def test_view_compiles_and_plays_in_icarus(tmp_path, defines):
     view = tmp_path / "gridrail_cells.v"
-    view.write_text(verilog.render(records(), BY_NAME))
+    view.write_text(verilog.render(records(), BY_NAME, COMMAND))
     bench = tmp_path / "bench.v"
     bench.write_text("`timescale 1ns / 1ps\nmodule bench;\n    reg A = 0, SLEEP = 0;\n"
                      "    wire X;\n    realtime start;\n"
@@ -235,8 +256,8 @@ def test_duplicate_judgement(status, names, message):
 def test_rebuilt_view_equals_the_committed_one(corner):
     # The results are those of the build that make test has just run.
     found = read_corner_results(ROOT / "build", corner, [cell.name for cell in CELLS])
-    assert verilog.render(found, BY_NAME) == (ROOT / "views" / corner /
-                                             "gridrail_cells.v").read_text()
+    committed = (ROOT / "views" / corner / "gridrail_cells.v").read_text()
+    assert verilog.render(found, BY_NAME, written_by(committed)) == committed
 
 
 def test_cell_with_every_arc_left_out_has_no_specify_and_reads(tmp_path):
@@ -246,7 +267,7 @@ def test_cell_with_every_arc_left_out_has_no_specify_and_reads(tmp_path):
     isobufsrc.arcs = [dataclasses.replace(arc, verdict=Verdict(LEFT_OUT, "delay misses", 0.003))
                       for arc in isobufsrc.arcs]
     view = tmp_path / "gridrail_cells.v"
-    view.write_text(verilog.render(found, BY_NAME))
+    view.write_text(verilog.render(found, BY_NAME, COMMAND))
     assert "specify" not in module_text(view.read_text(), ISOBUFSRC)
     read = read_view(view)
     assert read.modules[ISOBUFSRC].paths == [] and not read.modules[ISOBUFSRC].fatal

@@ -82,9 +82,9 @@ Each product has a make target.
 
 The CI corners are tt_025C_1v80, tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40. A corner name gives the process, the temperature and VPWR, then VIN for LOWLVPWR and VPWRIN where it differs from VPWR, then KAPWR after `ka` where it differs from VPWR. So tt_025C_1v80_1v20 has LOWLVPWR and VPWRIN at 1.20 V and VPWR and KAPWR at 1.80 V, and tt_025C_1v80_1v20_ka1v40 has KAPWR at 1.40 V, so that all three rails differ and a well or source on the wrong rail shows.
 
-Each cell description declares the range of every power rail it has, from 1.20 V to 2.10 V for the five cells, the kit's input_voltage_range of its shifters. The low-to-high shifter also needs VIN no higher than VPWR. A cell outside its ranges is left out of the corner with a present row in build/pending before any deck runs, and a corner with no cell inside its ranges stops with an error. A temperature outside the models' -40 C to 125 C is marked as extrapolated in the Liberty header and on stderr.
+Each cell description declares the range of every power rail it has, from 1.20 V to 2.10 V for the five cells, the kit's input_voltage_range of its shifters. The low-to-high shifter also needs VIN no higher than VPWR. A cell outside its ranges is left out of the corner with a present row in build/pending before any deck runs, and a corner with no cell inside its ranges stops with an error. A temperature outside the models' -40 C to 125 C is marked as extrapolated on stderr and in the Liberty header. The results store records the mark beside the corner, and the Verilog header, the SDF's companion header and the datasheet each give it in one line.
 
-While `gridrail lib` runs, each finished deck prints one line on stderr with its round and retry, its count in the round, its cell, corner, arc and input edge, and whether ngspice or the cache gave it. `--quiet` silences these lines but not errors. Both `--quiet` and `--cell` may stand before or after the verb, and cells named in both places add up. A cell is named in full or without its prefix sky130_fd_sc_hd__ (lpflow_inputiso1n_1), and an unknown name stops gridrail with a list of the cells. The law, its report, check-law, the rail pairs, the datasheet, check-datasheet, check-map, the views, check-specify, check-sdf, check-paths and check-reports cover every cell and take no `--cell`. `--jobs` defaults to the CPUs the process may use, so `taskset -c 0,1` gives two.
+While `gridrail lib` runs, each finished deck prints one line on stderr with its round and retry, its count in the round, its cell, corner, arc and input edge, and whether ngspice or the cache gave it. `--quiet` silences these lines but not errors. Both `--quiet` and `--cell` may stand before or after the verb, and cells named in both places add up. A cell is named in full or without its prefix sky130_fd_sc_hd__ (lpflow_inputiso1n_1), and an unknown name stops gridrail with a list of the cells. The law, its report, check-law, the rail pairs, the datasheet, check-datasheet, check-map, the views, check-specify, check-sdf, check-paths and check-reports cover every cell and take no `--cell`. `--jobs` defaults to the CPUs the process may use, so `taskset -c 0,1` gives two, and every verb refuses a value below 1 before it reads anything. `gridrail lib` writes the netlists it lacks, as `gridrail views` does. The header of a Verilog view and of an SDF names the command that wrote it, word for word.
 
 One run at a time writes a corner. Characterisation runs outside any lock, and the run then holds build/locks/CORNER.lock from reading the corner's old files to the end of their replacement, so a second run of the same corner prints one line saying that it waits and then merges its cells with the first run's. `gridrail merge` takes the same lock. Each run stages its files under names of its own beside their targets. Decks run in folders under build/run that go at the end of each call.
 
@@ -138,7 +138,7 @@ A deck does not load the kit's whole combined sky130.lib.spice. From the library
 
 A table's grid is judged between its points by direct runs at the midpoint of every interval, on each grid line of the other axis, and at the centre of every cell. Where bilinear interpolation misses such a run by more than half of the bound of the architecture document, section 7 (5% or 2 ps, the larger), the grid gains points. A midpoint splits its own interval. A centre splits the axis whose split brings its point within half the bound, judged from the midpoints of its cell, and both axes where neither alone does. Each axis gains at most six points, a count. build/reports/CORNER/tables.csv gives every table's size, the points it gained and the worst midpoint and centre of the final grid as shares of the bound.
 
-Every table shape has a lu_table_template of its own, named as the kit names del_1_7_7 (slew rows, then load columns), so a refined 9 by 7 table points at del_1_9_7. abc stops with an assertion on a table whose index size differs from its template's. Each per-cell file holds the templates of its own tables, and the merge takes their union, refusing one name with two bodies and any other difference of header. `gridrail lib` replaces a corner's per-cell files, merged library, table report and pending rows all at once, so an interrupt or a failure while writing leaves the files of the run before.
+Every table shape has a lu_table_template of its own, named as the kit names del_1_7_7 (slew rows, then load columns), so a refined 9 by 7 table points at del_1_9_7. abc stops with an assertion on a table whose index size differs from its template's. Each per-cell file holds the templates of its own tables, and the merge takes their union, refusing one name with two bodies and any other difference of header. `gridrail lib` replaces a corner's per-cell files, merged library, table report and pending rows all at once, so an interrupt or a failure while writing leaves the files of the run before. Ctrl-C stops any verb with one line that names the verb and what was replaced, and exit status 130.
 
 Runs are cached in build/cache under the SHA-256 of the deck, with the path of each included file replaced by the key of that file, and with the .spiceinit and the ngspice version string. Each entry holds its own key and a SHA-256 digest of its rows. An entry whose key or digest disagrees, that is cut short or lacks a field, or whose rows do not fit the deck stops gridrail with a message that names the entry and the deck. A failed measure, a garbled output or an ngspice error stops gridrail with a message that names the deck, and saves the deck and its output under build/failed.
 
