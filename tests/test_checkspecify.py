@@ -13,9 +13,12 @@ from gridrail.checkspecify import (STEP_S, Library, Row, check_corner, read_libr
                                    read_output, read_view)
 from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
+from gridrail.library import merge_texts
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases" / "specify"
+SAMPLES  = ROOT / "views" / "tt_025C_1v80_1v20" / "gridrail_cells.v"
+LIBS     = sorted((ROOT / "libs" / "tt_025C_1v80_1v20").glob("*.lib"))
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CORNER   = parse_corner("tt_025C_1v80_1v20")
 
@@ -438,3 +441,52 @@ def test_unknown_arc_left_out_fails(tmp_path):
 def test_garbled_left_out_arc_row_fails(tmp_path):
     text = sleep_arc_left_out(VIEW).replace(f"//   {ISOBUF}  SLEEP-X  delay", "//   SLEEP-X")
     assert "left-out arc row does not read" in failure(tmp_path, view=text)
+
+
+# ------------------------------------------------------------------
+# A slow arc in the committed samples
+# ------------------------------------------------------------------
+
+# The samples' reference delays all lie under 0.46 ns and their shortest
+# table delay under 0.1 ns, so a settle time from the shortest delay
+# would be 1 ns. An arc of 2.5 ns needs the longest.
+SLOW_NS   = "2.5"
+REFERENCE = ("0.122474", "0.0112811")
+
+
+def set_table_value(text: str, cell: str, related: str, table: str, value: str) -> str:
+    """Liberty with one table entry of a cell's arc at the reference point set to value."""
+    start = text.index(f'    cell ("{cell}")')
+    end   = text.find("\n    cell (", start)
+    start = text.index(f'related_pin : "{related}";', start)
+    start = text.index(f"{table} (", start)
+    assert end < 0 or start < end
+    close = text.index("}", start)
+    group = text[start:close]
+
+    # place of the reference point in the table's indices
+    indices = [re.search(rf'{name} \("([^"]*)"\);', group)[1].split(", ")
+               for name in ("index_1", "index_2")]
+    row, column = (entries.index(point) for entries, point in zip(indices, REFERENCE))
+
+    # the entry in its row
+    opening = group.index("values (")
+    rows = list(re.finditer(r'"([^"]*)"', group[opening:]))
+    entries = rows[row][1].split(", ")
+    entries[column] = value
+    at = start + opening + rows[row].start(1)
+    return text[:at] + ", ".join(entries) + text[at + len(rows[row][1]):]
+
+
+def test_arc_slower_than_the_shortest_settle_passes(tmp_path):
+    view = set_delays(SAMPLES.read_text(), ISOBUF, "A-X", SLOW_NS, A_FALL)
+    library = set_table_value(merge_texts({path: path.read_text() for path in LIBS}),
+                              ISOBUF, "A", "cell_rise", SLOW_NS)
+    rows = check(tmp_path, view, library, load_cells(ROOT / "cells"))
+    assert Row(ISOBUF, "A-X", "rise", float(SLOW_NS), float(SLOW_NS)) in rows
+    assert len(rows) == 14
+
+    # settle time of ten times the slow arc at least
+    testbench = (tmp_path / "check-specify" / CORNER.name / "testbench.v").read_text()
+    settle = re.search(r"Each step settles for (\d+) ns", testbench)
+    assert settle and int(settle[1]) >= 10 * float(SLOW_NS)
