@@ -56,7 +56,7 @@ def fails(path: Path, *parts: str) -> str:
 
 def test_five_cells_and_test_cells_load():
     loaded = load_cells(CELLS) + load_cells(CASES)
-    assert len(loaded) == 7
+    assert len(loaded) == 8
     outputs = [pin for cell in loaded for pin in cell.pins if pin.direction == "output"]
     assert outputs and all(pin.power_down_function for pin in outputs)
     assert load_cell(CELLS / f"{LSBUF}.toml").joins == {"a_424_82#": "VGND"}

@@ -184,3 +184,32 @@ def test_shifter_range_attribute_must_match_its_rail(tmp_path):
         path.write_text(text.replace(old, new, 1))
         with pytest.raises(GridrailError, match=attribute):
             load_cell(path)
+
+
+# ------------------------------------------------------------------
+# Signal level of a shifter input
+# ------------------------------------------------------------------
+
+# The test shifter names its LOWLVPWR pg_pin VLOW, so a level held to the
+# pin's name instead of its voltage shows.
+NAMED_RAIL = Path(__file__).resolve().parent / "cases" / "cells" / "gridrail_vlow_shifter.toml"
+LEVEL      = 'input_signal_level = "LOWLVPWR"'
+
+
+def test_signal_level_of_a_rail_named_apart_from_its_voltage_loads():
+    cell = load_cell(NAMED_RAIL)
+    pin = cell.pin("A")
+    assert pin.related_power_pin == "VLOW"
+    assert cell.pg_pin("VLOW").voltage == "LOWLVPWR"
+    assert pin.attributes["input_signal_level"] == "LOWLVPWR"
+
+
+def test_signal_level_other_than_the_rail_voltage_fails(tmp_path):
+    text = NAMED_RAIL.read_text()
+    assert text.count(LEVEL) == 1
+    path = tmp_path / NAMED_RAIL.name
+    path.write_text(text.replace(LEVEL, 'input_signal_level = "VPWR"'))
+    with pytest.raises(GridrailError) as error:
+        load_cell(path)
+    assert str(error.value) == (f"{path}: pin A input_signal_level VPWR differs from LOWLVPWR, "
+                                "the voltage of its related_power_pin")
