@@ -93,7 +93,7 @@ def run_round(work: list, round_number: int, extra: list, jobs: int, build_dir: 
             for position, row in zip(waiting[index], deck_rows):
                 where = f"deck {deck.name}, point {position}"
                 if settled(setting, arc, edge, row, where):
-                    rows[index][position] = library_units(setting.header, row)
+                    rows[index][position] = library_units(setting.header, row, where)
                 else:
                     still.setdefault(index, []).append(position)
         waiting = still
@@ -124,12 +124,18 @@ def report_progress(stage: str, done: int, total: int, deck, cached: bool) -> No
     PROGRESS.info(progress_line(stage, done, total, deck, cached))
 
 
-def library_units(header, row: dict) -> dict:
+def library_units(header, row: dict, where: str) -> dict:
     """Delay and transition of a run in the library's time unit.
 
     A table's transition multiplied by slew_derate_from_library is the
     time between the slew thresholds, so the measured time is divided by it.
     """
+    # A delay may be negative, where a slow input edge lets the output
+    # cross its threshold first, as in the kit's own tables. A transition
+    # that is not positive is a fault of the deck's thresholds.
+    if not row["transition"] > 0.0:
+        raise GridrailError(f"{where}: transition {row['transition']:.4e} s is not positive")
+
     scale = unit_seconds(header.time_unit)
     return {"delay":      row["delay"] / scale,
             "transition": row["transition"] / scale / header.slew_derate_from_library}

@@ -7,14 +7,15 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import kit
+from gridrail import characterise, kit
 from gridrail.cells import load_cell
-from gridrail.characterise import library_units, progress_line, settled
+from gridrail.characterise import library_units, progress_line, run_round, settled
 from gridrail.corners import parse_corner
 from gridrail.decks import Setting
 from gridrail.errors import GridrailError
 from gridrail.models import model_block
 from gridrail.runner import Deck
+from gridrail.tables import Grid
 
 ROOT     = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -55,8 +56,45 @@ def test_enable_arc_judges_the_output_edge_not_the_input_edge():
 
 
 def test_library_units_are_nanoseconds():
-    row = library_units(HEADER, {"delay": 1.5e-10, "transition": 4.0e-11, "final": 1.8})
+    row = library_units(HEADER, {"delay": 1.5e-10, "transition": 4.0e-11, "final": 1.8}, "p")
     assert row == {"delay": pytest.approx(0.15), "transition": pytest.approx(0.04)}
+
+
+# ------------------------------------------------------------------
+# Measured rows as table values
+# ------------------------------------------------------------------
+
+POINT = (0.1224745, 0.0112811)
+DECK  = f"deck {SETTING.cell.name}/tt_025C_1v80/A-X-rise/round1, point 0"
+
+
+def round_of(monkeypatch, tmp_path, delay: float, transition: float) -> list:
+    """Table values of one round whose only deck measured one row."""
+    row = {"delay": delay, "transition": transition, "final": 1.8}
+    monkeypatch.setattr(characterise, "run_decks",
+                        lambda decks, *args, **kwargs: [[dict(row)] for _ in decks])
+    grid = Grid(index_1=[POINT[0]], index_2=[POINT[1]])
+    rows, _ = run_round([(SETTING, DATA, "rise", grid, [POINT])], 1, [], 1, tmp_path)
+    return rows[0]
+
+
+@pytest.mark.parametrize("transition", [-4.0e-11, -1.0e-16, 0.0])
+def test_transition_not_positive_fails_naming_its_deck(monkeypatch, tmp_path, transition):
+    with pytest.raises(GridrailError) as error:
+        round_of(monkeypatch, tmp_path, 1.5e-10, transition)
+    assert str(error.value) == f"{DECK}: transition {transition:.4e} s is not positive"
+
+
+def test_transition_just_positive_is_taken(monkeypatch, tmp_path):
+    # 1e-16 s is 1e-7 ns, the last decimal the Liberty writer prints.
+    rows = round_of(monkeypatch, tmp_path, 1.5e-10, 1.0e-16)
+    assert rows == [{"delay": pytest.approx(0.15), "transition": pytest.approx(1.0e-7)}]
+
+
+def test_negative_delay_is_taken(monkeypatch, tmp_path):
+    # A slow input edge may let the output cross its threshold first.
+    rows = round_of(monkeypatch, tmp_path, -7.3e-12, 4.0e-11)
+    assert rows == [{"delay": pytest.approx(-0.0073), "transition": pytest.approx(0.04)}]
 
 
 @pytest.mark.parametrize("stage, name, done, total, cached, line", [

@@ -45,7 +45,8 @@ def lines(tmp_path_factory):
     rows = run_decks(decks, 2, build)
     delays = {**deck_delays(buffer, decks[0], rows[0]),
               **deck_delays(inverter, decks[1], rows[1])}
-    return {"delays": delays, "arc": library_units(buffer.header, rows[2][0])["delay"]}
+    arc = library_units(buffer.header, rows[2][0], f"deck {decks[2].name}, point 0")
+    return {"delays": delays, "arc": arc["delay"]}
 
 
 def test_confirmation_delays_are_the_line_delay(lines):
@@ -194,4 +195,4 @@ def test_kit_cell_confirmation_matches_the_arc_deck(tmp_path):
     deck = arc_deck(isolation, cell.arcs[0], "rise", [reference], 1)
     row = run_decks([deck], 2, build)[0][0]
     assert delays[(cell.name, "A-X", "rise")] == pytest.approx(
-        library_units(isolation.header, row)["delay"], abs=1e-4)
+        library_units(isolation.header, row, f"deck {deck.name}, point 0")["delay"], abs=1e-4)

@@ -140,7 +140,7 @@ A table's grid is judged between its points by direct runs at the midpoint of ev
 
 Every table shape has a lu_table_template of its own, named as the kit names del_1_7_7 (slew rows, then load columns), so a refined 9 by 7 table points at del_1_9_7. abc stops with an assertion on a table whose index size differs from its template's. Each per-cell file holds the templates of its own tables, and the merge takes their union, refusing one name with two bodies and any other difference of header. `gridrail lib` replaces a corner's per-cell files, merged library, table report and pending rows all at once, so an interrupt or a failure while writing leaves the files of the run before.
 
-Runs are cached in build/cache under the SHA-256 of the deck, with the path of each included file replaced by the key of that file, and with the .spiceinit and the ngspice version string. Each entry holds its own key and a SHA-256 digest of its rows. An entry whose key or digest disagrees, that is cut short or lacks a field, or whose rows do not fit the deck stops gridrail with a message that names the entry and the deck. A failed measure, a garbled output or an ngspice error stops gridrail with a message that names the deck, and saves the deck and its output under build/failed.
+Runs are cached in build/cache under the SHA-256 of the deck, with the path of each included file replaced by the key of that file, and with the .spiceinit and the ngspice version string. Each entry holds its own key and a SHA-256 digest of its rows. An entry whose key or digest disagrees, that is cut short or lacks a field, or whose rows do not fit the deck stops gridrail with a message that names the entry and the deck. A failed measure, a garbled output or an ngspice error stops gridrail with a message that names the deck, and saves the deck and its output under build/failed. A transition of a table that is not positive stops gridrail too, naming the deck and point, and is never written. A delay may be negative, where a slow input edge lets the output cross its threshold first, as in the kit's own tables.
 
 The supply law follows the architecture document, section 6, and the study Verification of the Alpha-Power Law by a CMOS Inverter Chain, sections IV and V. `gridrail law` sweeps Id against Vgs for nfet_01v8, pfet_01v8 and pfet_01v8_hvt (W 1 um, L 0.15 um, Vds 0.90 V, tt, 25 C) from 0 to 2.00 V in 10 mV steps, one deck per device. It sweeps a five-stage chain of nfet_01v8 and pfet_01v8 inverters, 10 pF on every stage, from VDD 2.00 V down to 0.50 V in 0.05 V steps, one deck per VDD, and takes tPHL and tPLH at the third stage. The chain runs from the top down, because each point's stop time is 20 times the larger delay at the point above. An edge that has not crossed 50% by its stop time runs again, four times longer each time and three times at most, and one that never crosses is recorded as not switching. A failed delay whose output had passed 50% stops gridrail.
 
