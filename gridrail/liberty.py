@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from gridrail.cells import Cell
+from gridrail.cells import KIT_PREFIX, Cell
 from gridrail.corners import Corner
 from gridrail.errors import GridrailError
 from gridrail.kit import THRESHOLDS
@@ -151,12 +151,18 @@ _environment.filters["template"] = table_template
 # Library
 # ------------------------------------------------------------------
 
-def library_name(corner: Corner) -> str:
-    return f"gridrail__{corner.name}"
+# OpenSTA warns when two files it reads share a library name, so a
+# per-cell file adds the cell's short name. Neither a corner nor a short
+# name holds a double underscore, so each one parts two fields.
+def library_name(corner: Corner, cell: str | None = None) -> str:
+    if cell is None:
+        return f"gridrail__{corner.name}"
+    return f"gridrail__{corner.name}__{cell.removeprefix(KIT_PREFIX)}"
 
 
-def render(records: list[CellRecord], cells: dict[str, Cell]) -> str:
-    """Library text of the written cells of one corner's results."""
+def render(records: list[CellRecord], cells: dict[str, Cell], name: str | None = None) -> str:
+    """Library text of the written cells of one corner's results, under the
+    corner's library name unless `name` gives another."""
     if not records:
         raise GridrailError("no cell results to render")
     corner, header = records[0].corner, records[0].header
@@ -174,7 +180,7 @@ def render(records: list[CellRecord], cells: dict[str, Cell]) -> str:
     contexts = [cell_context(record, cells[record.cell]) for record in records]
     voltages = [(name, corner.rails[name]) for name in VOLTAGE_ORDER]
     context = {
-        "library":     library_name(corner),
+        "library":     name or library_name(corner),
         "corner":      corner,
         "header":      header,
         "header_file": Path(header.path).name,

@@ -20,6 +20,10 @@ GENERATOR = "gridrail lib (make lib)"
 
 CELL_MARK = "    cell ("
 
+# The library line of a per-cell file, whose name the merge replaces.
+LIBRARY_LINE = re.compile(r'^library \("(?P<name>[^"\n]*)"\) \{$', re.MULTILINE)
+NAME_MARK    = "\1"
+
 # A template group as the library template writes it, one level deep.
 TEMPLATE_GROUP = re.compile(r'^    lu_table_template \("(?P<name>[^"]+)"\) \{\n'
                             r'(?:        [^\n]*\n)*?    \}\n', re.MULTILINE)
@@ -138,7 +142,8 @@ def write_results(cells: list[Cell], results: list, corner: Corner, build: Path,
             path = cell_results_path(build, corner.name, result.cell.name)
             written[path] = cell_results_text(cell_record(result), GENERATOR)
             record = parse_cell_results(written[path], str(path))
-            written[folder / f"{result.cell.name}.lib"] = liberty.render([record], by_name)
+            written[folder / f"{result.cell.name}.lib"] = liberty.render(
+                [record], by_name, liberty.library_name(corner, result.cell.name))
 
             for arc_result in result.arcs:
                 for edge, grid in arc_result.grids.items():
@@ -159,11 +164,12 @@ def write_results(cells: list[Cell], results: list, corner: Corner, build: Path,
                 if not any(f"{name}/" in key for name in names)]
 
         # every file at once, so an interrupt leaves the old set or the new
+        merged = merge_texts({**others, **written_libs(written)}, liberty.library_name(corner))
         replace_files({**written,
-                       library_path(build, corner): merge_texts({**others, **written_libs(written)}),
-                       reports / "tables.csv": "".join(",".join(map(str, row)) + "\n"
-                                                       for row in report),
-                       pending_path: pending.text(kept + rows)},
+                       library_path(build, corner): merged,
+                       reports / "tables.csv":      "".join(",".join(map(str, row)) + "\n"
+                                                    for row in report),
+                       pending_path:                pending.text(kept + rows)},
                       removed)
 
 
@@ -219,11 +225,21 @@ def split_templates(header: str, path: Path) -> tuple[str, dict[str, str]]:
     return marked[:first] + marked[first:].replace(TEMPLATE_MARK, ""), groups
 
 
-def merge_texts(texts: dict[Path, str]) -> str:
-    """One library from per-cell texts keyed by their paths, in path order.
+def split_name(header: str, path: Path) -> str:
+    """Header with its library's name taken out, leaving a mark."""
+    count = len(LIBRARY_LINE.findall(header))
+    if count != 1:
+        raise GridrailError(f"{path}: {count or 'no'} library lines in the header, "
+                            "where one is needed")
+    return LIBRARY_LINE.sub(f'library ("{NAME_MARK}") {{', header)
 
-    The files must share their header but for the lu_table_template
-    groups, which merge as a union; one name must have one body.
+
+def merge_texts(texts: dict[Path, str], library: str) -> str:
+    """One library named `library` from per-cell texts keyed by their paths, in path order.
+
+    The files must share their header but for the library's name, which
+    each file has of its own, and the lu_table_template groups, which
+    merge as a union; one template name must have one body.
     """
     paths = sorted(texts)
     if not paths:
@@ -231,14 +247,14 @@ def merge_texts(texts: dict[Path, str]) -> str:
     header, templates, owners, bodies = None, {}, {}, []
     for path in paths:
         this_header, body = split_library(texts[path], path)
-        this_header, groups = split_templates(this_header, path)
+        this_header, groups = split_templates(split_name(this_header, path), path)
 
         # header without templates
         if header is None:
             header = this_header
         elif this_header != header:
-            raise GridrailError(f"{path}: header differs from {paths[0].name}; "
-                                "files of one corner must share it")
+            raise GridrailError(f"{path}: header differs from {paths[0].name} beyond the "
+                                "library name; files of one corner must share it")
 
         # union of templates
         for name, text in groups.items():
@@ -250,7 +266,8 @@ def merge_texts(texts: dict[Path, str]) -> str:
         bodies.append(body)
 
     union = "".join(templates[name] for name in sorted(templates, key=_natural))
-    return header.replace(TEMPLATE_MARK, union) + "".join(bodies) + "}\n"
+    header = header.replace(TEMPLATE_MARK, union).replace(NAME_MARK, library)
+    return header + "".join(bodies) + "}\n"
 
 
 def merge_corner(corner: Corner, build: Path) -> Path:
@@ -260,5 +277,6 @@ def merge_corner(corner: Corner, build: Path) -> Path:
         if not paths:
             raise GridrailError(f"{cell_folder(build, corner)}: no per-cell Liberty to merge")
         target = library_path(build, corner)
-        replace_files({target: merge_texts({path: path.read_text() for path in paths})})
+        replace_files({target: merge_texts({path: path.read_text() for path in paths},
+                                           liberty.library_name(corner))})
     return target

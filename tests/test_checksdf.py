@@ -29,7 +29,7 @@ SLEW   = 0.1
 LOAD   = 0.01
 
 # The corner's library as gridrail lib merges it from the samples.
-LIBRARY = merge_texts({path: path.read_text() for path in LIBS})
+LIBRARY = merge_texts({path: path.read_text() for path in LIBS}, f"gridrail__{CORNER.name}")
 
 # Instances on the path low_in to kept, in order.
 MAIN_PATH = ("shifter", "isolator", "clamp", "keeper")

@@ -14,8 +14,9 @@ from gridrail.cells import load_cell
 from gridrail.results import ArcResult, CellResult
 from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
-from gridrail.liberty import render
-from gridrail.library import cell_folder, cell_record, corner_lock, library_path, merge_corner
+from gridrail.liberty import library_name, render
+from gridrail.library import (cell_folder, cell_record, corner_lock, library_path, merge_corner,
+                              merge_texts)
 from gridrail.tables import MIDPOINT, Grid, Miss
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -54,10 +55,10 @@ def result_of(cell_, corner: str, dropped: str | None = None,
     return result
 
 
-def parsed(results, corner: str):
+def parsed(results, corner: str, name: str | None = None):
     assert parse_corner(corner) == results[0].corner
     text = render([cell_record(result) for result in results],
-                  {result.cell.name: result.cell for result in results})
+                  {result.cell.name: result.cell for result in results}, name)
     return text, parse_liberty(text)
 
 
@@ -188,12 +189,42 @@ def test_each_table_shape_has_its_template():
 # ------------------------------------------------------------------
 
 def write_cells(build: Path, corner: str, names, rise_slews=(0.01, 0.5)):
+    """Per-cell files as gridrail lib names them, each under a library of its own."""
     folder = cell_folder(build, parse_corner(corner))
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
-        text, _ = parsed([result_of(cell(name), corner, rise_slews=rise_slews)], corner)
-        (folder / f"sky130_fd_sc_hd__lpflow_{name}.lib").write_text(text)
+        full = f"sky130_fd_sc_hd__lpflow_{name}"
+        text, _ = parsed([result_of(cell(name), corner, rise_slews=rise_slews)], corner,
+                         library_name(parse_corner(corner), full))
+        (folder / f"{full}.lib").write_text(text)
     return folder
+
+
+def library_line(text: str) -> str:
+    [line] = [line for line in text.splitlines() if line.startswith("library (")]
+    return line
+
+
+def test_per_cell_name_is_the_corner_and_short_cell_name():
+    corner = parse_corner("tt_025C_1v80_1v20_ka1v40")
+    assert library_name(corner) == "gridrail__tt_025C_1v80_1v20_ka1v40"
+    assert library_name(corner, "sky130_fd_sc_hd__lpflow_isobufsrc_4") == \
+        "gridrail__tt_025C_1v80_1v20_ka1v40__lpflow_isobufsrc_4"
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "tt_025C_1v80_1v20",
+                                    "tt_025C_1v80_1v20_ka1v40"])
+def test_sample_read_alone_names_its_own_library(corner):
+    samples = sorted((ROOT / "libs" / corner).glob("*.lib"))
+    assert len(samples) == 5
+    names = []
+    for path in samples:
+        library = parse_liberty(path.read_text())
+        [only] = library.get_groups("cell")
+        assert strip(only.args[0]) == path.stem
+        names.append(strip(library.args[0]))
+        assert names[-1] == library_name(parse_corner(corner), path.stem)
+    assert len(set(names)) == 5
 
 
 def test_merge_keeps_every_cell(tmp_path):
@@ -201,6 +232,7 @@ def test_merge_keeps_every_cell(tmp_path):
     path = merge_corner(parse_corner("tt_025C_1v80"), tmp_path)
     assert path == library_path(tmp_path, parse_corner("tt_025C_1v80"))
     library = parse_liberty(path.read_text())
+    assert strip(library.args[0]) == "gridrail__tt_025C_1v80"
     assert sorted(strip(item.args[0]) for item in library.get_groups("cell")) == [
         "sky130_fd_sc_hd__lpflow_clkbufkapwr_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4"]
 
@@ -232,10 +264,54 @@ def test_merge_waits_while_the_corner_is_held(tmp_path, capsys):
         f"{tmp_path / 'locks' / 'tt_025C_1v80.lock'}\n")
 
 
-def test_merge_of_one_file_gives_it_back(tmp_path):
+def test_merge_of_one_file_gives_it_back_under_the_corners_name(tmp_path):
     folder = write_cells(tmp_path, "tt_025C_1v80", ["isobufsrc_4"], rise_slews=(0.01, 0.1, 0.5))
     path = merge_corner(parse_corner("tt_025C_1v80"), tmp_path)
-    assert path.read_text() == (folder / "sky130_fd_sc_hd__lpflow_isobufsrc_4.lib").read_text()
+    alone = (folder / "sky130_fd_sc_hd__lpflow_isobufsrc_4.lib").read_text()
+    assert path.read_text() == alone.replace('library ("gridrail__tt_025C_1v80__lpflow_isobufsrc_4")',
+                                             'library ("gridrail__tt_025C_1v80")')
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_merge_of_two_library_names_gives_the_corners(tmp_path, order):
+    folder = write_cells(tmp_path, "tt_025C_1v80", ["isobufsrc_4", "clkbufkapwr_1"])
+    texts  = {path: path.read_text() for path in sorted(folder.glob("*.lib"))[::order]}
+    assert len({library_line(text) for text in texts.values()}) == 2
+    merged = merge_texts(texts, "gridrail__tt_025C_1v80")
+    assert library_line(merged) == 'library ("gridrail__tt_025C_1v80") {'
+    assert merged.count("library (") == 1 and "gridrail__tt_025C_1v80__" not in merged
+    assert len(parse_liberty(merged).get_groups("cell")) == 2
+
+
+# One header line of the isolation cell's file changed, each once.
+UNLIKE_HEADERS = [
+    ("    nom_temperature : 25;\n", "    nom_temperature : 26;\n"),
+    ('    voltage_map ("KAPWR", 1.8);\n', '    voltage_map ("KAPWR", 1.4);\n'),
+    ("   Every table value", "   Each table value"),
+    ('library ("gridrail__tt_025C_1v80__lpflow_isobufsrc_4") {\n',
+     'library ("gridrail__tt_025C_1v80__lpflow_isobufsrc_4")  {\n'),
+]
+
+
+@pytest.mark.parametrize("old, new", UNLIKE_HEADERS)
+def test_merge_of_headers_unlike_beyond_the_name_fails(tmp_path, old, new):
+    folder = write_cells(tmp_path, "tt_025C_1v80", ["isobufsrc_4", "clkbufkapwr_1"])
+    path = folder / "sky130_fd_sc_hd__lpflow_isobufsrc_4.lib"
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    with pytest.raises(GridrailError, match="library lines in the header|header differs"):
+        merge_corner(parse_corner("tt_025C_1v80"), tmp_path)
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_merge_of_a_header_without_one_library_line_fails(tmp_path, count):
+    folder = write_cells(tmp_path, "tt_025C_1v80", ["isobufsrc_4"])
+    path = folder / "sky130_fd_sc_hd__lpflow_isobufsrc_4.lib"
+    line = library_line(path.read_text()) + "\n"
+    path.write_text(path.read_text().replace(line, line * count))
+    with pytest.raises(GridrailError, match=f"{count or 'no'} library lines in the header"):
+        merge_corner(parse_corner("tt_025C_1v80"), tmp_path)
 
 
 def test_merge_of_one_template_name_with_two_bodies_fails(tmp_path):

@@ -223,9 +223,8 @@ def test_tcl_word_takes_a_path():
 # ------------------------------------------------------------------
 
 def test_tcl_error_fails_naming_its_line(tmp_path):
-    # Two samples of one library name make OpenSTA warn before the error.
-    samples = sorted(SAMPLES.glob("*.lib"))[:2]
-    text = "".join(f"read_liberty {path}\n" for path in samples) + "gridrail_no_such_proc\n"
+    # One sample read twice makes OpenSTA warn before the error.
+    text = f"read_liberty {TAP}\n" * 2 + "gridrail_no_such_proc\n"
     with pytest.raises(GridrailError) as caught:
         run_script(text, tmp_path, "broken")
     assert 'invalid command name "gridrail_no_such_proc"' in str(caught.value)
@@ -258,9 +257,6 @@ def test_paths_run_gives_eight_plain_paths(paths_run):
     assert not paths_run.black_boxes
 
 
-@pytest.mark.xfail(strict=True, reason="every committed sample names its library "
-                   "gridrail__tt_025C_1v80_1v20, so OpenSTA warns (1140) that the library "
-                   "already exists for each sample after the first")
 def test_paths_run_says_nothing(paths_run):
     assert paths_run.messages == []
 

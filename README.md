@@ -86,6 +86,8 @@ Each cell description declares the range of every power rail it has, from 1.20 V
 
 While `gridrail lib` runs, each finished deck prints one line on stderr with its round and retry, its count in the round, its cell, corner, arc and input edge, and whether ngspice or the cache gave it. `--quiet` silences these lines but not errors. Both `--quiet` and `--cell` may stand before or after the verb, and cells named in both places add up. A cell is named in full or without its prefix sky130_fd_sc_hd__ (lpflow_inputiso1n_1), and an unknown name stops gridrail with a list of the cells. The law, its report, check-law, the rail pairs, the datasheet, check-datasheet, check-map, the views, check-specify, check-sdf, check-paths and check-reports cover every cell and take no `--cell`. `--jobs` defaults to the CPUs the process may use, so `taskset -c 0,1` gives two.
 
+Each per-cell Liberty file names its library after the corner and the cell's short name, gridrail__tt_025C_1v80__lpflow_inputiso1n_1 for the example of section 1, so that OpenSTA reads the five files of a corner together without a warning. The merged library keeps the corner's name, gridrail__tt_025C_1v80. The merge takes per-cell headers that differ in the library name alone and refuses any other difference.
+
 One run at a time writes a corner. Characterisation runs outside any lock, and the run then holds build/locks/CORNER.lock from reading the corner's old files to the end of their replacement, so a second run of the same corner prints one line saying that it waits and then merges its cells with the first run's. `gridrail merge` takes the same lock. Each run stages its files under names of its own beside their targets. Decks run in folders under build/run that go at the end of each call.
 
 `gridrail lib` writes build/results/CORNER/CELL.json for every cell it characterises or leaves out, in the same replacement as the Liberty. The file holds the corner's process, temperature and rails, the kit header it read, each arc's tables of delay and transition by output edge with its reference point and the delay and transition there, the pin capacitances, and the verdict of the cell and of each arc, written or left out with its reason and measured error. A cell left out before any deck ran has no tables. The Liberty and the Verilog models render from these files alone, and the reader stops, naming the file and field, on a missing or truncated file, a missing or unknown field, a value that is not a finite number, an index out of order, a reference point off the grid or a stored reference value that differs from its table.
