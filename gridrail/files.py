@@ -4,6 +4,7 @@
 
 import fcntl
 import os
+import re
 import secrets
 import signal
 import sys
@@ -15,6 +16,11 @@ from gridrail.errors import GridrailError
 
 STAGED = ".new"
 KEPT   = ".old"
+
+# A staging name as _beside gives it: the target's name, the run's
+# process id and token, then the kind.
+STAGING_NAME = re.compile(r"\.(?P<target>.+)\.(?P<run>(?P<pid>[1-9][0-9]*)\.[0-9a-f]{8})"
+                          r"(?P<kind>\.new|\.old)")
 
 
 def _beside(path: Path, run: str, suffix: str) -> Path:
@@ -66,6 +72,7 @@ def replace_files(texts: dict[Path, str | bytes], removed: list[Path] = ()) -> N
 
     # The process id keeps two live runs apart and the random part two
     # calls of one process, so no run stages over another's files.
+    # clear_dead_runs reads the id back to find the files of a dead run.
     run = f"{os.getpid()}.{secrets.token_hex(4)}"
 
     # staged copies
@@ -134,3 +141,73 @@ def held_lock(path: Path, waiting: str):
             print(waiting, file=sys.stderr, flush=True)
             fcntl.flock(stream, fcntl.LOCK_EX)
         yield
+
+
+# ------------------------------------------------------------------
+# Staging files of dead runs
+# ------------------------------------------------------------------
+
+def running(pid: int) -> bool:
+    """Whether a process of this id exists, another user's included."""
+    try:
+        os.kill(pid, 0)
+    except (ProcessLookupError, OverflowError):
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _plural(count: int, noun: str) -> str:
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def clear_dead_runs(places: list[tuple[Path, str | None]]) -> str:
+    """Remove the staging files of ended runs from the folders, of every target
+    or of the one named; return one line saying what was done, or nothing.
+
+    Call it with every folder that one call of replace_files may write
+    together, under the lock that keeps the folders' other writers out.
+    """
+    found = []
+    for folder, only in places:
+        folder = Path(folder)
+        if not folder.is_dir():
+            continue
+        for path in sorted(folder.iterdir()):
+            match = STAGING_NAME.fullmatch(path.name)
+            if match is None or (only is not None and match["target"] != only):
+                continue
+            if path.is_file() and not path.is_symlink() and not running(int(match["pid"])):
+                found.append((path, folder / match["target"], match["run"], match["kind"]))
+
+    # A staged copy left means the swap never finished, so a target it
+    # had moved aside is missing and its kept copy is the only one left.
+    # With no staged copy left every new file is in, and a kept copy
+    # whose target is missing is that of a file the run removed.
+    unfinished = {run for _, _, run, kind in found if kind == STAGED}
+    removed, restored = [], []
+    for path, target, run, kind in found:
+        try:
+            if kind == KEPT and run in unfinished and not target.exists():
+                os.replace(path, target)
+                restored.append(target)
+            else:
+                path.unlink()
+                removed.append(path)
+        except FileNotFoundError:
+            continue
+        except OSError as error:
+            raise GridrailError(f"{path}: cannot clear this staging file of an ended run, "
+                                f"{_reason(error)}") from error
+
+    # one line
+    parts = []
+    if removed:
+        folders = sorted({str(path.parent) for path in removed})
+        parts.append(f"removed {_plural(len(removed), 'staging file')} of ended runs from "
+                      + ", ".join(folders))
+    if restored:
+        parts.append(f"put back {', '.join(map(str, restored))} from the kept "
+                     f"{'copy' if len(restored) == 1 else 'copies'} of a swap that died midway")
+    return "; ".join(parts)

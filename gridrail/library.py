@@ -4,6 +4,7 @@
 
 import re
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from gridrail import liberty, pending
@@ -11,7 +12,7 @@ from gridrail.cells import Cell
 from gridrail.characterise import characterise
 from gridrail.corners import MODEL_TEMPERATURE_RANGE, Corner
 from gridrail.errors import GridrailError
-from gridrail.files import held_lock, replace_files
+from gridrail.files import clear_dead_runs, held_lock, replace_files
 from gridrail.results import (LEFT_OUT, ArcRecord, CellRecord, CellResult, EdgeTable, Verdict,
                               cell_results_path, cell_results_text, parse_cell_results)
 from gridrail.tables import BOUND_NS, BOUND_PCT
@@ -65,10 +66,23 @@ def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
     write_results(cells, results, corner, build, absent)
 
 
+@contextmanager
 def corner_lock(build: Path, corner: Corner, verb: str = "lib"):
     path = Path(build) / "locks" / f"{corner.name}.lock"
-    return held_lock(path, f"gridrail {verb}: corner {corner.name} is being written by another "
-                           f"run; waiting for {path}")
+    with held_lock(path, f"gridrail {verb}: corner {corner.name} is being written by another "
+                         f"run; waiting for {path}"):
+        cleared = clear_dead_runs(staging_places(build, corner))
+        if cleared:
+            print(f"gridrail {verb}: corner {corner.name}: {cleared}", file=sys.stderr,
+                  flush=True)
+        yield
+
+
+def staging_places(build: Path, corner: Corner) -> list[tuple[Path, str | None]]:
+    """Folders a run of the corner writes, with the one target of the shared pending folder."""
+    folders = [Path(build) / folder / corner.name
+               for folder in ("results", "cells", "lib", "reports", "views")]
+    return [(folder, None) for folder in folders] + [(Path(build) / "pending", corner.name)]
 
 
 # ------------------------------------------------------------------

@@ -4,6 +4,8 @@
 
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -206,3 +208,108 @@ def test_lock_below_a_file_fails_naming_it(tmp_path):
                                                       "open the lock")):
         with held_lock(tmp_path / "locks" / "x.lock", "waiting"):
             pass
+
+
+# ------------------------------------------------------------------
+# Staging files of dead runs
+# ------------------------------------------------------------------
+
+def ended_pid() -> int:
+    """The id of a child that has run and been reaped, so no process holds it."""
+    child = subprocess.Popen([sys.executable, "-c", "pass"])
+    child.wait()
+    assert not files.running(child.pid)
+    return child.pid
+
+
+@pytest.fixture
+def sleeper():
+    child = subprocess.Popen(["sleep", "600"])
+    yield child.pid
+    child.kill()
+    child.wait()
+
+
+def staging(folder, target, pid, kind, text="staged\n", token="0123abcd"):
+    path = folder / f".{target}.{pid}.{token}.{kind}"
+    path.write_text(text)
+    return path.name
+
+
+def test_running_tells_a_live_process_from_an_ended_one(sleeper):
+    assert files.running(os.getpid()) and files.running(sleeper)
+    assert not files.running(ended_pid())
+
+
+def test_ended_run_is_cleared_and_a_live_one_left(tmp_path, sleeper):
+    folder, dead = folder_with_old_set(tmp_path), ended_pid()
+    live = [staging(folder, "b.lib", os.getpid(), "new"),
+            staging(folder, "e.lib", os.getpid(), "old", "own e\n"),
+            staging(folder, "b.lib", sleeper, "new"),
+            staging(folder, "f.lib", sleeper, "old", "sleeper's f\n")]
+    staging(folder, "b.lib", dead, "new")
+    staging(folder, "b.lib", dead, "old", "dead b\n")
+    staging(folder, "e.lib", dead, "old", "only e\n")
+    said = files.clear_dead_runs([(folder, None)])
+    assert contents(folder) == {**OLD, "e.lib": "only e\n",
+                                **{name: (folder / name).read_text() for name in live}}
+    assert said == (f"removed 2 staging files of ended runs from {folder}; put back "
+                    f"{folder / 'e.lib'} from the kept copy of a swap that died midway")
+
+
+def test_kept_copy_of_a_finished_swap_is_removed(tmp_path):
+    # No staged copy is left, so every new file was in and e.lib was
+    # one the run removed.
+    folder, dead = folder_with_old_set(tmp_path), ended_pid()
+    staging(folder, "b.lib", dead, "old", "dead b\n")
+    staging(folder, "e.lib", dead, "old", "removed e\n")
+    said = files.clear_dead_runs([(folder, None)])
+    assert contents(folder) == OLD
+    assert said == f"removed 2 staging files of ended runs from {folder}"
+
+
+def test_runs_are_told_apart_by_their_token(tmp_path):
+    # The staged copy of another call of the dead process does not make
+    # this call's swap unfinished.
+    folder, dead = folder_with_old_set(tmp_path), ended_pid()
+    staging(folder, "b.lib", dead, "new", token="0000aaaa")
+    staging(folder, "e.lib", dead, "old", "removed e\n", token="0000bbbb")
+    files.clear_dead_runs([(folder, None)])
+    assert contents(folder) == OLD
+
+
+def test_named_target_alone_is_cleared(tmp_path):
+    folder, dead = folder_with_old_set(tmp_path), ended_pid()
+    other = staging(folder, "b.lib", dead, "new")
+    staging(folder, "a.lib", dead, "new")
+    assert files.clear_dead_runs([(folder, "a.lib")]) == \
+        f"removed 1 staging file of ended runs from {folder}"
+    assert contents(folder) == {**OLD, other: "staged\n"}
+
+
+@pytest.mark.parametrize("name", [".x.notapid.ab.new", ".b.lib.{dead}.0123abc.new",
+                                  ".b.lib.{dead}.0123ABCD.new", ".b.lib.{dead}.0123abcd.bak",
+                                  "b.lib.{dead}.0123abcd.new", ".b.lib.0{dead}.0123abcd.new",
+                                  ".b.lib.0.0123abcd.old", ".{dead}.0123abcd.new"])
+def test_name_that_only_looks_staged_is_left(tmp_path, name):
+    folder = folder_with_old_set(tmp_path)
+    name = name.format(dead=ended_pid())
+    (folder / name).write_text("not a staging file\n")
+    assert files.clear_dead_runs([(folder, None), (tmp_path / "absent", None)]) == ""
+    assert contents(folder) == {**OLD, name: "not a staging file\n"}
+
+
+def test_folder_by_a_staging_name_is_left(tmp_path):
+    folder = folder_with_old_set(tmp_path)
+    (folder / f".b.lib.{ended_pid()}.0123abcd.new").mkdir()
+    assert files.clear_dead_runs([(folder, None)]) == ""
+
+
+def test_staging_file_that_cannot_go_fails_naming_it(tmp_path, monkeypatch):
+    folder = folder_with_old_set(tmp_path)
+    name = staging(folder, "b.lib", ended_pid(), "new")
+    monkeypatch.setattr(Path, "unlink", denied)
+    with pytest.raises(GridrailError) as caught:
+        files.clear_dead_runs([(folder, None)])
+    assert str(caught.value) == (f"{folder / name}: cannot clear this staging file of an ended "
+                                 "run, Permission denied")

@@ -245,6 +245,63 @@ def test_interrupt_during_the_swap_keeps_the_old_set(sets, monkeypatch, count):
 
 
 # ------------------------------------------------------------------
+# A run killed during the swap
+# ------------------------------------------------------------------
+
+def killed_after(build: Path, count: int) -> None:
+    """write_pair in a child that dies at once in place of rename `count` + 1."""
+    from gridrail import files
+    replace = os.replace
+
+    def stand_in(*arguments):
+        stand_in.calls += 1
+        if stand_in.calls > count:
+            os._exit(9)
+        return replace(*arguments)
+    stand_in.calls = 0
+
+    def child():
+        files.os.replace = stand_in
+        write_pair(build)
+    writer = multiprocessing.get_context("fork").Process(target=child)
+    writer.start()
+    writer.join(TIMEOUT)
+    assert writer.exitcode == 9
+
+
+def staging_names(build: Path) -> list[str]:
+    return sorted(name for name in written_set(build) if Path(name).name.startswith("."))
+
+
+def test_kept_copies_of_a_swap_killed_midway_are_put_back(sets, capsys):
+    # Three of the seven old files were aside when the run died.
+    from gridrail.corners import parse_corner
+    from gridrail.library import corner_lock
+    build, old, _ = sets
+    killed_after(build, 3)
+    assert len(staging_names(build)) == 10
+    with corner_lock(build, parse_corner(CORNER)):
+        assert written_set(build) == old
+    folders  = ", ".join(str(build / folder) for folder in (
+        f"cells/{CORNER}", f"lib/{CORNER}", "pending", f"reports/{CORNER}", f"results/{CORNER}"))
+    restored = ", ".join(str(build / name) for name in (
+        f"results/{CORNER}/{PAIR[0]}.json", f"results/{CORNER}/{PAIR[1]}.json",
+        f"cells/{CORNER}/{PAIR[0]}.lib"))
+    assert capsys.readouterr().err == (
+        f"gridrail lib: corner {CORNER}: removed 7 staging files of ended runs from {folders}; "
+        f"put back {restored} from the kept copies of a swap that died midway\n")
+
+
+@pytest.mark.parametrize("count", [3, 10])
+def test_run_after_one_killed_during_the_swap_writes_the_new_set(sets, count):
+    build, _, new = sets
+    killed_after(build, count)
+    assert staging_names(build)
+    write_pair(build)
+    assert written_set(build) == new
+
+
+# ------------------------------------------------------------------
 # Two runs of one corner
 # ------------------------------------------------------------------
 
@@ -368,3 +425,4 @@ def test_writer_waits_while_the_corner_is_held(tmp_path):
     assert report[len(kept):] and all(row.startswith(f"{CELL},") for row in report[len(kept):])
     merged = (tmp_path / "lib" / CORNER / f"gridrail__{CORNER}.lib").read_text()
     assert f'cell ("{CELL}")' in merged and f'cell ("{PAIR[1]}")' in merged
+

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------
 
 import os
+import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -343,6 +345,54 @@ def test_merge_of_nothing_or_garbage_fails(tmp_path):
     (folder / "broken.lib").write_text("library (x) {\n")
     with pytest.raises(GridrailError, match="no cell group"):
         merge_corner(parse_corner("tt_025C_1v80"), tmp_path)
+
+
+# ------------------------------------------------------------------
+# Staging files under the corner lock
+# ------------------------------------------------------------------
+
+def test_corner_lock_clears_the_corners_ended_runs(tmp_path, capsys):
+    corner = parse_corner("tt_025C_1v80")
+    child  = subprocess.Popen([sys.executable, "-c", "pass"])
+    child.wait()
+    dead, live = child.pid, os.getpid()
+
+    # One dead run's swap died with the library aside; the same run's
+    # staged copies in two other folders show that it never finished.
+    planted = {
+        f"cells/tt_025C_1v80/.a.lib.{dead}.0123abcd.new":                   "gone",
+        f"lib/tt_025C_1v80/.gridrail__tt_025C_1v80.lib.{dead}.0123abcd.old": "put back",
+        f"pending/.tt_025C_1v80.{dead}.0123abcd.new":                       "gone",
+        "reports/tt_025C_1v80/tables.csv":                                  "kept",
+        f"reports/tt_025C_1v80/.tables.csv.{dead}.0123abcd.old":            "gone",
+        f"results/tt_025C_1v80/.a.json.{dead}.4567cdef.new":                "gone",
+        f"views/tt_025C_1v80/.gridrail_cells.v.{live}.0123abcd.new":        "kept",
+        f"pending/.tt_025C_1v80_1v20.{dead}.89abcdef.new":                  "kept",
+        f"results/law/.a.json.{dead}.0123abcd.new":                         "kept",
+        "cells/tt_025C_1v80/.x.notapid.ab.new":                             "kept",
+    }
+    for name, fate in planted.items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(fate)
+
+    with corner_lock(tmp_path, corner, "merge"):
+        left = {path.relative_to(tmp_path).as_posix(): path.read_text()
+                for path in sorted(tmp_path.rglob("*")) if path.is_file()}
+    assert left == {**{name: fate for name, fate in planted.items() if fate == "kept"},
+                    "lib/tt_025C_1v80/gridrail__tt_025C_1v80.lib": "put back",
+                    "locks/tt_025C_1v80.lock": ""}
+    folders = ", ".join(str(tmp_path / folder) for folder in (
+        "cells/tt_025C_1v80", "pending", "reports/tt_025C_1v80", "results/tt_025C_1v80"))
+    assert capsys.readouterr().err == (
+        f"gridrail merge: corner tt_025C_1v80: removed 4 staging files of ended runs from "
+        f"{folders}; put back {library_path(tmp_path, corner)} from the kept copy of a swap "
+        "that died midway\n")
+
+
+def test_corner_lock_says_nothing_without_staging_files(tmp_path, capsys):
+    with corner_lock(tmp_path, parse_corner("tt_025C_1v80")):
+        pass
+    assert capsys.readouterr().err == ""
 
 
 # ------------------------------------------------------------------

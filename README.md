@@ -88,7 +88,9 @@ While `gridrail lib` runs, each finished deck prints one line on stderr with its
 
 Each per-cell Liberty file names its library after the corner and the cell's short name, gridrail__tt_025C_1v80__lpflow_inputiso1n_1 for the example of section 1, so that OpenSTA reads the five files of a corner together without a warning. The merged library keeps the corner's name, gridrail__tt_025C_1v80. The merge takes per-cell headers that differ in the library name alone and refuses any other difference.
 
-One run at a time writes a corner. Characterisation runs outside any lock, and the run then holds build/locks/CORNER.lock from reading the corner's old files to the end of their replacement, so a second run of the same corner prints one line saying that it waits and then merges its cells with the first run's. `gridrail merge` takes the same lock. Each run stages its files under names of its own beside their targets. Decks run in folders under build/run that go at the end of each call.
+One run at a time writes a corner. Characterisation runs outside any lock, and the run then holds build/locks/CORNER.lock from reading the corner's old files to the end of their replacement, so a second run of the same corner prints one line saying that it waits and then merges its cells with the first run's. `gridrail merge` and `gridrail views` take the same lock. Each run stages its files beside their targets under names that carry its process id, .NAME.PID.TOKEN.new for the new file and .NAME.PID.TOKEN.old for the old one while they swap. Decks run in folders under build/run that go at the end of each call.
+
+A run that is killed leaves its staged files behind. Once the next run of the corner holds the lock, it removes those of every process that no longer runs from the corner's folders under build/results, build/cells, build/lib, build/reports and build/views and from beside its file in build/pending, and says how many and where in one line on stderr. A run that died before all its new files were in may have left an old file as the only copy of its target, and that file goes back in place instead, named in the same line. The staged files of a live process stay.
 
 `gridrail lib` writes build/results/CORNER/CELL.json for every cell it characterises or leaves out, in the same replacement as the Liberty. The file holds the corner's process, temperature and rails, the kit header it read, each arc's tables of delay and transition by output edge with its reference point and the delay and transition there, the pin capacitances, and the verdict of the cell and of each arc, written or left out with its reason and measured error. A cell left out before any deck ran has no tables. The Liberty and the Verilog models render from these files alone, and the reader stops, naming the file and field, on a missing or truncated file, a missing or unknown field, a value that is not a finite number, an index out of order, a reference point off the grid or a stored reference value that differs from its table.
 
