@@ -181,10 +181,15 @@ def write_results(cells: list[Cell], results: list, corner: Corner, build: Path,
         merged = merge_texts({**others, **written_libs(written)}, liberty.library_name(corner))
         replace_files({**written,
                        library_path(build, corner): merged,
-                       reports / "tables.csv":      "".join(",".join(map(str, row)) + "\n"
-                                                    for row in report),
+                       reports / "tables.csv":      report_text(report),
                        pending_path:                pending.text(kept + rows)},
                       removed)
+
+
+def report_text(rows: list[tuple]) -> str:
+    """The table report, its header first and its rows sorted, whatever the cells' order."""
+    header, *body = [",".join(map(str, row)) + "\n" for row in rows]
+    return header + "".join(sorted(body))
 
 
 def written_libs(written: dict[Path, str]) -> dict[Path, str]:

@@ -421,8 +421,44 @@ def test_writer_waits_while_the_corner_is_held(tmp_path):
     assert stderr.read_text() == waiting
     report = (tmp_path / "reports" / CORNER / "tables.csv").read_text().splitlines()
     kept   = before[f"reports/{CORNER}/tables.csv"].splitlines()
-    assert report[:len(kept)] == kept
-    assert report[len(kept):] and all(row.startswith(f"{CELL},") for row in report[len(kept):])
+    added  = set(report) - set(kept)
+    assert report[0] == kept[0] and report[1:] == sorted(report[1:]) and set(kept) < set(report)
+    assert all(row.startswith(f"{CELL},") for row in added)
     merged = (tmp_path / "lib" / CORNER / f"gridrail__{CORNER}.lib").read_text()
     assert f'cell ("{CELL}")' in merged and f'cell ("{PAIR[1]}")' in merged
 
+
+# ------------------------------------------------------------------
+# Table report
+# ------------------------------------------------------------------
+
+def test_report_rows_sort_below_their_header():
+    from gridrail.library import report_text
+    rows = [("cell", "arc"), ("b", 2), ("a", "X"), ("a", 1)]
+    assert report_text(rows) == "cell,arc\na,1\na,X\nb,2\n"
+
+
+def test_table_report_is_the_same_whatever_the_cells_order(tmp_path, pair_results):
+    from gridrail import library
+    corner, found = pair_results
+    reports = []
+
+    # one run a cell, in both orders
+    for order in (1, -1):
+        build = tmp_path / f"apart{order}"
+        for cells, results, rows in found[::order]:
+            library.write_results(cells, results, corner, build, rows=list(rows))
+        reports.append((build / "reports" / CORNER / "tables.csv").read_bytes())
+
+    # one run of both cells, in both orders
+    for order in (1, -1):
+        build   = tmp_path / f"together{order}"
+        cells   = [cell for cells, _, _ in found[::order] for cell in cells]
+        results = [result for _, results, _ in found[::order] for result in results]
+        library.write_results(cells, results, corner, build)
+        reports.append((build / "reports" / CORNER / "tables.csv").read_bytes())
+
+    assert len(set(reports)) == 1
+    header, *rows = reports[0].decode().splitlines()
+    assert header == ",".join(library.REPORT_COLUMNS) and rows == sorted(rows)
+    assert {row.split(",")[0] for row in rows} == set(PAIR)

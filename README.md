@@ -140,7 +140,7 @@ Decks are the jinja2 templates in templates/decks. One deck runs every point of 
 
 A deck does not load the kit's whole combined sky130.lib.spice. From the library's section of its process it takes the .param lines and the includes of parameters_fet, parameters_res, parameters_cap, models_global and models_fet, read from the section's own text. Those hold every device of the five cells and of the law's device and chain decks. tests/test_models.py finds one delay of every cell equal, to the last printed digit, through this block and through the whole library at tt, ss and ff. signoff simulates with the whole library.
 
-A table's grid is judged between its points by direct runs at the midpoint of every interval, on each grid line of the other axis, and at the centre of every cell. Where bilinear interpolation misses such a run by more than half of the bound of the architecture document, section 7 (5% or 2 ps, the larger), the grid gains points. A midpoint splits its own interval. A centre splits the axis whose split brings its point within half the bound, judged from the midpoints of its cell, and both axes where neither alone does. Each axis gains at most six points, a count. build/reports/CORNER/tables.csv gives every table's size, the points it gained and the worst midpoint and centre of the final grid as shares of the bound.
+A table's grid is judged between its points by direct runs at the midpoint of every interval, on each grid line of the other axis, and at the centre of every cell. Where bilinear interpolation misses such a run by more than half of the bound of the architecture document, section 7 (5% or 2 ps, the larger), the grid gains points. A midpoint splits its own interval. A centre splits the axis whose split brings its point within half the bound, judged from the midpoints of its cell, and both axes where neither alone does. Each axis gains at most six points, a count. build/reports/CORNER/tables.csv gives every table's size, the points it gained and the worst midpoint and centre of the final grid as shares of the bound. Its rows are sorted by cell, arc and output edge, so a rerun writes the same bytes whatever the order in which the cells ran.
 
 Every table shape has a lu_table_template of its own, named as the kit names del_1_7_7 (slew rows, then load columns), so a refined 9 by 7 table points at del_1_9_7. abc stops with an assertion on a table whose index size differs from its template's. Each per-cell file holds the templates of its own tables, and the merge takes their union, refusing one name with two bodies and any other difference of header. `gridrail lib` replaces a corner's per-cell files, merged library, table report and pending rows all at once, so an interrupt or a failure while writing leaves the files of the run before.
 
