@@ -86,7 +86,11 @@ Each cell description declares the range of every power rail it has, from 1.20 V
 
 While `gridrail lib` runs, each finished deck prints one line on stderr with its round and retry, its count in the round, its cell, corner, arc and input edge, and whether ngspice or the cache gave it. `--quiet` silences these lines but not errors. Both `--quiet` and `--cell` may stand before or after the verb, and cells named in both places add up. A cell is named in full or without its prefix sky130_fd_sc_hd__ (lpflow_inputiso1n_1), and an unknown name stops gridrail with a list of the cells. The law, its report, check-law, the rail pairs, the datasheet, check-datasheet, check-map, the views, check-specify, check-sdf, check-paths and check-reports cover every cell and take no `--cell`. `--jobs` defaults to the CPUs the process may use, so `taskset -c 0,1` gives two, and every verb refuses a value below 1 before it reads anything. `gridrail lib` writes the netlists it lacks, as `gridrail views` does. The header of a Verilog view and of an SDF names the command that wrote it, word for word.
 
-One run at a time writes a corner. Characterisation runs outside any lock, and the run then holds build/locks/CORNER.lock from reading the corner's old files to the end of their replacement, so a second run of the same corner prints one line saying that it waits and then merges its cells with the first run's. `gridrail merge` takes the same lock. Each run stages its files under names of its own beside their targets. Decks run in folders under build/run that go at the end of each call.
+Each per-cell Liberty file names its library after the corner and the cell's short name, gridrail__tt_025C_1v80__lpflow_inputiso1n_1 for the example of section 1, so that OpenSTA reads the five files of a corner together without a warning. The merged library keeps the corner's name, gridrail__tt_025C_1v80. The merge takes per-cell headers that differ in the library name alone and refuses any other difference.
+
+One run at a time writes a corner. Characterisation runs outside any lock, and the run then holds build/locks/CORNER.lock from reading the corner's old files to the end of their replacement, so a second run of the same corner prints one line saying that it waits and then merges its cells with the first run's. `gridrail merge` and `gridrail views` take the same lock. Each run stages its files beside their targets under names that carry its process id, .NAME.PID.TOKEN.new for the new file and .NAME.PID.TOKEN.old for the old one while they swap. Decks run in folders under build/run that go at the end of each call.
+
+A run that is killed leaves its staged files behind. Once the next run of the corner holds the lock, it removes those of every process that no longer runs from the corner's folders under build/results, build/cells, build/lib, build/reports and build/views and from beside its file in build/pending, and says how many and where in one line on stderr. A run that died before all its new files were in may have left an old file as the only copy of its target, and that file goes back in place instead, named in the same line. The staged files of a live process stay.
 
 `gridrail lib` writes build/results/CORNER/CELL.json for every cell it characterises or leaves out, in the same replacement as the Liberty. The file holds the corner's process, temperature and rails, the kit header it read, each arc's tables of delay and transition by output edge with its reference point and the delay and transition there, the pin capacitances, and the verdict of the cell and of each arc, written or left out with its reason and measured error. A cell left out before any deck ran has no tables. The Liberty and the Verilog models render from these files alone, and the reader stops, naming the file and field, on a missing or truncated file, a missing or unknown field, a value that is not a finite number, an index out of order, a reference point off the grid or a stored reference value that differs from its table.
 
@@ -136,7 +140,7 @@ Decks are the jinja2 templates in templates/decks. One deck runs every point of 
 
 A deck does not load the kit's whole combined sky130.lib.spice. From the library's section of its process it takes the .param lines and the includes of parameters_fet, parameters_res, parameters_cap, models_global and models_fet, read from the section's own text. Those hold every device of the five cells and of the law's device and chain decks. tests/test_models.py finds one delay of every cell equal, to the last printed digit, through this block and through the whole library at tt, ss and ff. signoff simulates with the whole library.
 
-A table's grid is judged between its points by direct runs at the midpoint of every interval, on each grid line of the other axis, and at the centre of every cell. Where bilinear interpolation misses such a run by more than half of the bound of the architecture document, section 7 (5% or 2 ps, the larger), the grid gains points. A midpoint splits its own interval. A centre splits the axis whose split brings its point within half the bound, judged from the midpoints of its cell, and both axes where neither alone does. Each axis gains at most six points, a count. build/reports/CORNER/tables.csv gives every table's size, the points it gained and the worst midpoint and centre of the final grid as shares of the bound.
+A table's grid is judged between its points by direct runs at the midpoint of every interval, on each grid line of the other axis, and at the centre of every cell. Where bilinear interpolation misses such a run by more than half of the bound of the architecture document, section 7 (5% or 2 ps, the larger), the grid gains points. A midpoint splits its own interval. A centre splits the axis whose split brings its point within half the bound, judged from the midpoints of its cell, and both axes where neither alone does. Each axis gains at most six points, a count. build/reports/CORNER/tables.csv gives every table's size, the points it gained and the worst midpoint and centre of the final grid as shares of the bound. Its rows are sorted by cell, arc and output edge, so a rerun writes the same bytes whatever the order in which the cells ran.
 
 Every table shape has a lu_table_template of its own, named as the kit names del_1_7_7 (slew rows, then load columns), so a refined 9 by 7 table points at del_1_9_7. abc stops with an assertion on a table whose index size differs from its template's. Each per-cell file holds the templates of its own tables, and the merge takes their union, refusing one name with two bodies and any other difference of header. `gridrail lib` replaces a corner's per-cell files, merged library, table report and pending rows all at once, so an interrupt or a failure while writing leaves the files of the run before. Ctrl-C stops any verb with one line that names the verb and what was replaced, and exit status 130.
 
