@@ -182,7 +182,7 @@ def write_results(cells: list[Cell], results: list, corner: Corner, build: Path,
         replace_files({**written,
                        library_path(build, corner): merged,
                        reports / "tables.csv":      report_text(report),
-                       pending_path:                pending.text(kept + rows)},
+                       pending_path:                pending.text(sorted(kept + rows))},
                       removed)
 
 

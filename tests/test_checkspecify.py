@@ -13,6 +13,7 @@ from gridrail.checkspecify import (STEP_S, Library, Row, check_corner, read_libr
                                    read_output, read_view)
 from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
+from gridrail.liberty import library_name
 from gridrail.library import merge_texts
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -480,7 +481,8 @@ def set_table_value(text: str, cell: str, related: str, table: str, value: str) 
 
 def test_arc_slower_than_the_shortest_settle_passes(tmp_path):
     view = set_delays(SAMPLES.read_text(), ISOBUF, "A-X", SLOW_NS, A_FALL)
-    library = set_table_value(merge_texts({path: path.read_text() for path in LIBS}),
+    library = set_table_value(merge_texts({path: path.read_text() for path in LIBS},
+                                          library_name(CORNER)),
                               ISOBUF, "A", "cell_rise", SLOW_NS)
     rows = check(tmp_path, view, library, load_cells(ROOT / "cells"))
     assert Row(ISOBUF, "A-X", "rise", float(SLOW_NS), float(SLOW_NS)) in rows

@@ -444,11 +444,14 @@ def test_table_report_is_the_same_whatever_the_cells_order(tmp_path, pair_result
     reports = []
 
     # one run a cell, in both orders
+    pending = []
     for order in (1, -1):
         build = tmp_path / f"apart{order}"
         for cells, results, rows in found[::order]:
             library.write_results(cells, results, corner, build, rows=list(rows))
         reports.append((build / "reports" / CORNER / "tables.csv").read_bytes())
+        pending.append((build / "pending" / CORNER).read_bytes())
+    assert pending[0] == pending[1]
 
     # one run of both cells, in both orders
     for order in (1, -1):
