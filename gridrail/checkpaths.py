@@ -16,6 +16,7 @@ from gridrail.characterise import setting_for
 from gridrail.corners import Corner
 from gridrail.decks import EDGE_START_S, edge_times, render_deck, run_length, unit_seconds
 from gridrail.errors import GridrailError
+from gridrail.extrapolation import outside_design
 from gridrail.library import library_path
 from gridrail.models import ModelBlock
 from gridrail.paths import Design, SidedPath, design_of, missing_paths, side_levels
@@ -371,6 +372,10 @@ def check_paths(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path, 
     lines = sta.run_script(text, folder, "paths")
     report = sta.read_records(lines, str(folder / "paths.log"))
     linked, sided, failures = planned_paths(report, cells)
+    outside = outside_design(build, corner.name,
+                             {cell.name for cell in linked.instances.values()}, slew, load)
+    if outside:
+        raise _failed(corner, outside)
 
     # one supply on every net, or no deck can stand
     try:

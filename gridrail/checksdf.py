@@ -12,6 +12,7 @@ from gridrail.cells import Cell
 from gridrail.checkspecify import STEP_S, STEP_SLACK, TIMEOUT_PER_DELAY
 from gridrail.corners import Corner
 from gridrail.errors import GridrailError
+from gridrail.extrapolation import outside_design
 from gridrail.files import replace_files
 from gridrail.icarus import programs, run_logged
 from gridrail.library import library_path
@@ -319,11 +320,15 @@ def check_sdf(cells: list[Cell], corner: Corner, build: Path, design: Path, top:
     text  = script_text("paths.tcl.j2", setup, corner=corner.name, verb="check-sdf",
                         sdf=tcl_word(files["sdf"], "SDF"))
     try:
-        lines  = run_script(text, folder, "paths")
-        report = read_records(lines, f"OpenSTA output {folder / 'paths.log'}")
-        linked = design_of(report, {cell.name: cell for cell in cells})
+        lines   = run_script(text, folder, "paths")
+        report  = read_records(lines, f"OpenSTA output {folder / 'paths.log'}")
+        linked  = design_of(report, {cell.name: cell for cell in cells})
+        outside = outside_design(build, corner.name,
+                                 {cell.name for cell in linked.instances.values()}, slew, load)
     except GridrailError as error:
         raise _failed(corner.name, [str(error)]) from error
+    if outside:
+        raise _failed(corner.name, outside)
     plain     = report.paths.get("plain", {})
     annotated = report.paths.get("annotated", {})
 

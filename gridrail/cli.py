@@ -74,13 +74,14 @@ def do_views(arguments) -> None:
                 write_netlists(unbuilt, arguments.build)
             write_corner(cells, corner, pdk_root(), arguments.build, arguments.jobs)
 
+        # The SDF goes first, so that a design refused replaces no file.
         with corner_lock(arguments.build, corner, "views"):
-            path = write_view(cells, name, arguments.build)
-            written = [path]
+            timed = []
             if arguments.design is not None:
-                written += write_sdf(cells, corner, arguments.build, arguments.design,
-                                     arguments.top, arguments.liberty, arguments.slew,
-                                     arguments.load)
+                timed = write_sdf(cells, corner, arguments.build, arguments.design,
+                                  arguments.top, arguments.liberty, arguments.slew,
+                                  arguments.load)
+            written = [write_view(cells, name, arguments.build), *timed]
         for path in written:
             logging.getLogger("gridrail").info(f"wrote {path}")
 

@@ -5,12 +5,14 @@
 import logging
 import math
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from gridrail import sta
 from gridrail.cells import Cell
 from gridrail.corners import Corner
 from gridrail.errors import GridrailError
+from gridrail.extrapolation import outside_tables
 from gridrail.liberty import VOLTAGE_ORDER
 from gridrail.library import library_path
 from gridrail.results import read_corner_results
@@ -61,6 +63,145 @@ def drop_date(text: str, where: str) -> str:
     if len(dated) > 1:
         raise GridrailError(f"{where}: {len(dated)} DATE lines")
     return "".join(line for number, line in enumerate(lines) if number not in dated)
+
+
+# ------------------------------------------------------------------
+# Delays of the SDF
+# ------------------------------------------------------------------
+
+# The entries of an ABSOLUTE group whose values are delays. OpenSTA
+# writes IOPATH and INTERCONNECT, some under COND or CONDELSE. Timing
+# check limits stand in TIMINGCHECK, where a negative hold is legal.
+DELAY_ENTRIES = ("IOPATH", "INTERCONNECT", "PORT", "DEVICE", "NETDELAY")
+CONDITIONS    = ("COND", "CONDELSE")
+PORT_EDGES    = ("posedge", "negedge", "01", "10", "0z", "z1", "1z", "z0")
+
+_TOKEN  = re.compile(r'(\s+)|(\()|(\))|("[^"]*")|((?:\\.|[^\s()"\\])+)', re.DOTALL)
+_NUMBER = re.compile(r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf(?:inity)?)",
+                     re.IGNORECASE)
+
+
+@dataclass
+class Group:
+    """One parenthesised group of SDF text; items are words and groups."""
+    line:  int
+    items: list = field(default_factory=list)
+
+    @property
+    def head(self) -> str | None:
+        first = self.items[0] if self.items else None
+        return first if isinstance(first, str) else None
+
+    @property
+    def groups(self) -> list["Group"]:
+        return [item for item in self.items if isinstance(item, Group)]
+
+
+def read_groups(text: str, where: str) -> Group:
+    """The one top group of an SDF text; any other shape stops gridrail."""
+    stack, tops, line, place = [], [], 1, 0
+    while place < len(text):
+        match = _TOKEN.match(text, place)
+        if match is None:
+            raise GridrailError(f"{where} line {line}: SDF text does not read at "
+                                f"{text[place:place + 20]!r}")
+        space, opening, closing, quoted, word = match.groups()
+        if opening:
+            stack.append(Group(line))
+        elif closing:
+            if not stack:
+                raise GridrailError(f"{where} line {line}: a closing parenthesis closes no group")
+            group = stack.pop()
+            (stack[-1].items if stack else tops).append(group)
+        elif not space:
+            if not stack:
+                raise GridrailError(f"{where} line {line}: text outside the DELAYFILE group")
+            stack[-1].items.append(quoted or word)
+        line += match.group(0).count("\n")
+        place = match.end()
+    if stack:
+        raise GridrailError(f"{where}: the group opened on line {stack[-1].line} never closes")
+    if len(tops) != 1 or tops[0].head != "DELAYFILE":
+        raise GridrailError(f"{where}: the SDF is not one DELAYFILE group")
+    return tops[0]
+
+
+def _entry_values(entry: Group, where: str) -> tuple[str, list[tuple[int, list[str]]]]:
+    """A delay entry's label and the line and fields of each of its values."""
+    label, values = [entry.head], []
+    for item in entry.items[1:]:
+        if isinstance(item, str):
+            label.append(item)
+        elif len(item.items) == 2 and isinstance(item.head, str) \
+                and item.head.lower() in PORT_EDGES and isinstance(item.items[1], str):
+            label.append(f"({item.head} {item.items[1]})")
+        elif not item.items or (len(item.items) == 1 and item.head is not None):
+            fields = item.head.split(":") if item.head else []
+            if len(fields) not in (0, 1, 3) or \
+                    any(part and not _NUMBER.fullmatch(part) for part in fields):
+                raise GridrailError(f"{where} line {item.line}: ({item.head}) in {entry.head} "
+                                    "is not a delay")
+            values.append((item.line, fields))
+        else:
+            raise GridrailError(f"{where} line {item.line}: a group in {entry.head} that is "
+                                "neither a port nor a delay")
+    return " ".join(label), values
+
+
+def _entry_faults(entry: Group, owner: str, where: str, condition: str = "") -> list[str]:
+
+    # a condition, then the entry it holds
+    if entry.head in CONDITIONS:
+        inner = entry.items[-1]
+        if not isinstance(inner, Group) or inner.head not in DELAY_ENTRIES:
+            raise GridrailError(f"{where} line {entry.line}: ({entry.head} ...) holds no "
+                                "delay entry last")
+        words = [item if isinstance(item, str) else "(...)" for item in entry.items[:-1]]
+        return _entry_faults(inner, owner, where, " ".join(words) + " ")
+    if entry.head not in DELAY_ENTRIES:
+        raise GridrailError(f"{where} line {entry.line}: ({entry.head} ...) is not a delay "
+                            "entry that gridrail reads")
+
+    lines = []
+    label, values = _entry_values(entry, where)
+    for place, (line, fields) in enumerate(values):
+        if len(values) == 2:
+            edge = ("rise ", "fall ")[place]
+        else:
+            edge = f"value {place + 1} " if len(values) > 1 else ""
+        # A negative delay that rounds to zero keeps its sign, -0.000000.
+        for text in filter(None, fields):
+            value = float(text)
+            if math.isfinite(value) and math.copysign(1.0, value) > 0:
+                continue
+            fault = "is negative" if math.isfinite(value) else "is not a finite number"
+            lines.append(f"{owner}: {condition}{label} {edge}delay {text} ns {fault} "
+                         f"({where} line {line})")
+            break
+    return lines
+
+
+def delay_faults(text: str, where: str) -> list[str]:
+    """A line for each negative or non-finite delay of an SDF, naming its instance."""
+    lines = []
+    for cell in read_groups(text, where).groups:
+        if cell.head != "CELL":
+            continue
+        named = [group for group in cell.groups if group.head == "INSTANCE"]
+        if len(named) != 1 or len(named[0].items) > 2:
+            raise GridrailError(f"{where} line {cell.line}: a CELL without one INSTANCE")
+        owner = (f"instance {named[0].items[1]}" if len(named[0].items) == 2
+                 else "the top level")
+
+        # absolute delays only; OpenSTA writes no INCREMENT
+        for delay in (group for group in cell.groups if group.head == "DELAY"):
+            for kind in delay.groups:
+                if kind.head != "ABSOLUTE":
+                    raise GridrailError(f"{where} line {kind.line}: ({kind.head} ...) in "
+                                        "DELAY; gridrail reads ABSOLUTE delays only")
+                lines += [line for entry in kind.groups
+                          for line in _entry_faults(entry, owner, where)]
+    return lines
 
 
 # ------------------------------------------------------------------
@@ -143,8 +284,10 @@ def write_sdf(cells: list[Cell], corner: Corner, build: Path, design: Path, top:
     text    = sta.script_text("sdf.tcl.j2", setup, corner=corner.name, sdf=str(scratch))
     report  = sta.read_records(sta.run_script(text, folder, name), f"OpenSTA on {folder}")
 
-    # instances gridrail cannot stand behind
-    refused = stops(report, records, str(own), corner.name)
+    # instances, stated slew and load gridrail cannot stand behind
+    used     = sorted({instance.cell for instance in report.instances.values()} & set(records))
+    refused  = stops(report, records, str(own), corner.name)
+    refused += outside_tables(slew, load, [records[cell] for cell in used], corner.name)
     if refused:
         raise GridrailError(f"no SDF of {top} at {corner.name}: " + "\n".join(refused))
     for message in report.messages:
@@ -152,9 +295,15 @@ def write_sdf(cells: list[Cell], corner: Corner, build: Path, design: Path, top:
     if not scratch.is_file():
         raise GridrailError(f"OpenSTA wrote no SDF at {scratch}")
 
+    # delays OpenSTA wrote
+    written = drop_date(scratch.read_text(), str(scratch))
+    faults  = delay_faults(written, str(scratch))
+    if faults:
+        raise GridrailError(f"no SDF of {top} at {corner.name}: " + "\n".join(faults))
+
     sdf    = sdf_path(build, corner.name, top, slew, load)
     header = header_path(build, corner.name, top, slew, load)
-    replace_files({sdf:    drop_date(scratch.read_text(), str(scratch)),
+    replace_files({sdf:    written,
                    header: header_text(name, corner, Path(design), top, slew, load, read,
                                        report, records)})
     return sdf, header

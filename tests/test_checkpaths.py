@@ -20,6 +20,8 @@ from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
 from gridrail.models import model_block
 from gridrail.paths import Design, side_levels
+from gridrail.results import (WRITTEN, ArcRecord, CellRecord, EdgeTable, Verdict,
+                              cell_results_path, cell_results_text)
 from gridrail.runner import run_decks
 from gridrail.sta import Point, TimedPath, read_records
 
@@ -33,6 +35,8 @@ LINE_DELAY_NS = 0.100
 SLEW_NS       = 0.1
 LOAD_PF       = 0.0005
 LINE_CORNER   = "tt_025C_1v80"
+LINE_SLEWS    = [0.01, 1.5]
+LINE_LOADS    = [0.0005, 0.5]
 KIT_CORNER    = "tt_025C_1v80_1v20"
 
 PREFIX = "sky130_fd_sc_hd__lpflow_"
@@ -281,6 +285,24 @@ def test_garbled_point_fails():
 # Known-answer circuits through the real runner
 # ------------------------------------------------------------------
 
+def write_line_results(build: Path) -> None:
+    """Results of the two test lines, whose scalar 100 ps stands in the
+    store as a 2 by 2 table over LINE_SLEWS and LINE_LOADS."""
+    corner = parse_corner(LINE_CORNER)
+    header = kit_setting(LINE_CORNER, {}).header
+    flat   = [[LINE_DELAY_NS] * len(LINE_LOADS) for _ in LINE_SLEWS]
+    for cell in line_cells():
+        table = EdgeTable(LINE_SLEWS, LINE_LOADS, flat, flat)
+        arcs  = [ArcRecord(arc.related, arc.output, arc.sense, (LINE_SLEWS[0], LINE_LOADS[0]),
+                           {"rise": table, "fall": table}, Verdict(WRITTEN))
+                 for arc in cell.arcs]
+        record = CellRecord(cell.name, corner, header, 1.0, {"A": {"rise": 0.005, "fall": 0.005}},
+                            arcs, Verdict(WRITTEN))
+        path = cell_results_path(build, LINE_CORNER, cell.name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(cell_results_text(record, "test_checkpaths"))
+
+
 @pytest.fixture(scope="module")
 def lines(tmp_path_factory):
     """check-paths of the two test lines, in a build of their own."""
@@ -289,11 +311,12 @@ def lines(tmp_path_factory):
     library = build / "lib" / LINE_CORNER / f"gridrail__{LINE_CORNER}.lib"
     library.parent.mkdir(parents=True)
     shutil.copy(CASES / "paths" / "gridrail_lines.lib", library)
+    write_line_results(build)
 
-    def run():
+    def run(slew: float = SLEW_NS, load: float = LOAD_PF):
         return check_paths(line_cells(), parse_corner(LINE_CORNER), PDK_ROOT, build,
                            CASES / "design" / "gridrail_lines.v", "gridrail_lines",
-                           SLEW_NS, LOAD_PF, 2)
+                           slew, load, 2)
 
     report = run()
     return {"build": build, "library": library, "run": run,
@@ -328,6 +351,33 @@ def test_slow_library_misses_both_paths(lines):
 
 def test_missing_library_fails(tmp_path):
     with pytest.raises(GridrailError, match="no library of tt_025C_1v80"):
+        check_paths(line_cells(), parse_corner(LINE_CORNER), PDK_ROOT, tmp_path,
+                    CASES / "design" / "gridrail_lines.v", "gridrail_lines", SLEW_NS,
+                    LOAD_PF, 2)
+
+
+@pytest.mark.parametrize("slew, load, refused", [
+    (1.5015, LOAD_PF, "input slew 1.5015 ns lies outside 0.01 to 1.5 ns, the index_1 range"),
+    (0.00999, LOAD_PF, "input slew 0.00999 ns lies outside 0.01 to 1.5 ns"),
+    (SLEW_NS, 0.5005, "output load 0.5005 pF lies outside 0.0005 to 0.5 pF, the index_2 range"),
+    (SLEW_NS, 0.0004995, "output load 0.0004995 pF lies outside 0.0005 to 0.5 pF"),
+], ids=["slew past the last index", "slew below the first", "load past the last index",
+        "load below the first"])
+def test_slew_or_load_outside_the_tables_is_refused_before_any_deck(lines, slew, load, refused):
+    cache = sorted((lines["build"] / "cache").glob("*"))
+    with pytest.raises(GridrailError) as error:
+        lines["run"](slew, load)
+    message = str(error.value).splitlines()
+    assert message[0] == "check-paths tt_025C_1v80: 2 failure(s)"
+    assert [line.startswith(refused) for line in message[1:]] == [True, True]
+    assert "of gridrail_delay_line at tt_025C_1v80" in message[1]
+    assert "of gridrail_inverting_line at tt_025C_1v80" in message[2]
+    assert sorted((lines["build"] / "cache").glob("*")) == cache
+
+
+def test_missing_results_fail(tmp_path, lines):
+    shutil.copytree(lines["build"] / "lib", tmp_path / "lib")
+    with pytest.raises(GridrailError, match="gridrail_delay_line.json: no cell results file"):
         check_paths(line_cells(), parse_corner(LINE_CORNER), PDK_ROOT, tmp_path,
                     CASES / "design" / "gridrail_lines.v", "gridrail_lines", SLEW_NS,
                     LOAD_PF, 2)

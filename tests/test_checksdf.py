@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import re
+import shutil
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
@@ -55,12 +56,17 @@ def sdf_text(tmp_path_factory) -> str:
 
 
 def build_with(folder: Path, library: str = LIBRARY) -> Path:
+    """A build of the library, the sample view and the results of the
+    build that make test has just run, whose tables bound the stated
+    slew and load."""
     build = folder / "build"
     view = build / "views" / CORNER.name / "gridrail_cells.v"
     for path, text in ((build / "lib" / CORNER.name / f"gridrail__{CORNER.name}.lib", library),
                        (view, VIEW.read_text())):
         path.parent.mkdir(parents=True)
         path.write_text(text)
+    shutil.copytree(ROOT / "build" / "results" / CORNER.name,
+                    build / "results" / CORNER.name)
     return build
 
 

@@ -4,12 +4,13 @@
 
 import math
 import os
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from gridrail import cli, sdf
+from gridrail import cli, sdf, sta
 from gridrail.cells import load_cells
 from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
@@ -25,6 +26,7 @@ CORNER   = parse_corner("tt_025C_1v80_1v20")
 LSBUF    = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 PATHS    = Path("tests/cases/design/gridrail_paths.v")
 KIT_GATE = Path("tests/cases/design/gridrail_kit_gate.v")
+CLAMPED  = Path("tests/cases/design/gridrail_clamped.v")
 REASON   = "left out in a copy of the results for test_sdf"
 
 
@@ -37,7 +39,7 @@ def project(tmp_path, monkeypatch):
     """A folder with the designs and the corner's per-cell Liberty and
     results of the build that make test has just run, as the working
     folder, so that every path is written as make writes it."""
-    for design in (PATHS, KIT_GATE):
+    for design in (PATHS, KIT_GATE, CLAMPED):
         (tmp_path / design).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / design, tmp_path / design)
     for part in ("cells", "results"):
@@ -57,9 +59,20 @@ def without(build: Path, cell: str, verdict: bool) -> None:
     merge_corner(CORNER, build)
 
 
-def write(build: Path, design: Path = PATHS, libraries: tuple = ()) -> tuple[Path, Path]:
-    return sdf.write_sdf(CELLS, CORNER, build, design, None, list(libraries), sdf.SLEW_NS,
-                         sdf.LOAD_PF)
+def write(build: Path, design: Path = PATHS, libraries: tuple = (), slew: float = sdf.SLEW_NS,
+          load: float = sdf.LOAD_PF) -> tuple[Path, Path]:
+    return sdf.write_sdf(CELLS, CORNER, build, design, None, list(libraries), slew, load)
+
+
+def planted_files(build: Path, design: Path, slew: float, load: float) -> dict:
+    """Earlier SDF and header of a slew and load, planted with text of their own."""
+    top = sdf.top_module(design, None)
+    files = {sdf.sdf_path(build, CORNER.name, top, slew, load):    b"(DELAYFILE)\n",
+             sdf.header_path(build, CORNER.name, top, slew, load): b"# earlier header\n"}
+    for path, text in files.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(text)
+    return files
 
 
 # ------------------------------------------------------------------
@@ -190,3 +203,211 @@ def test_design_options_need_a_design(capsys):
     assert status == 1
     assert "--top applies only with --design" in capsys.readouterr().err
 
+
+
+# ------------------------------------------------------------------
+# Stated slew and load inside the tables
+# ------------------------------------------------------------------
+
+# Every table of the corner runs from 0.01 to 1.5 ns and from 0.0005 pF.
+# The tap shifter's tables end at the least load, 0.128184 pF.
+SLEW_FIRST, SLEW_LAST = 0.01, 1.5
+LOAD_FIRST, LOAD_LAST = 0.0005, 0.128184
+TAP = "sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1"
+
+
+@pytest.mark.parametrize("slew, load, refused", [
+    (1.500001, sdf.LOAD_PF, "input slew 1.500001 ns lies outside 0.01 to 1.5 ns, the index_1 "
+                            f"range of every written table of {LSBUF} at {CORNER.name}"),
+    (0.009999, sdf.LOAD_PF, "input slew 0.009999 ns lies outside 0.01 to 1.5 ns"),
+    (sdf.SLEW_NS, 0.1281841, "output load 0.1281841 pF lies outside 0.0005 to 0.128184 pF, "
+                             f"the index_2 range of every written table of {TAP}"),
+    (sdf.SLEW_NS, 0.0004999, "output load 0.0004999 pF lies outside 0.0005 to 0.549326 pF, "
+                             f"the index_2 range of every written table of {LSBUF}"),
+], ids=["slew past the last index", "slew below the first", "load past the last index",
+        "load below the first"])
+def test_slew_or_load_outside_the_tables_is_refused_keeping_the_old_files(project, slew, load,
+                                                                          refused):
+    merge_corner(CORNER, project)
+    files = planted_files(project, CLAMPED, slew, load)
+    with pytest.raises(GridrailError) as error:
+        write(project, CLAMPED, slew=slew, load=load)
+    assert refused in str(error.value)
+    assert "where OpenSTA would extrapolate" in str(error.value)
+    assert {path: path.read_bytes() for path in files} == files
+
+
+def test_load_past_the_tap_alone_names_the_tap_alone(project):
+    merge_corner(CORNER, project)
+    with pytest.raises(GridrailError) as error:
+        write(project, CLAMPED, load=0.1281841)
+    lines = str(error.value).splitlines()
+    assert len(lines) == 1 and TAP in lines[0]
+
+
+@pytest.mark.parametrize("slew, load", [(SLEW_LAST, sdf.LOAD_PF), (SLEW_FIRST, sdf.LOAD_PF),
+                                        (sdf.SLEW_NS, LOAD_LAST), (sdf.SLEW_NS, LOAD_FIRST),
+                                        (SLEW_LAST, LOAD_LAST)],
+                         ids=["last slew", "first slew", "last load", "first load", "both last"])
+def test_slew_and_load_at_the_ends_of_the_index_are_written(project, slew, load):
+    merge_corner(CORNER, project)
+    written, header = write(project, CLAMPED, slew=slew, load=load)
+    assert "(IOPATH A X (" in written.read_text()
+    assert f"input slew   {slew:.7g} ns" in header.read_text()
+
+
+def test_refused_slew_replaces_neither_the_view_nor_the_sdf(project, capsys):
+    merge_corner(CORNER, project)
+    files = planted_files(project, PATHS, 2.0, sdf.LOAD_PF)
+    view = project / "views" / CORNER.name / "gridrail_cells.v"
+    view.write_bytes(b"// earlier view\n")
+    files[view] = view.read_bytes()
+    status = cli.main(["--cells", str(ROOT / "cells"), "views", "--corner", CORNER.name,
+                       "--design", str(PATHS), "--slew", "2"])
+    assert status == 1
+    assert "input slew 2 ns lies outside 0.01 to 1.5 ns" in capsys.readouterr().err
+    assert {path: path.read_bytes() for path in files} == files
+
+
+def test_in_range_negative_delay_stops_the_path_design(project):
+    # isobufsrc_4's SLEEP to X fall table holds -0.0073 ns at 1.5 ns and
+    # 0.0005 pF, so the path design is refused at the last slew index.
+    merge_corner(CORNER, project)
+    with pytest.raises(GridrailError, match=r"instance isolator: IOPATH SLEEP X fall delay "
+                                            r"-0\.\d+ ns is negative"):
+        write(project, PATHS, slew=SLEW_LAST)
+
+
+# ------------------------------------------------------------------
+# Negative and non-finite delays
+# ------------------------------------------------------------------
+
+SLEEP_FALL = "(IOPATH SLEEP X (0.078592:0.078592:0.078592) (0.032768:0.032768:0.032768))"
+KEEPER_A   = "(IOPATH A X (0.131361:0.131387:0.131413)"
+FEED       = "(INTERCONNECT shifter/X isolator/A (0.000000:0.000000:0.000000))"
+
+
+def plant(monkeypatch, old: str, new: str) -> None:
+    """OpenSTA's run, then the planted text in the SDF it wrote."""
+    run = sta.run_script
+
+    def planting(text, folder, name):
+        lines = run(text, folder, name)
+        scratch = Path(folder) / f"{name}.sdf"
+        written = scratch.read_text()
+        assert written.count(old) == 1, old
+        scratch.write_text(written.replace(old, new))
+        return lines
+
+    monkeypatch.setattr(sta, "run_script", planting)
+
+
+@pytest.mark.parametrize("old, new, stop", [
+    (SLEEP_FALL, SLEEP_FALL.replace("(0.032768:0.032768:0.032768)",
+                                    "(-0.032283:-0.032283:-0.032283)"),
+     "instance isolator: IOPATH SLEEP X fall delay -0.032283 ns is negative"),
+    (KEEPER_A, KEEPER_A.replace(":0.131387:", ":nan:"),
+     "instance keeper: IOPATH A X rise delay nan ns is not a finite number"),
+    (FEED, FEED.replace("(0.000000:0.000000:0.000000)", "(0.000000:inf:0.000000)"),
+     "the top level: INTERCONNECT shifter/X isolator/A delay inf ns is not a finite number"),
+], ids=["negative", "nan", "inf"])
+def test_planted_delay_stops_and_keeps_the_old_files(project, monkeypatch, old, new, stop):
+    merge_corner(CORNER, project)
+    written = write(project)
+    before = {path: path.read_bytes() for path in written}
+    plant(monkeypatch, old, new)
+    with pytest.raises(GridrailError) as error:
+        write(project)
+    assert str(error.value).startswith(f"no SDF of gridrail_paths at {CORNER.name}: {stop} (")
+    assert {path: path.read_bytes() for path in written} == before
+
+
+SDF_TEXT = """(DELAYFILE
+ (SDFVERSION "3.0")
+ (CELL
+  (CELLTYPE "top")
+  (INSTANCE)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT a u1/A (0.000:0.000:0.000))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "sky130_fd_sc_hd__dfxtp_1")
+  (INSTANCE u1)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH (posedge CLK) Q (0.300:0.300:0.300) (0.280:0.280:0.280))
+    (COND A==1'b1 (IOPATH B X (0.100::0.100) ()))
+   )
+  )
+  (TIMINGCHECK
+   (HOLD D (posedge CLK) (-0.050:-0.050:-0.050))
+  )
+ )
+)
+"""
+
+
+def test_sdf_with_edges_conditions_empty_fields_and_a_negative_hold_has_no_fault():
+    assert "(HOLD D (posedge CLK) (-0.050:-0.050:-0.050))" in SDF_TEXT
+    assert sdf.delay_faults(SDF_TEXT, "x.sdf") == []
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    ("(0.300:0.300:0.300)", "(0.300:0.300:-0.300)",
+     "instance u1: IOPATH (posedge CLK) Q rise delay -0.300 ns is negative (x.sdf line 17)"),
+    ("(0.280:0.280:0.280)", "(-0.280:0.280:0.280)",
+     "instance u1: IOPATH (posedge CLK) Q fall delay -0.280 ns is negative (x.sdf line 17)"),
+    ("(0.100::0.100)", "(0.100::-0.100)",
+     "instance u1: COND A==1'b1 IOPATH B X rise delay -0.100 ns is negative (x.sdf line 18)"),
+    ("(0.000:0.000:0.000)", "(0.000:-0.000:0.000)",
+     "the top level: INTERCONNECT a u1/A delay -0.000 ns is negative (x.sdf line 8)"),
+    ("(0.000:0.000:0.000)", "(0.000:0.000:-inf)",
+     "the top level: INTERCONNECT a u1/A delay -inf ns is not a finite number (x.sdf line 8)"),
+    ("(0.280:0.280:0.280)", "(0.2:0.2:0.2) (0.3:0.3:0.3) (0.2:0.2:-0.2)",
+     "instance u1: IOPATH (posedge CLK) Q value 4 delay -0.2 ns is negative (x.sdf line 17)"),
+], ids=["rise", "fall", "under a condition", "negative zero", "infinite", "four values"])
+def test_faulty_delay_is_named_with_its_instance_entry_and_edge(old, new, fault):
+    assert sdf.delay_faults(SDF_TEXT.replace(old, new), "x.sdf") == [fault]
+
+
+def test_both_faulty_edges_are_named_in_order():
+    text = SDF_TEXT.replace("(0.300:0.300:0.300) (0.280:0.280:0.280)",
+                            "(-0.300:0.300:0.300) (0.280:nan:0.280)")
+    assert sdf.delay_faults(text, "x.sdf") == [
+        "instance u1: IOPATH (posedge CLK) Q rise delay -0.300 ns is negative (x.sdf line 17)",
+        "instance u1: IOPATH (posedge CLK) Q fall delay nan ns is not a finite number "
+        "(x.sdf line 17)"]
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    ("(0.100::0.100)", "(0.100:x:0.100)", r"line 18: \(0.100:x:0.100\) in IOPATH is not a delay"),
+    ("(0.100::0.100)", "(0.1:0.1)", r"\(0.1:0.1\) in IOPATH is not a delay"),
+    ("(0.100::0.100)", "(0.1 0.1)", "neither a port nor a delay"),
+    ("(0.100::0.100)", "((0.1))", "neither a port nor a delay"),
+    ("(IOPATH B X (0.100::0.100) ()))", "(IOPATH B X (0.100::0.100) ()) B)",
+     "line 18: \\(COND ...\\) holds no delay entry last"),
+    ("(IOPATH B X (0.100::0.100) ()))", "(PATHPULSE B X (0.1)))",
+     "line 18: \\(COND ...\\) holds no delay entry last"),
+    ("(ABSOLUTE", "(INCREMENT", "line 7: \\(INCREMENT ...\\) in DELAY; gridrail reads ABSOLUTE"),
+    ("(INTERCONNECT a u1/A", "(PATHPULSE a u1/A", "PATHPULSE ...\\) is not a delay entry"),
+    ("  (INSTANCE u1)\n", "", "line 12: a CELL without one INSTANCE"),
+    (" )\n)\n", " )\n", "the group opened on line 1 never closes"),
+    (")\n", "))\n", "a closing parenthesis closes no group"),
+    ('(SDFVERSION "3.0")', '(SDFVERSION "3.0)', "never closes|does not read"),
+    ("(DELAYFILE", "(DELAYFILES", "the SDF is not one DELAYFILE group"),
+], ids=["garbled field", "two fields", "two words", "nested group", "condition last",
+        "condition of no delay", "increment",
+        "unknown entry", "no instance", "unclosed", "extra closing", "open quote",
+        "not a delay file"])
+def test_garbled_sdf_fails(old, new, fault):
+    assert old in SDF_TEXT
+    with pytest.raises(GridrailError, match=fault):
+        sdf.delay_faults(SDF_TEXT.replace(old, new, 1), "x.sdf")
+
+
+def test_empty_sdf_fails():
+    with pytest.raises(GridrailError, match="not one DELAYFILE group"):
+        sdf.delay_faults("", "x.sdf")
