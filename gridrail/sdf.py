@@ -26,6 +26,18 @@ LOAD_PF = 0.01
 
 _DATE = re.compile(r"^\s*\(DATE\s+\"[^\"]*\"\)\s*$")
 
+# Keywords of the SDF standard that Icarus's SDF lexer knows, matched in
+# any case. It reads a name equal to one of them as that keyword and
+# fails the file. tests/test_sdf.py holds Icarus to this list and to
+# reading the standard's other words as names.
+ICARUS_KEYWORDS = frozenset({
+    "ABSOLUTE", "CELL", "CELLTYPE", "COND", "CONDELSE", "DATE", "DELAY", "DELAYFILE",
+    "DESIGN", "DIVIDER", "HOLD", "INCREMENT", "INSTANCE", "INTERCONNECT", "IOPATH",
+    "PATHPULSE", "PATHPULSEPERCENT", "PERIOD", "PROCESS", "PROGRAM", "RECOVERY", "RECREM",
+    "REMOVAL", "SDFVERSION", "SETUP", "SETUPHOLD", "TEMPERATURE", "TIMESCALE",
+    "TIMINGCHECK", "VENDOR", "VERSION", "VOLTAGE", "WIDTH",
+})
+
 PROGRESS = logging.getLogger(__name__)
 
 
@@ -63,6 +75,56 @@ def drop_date(text: str, where: str) -> str:
     if len(dated) > 1:
         raise GridrailError(f"{where}: {len(dated)} DATE lines")
     return "".join(line for number, line in enumerate(lines) if number not in dated)
+
+
+# ------------------------------------------------------------------
+# Names Icarus reads
+# ------------------------------------------------------------------
+
+# OpenSTA writes a name bare unless it holds a character other than a
+# letter, digit or underscore, and has no option to escape a keyword.
+# Icarus reads \hold as the instance hold, but gridrail does not rewrite
+# OpenSTA's SDF, so such a design gets no SDF.
+
+def unreadable(name: str) -> str | None:
+    """Why Icarus cannot read a name as OpenSTA writes it into SDF; None when it can."""
+    if name.upper() in ICARUS_KEYWORDS:
+        return f"is the SDF keyword {name.upper()}, which Icarus's SDF reader takes for " \
+               "the keyword"
+    if name and name[0] in "0123456789":
+        return "begins with a digit, which Icarus's SDF reader takes for a number"
+    return None
+
+
+def unreadable_names(report: sta.Report) -> list[str]:
+    """A line for each instance, port and cell pin whose name Icarus cannot read.
+
+    These are the names in OpenSTA's SDF. It joins pins, not nets, so
+    no net name reaches it but a port's.
+    """
+    lines, seen = [], set()
+
+    # instances, each level of a hierarchical name
+    for instance in sorted(report.instances.values(), key=lambda each: each.name):
+        levels = re.split(r"(?<!\\)/", instance.name)
+        for depth, level in enumerate(levels, 1):
+            path, reason = "/".join(levels[:depth]), unreadable(level)
+            if reason and ("instance", path) not in seen:
+                seen.add(("instance", path))
+                lines.append(f"instance {path}: the name {level} {reason}")
+
+    # ports and pins
+    for port in sorted(report.ports):
+        reason = unreadable(port)
+        if reason:
+            lines.append(f"port {port}: the name {reason}")
+    for pin in report.pins:
+        cell = report.instances[pin.instance].cell
+        reason = unreadable(pin.pin)
+        if reason and ("pin", cell, pin.pin) not in seen:
+            seen.add(("pin", cell, pin.pin))
+            lines.append(f"pin {pin.pin} of cell {cell}: the name {reason}")
+    return lines
 
 
 # ------------------------------------------------------------------
@@ -284,10 +346,11 @@ def write_sdf(cells: list[Cell], corner: Corner, build: Path, design: Path, top:
     text    = sta.script_text("sdf.tcl.j2", setup, corner=corner.name, sdf=str(scratch))
     report  = sta.read_records(sta.run_script(text, folder, name), f"OpenSTA on {folder}")
 
-    # instances, stated slew and load gridrail cannot stand behind
+    # instances, stated slew and load, and names gridrail cannot stand behind
     used     = sorted({instance.cell for instance in report.instances.values()} & set(records))
     refused  = stops(report, records, str(own), corner.name)
     refused += outside_tables(slew, load, [records[cell] for cell in used], corner.name)
+    refused += unreadable_names(report)
     if refused:
         raise GridrailError(f"no SDF of {top} at {corner.name}: " + "\n".join(refused))
     for message in report.messages:

@@ -6,6 +6,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,7 @@ from gridrail import cli, sdf, sta
 from gridrail.cells import load_cells
 from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
+from gridrail.icarus import programs
 from gridrail.library import merge_corner
 from gridrail.results import (LEFT_OUT, CellRecord, Verdict, cell_results_path,
                               cell_results_text)
@@ -27,6 +29,8 @@ LSBUF    = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 PATHS    = Path("tests/cases/design/gridrail_paths.v")
 KIT_GATE = Path("tests/cases/design/gridrail_kit_gate.v")
 CLAMPED  = Path("tests/cases/design/gridrail_clamped.v")
+KEYWORDS = Path("tests/cases/design/gridrail_keywords.v")
+VIEW     = ROOT / "views" / CORNER.name / "gridrail_cells.v"
 REASON   = "left out in a copy of the results for test_sdf"
 
 
@@ -39,7 +43,7 @@ def project(tmp_path, monkeypatch):
     """A folder with the designs and the corner's per-cell Liberty and
     results of the build that make test has just run, as the working
     folder, so that every path is written as make writes it."""
-    for design in (PATHS, KIT_GATE, CLAMPED):
+    for design in (PATHS, KIT_GATE, CLAMPED, KEYWORDS):
         (tmp_path / design).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / design, tmp_path / design)
     for part in ("cells", "results"):
@@ -411,3 +415,92 @@ def test_garbled_sdf_fails(old, new, fault):
 def test_empty_sdf_fails():
     with pytest.raises(GridrailError, match="not one DELAYFILE group"):
         sdf.delay_faults("", "x.sdf")
+
+
+# ------------------------------------------------------------------
+# Names Icarus reads
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, keyword", [("hold", "HOLD"), ("HOLD", "HOLD"),
+                                           ("Setup", "SETUP"), ("width", "WIDTH"),
+                                           ("iopath", "IOPATH")])
+def test_keyword_in_either_case_is_unreadable(name, keyword):
+    assert sdf.unreadable(name) == (f"is the SDF keyword {keyword}, which Icarus's SDF reader "
+                                    "takes for the keyword")
+
+
+@pytest.mark.parametrize("name", ["holder", "hold_n", "xhold", "setup1", "widths", "port",
+                                  "posedge", "_hold"])
+def test_name_that_merely_holds_a_keyword_is_readable(name):
+    assert sdf.unreadable(name) is None
+
+
+def test_name_beginning_with_a_digit_is_unreadable():
+    assert sdf.unreadable("1hold") == ("begins with a digit, which Icarus's SDF reader takes "
+                                       "for a number")
+
+
+def test_unreadable_names_of_instances_ports_and_pins():
+    report = sta.Report(
+        ports={"width": "input", "holder": "output"},
+        instances={"u1/setup": sta.Instance("u1/setup", "cell_a", "a.lib"),
+                   "u1/keep": sta.Instance("u1/keep", "cell_a", "a.lib"),
+                   "hold": sta.Instance("hold", "cell_b", "b.lib")},
+        pins=[sta.Pin("u1/setup", "HOLD", "input", "width"),
+              sta.Pin("u1/keep", "HOLD", "input", "width")])
+    reason = "which Icarus's SDF reader takes for the keyword"
+    assert sdf.unreadable_names(report) == [
+        f"instance hold: the name hold is the SDF keyword HOLD, {reason}",
+        f"instance u1/setup: the name setup is the SDF keyword SETUP, {reason}",
+        f"port width: the name is the SDF keyword WIDTH, {reason}",
+        f"pin HOLD of cell cell_a: the name is the SDF keyword HOLD, {reason}"]
+
+
+def test_keyword_instances_stop_naming_each_and_keep_the_old_files(project):
+    merge_corner(CORNER, project)
+    files = planted_files(project, KEYWORDS, sdf.SLEW_NS, sdf.LOAD_PF)
+    with pytest.raises(GridrailError) as error:
+        write(project, KEYWORDS)
+    lines = str(error.value).splitlines()
+    lines[0] = lines[0].removeprefix(f"no SDF of gridrail_keywords at {CORNER.name}: ")
+    reason = "which Icarus's SDF reader takes for the keyword"
+    assert lines == [f"instance hold: the name hold is the SDF keyword HOLD, {reason}",
+                     f"instance setup: the name setup is the SDF keyword SETUP, {reason}",
+                     f"instance width: the name width is the SDF keyword WIDTH, {reason}"]
+    assert {path: path.read_bytes() for path in files} == files
+
+
+# Words of the SDF standard outside ICARUS_KEYWORDS, read as names.
+OTHER_WORDS = ("BIDIRECTSKEW", "CCOND", "DEVICE", "NETDELAY", "NOCHANGE", "PORT", "RETAIN",
+               "SCOND", "SKEW", "TIMINGENV", "POSEDGE", "NEGEDGE", "holder")
+
+
+def test_icarus_fails_on_each_keyword_and_reads_other_words(tmp_path):
+    # One SDF per word, each annotated in turn onto an instance of that
+    # name, escaped in Verilog since some words are Verilog keywords too.
+    words = sorted(sdf.ICARUS_KEYWORDS) + [word.lower() for word in ("HOLD", "Width")] \
+        + list(OTHER_WORDS)
+    instances, calls = [], []
+    for word in words:
+        (tmp_path / f"{word}.sdf").write_text(
+            '(DELAYFILE\n (SDFVERSION "3.0")\n (DIVIDER /)\n (TIMESCALE 1ns)\n (CELL\n'
+            '  (CELLTYPE "sky130_fd_sc_hd__lpflow_clkbufkapwr_1")\n'
+            f'  (INSTANCE {word})\n'
+            '  (DELAY (ABSOLUTE (IOPATH A X (0.1:0.1:0.1) (0.1:0.1:0.1))))\n )\n)\n')
+        instances.append(f"    sky130_fd_sc_hd__lpflow_clkbufkapwr_1 \\{word} (.A(a), .X());")
+        calls.append(f'        $sdf_annotate("{tmp_path / word}.sdf", named);')
+    (tmp_path / "words.v").write_text("module words (input wire a);\n" + "\n".join(instances)
+                                      + "\nendmodule\n")
+    (tmp_path / "bench.v").write_text("`timescale 1ns / 1ps\nmodule bench;\n    reg a = 0;\n"
+                                      "    words named (.a(a));\n    initial begin\n"
+                                      + "\n".join(calls) + "\n    end\nendmodule\n")
+
+    tools = programs()
+    subprocess.run([tools["iverilog"], "-gspecify", "-Ttyp", "-s", "bench", "-o",
+                    str(tmp_path / "bench.vvp"), str(VIEW), str(tmp_path / "words.v"),
+                    str(tmp_path / "bench.v")], check=True)
+    output = subprocess.run([tools["vvp"], "-n", str(tmp_path / "bench.vvp")], check=True,
+                            capture_output=True, text=True).stdout
+    failed = set(re.findall(rf"SDF ERROR: {re.escape(str(tmp_path))}/(\w+)\.sdf", output))
+    assert failed == {word for word in words if sdf.unreadable(word)}
+    assert failed >= set(sdf.ICARUS_KEYWORDS) | {"hold", "width"}
