@@ -27,15 +27,24 @@ LOAD_PF = 0.01
 _DATE = re.compile(r"^\s*\(DATE\s+\"[^\"]*\"\)\s*$")
 
 # Keywords of the SDF standard that Icarus's SDF lexer knows, matched in
-# any case. It reads a name equal to one of them as that keyword and
-# fails the file. tests/test_sdf.py holds Icarus to this list and to
-# reading the standard's other words as names.
+# any case.
 ICARUS_KEYWORDS = frozenset({
     "ABSOLUTE", "CELL", "CELLTYPE", "COND", "CONDELSE", "DATE", "DELAY", "DELAYFILE",
     "DESIGN", "DIVIDER", "HOLD", "INCREMENT", "INSTANCE", "INTERCONNECT", "IOPATH",
     "PATHPULSE", "PATHPULSEPERCENT", "PERIOD", "PROCESS", "PROGRAM", "RECOVERY", "RECREM",
     "REMOVAL", "SDFVERSION", "SETUP", "SETUPHOLD", "TEMPERATURE", "TIMESCALE",
     "TIMINGCHECK", "VENDOR", "VERSION", "VOLTAGE", "WIDTH",
+})
+
+# Keywords of OpenSTA's SDF lexer, matched in the case given, so that
+# hold is a name to it and HOLD is not.
+OPENSTA_KEYWORDS = frozenset({
+    "ABSOLUTE", "CELL", "CELLTYPE", "COND", "CONDELSE", "DATE", "DELAY", "DELAYFILE",
+    "DESIGN", "DEVICE", "DIVIDER", "HOLD", "INCREMENT", "INCREMENTAL", "INSTANCE",
+    "INTERCONNECT", "IOPATH", "NOCHANGE", "PERIOD", "PORT", "PROCESS", "PROGRAM",
+    "RECOVERY", "RECREM", "REMOVAL", "RETAIN", "SDFVERSION", "SETUP", "SETUPHOLD", "SKEW",
+    "TEMPERATURE", "TIMESCALE", "TIMINGCHECK", "VENDOR", "VERSION", "VOLTAGE", "WIDTH",
+    "negedge", "posedge",
 })
 
 PROGRESS = logging.getLogger(__name__)
@@ -78,69 +87,23 @@ def drop_date(text: str, where: str) -> str:
 
 
 # ------------------------------------------------------------------
-# Names Icarus reads
+# SDF text
 # ------------------------------------------------------------------
 
-# OpenSTA writes a name bare unless it holds a character other than a
-# letter, digit or underscore, and has no option to escape a keyword.
-# Icarus reads \hold as the instance hold, but gridrail does not rewrite
-# OpenSTA's SDF, so such a design gets no SDF.
-
-def unreadable(name: str) -> str | None:
-    """Why Icarus cannot read a name as OpenSTA writes it into SDF; None when it can."""
-    if name.upper() in ICARUS_KEYWORDS:
-        return f"is the SDF keyword {name.upper()}, which Icarus's SDF reader takes for " \
-               "the keyword"
-    if name and name[0] in "0123456789":
-        return "begins with a digit, which Icarus's SDF reader takes for a number"
-    return None
+_TOKEN = re.compile(r'(\s+)|(\()|(\))|("[^"]*")|((?:\\.|[^\s()"\\])+)', re.DOTALL)
 
 
-def unreadable_names(report: sta.Report) -> list[str]:
-    """A line for each instance, port and cell pin whose name Icarus cannot read.
+class Word(str):
+    """A word or quoted string of SDF text, with its offset and line."""
 
-    These are the names in OpenSTA's SDF. It joins pins, not nets, so
-    no net name reaches it but a port's.
-    """
-    lines, seen = [], set()
+    def __new__(cls, text: str, start: int, line: int):
+        word = super().__new__(cls, text)
+        word.start, word.line = start, line
+        return word
 
-    # instances, each level of a hierarchical name
-    for instance in sorted(report.instances.values(), key=lambda each: each.name):
-        levels = re.split(r"(?<!\\)/", instance.name)
-        for depth, level in enumerate(levels, 1):
-            path, reason = "/".join(levels[:depth]), unreadable(level)
-            if reason and ("instance", path) not in seen:
-                seen.add(("instance", path))
-                lines.append(f"instance {path}: the name {level} {reason}")
-
-    # ports and pins
-    for port in sorted(report.ports):
-        reason = unreadable(port)
-        if reason:
-            lines.append(f"port {port}: the name {reason}")
-    for pin in report.pins:
-        cell = report.instances[pin.instance].cell
-        reason = unreadable(pin.pin)
-        if reason and ("pin", cell, pin.pin) not in seen:
-            seen.add(("pin", cell, pin.pin))
-            lines.append(f"pin {pin.pin} of cell {cell}: the name {reason}")
-    return lines
-
-
-# ------------------------------------------------------------------
-# Delays of the SDF
-# ------------------------------------------------------------------
-
-# The entries of an ABSOLUTE group whose values are delays. OpenSTA
-# writes IOPATH and INTERCONNECT, some under COND or CONDELSE. Timing
-# check limits stand in TIMINGCHECK, where a negative hold is legal.
-DELAY_ENTRIES = ("IOPATH", "INTERCONNECT", "PORT", "DEVICE", "NETDELAY")
-CONDITIONS    = ("COND", "CONDELSE")
-PORT_EDGES    = ("posedge", "negedge", "01", "10", "0z", "z1", "1z", "z0")
-
-_TOKEN  = re.compile(r'(\s+)|(\()|(\))|("[^"]*")|((?:\\.|[^\s()"\\])+)', re.DOTALL)
-_NUMBER = re.compile(r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf(?:inity)?)",
-                     re.IGNORECASE)
+    @property
+    def quoted(self) -> bool:
+        return self.startswith('"')
 
 
 @dataclass
@@ -178,7 +141,7 @@ def read_groups(text: str, where: str) -> Group:
         elif not space:
             if not stack:
                 raise GridrailError(f"{where} line {line}: text outside the DELAYFILE group")
-            stack[-1].items.append(quoted or word)
+            stack[-1].items.append(Word(quoted or word, match.start(), line))
         line += match.group(0).count("\n")
         place = match.end()
     if stack:
@@ -186,6 +149,21 @@ def read_groups(text: str, where: str) -> Group:
     if len(tops) != 1 or tops[0].head != "DELAYFILE":
         raise GridrailError(f"{where}: the SDF is not one DELAYFILE group")
     return tops[0]
+
+
+# ------------------------------------------------------------------
+# Delays of the SDF
+# ------------------------------------------------------------------
+
+# The entries of an ABSOLUTE group whose values are delays. OpenSTA
+# writes IOPATH and INTERCONNECT, some under COND or CONDELSE. Timing
+# check limits stand in TIMINGCHECK, where a negative hold is legal.
+DELAY_ENTRIES = ("IOPATH", "INTERCONNECT", "PORT", "DEVICE", "NETDELAY")
+CONDITIONS    = ("COND", "CONDELSE")
+PORT_EDGES    = ("posedge", "negedge", "01", "10", "0z", "z1", "1z", "z0")
+
+_NUMBER = re.compile(r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf(?:inity)?)",
+                     re.IGNORECASE)
 
 
 def _entry_values(entry: Group, where: str) -> tuple[str, list[tuple[int, list[str]]]]:
@@ -267,6 +245,314 @@ def delay_faults(text: str, where: str) -> list[str]:
 
 
 # ------------------------------------------------------------------
+# Names both readers take
+# ------------------------------------------------------------------
+
+# OpenSTA writes a name bare unless it holds a character other than a
+# letter, digit or underscore, and has no option to escape it. A name that
+# either reader takes for a keyword, or for a number since it begins with
+# a digit, gets the SDF escape, \hold for hold, which both read as the
+# name. tests/test_sdf.py holds both keyword lists to the machine's tools.
+
+TIMING_CHECKS    = ("SETUP", "HOLD", "SETUPHOLD", "RECOVERY", "REMOVAL", "RECREM", "SKEW",
+                    "BIDIRECTSKEW", "WIDTH", "PERIOD", "NOCHANGE")
+CHECK_CONDITIONS = ("SCOND", "CCOND")
+KIND_ORDER       = ("instance", "port", "pin", "net")
+
+# One token of a condition as Icarus's lexer splits it. A name that begins
+# with a digit comes out whole, so that it can be told from a number.
+_CONDITION = re.compile(r"(?:1?'[bB])?[01](?![0-9A-Za-z_$\\])"
+                        r"|(?P<name>[0-9]*(?:[A-Za-z_]|\\\S)(?:[A-Za-z0-9_$]|\\\S)*)"
+                        r"|[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?|.", re.DOTALL)
+
+
+def _digit_led(name: str) -> bool:
+    return bool(name) and name[0] in "0123456789"
+
+
+def misread(name: str) -> str | None:
+    """How Icarus or OpenSTA reads a bare name as something else; None when both
+    read it as the name."""
+    icarus  = name.upper() if name.upper() in ICARUS_KEYWORDS else None
+    opensta = name if name in OPENSTA_KEYWORDS else None
+    if _digit_led(name):
+        return "Icarus and OpenSTA read it as a number"
+    if icarus and opensta:
+        return f"Icarus and OpenSTA read it as the keyword {icarus}"
+    if icarus:
+        return f"Icarus reads it as the keyword {icarus}"
+    if opensta:
+        return f"OpenSTA reads it as the keyword {opensta}"
+    return None
+
+
+def icarus_misread(name: str) -> str | None:
+    """How Icarus reads a bare name as something else; None when it reads the name."""
+    if _digit_led(name):
+        return "Icarus reads it as a number"
+    if name.upper() in ICARUS_KEYWORDS:
+        return f"Icarus reads it as the keyword {name.upper()}"
+    return None
+
+
+def _levels(word: str, divider: str) -> list[tuple[int, str]]:
+    """Offset and text of each level of a hierarchical name."""
+    levels, start, place = [], 0, 0
+    while place < len(word):
+        if word[place] == "\\":
+            place += 2
+            continue
+        if word[place] == divider:
+            levels.append((start, word[start:place]))
+            start = place + 1
+        place += 1
+    levels.append((start, word[start:]))
+    return levels
+
+
+def _identifier(level: str) -> str:
+    """A level without its bus index, hold for hold[1]."""
+    return re.match(r"(?:\\.|[^\\\[])*", level).group(0)
+
+
+def _edge_port(item) -> Word | None:
+    """The port of an edge group such as (posedge CLK); None for any other item."""
+    if isinstance(item, Group) and len(item.items) == 2 \
+            and all(isinstance(part, str) for part in item.items) \
+            and item.head.lower() in PORT_EDGES:
+        return item.items[1]
+    return None
+
+
+def _is_value(item) -> bool:
+    """A delay or limit group: (), (0.1), (0.1:0.2:0.3), a RETAIN group or
+    groups of these."""
+    if not isinstance(item, Group):
+        return False
+    if item.head == "RETAIN" or len(item.items) == 0:
+        return True
+    if len(item.items) == 1 and isinstance(item.head, str):
+        return not item.head.quoted
+    return all(_is_value(part) for part in item.items)
+
+
+def _words(items: list) -> list[Word]:
+    """The words of a condition, groups opened, quoted strings left out."""
+    words = []
+    for item in items:
+        if isinstance(item, Group):
+            words += _words(item.items)
+        elif not item.quoted:
+            words.append(item)
+    return words
+
+
+def _text(items: list) -> str:
+    return " ".join(f"({_text(item.items)})" if isinstance(item, Group) else item
+                    for item in items)
+
+
+@dataclass(frozen=True)
+class Escaped:
+    """A name the SDF gives with the escape; path as OpenSTA wrote it."""
+    kind:    str
+    path:    str
+    written: str
+    reason:  str
+
+
+class _Names:
+    """Escapes and stops found in one walk over the CELL groups of an SDF."""
+
+    def __init__(self, where: str, divider: str):
+        self.where   = where
+        self.divider = divider
+        self.edits   = set()
+        self.escaped = {}
+        self.stops   = []
+
+    def fault(self, line: int, text: str) -> GridrailError:
+        return GridrailError(f"{self.where} line {line}: {text}")
+
+    # ------------------------------------------------------------------
+    # Names in name positions
+    # ------------------------------------------------------------------
+
+    def path(self, word: Word, owner: list[str], last: str) -> list[str]:
+        """Each level of a name that a reader misreads marked for the escape;
+        returns the levels of the owner and of the name."""
+        levels = _levels(word, self.divider)
+        full   = owner + [level for _, level in levels]
+        for index, (offset, level) in enumerate(levels):
+            reason = misread(_identifier(level))
+            if reason is None:
+                continue
+            depth = len(owner) + index + 1
+            kind  = "instance" if depth < len(full) else last
+            if kind == "pin" and len(full) == 1:
+                kind = "port"
+            self.edits.add(word.start + offset)
+            path    = self.divider.join(full[:depth])
+            written = self.divider.join(("\\" + part if misread(_identifier(part)) else part)
+                                        for part in full[:depth])
+            self.escaped.setdefault((kind, path), Escaped(kind, path, written, reason))
+        return full
+
+    def ports(self, entry: Group, owner: list[str], last: str) -> None:
+        for item in entry.items[1:]:
+            port = _edge_port(item)
+            if isinstance(item, str) and not item.quoted:
+                self.path(item, owner, last)
+            elif port is not None:
+                self.path(port, owner, last)
+            elif not _is_value(item):
+                raise self.fault(item.line, f"an item of ({entry.head} ...) that is neither "
+                                            "a port nor a value")
+
+    # ------------------------------------------------------------------
+    # Conditions, which OpenSTA matches by their text
+    # ------------------------------------------------------------------
+
+    def condition(self, items: list, owner: str, entry: str, line: int) -> None:
+        expression = _text(items)
+        for word in _words(items):
+            for token in _CONDITION.finditer(word):
+                name = token.group("name")
+                reason = name and icarus_misread(_identifier(name))
+                if reason:
+                    self.stops.append(
+                        f"{owner}: the name {name} in the condition {expression} of {entry}, "
+                        f"where {reason} and OpenSTA matches the condition by its text, so "
+                        f"no escape serves both ({self.where} line {line})")
+
+    def after_condition(self, word: Word, owner: str, entry: str, expression: str) -> None:
+        for _, level in _levels(word, self.divider):
+            reason = icarus_misread(_identifier(level))
+            if reason:
+                self.stops.append(
+                    f"{owner}: the port {word} after the condition {expression} of {entry}, "
+                    f"where {reason} and OpenSTA keeps an escape as part of the name, so no "
+                    f"escape serves both ({self.where} line {word.line})")
+
+    # ------------------------------------------------------------------
+    # Groups of a CELL
+    # ------------------------------------------------------------------
+
+    def cell(self, cell: Group) -> None:
+        named = [group for group in cell.groups if group.head == "INSTANCE"]
+        if len(named) != 1 or len(named[0].items) > 2:
+            raise self.fault(cell.line, "a CELL without one INSTANCE")
+        owner = []
+        if len(named[0].items) == 2 and named[0].items[1] != "*":
+            owner = self.path(named[0].items[1], [], "instance")
+        label = f"instance {self.divider.join(owner)}" if owner else "the top level"
+
+        for group in cell.items[1:]:
+            if not isinstance(group, Group):
+                raise self.fault(cell.line, f"the word {group} in CELL")
+            if group.head in ("CELLTYPE", "INSTANCE"):
+                continue
+            if group.head == "DELAY":
+                for kind in group.items[1:]:
+                    self.delay_kind(kind, owner, label, group.line)
+            elif group.head == "TIMINGCHECK":
+                for check in group.items[1:]:
+                    self.check(check, owner, label, group.line)
+            else:
+                raise self.fault(group.line, f"({group.head} ...) in CELL is no group "
+                                             "gridrail reads")
+
+    def delay_kind(self, kind, owner: list[str], label: str, line: int) -> None:
+        if not isinstance(kind, Group):
+            raise self.fault(line, f"the word {kind} in DELAY")
+        if kind.head in ("PATHPULSE", "PATHPULSEPERCENT"):
+            self.ports(kind, owner, "pin")
+        elif kind.head in ("ABSOLUTE", "INCREMENT"):
+            for entry in kind.items[1:]:
+                self.delay(entry, owner, label, kind.line)
+        else:
+            raise self.fault(kind.line, f"({kind.head} ...) in DELAY is no delay type")
+
+    def delay(self, entry, owner: list[str], label: str, line: int) -> None:
+        if not isinstance(entry, Group):
+            raise self.fault(line, f"the word {entry} among the delay entries")
+        if entry.head in CONDITIONS:
+            inner = entry.items[-1]
+            if not isinstance(inner, Group) or inner.head not in DELAY_ENTRIES \
+                    or (entry.head == "CONDELSE" and len(entry.items) != 2):
+                raise self.fault(entry.line, f"({entry.head} ...) holds no delay entry last")
+            if entry.head == "COND":
+                self.condition(entry.items[1:-1], label, _text(inner.items[:3]), entry.line)
+            self.delay(inner, owner, label, entry.line)
+        elif entry.head in DELAY_ENTRIES:
+            self.ports(entry, owner, "net" if entry.head == "NETDELAY" else "pin")
+        else:
+            raise self.fault(entry.line, f"({entry.head} ...) is no delay entry")
+
+    def check(self, check, owner: list[str], label: str, line: int) -> None:
+        if not isinstance(check, Group):
+            raise self.fault(line, f"the word {check} in TIMINGCHECK")
+        if check.head not in TIMING_CHECKS:
+            raise self.fault(check.line, f"({check.head} ...) is no timing check")
+        for item in check.items[1:]:
+            port = _edge_port(item)
+            if isinstance(item, str) and not item.quoted:
+                self.path(item, owner, "pin")
+            elif port is not None:
+                self.path(port, owner, "pin")
+            elif isinstance(item, Group) and item.head in ("COND", *CHECK_CONDITIONS):
+                body = item.items[1:]
+                if body and isinstance(body[0], str) and body[0].quoted:
+                    body = body[1:]
+                if item.head != "COND":
+                    self.condition(body, label, check.head, item.line)
+                    continue
+                if len(body) < 2:
+                    raise self.fault(item.line, f"(COND ...) in {check.head} without a "
+                                                "condition and a port")
+                port, expression = body[-1], body[:-1]
+                self.condition(expression, label, check.head, item.line)
+                if _edge_port(port) is not None:
+                    self.path(_edge_port(port), owner, "pin")
+                elif isinstance(port, str) and not port.quoted:
+                    self.after_condition(port, label, check.head, _text(expression))
+                else:
+                    raise self.fault(item.line, f"(COND ...) in {check.head} ends in no port")
+            elif not _is_value(item):
+                raise self.fault(item.line, f"an item of ({check.head} ...) that is neither a "
+                                            "port, a condition nor a value")
+
+
+def _divider(top: Group, where: str) -> str:
+    """The hierarchy divider the SDF declares, the standard's . when it declares none."""
+    declared = [group for group in top.groups if group.head == "DIVIDER"]
+    if not declared:
+        return "."
+    if len(declared) > 1 or len(declared[0].items) != 2 \
+            or declared[0].items[1] not in (".", "/"):
+        raise GridrailError(f"{where} line {declared[0].line}: (DIVIDER ...) is neither . nor /")
+    return declared[0].items[1]
+
+
+def escape_names(text: str, where: str) -> tuple[str, list[Escaped], list[str]]:
+    """SDF text with every name that either reader misreads escaped, the names
+    escaped, and a line for each name that no escape makes readable to both."""
+    top   = read_groups(text, where)
+    names = _Names(where, _divider(top, where))
+    for cell in top.groups:
+        if cell.head == "CELL":
+            names.cell(cell)
+
+    # a backslash before each level, from the end so offsets hold
+    written = text
+    for offset in sorted(names.edits, reverse=True):
+        written = written[:offset] + "\\" + written[offset:]
+    escaped = sorted(names.escaped.values(),
+                     key=lambda each: (KIND_ORDER.index(each.kind), each.path))
+    return written, escaped, names.stops
+
+
+# ------------------------------------------------------------------
 # Instances and their libraries
 # ------------------------------------------------------------------
 
@@ -291,7 +577,8 @@ def stops(report: sta.Report, records: dict, own: str, corner: str) -> list[str]
 
 
 def header_text(name: str, corner: Corner, design: Path, top: str, slew: float, load: float,
-                libraries: list[str], report: sta.Report, records: dict) -> str:
+                libraries: list[str], report: sta.Report, records: dict,
+                escaped: list[Escaped] = ()) -> str:
     settings = [("design",      str(design)),
                 ("top",         top),
                 ("corner",      corner.name),
@@ -305,6 +592,8 @@ def header_text(name: str, corner: Corner, design: Path, top: str, slew: float, 
     left = sorted((cell, record.verdict.reason) for cell, record in records.items()
                   if not record.verdict.written)
     width = max(len(cell) for cell, _ in left) if left else 0
+    columns = [max((len(getattr(each, part)) for each in escaped), default=0)
+               for part in ("kind", "path", "written")]
     return sta.render("header.txt.j2", {
         "stem":      name,
         "generator": GENERATOR,
@@ -313,6 +602,8 @@ def header_text(name: str, corner: Corner, design: Path, top: str, slew: float, 
         "rails":     [(rail, corner.rails[rail]) for rail in VOLTAGE_ORDER],
         "libraries": [(library, instances or ["(none)"]) for library, instances in timed],
         "left_out":  [f"{cell.ljust(width)}  {reason}" for cell, reason in left],
+        "escaped":   [f"{each.kind.ljust(columns[0])}  {each.path.ljust(columns[1])}  "
+                      f"{each.written.ljust(columns[2])}  {each.reason}" for each in escaped],
     })
 
 
@@ -346,11 +637,10 @@ def write_sdf(cells: list[Cell], corner: Corner, build: Path, design: Path, top:
     text    = sta.script_text("sdf.tcl.j2", setup, corner=corner.name, sdf=str(scratch))
     report  = sta.read_records(sta.run_script(text, folder, name), f"OpenSTA on {folder}")
 
-    # instances, stated slew and load, and names gridrail cannot stand behind
+    # instances and the stated slew and load
     used     = sorted({instance.cell for instance in report.instances.values()} & set(records))
     refused  = stops(report, records, str(own), corner.name)
     refused += outside_tables(slew, load, [records[cell] for cell in used], corner.name)
-    refused += unreadable_names(report)
     if refused:
         raise GridrailError(f"no SDF of {top} at {corner.name}: " + "\n".join(refused))
     for message in report.messages:
@@ -358,15 +648,17 @@ def write_sdf(cells: list[Cell], corner: Corner, build: Path, design: Path, top:
     if not scratch.is_file():
         raise GridrailError(f"OpenSTA wrote no SDF at {scratch}")
 
-    # delays OpenSTA wrote
-    written = drop_date(scratch.read_text(), str(scratch))
-    faults  = delay_faults(written, str(scratch))
+    # Names both readers take, then the delays OpenSTA wrote. The DATE
+    # line goes last, so that a line number names the line of the scratch.
+    written, escaped, faults = escape_names(scratch.read_text(), str(scratch))
+    faults += delay_faults(written, str(scratch))
     if faults:
         raise GridrailError(f"no SDF of {top} at {corner.name}: " + "\n".join(faults))
+    written = drop_date(written, str(scratch))
 
     sdf    = sdf_path(build, corner.name, top, slew, load)
     header = header_path(build, corner.name, top, slew, load)
     replace_files({sdf:    written,
                    header: header_text(name, corner, Path(design), top, slew, load, read,
-                                       report, records)})
+                                       report, records, escaped)})
     return sdf, header

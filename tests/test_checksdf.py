@@ -17,6 +17,7 @@ from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
 from gridrail.library import merge_texts
 from gridrail.paths import Design
+from gridrail.sdf import write_sdf
 from gridrail.sta import Setup, TimedPath, run_script, script_text
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -25,6 +26,7 @@ CELLS  = load_cells(ROOT / "cells")
 LIBS   = sorted((ROOT / "libs" / CORNER.name).glob("*.lib"))
 VIEW   = ROOT / "views" / CORNER.name / "gridrail_cells.v"
 DESIGN = ROOT / "tests" / "cases" / "design" / "gridrail_paths.v"
+NAMED  = ROOT / "tests" / "cases" / "design" / "gridrail_keywords.v"
 TOP    = "gridrail_paths"
 SLEW   = 0.1
 LOAD   = 0.01
@@ -125,6 +127,23 @@ def test_sample_sdf_passes(tmp_path, sdf_text):
     lines = lines.splitlines()
     assert lines[0].startswith("// ---")
     assert next(line for line in lines if not line.startswith("//")) == "`timescale 1ns / 1ps"
+
+
+def test_keyword_design_passes_with_escaped_names_and_fails_bare(tmp_path, sdf_text):
+    # The keyword design is the path design renamed, so its paths must
+    # come out as the path design's.
+    build = build_with(tmp_path / "named")
+    written, _ = write_sdf(CELLS, CORNER, build, NAMED, None, [], SLEW, LOAD)
+    assert "(INSTANCE \\hold)" in written.read_text()
+    report = check_sdf(CELLS, CORNER, build, NAMED, NAMED.stem, SLEW, LOAD, written)
+    assert report_rows(report) == report_rows(check(tmp_path, sdf_text))
+
+    bare = tmp_path / "bare.sdf"
+    bare.write_text(written.read_text().replace("\\", ""))
+    with pytest.raises(GridrailError) as caught:
+        check_sdf(CELLS, CORNER, build, NAMED, NAMED.stem, SLEW, LOAD, bare)
+    assert "Invalid/malformed INTERCONNECT" in str(caught.value)
+    assert "OpenSTA:" not in str(caught.value)
 
 
 def iopath_typical(sdf: str, instance: str, edge: str) -> Decimal:

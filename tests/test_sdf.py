@@ -20,18 +20,20 @@ from gridrail.library import merge_corner
 from gridrail.results import (LEFT_OUT, CellRecord, Verdict, cell_results_path,
                               cell_results_text)
 
-ROOT     = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_LIB  = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-CELLS    = load_cells(ROOT / "cells")
-CORNER   = parse_corner("tt_025C_1v80_1v20")
-LSBUF    = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
-PATHS    = Path("tests/cases/design/gridrail_paths.v")
-KIT_GATE = Path("tests/cases/design/gridrail_kit_gate.v")
-CLAMPED  = Path("tests/cases/design/gridrail_clamped.v")
-KEYWORDS = Path("tests/cases/design/gridrail_keywords.v")
-VIEW     = ROOT / "views" / CORNER.name / "gridrail_cells.v"
-REASON   = "left out in a copy of the results for test_sdf"
+ROOT          = Path(__file__).resolve().parent.parent
+PDK_ROOT      = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_LIB       = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+CELLS         = load_cells(ROOT / "cells")
+CORNER        = parse_corner("tt_025C_1v80_1v20")
+LSBUF         = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+PATHS         = Path("tests/cases/design/gridrail_paths.v")
+KIT_GATE      = Path("tests/cases/design/gridrail_kit_gate.v")
+CLAMPED       = Path("tests/cases/design/gridrail_clamped.v")
+KEYWORDS      = Path("tests/cases/design/gridrail_keywords.v")
+CONDITION     = Path("tests/cases/design/gridrail_condition.v")
+CONDITION_LIB = Path("tests/cases/sta/gridrail_condition.lib")
+VIEW          = ROOT / "views" / CORNER.name / "gridrail_cells.v"
+REASON        = "left out in a copy of the results for test_sdf"
 
 
 # ------------------------------------------------------------------
@@ -43,7 +45,7 @@ def project(tmp_path, monkeypatch):
     """A folder with the designs and the corner's per-cell Liberty and
     results of the build that make test has just run, as the working
     folder, so that every path is written as make writes it."""
-    for design in (PATHS, KIT_GATE, CLAMPED, KEYWORDS):
+    for design in (PATHS, KIT_GATE, CLAMPED, KEYWORDS, CONDITION, CONDITION_LIB):
         (tmp_path / design).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / design, tmp_path / design)
     for part in ("cells", "results"):
@@ -418,89 +420,310 @@ def test_empty_sdf_fails():
 
 
 # ------------------------------------------------------------------
-# Names Icarus reads
+# Names both readers take
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("name, keyword", [("hold", "HOLD"), ("HOLD", "HOLD"),
-                                           ("Setup", "SETUP"), ("width", "WIDTH"),
-                                           ("iopath", "IOPATH")])
-def test_keyword_in_either_case_is_unreadable(name, keyword):
-    assert sdf.unreadable(name) == (f"is the SDF keyword {keyword}, which Icarus's SDF reader "
-                                    "takes for the keyword")
+@pytest.mark.parametrize("name, reading", [
+    ("hold",    "Icarus reads it as the keyword HOLD"),
+    ("Setup",   "Icarus reads it as the keyword SETUP"),
+    ("iopath",  "Icarus reads it as the keyword IOPATH"),
+    ("HOLD",    "Icarus and OpenSTA read it as the keyword HOLD"),
+    ("PORT",    "OpenSTA reads it as the keyword PORT"),
+    ("posedge", "OpenSTA reads it as the keyword posedge"),
+    ("1hold",   "Icarus and OpenSTA read it as a number"),
+    ("9",       "Icarus and OpenSTA read it as a number"),
+])
+def test_keyword_or_leading_digit_is_misread(name, reading):
+    assert sdf.misread(name) == reading
 
 
-@pytest.mark.parametrize("name", ["holder", "hold_n", "xhold", "setup1", "widths", "port",
-                                  "posedge", "_hold"])
-def test_name_that_merely_holds_a_keyword_is_readable(name):
-    assert sdf.unreadable(name) is None
+@pytest.mark.parametrize("name", ["holder", "hold_n", "xhold", "setup1", "widths", "_hold",
+                                  "port", "Port", "POSEDGE", "Negedge", "incremental", "e5",
+                                  "E12"])
+def test_name_that_merely_resembles_a_keyword_is_read(name):
+    assert sdf.misread(name) is None
 
 
-def test_name_beginning_with_a_digit_is_unreadable():
-    assert sdf.unreadable("1hold") == ("begins with a digit, which Icarus's SDF reader takes "
-                                       "for a number")
+ESCAPE_TEXT = """(DELAYFILE
+ (SDFVERSION "3.0")
+ (DESIGN "hold")
+ (DIVIDER /)
+ (TIMESCALE 1ns)
+ (CELL
+  (CELLTYPE "top")
+  (INSTANCE)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT hold HOLD/A (0.000:0.000:0.000))
+    (INTERCONNECT holder u1/setup/D (0.000:0.000:0.000))
+    (INTERCONNECT u1/setup/Q WIDTH (0.000:0.000:0.000))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "HOLD")
+  (INSTANCE HOLD)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A X (0.100:0.100:0.100) (0.100:0.100:0.100))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "gridrail_flop")
+  (INSTANCE u1/setup)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH (posedge period) Q (0.300:0.300:0.300) (0.280:0.280:0.280))
+    (COND holder==1'b1 (IOPATH width Q (0.100::0.100) ()))
+   )
+  )
+  (TIMINGCHECK
+   (HOLD D (posedge period) (-0.050:-0.050:-0.050))
+   (WIDTH (negedge period) (0.200:0.200:0.200))
+  )
+ )
+)
+"""
+
+# The same text as gridrail writes it, every change a backslash.
+ESCAPED_TEXT = (ESCAPE_TEXT
+                .replace("(INTERCONNECT hold HOLD/A", r"(INTERCONNECT \hold \HOLD/A")
+                .replace("holder u1/setup/D", r"holder u1/\setup/D")
+                .replace("(INTERCONNECT u1/setup/Q WIDTH", r"(INTERCONNECT u1/\setup/Q \WIDTH")
+                .replace("(INSTANCE HOLD)", r"(INSTANCE \HOLD)")
+                .replace("(INSTANCE u1/setup)", r"(INSTANCE u1/\setup)")
+                .replace("(posedge period)", r"(posedge \period)")
+                .replace("(negedge period)", r"(negedge \period)")
+                .replace("(IOPATH width Q", r"(IOPATH \width Q"))
 
 
-def test_unreadable_names_of_instances_ports_and_pins():
-    report = sta.Report(
-        ports={"width": "input", "holder": "output"},
-        instances={"u1/setup": sta.Instance("u1/setup", "cell_a", "a.lib"),
-                   "u1/keep": sta.Instance("u1/keep", "cell_a", "a.lib"),
-                   "hold": sta.Instance("hold", "cell_b", "b.lib")},
-        pins=[sta.Pin("u1/setup", "HOLD", "input", "width"),
-              sta.Pin("u1/keep", "HOLD", "input", "width")])
-    reason = "which Icarus's SDF reader takes for the keyword"
-    assert sdf.unreadable_names(report) == [
-        f"instance hold: the name hold is the SDF keyword HOLD, {reason}",
-        f"instance u1/setup: the name setup is the SDF keyword SETUP, {reason}",
-        f"port width: the name is the SDF keyword WIDTH, {reason}",
-        f"pin HOLD of cell cell_a: the name is the SDF keyword HOLD, {reason}"]
+def test_escape_reaches_every_name_and_nothing_else():
+    written, escaped, stops = sdf.escape_names(ESCAPE_TEXT, "x.sdf")
+    assert written == ESCAPED_TEXT
+    assert written.replace("\\", "") == ESCAPE_TEXT
+    assert stops == []
+    both, icarus = "Icarus and OpenSTA read it as the keyword", "Icarus reads it as the keyword"
+    assert escaped == [
+        sdf.Escaped("instance", "HOLD",            r"\HOLD",             f"{both} HOLD"),
+        sdf.Escaped("instance", "u1/setup",        r"u1/\setup",         f"{icarus} SETUP"),
+        sdf.Escaped("port",     "WIDTH",           r"\WIDTH",            f"{both} WIDTH"),
+        sdf.Escaped("port",     "hold",            r"\hold",             f"{icarus} HOLD"),
+        sdf.Escaped("pin",      "u1/setup/period", r"u1/\setup/\period", f"{icarus} PERIOD"),
+        sdf.Escaped("pin",      "u1/setup/width",  r"u1/\setup/\width",  f"{icarus} WIDTH")]
 
 
-def test_keyword_instances_stop_naming_each_and_keep_the_old_files(project):
+def test_escaped_text_is_left_as_it_is():
+    assert sdf.escape_names(ESCAPED_TEXT, "x.sdf") == (ESCAPED_TEXT, [], [])
+
+
+@pytest.mark.parametrize("old, new, written", [
+    ("(INSTANCE HOLD)", "(INSTANCE 1x)", r"(INSTANCE \1x)"),
+    ("(INSTANCE HOLD)", "(INSTANCE posedge)", r"(INSTANCE \posedge)"),
+    ("(INSTANCE HOLD)", "(INSTANCE PORT)", r"(INSTANCE \PORT)"),
+    ("(INSTANCE HOLD)", "(INSTANCE Port)", "(INSTANCE Port)"),
+    ("(INTERCONNECT hold HOLD/A", "(INTERCONNECT hold[1] HOLD/A",
+     r"(INTERCONNECT \hold[1] \HOLD/A"),
+    ("(INTERCONNECT hold HOLD/A", r"(INTERCONNECT a\.hold HOLD/A",
+     r"(INTERCONNECT a\.hold \HOLD/A"),
+], ids=["leading digit", "edge word", "OpenSTA keyword", "OpenSTA keyword in another case",
+        "bus bit", "escaped dot"])
+def test_other_names_are_escaped_where_a_reader_misreads_them(old, new, written):
+    assert sdf.escape_names(ESCAPE_TEXT.replace(old, new), "x.sdf")[0].count(written) == 1
+
+
+CONDITION_STOP = "no escape serves both (x.sdf line 32)"
+AFTER_STOP     = "OpenSTA keeps an escape as part of the name, so no escape serves both"
+
+
+@pytest.mark.parametrize("old, new, stop", [
+    ("(COND holder==1'b1", "(COND hold==1'b1",
+     "instance u1/setup: the name hold in the condition hold==1'b1 of IOPATH width Q, where "
+     "Icarus reads it as the keyword HOLD and OpenSTA matches the condition by its text, so "
+     f"{CONDITION_STOP}"),
+    ("(COND holder==1'b1", "(COND !Width",
+     "the name Width in the condition !Width of IOPATH width Q, where Icarus reads it as the "
+     "keyword WIDTH"),
+    ("(COND holder==1'b1", "(COND (A==1'b0) && 1x",
+     "the name 1x in the condition (A==1'b0) && 1x of IOPATH width Q, where Icarus reads it "
+     "as a number"),
+    ("(HOLD D (posedge period)", "(HOLD D (COND hold==1'b1 (posedge period))",
+     "instance u1/setup: the name hold in the condition hold==1'b1 of HOLD, where Icarus "
+     "reads it as the keyword HOLD"),
+    ("(HOLD D (posedge period)", "(HOLD (COND en==1'b1 width) (posedge period)",
+     "instance u1/setup: the port width after the condition en==1'b1 of HOLD, where Icarus "
+     f"reads it as the keyword WIDTH and {AFTER_STOP} (x.sdf line 36)"),
+], ids=["keyword in a delay condition", "keyword in another case", "leading digit",
+        "keyword in a check condition", "keyword after a check condition"])
+def test_name_no_escape_serves_stops_naming_instance_and_keyword(old, new, stop):
+    written, escaped, stops = sdf.escape_names(ESCAPE_TEXT.replace(old, new), "x.sdf")
+    assert len(stops) == 1 and stop in stops[0], stops
+
+
+@pytest.mark.parametrize("old, new", [
+    ("(COND holder==1'b1", "(COND posedge == 1'b1"),
+    ("(COND holder==1'b1", "(COND holder==1'b1 && (A==1'b0)"),
+    ("(HOLD D (posedge period)", "(HOLD (COND en==1'b1 PORT) (posedge period)"),
+], ids=["edge word in a condition", "nested condition", "OpenSTA keyword after a condition"])
+def test_condition_either_reader_takes_stays_as_written(old, new):
+    text = ESCAPE_TEXT.replace(old, new)
+    written, escaped, stops = sdf.escape_names(text, "x.sdf")
+    assert stops == [] and new.replace("period", r"\period") in written
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    ("(INSTANCE HOLD)", "(INSTANCE HOLD extra)", "line 17: a CELL without one INSTANCE"),
+    ('(CELLTYPE "HOLD")', '(CELLTYPE "HOLD") stray', "line 17: the word stray in CELL"),
+    ("  (TIMINGCHECK\n", "  (TIMINGENV\n", r"\(TIMINGENV ...\) in CELL is no group"),
+    ("(ABSOLUTE\n    (IOPATH A X", "(DEFINITE\n    (IOPATH A X",
+     r"line 21: \(DEFINITE ...\) in DELAY is no delay type"),
+    ("(ABSOLUTE\n    (IOPATH A X", "(ABSOLUTE\n    stray (IOPATH A X",
+     "the word stray among the delay entries"),
+    ("(IOPATH A X (0.100", "(IOPATH A X (A B C) (0.100", "neither a port nor a value"),
+    ("(COND holder==1'b1 (IOPATH width Q (0.100::0.100) ()))", "(COND holder==1'b1)",
+     "holds no delay entry last"),
+    ("(WIDTH (negedge period)", "(NOSUCH (negedge period)", r"\(NOSUCH ...\) is no timing check"),
+    ("(WIDTH (negedge period)", "(WIDTH (COND en)", "without a condition and a port"),
+    ("(HOLD D (posedge period)", "(HOLD D (COND en==1'b1 (0.1))", "ends in no port"),
+    ("(DIVIDER /)", "(DIVIDER :)", "is neither . nor /"),
+    (" )\n)\n", " )\n", "the group opened on line 1 never closes"),
+    ('(DESIGN "hold")', '(DESIGN "hold)', "never closes|does not read"),
+], ids=["two instance words", "word in a cell", "unknown cell group", "unknown delay type",
+        "word among entries", "unknown item", "empty condition", "unknown check",
+        "condition without a port", "condition ending in a value", "unknown divider",
+        "unclosed", "open quote"])
+def test_garbled_sdf_fails_the_escape(old, new, fault):
+    assert ESCAPE_TEXT.count(old) == 1, old
+    with pytest.raises(GridrailError, match=fault):
+        sdf.escape_names(ESCAPE_TEXT.replace(old, new), "x.sdf")
+
+
+def test_empty_sdf_fails_the_escape():
+    with pytest.raises(GridrailError, match="not one DELAYFILE group"):
+        sdf.escape_names("", "x.sdf")
+
+
+# ------------------------------------------------------------------
+# Designs with such names
+# ------------------------------------------------------------------
+
+def test_keyword_instances_are_escaped_and_listed_in_the_header(project):
     merge_corner(CORNER, project)
-    files = planted_files(project, KEYWORDS, sdf.SLEW_NS, sdf.LOAD_PF)
+    written, header = write(project, KEYWORDS)
+    text = written.read_text()
+    assert set(re.findall(r"\\\w+", text)) == {r"\hold", r"\setup", r"\width"}
+    assert "(INSTANCE \\hold)" in text and "(INSTANCE holder)" in text
+    assert "(INTERCONNECT \\hold/X \\setup/A (" in text
+    assert header.read_text().endswith(
+        "# read as the name.\n\n"
+        "instance  hold   \\hold   Icarus reads it as the keyword HOLD\n"
+        "instance  setup  \\setup  Icarus reads it as the keyword SETUP\n"
+        "instance  width  \\width  Icarus reads it as the keyword WIDTH\n")
+
+
+def test_keyword_in_a_condition_stops_and_keeps_the_old_files(project):
+    merge_corner(CORNER, project)
+    files = planted_files(project, CONDITION, sdf.SLEW_NS, sdf.LOAD_PF)
     with pytest.raises(GridrailError) as error:
-        write(project, KEYWORDS)
+        write(project, CONDITION, (CONDITION_LIB,))
     lines = str(error.value).splitlines()
-    lines[0] = lines[0].removeprefix(f"no SDF of gridrail_keywords at {CORNER.name}: ")
-    reason = "which Icarus's SDF reader takes for the keyword"
-    assert lines == [f"instance hold: the name hold is the SDF keyword HOLD, {reason}",
-                     f"instance setup: the name setup is the SDF keyword SETUP, {reason}",
-                     f"instance width: the name width is the SDF keyword WIDTH, {reason}"]
+    assert len(lines) == 1
+    assert lines[0].startswith(
+        f"no SDF of gridrail_condition at {CORNER.name}: instance gate: the name hold in the "
+        "condition hold == 1'b1 of IOPATH A X, where Icarus reads it as the keyword HOLD and "
+        "OpenSTA matches the condition by its text, so no escape serves both (")
     assert {path: path.read_bytes() for path in files} == files
 
+
+# ------------------------------------------------------------------
+# Keyword lists against the machine's readers
+# ------------------------------------------------------------------
 
 # Words of the SDF standard outside ICARUS_KEYWORDS, read as names.
 OTHER_WORDS = ("BIDIRECTSKEW", "CCOND", "DEVICE", "NETDELAY", "NOCHANGE", "PORT", "RETAIN",
                "SCOND", "SKEW", "TIMINGENV", "POSEDGE", "NEGEDGE", "holder")
 
+# Every keyword of either list and the standard's other words in three
+# cases, and names that begin with a digit or read as a number to neither.
+WORDS = tuple(dict.fromkeys(
+    variant
+    for word in sorted(sdf.ICARUS_KEYWORDS | {word.upper() for word in sdf.OPENSTA_KEYWORDS}
+                       | set(OTHER_WORDS))
+    for variant in (word, word.lower(), word.capitalize())))
+NUMBERS = ("1x", "9", "e5", "E12")
 
-def test_icarus_fails_on_each_keyword_and_reads_other_words(tmp_path):
-    # One SDF per word, each annotated in turn onto an instance of that
-    # name, escaped in Verilog since some words are Verilog keywords too.
-    words = sorted(sdf.ICARUS_KEYWORDS) + [word.lower() for word in ("HOLD", "Width")] \
-        + list(OTHER_WORDS)
-    instances, calls = [], []
+
+def sdf_per_word(folder: Path, words, escaped: bool) -> None:
+    """One SDF per word that names the instance of that name."""
+    folder.mkdir(parents=True, exist_ok=True)
+    escape = "\\" if escaped else ""
     for word in words:
-        (tmp_path / f"{word}.sdf").write_text(
+        (folder / f"{word}.sdf").write_text(
             '(DELAYFILE\n (SDFVERSION "3.0")\n (DIVIDER /)\n (TIMESCALE 1ns)\n (CELL\n'
             '  (CELLTYPE "sky130_fd_sc_hd__lpflow_clkbufkapwr_1")\n'
-            f'  (INSTANCE {word})\n'
+            f'  (INSTANCE {escape}{word})\n'
             '  (DELAY (ABSOLUTE (IOPATH A X (0.1:0.1:0.1) (0.1:0.1:0.1))))\n )\n)\n')
-        instances.append(f"    sky130_fd_sc_hd__lpflow_clkbufkapwr_1 \\{word} (.A(a), .X());")
-        calls.append(f'        $sdf_annotate("{tmp_path / word}.sdf", named);')
-    (tmp_path / "words.v").write_text("module words (input wire a);\n" + "\n".join(instances)
-                                      + "\nendmodule\n")
-    (tmp_path / "bench.v").write_text("`timescale 1ns / 1ps\nmodule bench;\n    reg a = 0;\n"
-                                      "    words named (.a(a));\n    initial begin\n"
-                                      + "\n".join(calls) + "\n    end\nendmodule\n")
 
+    # Verilog escapes each instance name, since some words are Verilog keywords too.
+    instances = [f"    sky130_fd_sc_hd__lpflow_clkbufkapwr_1 \\{word} (.A(a), .X());"
+                 for word in words]
+    (folder / "words.v").write_text("module words (input wire a);\n" + "\n".join(instances)
+                                    + "\nendmodule\n")
+
+
+def icarus_failures(folder: Path, words, escaped: bool = False) -> set:
+    """Words whose SDF Icarus does not annotate, each onto the instance of its name."""
+    sdf_per_word(folder, words, escaped)
+    calls = [f'        $sdf_annotate("{folder / word}.sdf", named);' for word in words]
+    (folder / "bench.v").write_text("`timescale 1ns / 1ps\nmodule bench;\n    reg a = 0;\n"
+                                    "    words named (.a(a));\n    initial begin\n"
+                                    + "\n".join(calls) + "\n    end\nendmodule\n")
     tools = programs()
     subprocess.run([tools["iverilog"], "-gspecify", "-Ttyp", "-s", "bench", "-o",
-                    str(tmp_path / "bench.vvp"), str(VIEW), str(tmp_path / "words.v"),
-                    str(tmp_path / "bench.v")], check=True)
-    output = subprocess.run([tools["vvp"], "-n", str(tmp_path / "bench.vvp")], check=True,
+                    str(folder / "bench.vvp"), str(VIEW), str(folder / "words.v"),
+                    str(folder / "bench.v")], check=True)
+    output = subprocess.run([tools["vvp"], "-n", str(folder / "bench.vvp")], check=True,
                             capture_output=True, text=True).stdout
-    failed = set(re.findall(rf"SDF ERROR: {re.escape(str(tmp_path))}/(\w+)\.sdf", output))
-    assert failed == {word for word in words if sdf.unreadable(word)}
+    return set(re.findall(rf"SDF ERROR: {re.escape(str(folder))}/(\w+)\.sdf", output))
+
+
+def opensta_failures(folder: Path, words, escaped: bool = False) -> set:
+    """Words whose SDF OpenSTA's read_sdf refuses; any other message fails the test."""
+    sdf_per_word(folder, words, escaped)
+    library = ROOT / "libs" / CORNER.name / "sky130_fd_sc_hd__lpflow_clkbufkapwr_1.lib"
+    reads = [f"if {{[catch {{read_sdf {{{folder / word}.sdf}}}}]}} {{ puts \"refused {word}\" }}"
+             for word in words]
+    (folder / "words.tcl").write_text(f"read_liberty {{{library}}}\nread_verilog "
+                                      f"{{{folder / 'words.v'}}}\nlink_design words\n"
+                                      + "\n".join(reads) + "\n")
+    output = subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
+                             str(folder / "words.tcl")], check=True, capture_output=True,
+                            text=True).stdout
+    lines = [line for line in output.splitlines() if line.strip()]
+    assert [line for line in lines if not line.startswith("refused ")] == []
+    return {line.removeprefix("refused ") for line in lines}
+
+
+def test_icarus_fails_on_each_keyword_and_reads_other_words(tmp_path):
+    words = sorted(sdf.ICARUS_KEYWORDS) + [word.lower() for word in ("HOLD", "Width")] \
+        + list(OTHER_WORDS)
+    failed = icarus_failures(tmp_path, words)
+    assert failed == {word for word in words if sdf.icarus_misread(word)}
     assert failed >= set(sdf.ICARUS_KEYWORDS) | {"hold", "width"}
+
+
+def test_opensta_fails_on_each_of_its_keywords_in_its_case_and_on_a_leading_digit(tmp_path):
+    failed = opensta_failures(tmp_path, WORDS + NUMBERS)
+    assert failed == {word for word in WORDS + NUMBERS
+                      if word in sdf.OPENSTA_KEYWORDS or word[0].isdigit()}
+    assert failed >= sdf.OPENSTA_KEYWORDS | {"1x", "9"}
+
+
+def test_icarus_fails_on_a_leading_digit(tmp_path):
+    assert icarus_failures(tmp_path, NUMBERS) == {"1x", "9"}
+
+
+@pytest.mark.parametrize("reader", [icarus_failures, opensta_failures],
+                         ids=["Icarus", "OpenSTA"])
+def test_every_escaped_word_is_read(tmp_path, reader):
+    assert reader(tmp_path, WORDS + NUMBERS, escaped=True) == set()

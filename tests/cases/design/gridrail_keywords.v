@@ -3,8 +3,8 @@
 // ------------------------------------------------------------------
 
 // The path design with hold, setup and width as instance names. OpenSTA
-// writes and reads its SDF, while Icarus's SDF reader takes each of these
-// names for its keyword and fails. holder merely holds one and reads.
+// writes them bare, and Icarus's SDF reader takes each for its keyword, so
+// gridrail views gives them the SDF escape. holder merely holds one.
 
 `default_nettype none
 
