@@ -86,13 +86,14 @@ def do_views(arguments) -> None:
             unbuilt_netlists(cells, arguments.build)
             write_corner(cells, corner, pdk_root(), arguments.build, arguments.jobs)
 
+        # The SDF goes first, so that a design refused replaces no file.
         with corner_lock(arguments.build, corner, "views"):
-            path = write_view(cells, name, arguments.build, arguments.command)
-            written = [path]
+            timed = []
             if arguments.design is not None:
-                written += write_sdf(cells, corner, arguments.build, arguments.design,
-                                     arguments.top, arguments.liberty, arguments.slew,
-                                     arguments.load, arguments.command)
+                timed = write_sdf(cells, corner, arguments.build, arguments.design,
+                                  arguments.top, arguments.liberty, arguments.slew,
+                                  arguments.load, arguments.command)
+            written = [write_view(cells, name, arguments.build, arguments.command), *timed]
         for path in written:
             logging.getLogger("gridrail").info(f"wrote {path}")
 

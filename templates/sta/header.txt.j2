@@ -42,4 +42,14 @@ instances  {{ instances | join(" ") }}
 
 {% for row in left_out %}{{ row }}
 {% endfor %}{% else %}# No cell is left out at this corner.
-{% endif %}
+{% endif %}{% if escaped %}
+# ------------------------------------------------------------------
+# Escaped names
+# ------------------------------------------------------------------
+
+# Icarus or OpenSTA reads each name below, written bare, as a keyword or a
+# number. The SDF gives it with the SDF escape, \hold for hold, which both
+# read as the name.
+
+{% for row in escaped %}{{ row }}
+{% endfor %}{% endif %}

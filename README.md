@@ -105,12 +105,36 @@ The file defines the kit's include guard of each of its cells at its top, such a
 | `--design FILE` | none, and no SDF without it | the design, whose instances are of gridrail's cells and of cells whose libraries are named |
 | `--top NAME` | the design file's name without .v | the top module that OpenSTA links |
 | `--liberty FILE` | none | a library of the design's other cells, read after gridrail's; repeatable |
-| `--slew NS` | 0.1 | the input slew on every input port, set_input_transition |
-| `--load PF` | 0.01 | the load on every output port, set_load |
+| `--slew NS` | 0.1 | the input slew on every input port, set_input_transition, inside the tables' slew index |
+| `--load PF` | 0.01 | the load on every output port, set_load, inside the tables' load index |
 
 gridrail computes no delay of its own for SDF. It renders a Tcl script from templates/sta/sdf.tcl.j2 that reads gridrail's library of the corner first and each named library after it, links the design, states the slew and load, and runs write_sdf -include_typ -digits 6. Icarus reads the typical field and ignores an SDF whose typical field is empty, and six digits keep a path within the round trip's 0.1%. The SDF lands in build/views/CORNER/TOP_slew_SLEWns_load_LOADpF.sdf, so its name states the slew and load, and its companion header beside it, TOP_slew_SLEWns_load_LOADpF.header, names the design, the corner, every rail's value, the slew, the load, each library with the instances it timed, and the cells left out at the corner. SDF's VOLTAGE field holds VPWR alone, so the header is where the other rails stand. gridrail drops the SDF's DATE line, the time of the run, so that a rebuild is the same file. OpenSTA's script and log stay in build/sta/CORNER.
 
 The first library that holds a cell times its instances, so gridrail's library times the five cells even when a named library holds them too, as the kit's does. gridrail does not judge whether a named library's voltage matches the rails of the instances it times, and the header says so. The kit ships tt Liberty at 1.80 V only. A design with other cells must therefore name a library for them, and that library should be characterised at the rails those instances run on. `gridrail views` stops with a non-zero exit, writing no SDF and keeping the one before, naming each instance whose cell is left out at the corner, each instance that OpenSTA made a black box of, and each instance of gridrail's cells that another library timed. OpenSTA would otherwise write the neighbours' delays from an ideal edge.
+
+OpenSTA extrapolates past the last index of a table, and below the first, without a message. A 2 ns slew on tables that end at 1.5 ns gave isobufsrc_4's SLEEP to X fall -0.032 ns that way. `gridrail views` therefore refuses a slew or load outside the index range of the tables it would use, before any file is replaced, with a line for each cell that names the range. The tables it would use are every written table of each of gridrail's cells that the design instantiates, read from the results. At every CI corner they run from 0.01 to 1.5 ns of slew and from 0.0005 pF of load, and the path design's loads end at 0.128184 pF, the tap shifter's last index. The tables of a library named with `--liberty` are not held to the stated values.
+
+A table can give a negative delay inside its range, since isobufsrc_4's SLEEP to X fall holds -0.0073 ns at 1.5 ns and 0.0005 pF. `gridrail views` also stops on any negative or non-finite delay in the SDF that OpenSTA wrote, naming the instance, the entry, the edge and the value, and keeps the SDF and header before. So the path design is refused at a slew of 1.5 ns, while tests/cases/design/gridrail_clamped.v, the path design without isobufsrc_4, is written at both ends of every index. A timing check's limit is no delay, and a negative hold passes.
+
+Icarus's SDF reader takes a name equal to one of its SDF keywords, in any case, for that keyword, and then fails the file. OpenSTA's reader does the same with its own keywords in the case given, so HOLD is a keyword to it and hold is a name. Both read a name that begins with a digit as a number. OpenSTA writes every name bare that holds only letters, digits and underscores, and has no option to escape it, so it cannot read back its own SDF of an instance named PORT or 1x. `gridrail views` therefore reads the SDF that OpenSTA wrote and gives each such instance, port, pin and net name the SDF escape, \hold for hold, which both tools read as the name. Each level of a hierarchical name is escaped on its own, as in u1/\setup, and a bus bit before its index, as in \hold[1]. A name that merely holds a keyword, such as holder, stays as written, and so do the SDF's own words. The header lists every escaped name under Escaped names. tests/cases/design/gridrail_keywords.v, whose instances are named hold, setup and width, is written with \hold, \setup and \width and passes check-sdf, and its instance holder stays bare.
+
+The keywords of Icarus are those of the SDF standard in its lexer, given in the table below. It reads the standard's other words as names.
+
+| entries | keywords |
+|---|---|
+| header | DELAYFILE, SDFVERSION, DESIGN, DATE, VENDOR, PROGRAM, VERSION, DIVIDER, VOLTAGE, PROCESS, TEMPERATURE, TIMESCALE |
+| cells and delays | CELL, CELLTYPE, INSTANCE, DELAY, ABSOLUTE, INCREMENT, IOPATH, COND, CONDELSE, INTERCONNECT, PATHPULSE, PATHPULSEPERCENT |
+| timing checks | TIMINGCHECK, SETUP, HOLD, SETUPHOLD, RECOVERY, REMOVAL, RECREM, WIDTH, PERIOD |
+
+OpenSTA's keywords are the same words in upper case, but for PATHPULSE and PATHPULSEPERCENT, and the eight words in the table below in the case given.
+
+| entries | OpenSTA's other keywords |
+|---|---|
+| delays | INCREMENTAL, RETAIN, PORT, DEVICE |
+| timing checks | SKEW, NOCHANGE |
+| edges | posedge, negedge |
+
+Two places take no escape. OpenSTA copies the condition of a delay or timing check from the sdf_cond of the Liberty and matches it by its text when it reads the SDF back, and it keeps the backslash as part of a timing check's port that stands right after its condition. A name in either place that Icarus misreads stops `gridrail views`, which names the instance, the name and the keyword, writes no SDF and keeps the one before. tests/cases/design/gridrail_condition.v is refused so, since the gate of tests/cases/sta/gridrail_condition.lib holds its A to X delay under hold == 1'b1. A name there that only OpenSTA misreads stays bare and is read by both.
 
 tests/cases/design/gridrail_paths.v is the path design of check-sdf and check-paths. It holds the five cells alone, so a check of its paths sees gridrail's tables and no kit table. A port in the VIN domain runs through lsbuf_lh_isowell_4, isobufsrc_4, inputiso1n_1 and clkbufkapwr_1, and a second port through lsbuf_lh_hl_isowell_tap_1. The enable pins SLEEP and SLEEP_B have ports of their own. Every output drives an input of the same rail only where KAPWR equals VPWR, so its SDF and checks run at tt_025C_1v80_1v20. views/tt_025C_1v80_1v20 holds its SDF and header, generated by `make samples`.
 
@@ -181,9 +205,9 @@ check-specify follows the architecture document, sections 7 and 9, at tt_025C_1v
 
 check-specify also renders a view from a copy of the corner's results in which the first cell of the set, clkbufkapwr_1, is left out. Compiled ahead of the kit's Verilog with a bench that uses that cell, the run must stop at time 0 with the cell's $fatal message. Compiled after the kit's Verilog, Icarus must fail with its duplicate-module error for every cell of the view.
 
-check-sdf follows the architecture document, sections 7 and 9, at tt_025C_1v80_1v20. It renders templates/sta/paths.tcl.j2, which reads gridrail's library of the corner and the path design, states the same slew and load as the SDF, and prints the slowest path from each input port and edge to each output port, first without the SDF and then after read_sdf. Any message of OpenSTA fails the check, so an error or a warning on the library, the design or the SDF does. Every path that the cells' arcs join from an input port to an output port must be there in both sets, and each annotated arrival must lie within 0.1% of the plain one. A testbench from templates/verilog/sdf_testbench.v.j2 then annotates the SDF onto the corner's Verilog models with $sdf_annotate (`iverilog -gspecify -ginterconnect -Ttyp`, then `vvp -n`). For each path it holds the other input ports at the levels under which the start edge reaches the end, found by trying every level through the cells' functions, and toggles the start. Each delay must lie within 1 ps per cell on the path of OpenSTA's annotated arrival, since Icarus rounds each annotated delay to the 1 ps step. Icarus may print only the testbench's lines, one "Chosen value not defined" line on each of the SDF's VOLTAGE and TEMPERATURE lines, whose typical fields OpenSTA leaves empty, and its `$finish` line. Any other line, a path line missing or printed twice, a wrong end edge and a non-zero exit fail. OpenSTA writes each typical value as the mean of min and max, which differ where a pin's slew depends on which input switched, while its max-path arrival takes max. At tt_025C_1v80_1v20 that difference stays under 1 ps per cell. build/reports/CORNER/sdf.csv gives every path's plain, annotated and Icarus delay, and the work files stay in build/check-sdf/CORNER. The round trip judges OpenSTA against itself, so a wrong table value is caught by check-specify and check-paths.
+check-sdf follows the architecture document, sections 7 and 9, at tt_025C_1v80_1v20. It renders templates/sta/paths.tcl.j2, which reads gridrail's library of the corner and the path design, states the same slew and load as the SDF, and prints the slowest path from each input port and edge to each output port, first without the SDF and then after read_sdf. A stated slew or load outside the tables of the design's cells is refused as `gridrail views` refuses it, before any path is judged. Any message of OpenSTA fails the check, so an error or a warning on the library, the design or the SDF does. Every path that the cells' arcs join from an input port to an output port must be there in both sets, and each annotated arrival must lie within 0.1% of the plain one. A testbench from templates/verilog/sdf_testbench.v.j2 then annotates the SDF onto the corner's Verilog models with $sdf_annotate (`iverilog -gspecify -ginterconnect -Ttyp`, then `vvp -n`). For each path it holds the other input ports at the levels under which the start edge reaches the end, found by trying every level through the cells' functions, and toggles the start. Each delay must lie within 1 ps per cell on the path of OpenSTA's annotated arrival, since Icarus rounds each annotated delay to the 1 ps step. Icarus may print only the testbench's lines, one "Chosen value not defined" line on each of the SDF's VOLTAGE and TEMPERATURE lines, whose typical fields OpenSTA leaves empty, and its `$finish` line. Any other line, a path line missing or printed twice, a wrong end edge and a non-zero exit fail. OpenSTA writes each typical value as the mean of min and max, which differ where a pin's slew depends on which input switched, while its max-path arrival takes max. At tt_025C_1v80_1v20 that difference stays under 1 ps per cell. build/reports/CORNER/sdf.csv gives every path's plain, annotated and Icarus delay, and the work files stay in build/check-sdf/CORNER. The round trip judges OpenSTA against itself, so a wrong table value is caught by check-specify and check-paths.
 
-check-paths follows the architecture document, sections 7 and 9, at tt_025C_1v80_1v20. OpenSTA reads gridrail's library of the corner alone, with no SDF, and prints every path of the path design as check-sdf's script does, keeping its script and log in build/check-paths/CORNER. Each path and start edge becomes one ngspice deck from templates/decks/path.sp.j2 that runs the whole design from the cells' characterised netlists, lsbuf_lh_isowell_4 with its joined rail. Every rail has a source of its own at the corner's value, one per voltage name, so clkbufkapwr_1's VPB sits on the KAPWR source. The start port follows the library's driver waveform at the stated slew, the other input ports hold the levels under which the start edge reaches the end, and every output port carries the stated load and nothing else. The delay runs from the start port's threshold of its own rail to the end port's threshold of its own rail. The stop time is a count, 1 ns and 25 ns per pF of the stated load for each cell on the path, and does not come from OpenSTA. OpenSTA's arrival must lie within 10% of the ngspice delay. A path also fails on any OpenSTA message, on a path that the cells' arcs join and OpenSTA lacks, and on an end that never crosses its threshold or crosses back, which names its final level and never becomes a value. A net whose pins lie on rails of different voltage at the corner is refused naming the net, so the path design cannot run at tt_025C_1v80_1v20_ka1v40. build/reports/CORNER/paths.csv gives every path's cells, OpenSTA and ngspice delays and error.
+check-paths follows the architecture document, sections 7 and 9, at tt_025C_1v80_1v20. OpenSTA reads gridrail's library of the corner alone, with no SDF, and prints every path of the path design as check-sdf's script does, keeping its script and log in build/check-paths/CORNER. A stated slew or load outside the tables of the design's cells is refused as `gridrail views` refuses it, before any deck runs. Each path and start edge becomes one ngspice deck from templates/decks/path.sp.j2 that runs the whole design from the cells' characterised netlists, lsbuf_lh_isowell_4 with its joined rail. Every rail has a source of its own at the corner's value, one per voltage name, so clkbufkapwr_1's VPB sits on the KAPWR source. The start port follows the library's driver waveform at the stated slew, the other input ports hold the levels under which the start edge reaches the end, and every output port carries the stated load and nothing else. The delay runs from the start port's threshold of its own rail to the end port's threshold of its own rail. The stop time is a count, 1 ns and 25 ns per pF of the stated load for each cell on the path, and does not come from OpenSTA. OpenSTA's arrival must lie within 10% of the ngspice delay. A path also fails on any OpenSTA message, on a path that the cells' arcs join and OpenSTA lacks, and on an end that never crosses its threshold or crosses back, which names its final level and never becomes a value. A net whose pins lie on rails of different voltage at the corner is refused naming the net, so the path design cannot run at tt_025C_1v80_1v20_ka1v40. build/reports/CORNER/paths.csv gives every path's cells, OpenSTA and ngspice delays and error.
 
 check-datasheet follows the architecture document, sections 7 and 9. It reads the rendered Markdown of doc/datasheet, not the results. Every datasheet must hold its table of delay over rail pairs and of worst delay, and link one plot per rail of its pairs, each a PNG under 100 KB. At VPWR 1.80 V and LOWLVPWR 1.20 V, where lsbuf_lh_isowell_4 rises in 0.255 ns and falls in 0.459 ns, the datasheet's rise and fall of A-X must lie within 5% or 2 ps of an ngspice deck from templates/decks/confirm.sp.j2, and so must its worst delay at the pair and edge it names. The check fails when ngspice's rise and fall there lie within the bound of each other, since a swap would then pass. The first value of the table of delays outside the declared range must equal the law sweep's value to the printed 0.1 ps.
 
