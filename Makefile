@@ -17,7 +17,6 @@ PATHS_CORNERS := tt_025C_1v80_1v20
 
 export PDK_ROOT ?= /opt/pdk
 CELLS   := $(wildcard cells/*.toml)
-SOURCES := $(wildcard gridrail/*.py templates/*/*)
 
 # The package runs from this folder, never from an installed copy, so a
 # patched copy of the project runs its own code.
@@ -47,7 +46,7 @@ $(BIN)/.ready: requirements.txt
 
 netlists: $(BUILD)/netlists/.done
 
-$(BUILD)/netlists/.done: $(BIN)/.ready $(CELLS) gridrail/netlist.py
+$(BUILD)/netlists/.done: $(BIN)/.ready $(CELLS) gridrail/kit/netlist.py
 	$(GRIDRAIL) netlist
 	touch $@
 

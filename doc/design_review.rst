@@ -544,3 +544,44 @@ that covers it, or the pending row of a part not built yet.
        check-law`` on lsbuf_lh_isowell_4's two LOWLVPWR laws, whose sweep
        files start at 1.80 V and which pass at the required floor of 1.20 V
        on 6 held-out points each (doc/fit_report.md, section 10).
+
+
+7. Findings on the release corners, extraction, leakage and the package split
+=============================================================================
+
+The review of the amended plan gave findings 28 to 33, numbered as in the
+plan's own review record. Findings 28 to 32 concern the release corners,
+the extracted netlists and leakage, which are not built yet and stand in
+signoff/pending as plan:corners, plan:netlists:extracted and
+plan:power:leakage. The table below gives finding 33 with the test that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - 33
+     - The package split put check_each, which the netlist stage, check-law
+       and check-map import, in the last folder, so earlier stages would
+       import from a later one, and a module and a folder cannot both be
+       named checks. The Makefile's netlist rule named gridrail/netlist.py.
+     - low
+     - The package has one folder per stage (kit, measure, law, views,
+       checks). check_each stays at the package's root in verdicts.py, with
+       the command line, the result types, the file replacement, the pending
+       rows and the error. The Makefile's netlist rule names
+       gridrail/kit/netlist.py. The split is one commit of moves and import
+       changes.
+     - tests/test_layout.py::test_no_folder_imports_a_later_one, with the
+       walk held to planted packages by
+       ::test_import_of_a_later_folder_is_found and
+       ::test_import_of_the_same_or_an_earlier_folder_or_the_root_passes;
+       ``make test`` on the split, with libs/, views/ and the rebuilt
+       libraries, views, results and reports under build/ equal byte for
+       byte to those of the commit before it, but for the generator's path
+       in the fit report and the datasheets.

@@ -10,11 +10,12 @@ import signal
 import sys
 from pathlib import Path
 
-from gridrail import netlist, pending
-from gridrail.cells import load_cells
-from gridrail.corners import parse_corner
+from gridrail import pending
 from gridrail.errors import GridrailError
-from gridrail.sdf import DESIGN, LOAD_PF, SLEW_NS, sdf_path, top_module, write_sdf
+from gridrail.kit import netlist
+from gridrail.kit.cells import load_cells
+from gridrail.kit.corners import parse_corner
+from gridrail.views.sdf import DESIGN, LOAD_PF, SLEW_NS, sdf_path, top_module, write_sdf
 
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CDL   = "sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl"
@@ -61,7 +62,7 @@ def unbuilt_netlists(cells: list, build: Path) -> None:
 
 
 def do_lib(arguments) -> None:
-    from gridrail.library import write_corner
+    from gridrail.views.library import write_corner
     cells   = load_cells(arguments.cells, arguments.cell)
     corners = [parse_corner(name) for name in arguments.corner]
     unbuilt_netlists(cells, arguments.build)
@@ -70,9 +71,9 @@ def do_lib(arguments) -> None:
 
 
 def do_views(arguments) -> None:
-    from gridrail.library import corner_lock, write_corner
+    from gridrail.views.library import corner_lock, write_corner
     from gridrail.results import cell_results_path
-    from gridrail.verilog import write_view
+    from gridrail.views.verilog import write_view
     cells = whole_set(arguments, "the views")
     design_options(arguments)
     for name in arguments.corner:
@@ -108,13 +109,13 @@ def design_options(arguments) -> None:
 
 
 def do_merge(arguments) -> None:
-    from gridrail.library import merge_corner
+    from gridrail.views.library import merge_corner
     for name in arguments.corner:
         merge_corner(parse_corner(name), arguments.build)
 
 
 def do_check_map(arguments) -> None:
-    from gridrail.checkmap import check_all
+    from gridrail.checks.checkmap import check_all
     cells = [cell.name for cell in whole_set(arguments, "the design of check-map")]
     check_all([parse_corner(name) for name in arguments.corner], arguments.build,
               pdk_root(), cells)
@@ -144,48 +145,48 @@ def usable_cores() -> int:
 
 
 def do_law(arguments) -> None:
-    from gridrail.law import run_law
+    from gridrail.law.sweeps import run_law
     run_law(whole_set(arguments, "the law"), pdk_root(), arguments.build, arguments.jobs)
 
 
 def do_pairs(arguments) -> None:
-    from gridrail.pairs import run_pairs
+    from gridrail.law.pairs import run_pairs
     run_pairs(whole_set(arguments, "the rail pair stage"), pdk_root(), arguments.build,
               arguments.jobs)
 
 
 def do_datasheet(arguments) -> None:
-    from gridrail.datasheet import write_datasheets
+    from gridrail.views.datasheet import write_datasheets
     write_datasheets(whole_set(arguments, "the datasheet"), arguments.build, arguments.output)
 
 
 def do_check_datasheet(arguments) -> None:
-    from gridrail.checkdatasheet import check_datasheet
+    from gridrail.checks.checkdatasheet import check_datasheet
     check_datasheet(whole_set(arguments, "check-datasheet"), arguments.folder, pdk_root(),
                     arguments.build, arguments.jobs)
 
 
 def do_fit_report(arguments) -> None:
-    from gridrail.report import write_report
+    from gridrail.law.report import write_report
     write_report(arguments.build / "results" / "law", arguments.floors, arguments.output,
                  whole_set(arguments, "the fit report"))
 
 
 def do_check_law(arguments) -> None:
-    from gridrail.checklaw import check_all
+    from gridrail.law.checklaw import check_all
     check_all(arguments.build / "results" / "law", arguments.floors,
               whole_set(arguments, "check-law"))
 
 
 def do_check_specify(arguments) -> None:
-    from gridrail.confirm import check_specify
+    from gridrail.checks.confirm import check_specify
     cells = whole_set(arguments, "check-specify")
     for name in arguments.corner:
         check_specify(cells, parse_corner(name), pdk_root(), arguments.build, arguments.jobs)
 
 
 def do_check_sdf(arguments) -> None:
-    from gridrail.checksdf import check_sdf
+    from gridrail.checks.checksdf import check_sdf
     cells = whole_set(arguments, "check-sdf")
     top = top_module(arguments.design, arguments.top)
     for name in arguments.corner:
@@ -195,7 +196,7 @@ def do_check_sdf(arguments) -> None:
 
 
 def do_check_paths(arguments) -> None:
-    from gridrail.checkpaths import check_paths
+    from gridrail.checks.checkpaths import check_paths
     cells = whole_set(arguments, "check-paths")
     top = top_module(arguments.design, arguments.top)
     for name in arguments.corner:
@@ -204,7 +205,7 @@ def do_check_paths(arguments) -> None:
 
 
 def do_check_reports(arguments) -> None:
-    from gridrail.checkreports import check_reports
+    from gridrail.checks.checkreports import check_reports
     if arguments.cell:
         raise GridrailError("check-reports holds whole reports; --cell does not apply")
     check_reports(Path.cwd(), arguments.path or list(REPORTS))

@@ -7,10 +7,10 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from gridrail.cells import Arc, Cell
-from gridrail.corners import Corner, outside_models, parse_corner
 from gridrail.errors import GridrailError
-from gridrail.kit import THRESHOLDS, DriverWaveform, KitHeader
+from gridrail.kit.cells import Arc, Cell
+from gridrail.kit.corners import Corner, outside_models, parse_corner
+from gridrail.kit.header import THRESHOLDS, DriverWaveform, KitHeader
 
 SWEEP_FORMAT = "gridrail sweep 1"
 FIT_FORMAT   = "gridrail fit 1"

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import cells
-from gridrail.cells import load_cell, load_cells
 from gridrail.errors import GridrailError
+from gridrail.kit import cells
+from gridrail.kit.cells import load_cell, load_cells
 
 ROOT      = Path(__file__).resolve().parent.parent
 CELLS     = ROOT / "cells"

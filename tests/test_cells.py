@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from gridrail.cells import evaluate, load_cell, load_cells, verilog_expression
-from gridrail.corners import Corner, corner_name, parse_corner
 from gridrail.errors import GridrailError
+from gridrail.kit.cells import evaluate, load_cell, load_cells, verilog_expression
+from gridrail.kit.corners import Corner, corner_name, parse_corner
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 ISOBUFSRC = CELLS / "sky130_fd_sc_hd__lpflow_isobufsrc_4.toml"

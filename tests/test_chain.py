@@ -8,14 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import chain
-from gridrail.chain import (CONDITIONS, FIRST_STOP_S, GENERATOR, STEPS_PER_RUN, STOP_PER_DELAY,
-                            chain_deck, crossed, supply_points, sweep_chain)
-from gridrail.decks import RETRIES, STRETCH
 from gridrail.errors import GridrailError
-from gridrail.models import model_block
+from gridrail.kit.models import model_block
+from gridrail.law import chain
+from gridrail.law.chain import (CONDITIONS, FIRST_STOP_S, GENERATOR, STEPS_PER_RUN, STOP_PER_DELAY,
+                                chain_deck, crossed, supply_points, sweep_chain)
+from gridrail.measure.decks import RETRIES, STRETCH
+from gridrail.measure.runner import Deck, run_decks
 from gridrail.results import read_sweep, sweep_path, sweep_text
-from gridrail.runner import Deck, run_decks
 
 ROOT     = Path(__file__).resolve().parent.parent
 FAKE     = ROOT / "tests" / "cases" / "fake_ngspice"
@@ -242,7 +242,7 @@ def test_sweep_files_read_back_equal(floor_sweep, tmp_path):
         path.parent.mkdir(exist_ok=True)
         path.write_text(sweep_text(sweep, GENERATOR))
         assert read_sweep(path) == sweep
-        assert "gridrail/chain.py" in path.read_text()
+        assert "gridrail/law/chain.py" in path.read_text()
         assert "templates/decks/chain.sp.j2" in path.read_text()
 
 

@@ -7,15 +7,16 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import characterise, kit
-from gridrail.cells import load_cell
-from gridrail.characterise import library_units, progress_line, run_round, settled
-from gridrail.corners import parse_corner
-from gridrail.decks import Setting
 from gridrail.errors import GridrailError
-from gridrail.models import model_block
-from gridrail.runner import Deck
-from gridrail.tables import Grid
+from gridrail.kit import header as kit
+from gridrail.kit.cells import load_cell
+from gridrail.kit.corners import parse_corner
+from gridrail.kit.models import model_block
+from gridrail.measure import characterise
+from gridrail.measure.characterise import library_units, progress_line, run_round, settled
+from gridrail.measure.decks import Setting
+from gridrail.measure.runner import Deck
+from gridrail.measure.tables import Grid
 
 ROOT     = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

@@ -8,12 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import checkdatasheet
-from gridrail.checkdatasheet import (PNG_SIGNATURE, Stated, judge_delay, judge_table_only,
-                                     plots_of, row_of, section_table, stated, telling)
-from gridrail.datasheet import PLOT_LIMIT, datasheet_path, write_datasheets
+from gridrail.checks import checkdatasheet
+from gridrail.checks.checkdatasheet import (PNG_SIGNATURE, Stated, judge_delay, judge_table_only,
+                                            plots_of, row_of, section_table, stated, telling)
 from gridrail.errors import GridrailError
 from gridrail.results import Sweep, SweepPoint, sweep_path, sweep_text
+from gridrail.views.datasheet import PLOT_LIMIT, datasheet_path, write_datasheets
 
 from test_datasheet import ALWAYS_ON, SHIFTER, WRITTEN, delay_ns, write_build
 

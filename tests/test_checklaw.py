@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import checklaw, fits
-from gridrail.cells import load_cells
 from gridrail.errors import GridrailError
+from gridrail.kit.cells import load_cells
+from gridrail.law import checklaw, fits
 from gridrail.results import Sweep, SweepPoint, fit_text, sweep_path, sweep_text
 
 ROOT  = Path(__file__).resolve().parent.parent

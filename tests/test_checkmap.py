@@ -11,16 +11,16 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import kit
-from gridrail.cells import load_cells
-from gridrail.results import ArcResult, CellResult
-from gridrail.checkmap import (ABC_ALLOWED, check_corner, judge_areas, judge_log,
-                               remove_cells, write_kit_copy)
-from gridrail.corners import parse_corner
+from gridrail.checks.checkmap import (ABC_ALLOWED, check_corner, judge_areas, judge_log,
+                                      remove_cells, write_kit_copy)
 from gridrail.errors import GridrailError
-from gridrail.liberty import render
-from gridrail.library import cell_record, library_path
-from gridrail.tables import Grid
+from gridrail.kit import header as kit
+from gridrail.kit.cells import load_cells
+from gridrail.kit.corners import parse_corner
+from gridrail.measure.tables import Grid
+from gridrail.results import ArcResult, CellResult
+from gridrail.views.liberty import render
+from gridrail.views.library import cell_record, library_path
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases" / "checkmap"

@@ -11,19 +11,19 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import kit
-from gridrail.cells import load_cell
-from gridrail.checkpaths import (PATH_BOUND, PathResult, PathSetting, check_paths,
-                                 deck_delay, judged_paths, net_rails, path_deck, path_error,
-                                 planned_paths, safe_names, worst)
-from gridrail.corners import parse_corner
+from gridrail.checks.checkpaths import (PATH_BOUND, PathResult, PathSetting, check_paths,
+                                        deck_delay, judged_paths, net_rails, path_deck, path_error,
+                                        planned_paths, safe_names, worst)
+from gridrail.checks.paths import Design, side_levels
 from gridrail.errors import GridrailError
-from gridrail.models import model_block
-from gridrail.paths import Design, side_levels
+from gridrail.kit import header as kit
+from gridrail.kit.cells import load_cell
+from gridrail.kit.corners import parse_corner
+from gridrail.kit.models import model_block
+from gridrail.measure.runner import run_decks
 from gridrail.results import (WRITTEN, ArcRecord, CellRecord, EdgeTable, Verdict,
                               cell_results_path, cell_results_text)
-from gridrail.runner import run_decks
-from gridrail.sta import Point, TimedPath, read_records
+from gridrail.views.sta import Point, TimedPath, read_records
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases"

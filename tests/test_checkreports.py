@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from gridrail.checkreports import check_reports
+from gridrail.checks.checkreports import check_reports
 from gridrail.cli import main
 from gridrail.errors import GridrailError
 

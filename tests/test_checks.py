@@ -4,8 +4,8 @@
 
 import pytest
 
-from gridrail.checks import check_each
 from gridrail.errors import GridrailError
+from gridrail.verdicts import check_each
 
 
 def passes(summary):

@@ -9,16 +9,16 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import checksdf
-from gridrail.cells import load_cells
-from gridrail.checksdf import (ROUND_TRIP_BOUND, STEP_NS, Row, check_sdf, judge_icarus,
-                               judge_round_trip, read_output, unchosen_lines, worst)
-from gridrail.corners import parse_corner
+from gridrail.checks import checksdf
+from gridrail.checks.checksdf import (ROUND_TRIP_BOUND, STEP_NS, Row, check_sdf, judge_icarus,
+                                      judge_round_trip, read_output, unchosen_lines, worst)
+from gridrail.checks.paths import Design
 from gridrail.errors import GridrailError
-from gridrail.library import merge_texts
-from gridrail.paths import Design
-from gridrail.sdf import write_sdf
-from gridrail.sta import Setup, TimedPath, run_script, script_text
+from gridrail.kit.cells import load_cells
+from gridrail.kit.corners import parse_corner
+from gridrail.views.library import merge_texts
+from gridrail.views.sdf import write_sdf
+from gridrail.views.sta import Setup, TimedPath, run_script, script_text
 
 ROOT   = Path(__file__).resolve().parent.parent
 CORNER = parse_corner("tt_025C_1v80_1v20")

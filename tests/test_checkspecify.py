@@ -8,13 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from gridrail.cells import KIT_PREFIX, load_cells
-from gridrail.checkspecify import (STEP_S, Library, Row, check_corner, read_library,
-                                   read_output, read_view)
-from gridrail.corners import parse_corner
+from gridrail.checks.checkspecify import (STEP_S, Library, Row, check_corner, read_library,
+                                          read_output, read_view)
 from gridrail.errors import GridrailError
-from gridrail.liberty import library_name
-from gridrail.library import merge_texts
+from gridrail.kit.cells import KIT_PREFIX, load_cells
+from gridrail.kit.corners import parse_corner
+from gridrail.views.liberty import library_name
+from gridrail.views.library import merge_texts
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases" / "specify"

@@ -8,17 +8,17 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import kit
-from gridrail.cells import load_cell
-from gridrail.characterise import library_units, setting_for
+from gridrail.checks.confirm import deck_delays, judge, reference_delays
 from gridrail.cli import KIT_SPICE
-from gridrail.confirm import deck_delays, judge, reference_delays
-from gridrail.corners import parse_corner
-from gridrail.decks import Setting, arc_deck, confirm_deck
 from gridrail.errors import GridrailError
-from gridrail.models import model_block
-from gridrail.netlist import build_all
-from gridrail.runner import run_decks
+from gridrail.kit import header as kit
+from gridrail.kit.cells import load_cell
+from gridrail.kit.corners import parse_corner
+from gridrail.kit.models import model_block
+from gridrail.kit.netlist import build_all
+from gridrail.measure.characterise import library_units, setting_for
+from gridrail.measure.decks import Setting, arc_deck, confirm_deck
+from gridrail.measure.runner import run_decks
 from test_measure import setting
 
 ROOT     = Path(__file__).resolve().parent.parent

@@ -4,8 +4,8 @@
 
 import pytest
 
-from gridrail.corners import corner_name, parse_corner
 from gridrail.errors import GridrailError
+from gridrail.kit.corners import corner_name, parse_corner
 
 
 def test_equal_rail_corner():

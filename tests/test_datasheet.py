@@ -8,20 +8,20 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import datasheet
-from gridrail.cells import KIT_PREFIX, load_cells
-from gridrail.checkdatasheet import PNG_SIGNATURE, row_of, section_table
-from gridrail.checklaw import LawFiles
-from gridrail.corners import parse_corner
-from gridrail.decks import output_edge, swept_pins
+from gridrail.checks.checkdatasheet import PNG_SIGNATURE, row_of, section_table
 from gridrail.errors import GridrailError
-from gridrail.fits import grow, law_fit, law_value
-from gridrail.law import arc_laws
-from gridrail.pairs import legal_pairs
-from gridrail.report import ArcEntry, arc_entries, temperature_words
+from gridrail.kit.cells import KIT_PREFIX, load_cells
+from gridrail.kit.corners import parse_corner
+from gridrail.law.checklaw import LawFiles
+from gridrail.law.fits import grow, law_fit, law_value
+from gridrail.law.pairs import legal_pairs
+from gridrail.law.report import ArcEntry, arc_entries, temperature_words
+from gridrail.law.sweeps import arc_laws
+from gridrail.measure.decks import output_edge, swept_pins
 from gridrail.results import (EDGES, PairArc, PairDelay, PairsRecord, Sweep, SweepPoint,
                               fit_path, fit_text, pairs_path, pairs_text, run_text, sweep_path,
                               sweep_text)
+from gridrail.views import datasheet
 
 ROOT      = Path(__file__).resolve().parent.parent
 CELLS     = load_cells(ROOT / "cells")

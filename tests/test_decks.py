@@ -8,12 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import kit
-from gridrail.cells import load_cell
-from gridrail.corners import parse_corner
-from gridrail.decks import Setting, arc_deck, capacitance_deck, edge_times, unit_seconds
 from gridrail.errors import GridrailError
-from gridrail.models import model_block
+from gridrail.kit import header as kit
+from gridrail.kit.cells import load_cell
+from gridrail.kit.corners import parse_corner
+from gridrail.kit.models import model_block
+from gridrail.measure.decks import Setting, arc_deck, capacitance_deck, edge_times, unit_seconds
 
 ROOT     = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

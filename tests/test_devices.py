@@ -8,12 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from gridrail.devices import (DEVICES, GENERATOR, POINTS, device_deck, device_sweep,
-                              sweep_devices)
 from gridrail.errors import GridrailError
-from gridrail.models import ModelBlock, model_block
+from gridrail.kit.models import ModelBlock, model_block
+from gridrail.law.devices import (DEVICES, GENERATOR, POINTS, device_deck, device_sweep,
+                                  sweep_devices)
+from gridrail.measure.runner import Deck, parse_output, run_decks
 from gridrail.results import read_sweep, sweep_path, sweep_text
-from gridrail.runner import Deck, parse_output, run_decks
 
 CASES    = Path(__file__).resolve().parent / "cases" / "devices"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

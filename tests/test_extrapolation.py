@@ -7,10 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
-from gridrail.extrapolation import Span, outside_design, outside_tables, shared_span
+from gridrail.kit.corners import parse_corner
 from gridrail.results import LEFT_OUT, WRITTEN, ArcRecord, CellRecord, EdgeTable, Verdict
+from gridrail.views.extrapolation import Span, outside_design, outside_tables, shared_span
 
 ROOT   = Path(__file__).resolve().parent.parent
 CORNER = parse_corner("tt_025C_1v80_1v20")

@@ -7,8 +7,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from gridrail import fits
 from gridrail.errors import GridrailError
+from gridrail.law import fits
 from gridrail.results import LawPoint, Sweep, SweepPoint
 
 DRAIN = {"K": 3.0e-4, "Vth": 0.62, "alpha": 1.27}

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from gridrail.checks.icarus import programs, run_logged
 from gridrail.errors import GridrailError
-from gridrail.icarus import programs, run_logged
 
 CASES  = Path(__file__).resolve().parent / "cases" / "verilog"
 BROKEN = CASES / "syntax_error.v"

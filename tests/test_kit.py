@@ -10,10 +10,10 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from gridrail import kit
-from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
-from gridrail.liberty import number
+from gridrail.kit import header as kit
+from gridrail.kit.corners import parse_corner
+from gridrail.views.liberty import number
 
 
 ROOT     = Path(__file__).resolve().parent.parent

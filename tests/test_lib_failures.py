@@ -169,9 +169,9 @@ def written_set(build: Path) -> dict[str, str]:
 
 
 def write_pair(build: Path) -> None:
-    from gridrail.cells import load_cell
-    from gridrail.corners import parse_corner
-    from gridrail.library import write_corner
+    from gridrail.kit.cells import load_cell
+    from gridrail.kit.corners import parse_corner
+    from gridrail.views.library import write_corner
     cells = [load_cell(ROOT / "cells" / f"{name}.toml") for name in PAIR]
     write_corner(cells, parse_corner(CORNER), Path(os.environ.get("PDK_ROOT", "/opt/pdk")),
                  build, 1)
@@ -180,7 +180,7 @@ def write_pair(build: Path) -> None:
 @pytest.fixture
 def sets(tmp_path, monkeypatch):
     """A build whose files are a marked old set, and the new set a run writes."""
-    from gridrail import netlist
+    from gridrail.kit import netlist
     monkeypatch.setenv("PATH", f"{FAKE}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("GRIDRAIL_FAKE", "")
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -211,7 +211,7 @@ def test_run_without_interrupt_writes_the_new_set(sets):
 
 
 def test_interrupt_while_rendering_keeps_the_old_set(sets, monkeypatch):
-    from gridrail import library
+    from gridrail.views import library
     build, old, _ = sets
     render, calls = library.liberty.render, []
 
@@ -275,8 +275,8 @@ def staging_names(build: Path) -> list[str]:
 
 def test_kept_copies_of_a_swap_killed_midway_are_put_back(sets, capsys):
     # Three of the seven old files were aside when the run died.
-    from gridrail.corners import parse_corner
-    from gridrail.library import corner_lock
+    from gridrail.kit.corners import parse_corner
+    from gridrail.views.library import corner_lock
     build, old, _ = sets
     killed_after(build, 3)
     assert len(staging_names(build)) == 10
@@ -311,10 +311,10 @@ TIMEOUT = 120   # seconds a writer may take before the test fails
 @pytest.fixture
 def pair_results(tmp_path, monkeypatch):
     """Each cell of the pair characterised alone, with a pending row of its own."""
-    from gridrail import netlist
-    from gridrail.cells import load_cell
-    from gridrail.characterise import characterise
-    from gridrail.corners import parse_corner
+    from gridrail.kit import netlist
+    from gridrail.kit.cells import load_cell
+    from gridrail.measure.characterise import characterise
+    from gridrail.kit.corners import parse_corner
     monkeypatch.setenv("PATH", f"{FAKE}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("GRIDRAIL_FAKE", "")
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -330,7 +330,7 @@ def pair_results(tmp_path, monkeypatch):
 
 
 def test_two_writers_of_one_corner_keep_both_sets_of_rows(tmp_path, pair_results, monkeypatch):
-    from gridrail import library
+    from gridrail.views import library
     corner, found = pair_results
 
     # one writer after the other gives the rows to expect
@@ -377,8 +377,8 @@ def test_two_writers_of_one_corner_keep_both_sets_of_rows(tmp_path, pair_results
 
 
 def test_writer_waits_while_the_corner_is_held(tmp_path):
-    from gridrail.corners import parse_corner
-    from gridrail.library import corner_lock
+    from gridrail.kit.corners import parse_corner
+    from gridrail.views.library import corner_lock
     environment = dict(os.environ, PATH=f"{FAKE}{os.pathsep}{os.environ['PATH']}", GRIDRAIL_FAKE="")
 
     def command(cell, *arguments):
@@ -433,13 +433,13 @@ def test_writer_waits_while_the_corner_is_held(tmp_path):
 # ------------------------------------------------------------------
 
 def test_report_rows_sort_below_their_header():
-    from gridrail.library import report_text
+    from gridrail.views.library import report_text
     rows = [("cell", "arc"), ("b", 2), ("a", "X"), ("a", 1)]
     assert report_text(rows) == "cell,arc\na,1\na,X\nb,2\n"
 
 
 def test_table_report_is_the_same_whatever_the_cells_order(tmp_path, pair_results):
-    from gridrail import library
+    from gridrail.views import library
     corner, found = pair_results
     reports = []
 

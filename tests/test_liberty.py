@@ -11,15 +11,16 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from gridrail import kit, pending
-from gridrail.cells import load_cell
-from gridrail.results import ArcResult, CellResult
-from gridrail.corners import parse_corner
+from gridrail import pending
 from gridrail.errors import GridrailError
-from gridrail.liberty import library_name, render
-from gridrail.library import (cell_folder, cell_record, corner_lock, library_path, merge_corner,
-                              merge_texts)
-from gridrail.tables import MIDPOINT, Grid, Miss
+from gridrail.kit import header as kit
+from gridrail.kit.cells import load_cell
+from gridrail.kit.corners import parse_corner
+from gridrail.measure.tables import MIDPOINT, Grid, Miss
+from gridrail.results import ArcResult, CellResult
+from gridrail.views.liberty import library_name, render
+from gridrail.views.library import (cell_folder, cell_record, corner_lock, library_path,
+                                    merge_corner, merge_texts)
 
 ROOT     = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

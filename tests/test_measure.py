@@ -7,14 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import kit
-from gridrail.cells import load_cell
-from gridrail.characterise import library_units, run_round
-from gridrail.corners import parse_corner
-from gridrail.decks import Setting, arc_deck, capacitance_deck
-from gridrail.models import model_block
-from gridrail.runner import run_decks
-from gridrail.tables import Grid, pin_capacitance
+from gridrail.kit import header as kit
+from gridrail.kit.cells import load_cell
+from gridrail.kit.corners import parse_corner
+from gridrail.kit.models import model_block
+from gridrail.measure.characterise import library_units, run_round
+from gridrail.measure.decks import Setting, arc_deck, capacitance_deck
+from gridrail.measure.runner import run_decks
+from gridrail.measure.tables import Grid, pin_capacitance
 
 CASES    = Path(__file__).resolve().parent / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

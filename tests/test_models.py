@@ -9,15 +9,15 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import kit
-from gridrail.cells import load_cells
 from gridrail.cli import KIT_SPICE
-from gridrail.corners import parse_corner
-from gridrail.decks import Setting, arc_deck
 from gridrail.errors import GridrailError
-from gridrail.models import MODEL_FILES, ModelBlock, library_path, model_block, read_block
-from gridrail.netlist import build_all
-from gridrail.runner import deck_key, run_decks
+from gridrail.kit import header as kit
+from gridrail.kit.cells import load_cells
+from gridrail.kit.corners import parse_corner
+from gridrail.kit.models import MODEL_FILES, ModelBlock, library_path, model_block, read_block
+from gridrail.kit.netlist import build_all
+from gridrail.measure.decks import Setting, arc_deck
+from gridrail.measure.runner import deck_key, run_decks
 
 ROOT     = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

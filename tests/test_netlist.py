@@ -12,9 +12,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from gridrail import netlist
-from gridrail.cells import load_cells
 from gridrail.errors import GridrailError
+from gridrail.kit import netlist
+from gridrail.kit.cells import load_cells
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netlist"
@@ -441,7 +441,7 @@ def test_check_all_passes_on_built_library(kit, tmp_path, capsys):
 PATCHED_RUN = """
 import sys
 from pathlib import Path
-import gridrail.netlist as netlist
+from gridrail.kit import netlist as netlist
 from gridrail.errors import GridrailError
 
 spice, cdl, setup, work = (Path(argument) for argument in sys.argv[1:5])
@@ -465,8 +465,8 @@ def test_fault_patch_fails_check(kit, tmp_path):
     applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULT)],
                              cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    assert (copy / "gridrail" / "netlist.py").read_text() \
-        != (ROOT / "gridrail" / "netlist.py").read_text()
+    assert (copy / "gridrail" / "kit" / "netlist.py").read_text() \
+        != (ROOT / "gridrail" / "kit" / "netlist.py").read_text()
 
     environment = dict(os.environ, PYTHONPATH=str(copy))
     run = subprocess.run([sys.executable, "-c", PATCHED_RUN, str(kit.spice), str(kit.cdl),

@@ -10,16 +10,16 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import pairs
-from gridrail.cells import KIT_PREFIX, load_cells
 from gridrail.cli import KIT_SPICE
-from gridrail.decks import STEPS_PER_RUN, STRETCH, PairPoint, output_switched, pair_deck
 from gridrail.errors import GridrailError
-from gridrail.netlist import build_all
-from gridrail.pairs import (declared_corners, legal_pairs, pair_corner, pair_rails, rail_values,
-                            stop_time, worst_delay)
+from gridrail.kit.cells import KIT_PREFIX, load_cells
+from gridrail.kit.netlist import build_all
+from gridrail.law import pairs
+from gridrail.law.pairs import (declared_corners, legal_pairs, pair_corner, pair_rails, rail_values,
+                                stop_time, worst_delay)
+from gridrail.measure.decks import STEPS_PER_RUN, STRETCH, PairPoint, output_switched, pair_deck
+from gridrail.measure.runner import Deck, run_decks
 from gridrail.results import PairArc, PairDelay, PairsRecord, pairs_text, read_pairs
-from gridrail.runner import Deck, run_decks
 
 ROOT     = Path(__file__).resolve().parent.parent
 FAKE     = ROOT / "tests" / "cases" / "fake_ngspice"

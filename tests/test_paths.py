@@ -6,11 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from gridrail.cells import KIT_PREFIX, LPFLOW_PREFIX, load_cells
+from gridrail.checks.paths import (MOST_PORTS, SidedPath, design_of, evaluate_design, missing_paths,
+                                   side_levels)
 from gridrail.errors import GridrailError
-from gridrail.paths import (MOST_PORTS, SidedPath, design_of, evaluate_design,
-                            missing_paths, side_levels)
-from gridrail.sta import Instance, Pin, Point, Report, TimedPath
+from gridrail.kit.cells import KIT_PREFIX, LPFLOW_PREFIX, load_cells
+from gridrail.views.sta import Instance, Pin, Point, Report, TimedPath
 
 ROOT    = Path(__file__).resolve().parent.parent
 SAMPLES = "libs/tt_025C_1v80_1v20"

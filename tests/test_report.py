@@ -9,13 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import fits, report
-from gridrail.cells import load_cells
-from gridrail.checklaw import GATED
-from gridrail.corners import parse_corner
-from gridrail.decks import Setting
 from gridrail.errors import GridrailError
-from gridrail.law import ArcSweep, arc_laws, arc_sweep
+from gridrail.kit.cells import load_cells
+from gridrail.kit.corners import parse_corner
+from gridrail.law import fits, report
+from gridrail.law.checklaw import GATED
+from gridrail.law.sweeps import ArcSweep, arc_laws, arc_sweep
+from gridrail.measure.decks import Setting
 from gridrail.results import (Sweep, SweepPoint, fit_path, fit_text, prediction_text,
                               run_text, sweep_path, sweep_text)
 

@@ -11,9 +11,10 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import fits, kit
-from gridrail.corners import parse_corner
 from gridrail.errors import GridrailError
+from gridrail.kit import header as kit
+from gridrail.kit.corners import parse_corner
+from gridrail.law import fits
 from gridrail.results import (LEFT_OUT, WRITTEN, ArcRecord, CellRecord, EdgeTable, Sweep,
                               SweepPoint, Verdict, cell_results_path, cell_results_text,
                               fit_text, prediction_text, read_cell_results,
@@ -260,14 +261,17 @@ def test_extrapolated_is_stored_at_the_models_ends(tmp_path, record, corner, ext
 # Writers read results only
 # ------------------------------------------------------------------
 
-MEASURING = {"characterise", "decks", "runner", "tables", "law", "chain", "devices", "fits"}
+# Folders of the measuring stages, which a writer never imports.
+MEASURING = ("gridrail.measure", "gridrail.law")
 
 
 @pytest.mark.parametrize("writer", ["liberty"])
 def test_writers_import_no_measuring_stage(writer):
-    tree = ast.parse((ROOT / "gridrail" / f"{writer}.py").read_text())
-    imported = {node.module.split(".")[-1] for node in ast.walk(tree)
-                if isinstance(node, ast.ImportFrom) and node.module.startswith("gridrail")}
-    imported |= {alias.name.split(".")[-1] for node in ast.walk(tree)
-                 if isinstance(node, (ast.Import, ast.ImportFrom)) for alias in node.names}
-    assert not imported & MEASURING
+    tree = ast.parse((ROOT / "gridrail" / "views" / f"{writer}.py").read_text())
+    imported = {node.module for node in ast.walk(tree)
+                if isinstance(node, ast.ImportFrom) and node.module}
+    imported |= {f"{node.module}.{alias.name}" for node in ast.walk(tree)
+                 if isinstance(node, ast.ImportFrom) and node.module for alias in node.names}
+    imported |= {alias.name for node in ast.walk(tree) if isinstance(node, ast.Import)
+                 for alias in node.names}
+    assert imported and not [name for name in imported if name.startswith(MEASURING)]

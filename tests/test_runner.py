@@ -8,9 +8,9 @@ import shutil
 
 import pytest
 
-from gridrail import runner
 from gridrail.errors import GridrailError
-from gridrail.runner import Deck, deck_key, ngspice_version, parse_output, run_decks
+from gridrail.measure import runner
+from gridrail.measure.runner import Deck, deck_key, ngspice_version, parse_output, run_decks
 
 
 # ------------------------------------------------------------------

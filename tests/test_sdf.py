@@ -11,14 +11,15 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import cli, sdf, sta
-from gridrail.cells import load_cells
-from gridrail.corners import parse_corner
+from gridrail import cli
+from gridrail.checks.icarus import programs
 from gridrail.errors import GridrailError
-from gridrail.icarus import programs
-from gridrail.library import merge_corner
+from gridrail.kit.cells import load_cells
+from gridrail.kit.corners import parse_corner
 from gridrail.results import (LEFT_OUT, CellRecord, Verdict, cell_results_path,
                               cell_results_text)
+from gridrail.views import sdf, sta
+from gridrail.views.library import merge_corner
 
 ROOT          = Path(__file__).resolve().parent.parent
 PDK_ROOT      = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

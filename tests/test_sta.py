@@ -7,11 +7,11 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from gridrail import kit
-from gridrail.cells import load_cells
+from gridrail.checks.paths import design_of, missing_paths, side_levels
 from gridrail.errors import GridrailError
-from gridrail.paths import design_of, missing_paths, side_levels
-from gridrail.sta import Pin, Setup, read_records, run_script, script_text, tcl_word
+from gridrail.kit import header as kit
+from gridrail.kit.cells import load_cells
+from gridrail.views.sta import Pin, Setup, read_records, run_script, script_text, tcl_word
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases" / "sta"

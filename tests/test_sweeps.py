@@ -10,17 +10,17 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from gridrail import fits, law
-from gridrail.cells import load_cells
 from gridrail.cli import KIT_SPICE
-from gridrail.corners import parse_corner
-from gridrail.decks import (STEPS_PER_RUN, STRETCH, SupplyPoint, corner_at, sweep_deck,
-                            unit_seconds)
 from gridrail.errors import GridrailError
-from gridrail.liberty import number
-from gridrail.netlist import build_all
+from gridrail.kit.cells import load_cells
+from gridrail.kit.corners import parse_corner
+from gridrail.kit.netlist import build_all
+from gridrail.law import fits, sweeps as law
+from gridrail.measure.decks import (STEPS_PER_RUN, STRETCH, SupplyPoint, corner_at, sweep_deck,
+                                    unit_seconds)
+from gridrail.measure.runner import Deck, run_decks
 from gridrail.results import Sweep, SweepPoint
-from gridrail.runner import Deck, run_decks
+from gridrail.views.liberty import number
 
 ROOT     = Path(__file__).resolve().parent.parent
 FAKE     = ROOT / "tests" / "cases" / "fake_ngspice"

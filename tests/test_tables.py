@@ -4,11 +4,11 @@
 
 import pytest
 
-from gridrail import tables
 from gridrail.errors import GridrailError
-from gridrail.tables import (BOUND_NS, CENTRE, MIDPOINT, REFINE_LIMIT, REFINE_SHARE, Grid, Probe,
-                             allowed_error, bilinear, finished, judge, pin_capacitance,
-                             wanted_points, worst_miss)
+from gridrail.measure import tables
+from gridrail.measure.tables import (BOUND_NS, CENTRE, MIDPOINT, REFINE_LIMIT, REFINE_SHARE, Grid,
+                                     Probe, allowed_error, bilinear, finished, judge,
+                                     pin_capacitance, wanted_points, worst_miss)
 
 # A 3 x 3 table whose corners all differ, on unevenly spaced axes.
 INDEX_1 = (0.01, 0.05, 0.25)

@@ -10,12 +10,14 @@ from pathlib import Path
 
 import pytest
 
-from gridrail import guards, kit, verilog
-from gridrail.cells import load_cells
-from gridrail.corners import parse_corner
+from gridrail.checks import guards
 from gridrail.errors import GridrailError
+from gridrail.kit import header as kit
+from gridrail.kit.cells import load_cells
+from gridrail.kit.corners import parse_corner
 from gridrail.results import (LEFT_OUT, WRITTEN, ArcRecord, CellRecord, EdgeTable, Verdict,
                               cell_results_path, cell_results_text, read_corner_results)
+from gridrail.views import verilog
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases" / "verilog"
@@ -261,7 +263,7 @@ def test_rebuilt_view_equals_the_committed_one(corner):
 
 
 def test_cell_with_every_arc_left_out_has_no_specify_and_reads(tmp_path):
-    from gridrail.checkspecify import read_view
+    from gridrail.checks.checkspecify import read_view
     found = records()
     isobufsrc = next(each for each in found if each.cell == ISOBUFSRC)
     isobufsrc.arcs = [dataclasses.replace(arc, verdict=Verdict(LEFT_OUT, "delay misses", 0.003))

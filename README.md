@@ -217,11 +217,16 @@ The accuracy checks of check-pending are signoff's reference and arcs and the pr
 
 ## 6. Layout
 
-The files of the project lie as the plan's section 10 gives them.
+The files of the project lie as the plan's section 10 gives them. The package has a folder for each stage of the plan's section 1, and a folder imports only from the folders above it in the table below or from the package's root. tests/test_layout.py fails on any other import.
 
 | path | holds |
 |---|---|
-| gridrail/ | the package |
+| gridrail/ | the command (cli.py), the result types and their files (results.py), all-or-none replacement and corner locks (files.py), pending rows (pending.py), check_each, which every check uses (verdicts.py), and the one error (errors.py) |
+| gridrail/kit/ | the kit's Liberty header (header.py), cell descriptions, corners, device models and the netlist stage |
+| gridrail/measure/ | decks, the ngspice runner and its cache, tables and characterisation |
+| gridrail/law/ | supply sweeps, device fits, the inverter chain, the rail pairs, check-law and the fit report |
+| gridrail/views/ | the Liberty writer and merge, Verilog models, SDF through OpenSTA, the table range check and the datasheet |
+| gridrail/checks/ | check-map, check-specify with its guard check and ngspice confirmation, check-sdf, check-paths, check-datasheet, check-reports and the Icarus runner |
 | cells/ | one description per cell |
 | templates/decks, templates/liberty, templates/verilog, templates/checkmap, templates/sta | jinja2 templates |
 | law/ | floors.toml, the committed floors of the device fits and chain laws |

@@ -1,6 +1,6 @@
 # gridrail fit report
 
-This file is generated. `make law` writes it with `gridrail fit-report` (gridrail/report.py) from the sweeps and fits in build/results/law, the committed floors in law/floors.toml and the cell descriptions in cells/. Edit the generator, not this file.
+This file is generated. `make law` writes it with `gridrail fit-report` (gridrail/law/report.py) from the sweeps and fits in build/results/law, the committed floors in law/floors.toml and the cell descriptions in cells/. Edit the generator, not this file.
 
 ## 1. Run
 

@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__lpflow_inputiso1n_1
 
-This file is generated. `make datasheet` writes it with `gridrail datasheet` (gridrail/datasheet.py) from the rail pairs in build/results/pairs, the laws in build/results/law and the cell description cells/sky130_fd_sc_hd__lpflow_inputiso1n_1.toml. Edit the generator, not this file.
+This file is generated. `make datasheet` writes it with `gridrail datasheet` (gridrail/views/datasheet.py) from the rail pairs in build/results/pairs, the laws in build/results/law and the cell description cells/sky130_fd_sc_hd__lpflow_inputiso1n_1.toml. Edit the generator, not this file.
 
 ## 1. Run
 
