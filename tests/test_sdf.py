@@ -309,6 +309,15 @@ def test_in_range_negative_delay_stops_the_path_design(project):
         write(project, PATHS, slew=SLEW_LAST)
 
 
+@pytest.mark.xfail(strict=True, reason="isobufsrc_4's SLEEP to X fall table holds -0.0073 ns "
+                   "at 1.5 ns and 0.0005 pF, so the path design's SDF at the last slew index "
+                   "holds a negative delay and views stops")
+def test_path_design_at_the_last_slew_index_is_written(project):
+    merge_corner(CORNER, project)
+    written, _ = write(project, PATHS, slew=SLEW_LAST)
+    assert "(INSTANCE isolator)" in written.read_text()
+
+
 # ------------------------------------------------------------------
 # Negative and non-finite delays
 # ------------------------------------------------------------------
