@@ -11,7 +11,7 @@ Two commands set up a fresh machine. Both run from the project's root.
 | `make` | makes the virtual environment .venv, writes the netlists and characterises the CI corners into build/lib/CORNER/ |
 | `make test` | everything `make` does, then check-netlists, check-map, `make law`, check-law, `make datasheet`, check-datasheet, `make views`, check-specify, check-sdf, check-paths, the tests, check-pending and check-reports |
 
-`.ci/run` installs the Debian packages it needs, checks the tools below, runs `make test` and then `signoff run signoff/gridrail.toml`. It prints signoff/pending and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. A cold clean clone of commit 2d5a61d held to 2 cores took 1640 s through `.ci/run`, of which `make test` took 1277 s and signoff 357 s, in the run that doc/results.md names.
+`.ci/run` installs the Debian packages it needs, checks the tools below, runs `make test` and then `signoff run signoff/gridrail.toml`. It prints signoff/pending and fails on any verdict but SIGNOFF PASS or SIGNOFF OPEN. A cold clean clone of commit dc79cbe held to 2 cores took 1630 s through `.ci/run`, of which `make test` took 1273 s and signoff 354 s, in the run that doc/results.md names.
 
 The tools below come with the machine and are not installed by the project. A missing one stops `.ci/run` with a message that names it.
 

@@ -15,9 +15,9 @@ Every figure below comes from the run that this table describes.
 | decks                          | 3 device, 31 chain, 49 arc                    |
 | ngspice runs                   | 83                                            |
 | results read from build/cache  | 0                                             |
-| wall time of the device sweeps | 1.0 s                                         |
-| wall time of the chain sweep   | 17.3 s                                        |
-| wall time of the arc sweeps    | 86.8 s                                        |
+| wall time of the device sweeps | 0.9 s                                         |
+| wall time of the chain sweep   | 13.5 s                                        |
+| wall time of the arc sweeps    | 90.4 s                                        |
 
 The laws were made at the corners below. A law made at a temperature beyond the models' -40 C to 125 C is marked extrapolated here and beside the law.
 

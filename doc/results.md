@@ -2,34 +2,36 @@
 
 ## 1. Run
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of main at commit 2d5a61d, unless a section names another run. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. No other run shared the machine. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The sign-off figures are read from that run's build/signoff/gridrail/report.json, the grid figures from its build/reports/CORNER/tables.csv, the figures of the views from its build/reports/CORNER/specify.csv, sdf.csv and paths.csv, the law's figures from its build/results/law and the rail pairs' from its build/results/pairs. Its doc/fit_report.md is the committed one. The committed datasheets were written from that run's build by `gridrail datasheet` of commit 2f52f91, whose generator words two sentences otherwise, so their figures and run tables are that run's, and the run's plots equal the committed plots byte for byte.
+The CI time and the sign-off below come from one run of `bash .ci/run` on a clean clone of main at commit dc79cbe. The run had CI=true, an empty HOME and a copy of shared/ beside the clone, and `taskset -c 0,1` held it to 2 cores of a machine of this project's kind. No other run shared the machine. The Debian packages were already installed, and the Python packages came from PyPI with no cache. The committed doc/fit_report.md and datasheets are that run's.
+
+The figures of sections 3 to 12 were read from the same kind of run at commit 2d5a61d, unless a section names another run, from its build/signoff/gridrail/report.json, its build/reports/CORNER/tables.csv, specify.csv, sdf.csv and paths.csv, its build/results/law and its build/results/pairs. The run of dc79cbe was compared with those files. Its report.json gave the same figures and the same items in every check but the faults, the four reports the same rows, and every file of build/results the same values, but for their format, their generator and the new field extrapolated. The figures therefore stand for both runs.
 
 The run took the times below.
 
 | step | seconds |
 |---|---|
-| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, the rail pairs, the datasheet, check-datasheet, the views and the SDF, check-specify, check-sdf, check-paths, 1488 tests and one listed miss, check-pending, check-reports) | 1277 |
-| `signoff run signoff/gridrail.toml`, faults included | 357 |
-| whole run, package installs included | 1640 |
+| `make test` (virtual environment, netlists, three corners, check-netlists, check-map, the law, check-law, the rail pairs, the datasheet, check-datasheet, the views and the SDF, check-specify, check-sdf, check-paths, 1696 tests and one listed miss, check-pending, check-reports) | 1273 |
+| `signoff run signoff/gridrail.toml`, 13 faults included | 354 |
+| whole run, package installs included | 1630 |
 
-The modification times of the files each step wrote give the split of `make test` below, in seconds from the end of the virtual environment, about 45 s after `make test` began.
+The modification times of the files each step wrote give the split of `make test` below, in seconds from the end of the virtual environment, about 53 s after `make test` began.
 
 | step | seconds |
 |---|---|
-| netlists | 2 |
-| tt_025C_1v80, cold | 474 |
-| tt_025C_1v80_1v20, from the cache where its cells' rails equal tt_025C_1v80's | 125 |
-| tt_025C_1v80_1v20_ka1v40 | 16 |
-| check-netlists and check-map | 9 |
-| the law and its fit report | 115 |
-| the rail pairs | 38 |
-| the datasheet | 12 |
+| netlists | 1 |
+| tt_025C_1v80, cold | 425 |
+| tt_025C_1v80_1v20, from the cache where its cells' rails equal tt_025C_1v80's | 116 |
+| tt_025C_1v80_1v20_ka1v40 | 17 |
+| check-netlists and check-map | 7 |
+| the law and its fit report | 117 |
+| the rail pairs | 36 |
+| the datasheet | 10 |
 | check-datasheet, the views, check-specify, check-sdf and check-paths | 22 |
-| the tests | 415 |
+| the tests | 466 |
 
-The cold run at commit 383ab70, held to 2 cores before the rail pairs and the datasheet, took 1147 s, with 881 s for `make test` and 262 s for signoff. Of the 493 s more, the rail pairs, the datasheet, check-datasheet and its tests account for about 100 s and signoff's added fault for some of the 95 s more in signoff. The rest was not traced, since the run of 383ab70 left no file times to compare.
+The run of 2d5a61d took 1640 s, with 1277 s for `make test` and 357 s for signoff. The 208 tests added since took about 51 s more. The cold corner ran decks of the same text in 49 s less, so that difference is the machine's spread. signoff ran four more faults in 3 s less.
 
-The listed miss is tests/test_sta.py::test_paths_run_says_nothing. OpenSTA reads the five committed per-cell samples of tt_025C_1v80_1v20 there, each a library of the same name, and warns once for each sample after the first that the library already exists. check-sdf and check-paths read the merged library, on which OpenSTA prints no message.
+The listed miss is tests/test_sdf.py::test_path_design_at_the_last_slew_index_is_written. isobufsrc_4's own SLEEP to X fall table holds -0.0073 ns at a slew of 1.5 ns and a load of 0.0005 pF, so the path design's SDF at the last slew index holds a negative delay and `gridrail views` stops on it. tests/test_sta.py::test_paths_run_says_nothing, the listed miss of the run of 2d5a61d, passes since each per-cell file names a library of its own.
 
 ## 2. Sign-off
 
@@ -43,7 +45,7 @@ The run ended SIGNOFF PASS at the three CI corners. The checks and their items a
 | arcs | 189 | 189 |
 | reference | 1 | 1 |
 | rebuilt | 19 | 19 |
-| faults | 9 | 9 |
+| faults | 13 | 13 |
 
 The median error of delays and slews against the kit's tables at tt_025C_1v80 is 12.25%, against a bound of 25% for plain netlists. tt_025C_1v80_1v20 and tt_025C_1v80_1v20_ka1v40 are not compared, since the kit ships Liberty at equal rails only.
 
@@ -252,3 +254,16 @@ signoff's fault datasheet_rise_fall_swapped swaps the rise and fall columns of t
 | A-X rise at VPWR 1.80 V, LOWLVPWR 1.20 V | 0.4587 | 0.2554 | 0.01277 |
 
 In that run check-reports found the fit report and the five datasheets equal to those of commit 2d5a61d outside their run tables, and the eight plots equal byte for byte.
+
+## 13. Faults that no test caught
+
+A seeded draw of 8 faults from a catalogue of 24 ran through `make test` and signoff in the fourth review. Three survived, and a fourth was caught by pytest alone while every make target passed. Each now has a test, a patch under tests/faults and a fault entry in signoff/gridrail.toml. In the run of section 1, signoff ran each command on a clean copy of the project, where it passed, and on a copy with the patch, where it failed on the line below, as build/signoff/gridrail/faults/NAME/command.log shows.
+
+| fault | command | line with the fault |
+|---|---|---|
+| icarus_stderr_dropped | tests/test_icarus.py::test_compile_error_on_stderr_reaches_output_log_and_failure | assert ('…/tests/cases/verilog/syntax_error.v:10: syntax error' in '') |
+| specify_settle_from_shortest | tests/test_checkspecify.py::test_arc_slower_than_the_shortest_settle_passes | sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X rise: output never changed within 1 ns |
+| signal_level_by_pin_name | tests/test_cells.py::test_signal_level_of_a_rail_named_apart_from_its_voltage_loads | pin A input_signal_level LOWLVPWR differs from VLOW, the voltage of its related_power_pin |
+| transition_thresholds_swapped | `gridrail --cell lpflow_clkbufkapwr_1 lib --corner tt_025C_1v80` | deck sky130_fd_sc_hd__lpflow_clkbufkapwr_1/tt_025C_1v80/A-X-rise/round1, point 0: transition -1.3582e-11 s is not positive |
+
+The settle time of check-specify is ten times the longest delay of the view and the Liberty, and the test raises isobufsrc_4's A-X rise to 2.5 ns in copies of the committed view and library, where the shortest delay lies under 0.1 ns. With the fault the testbench waits 1 ns a step, and the output of that arc never changes within it.

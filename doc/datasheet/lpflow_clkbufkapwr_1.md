@@ -14,7 +14,7 @@ This file is generated. `make datasheet` writes it with `gridrail datasheet` (gr
 | decks                         | 14 pairs                                      | 3 device, 31 chain, 49 arc                    |
 | ngspice runs                  | 14                                            | 83                                            |
 | results read from build/cache | 0                                             | 0                                             |
-| wall time                     | 31.1 s                                        | 105.1 s                                       |
+| wall time                     | 29.9 s                                        | 104.8 s                                       |
 
 ## 2. Pins
 
