@@ -614,7 +614,7 @@ def _corner(entry, where: str) -> Corner:
     return corner
 
 
-def _extrapolated(value, temperature: float, where: str) -> bool:
+def _extrapolated(value, temperature: float, where: str) -> None:
     """The stored mark of a temperature outside the models, which must be its own."""
     if not isinstance(value, bool):
         raise GridrailError(f"{where}: extrapolated {value!r} is not true or false")
@@ -622,7 +622,6 @@ def _extrapolated(value, temperature: float, where: str) -> bool:
         raise GridrailError(f"{where}: extrapolated is {str(value).lower()}, but "
                             f"{temperature:g} C lies {'outside' if not value else 'inside'} "
                             "the models' range")
-    return value
 
 
 def _verdict(entry, where: str, measured: bool) -> Verdict:

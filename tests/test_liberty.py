@@ -80,6 +80,13 @@ def group(parent, kind: str, name: str):
 # Writer
 # ------------------------------------------------------------------
 
+@pytest.mark.parametrize("corner, marked", [("tt_125C_1v80", False), ("tt_126C_1v80", True)])
+def test_header_marks_a_temperature_past_the_models(corner, marked):
+    text, _ = parsed([result_of(cell("inputiso1n_1"), corner)], corner)
+    mark = "(extrapolated beyond the models' -40 C to 125 C)"
+    assert text.split("\n    cell (")[0].count(mark) == (1 if marked else 0)
+
+
 def test_rails_of_a_rail_pair_corner():
     text, library = parsed([result_of(cell("lsbuf_lh_isowell_4"), "tt_025C_1v80_1v20")],
                            "tt_025C_1v80_1v20")

@@ -20,6 +20,7 @@ from gridrail.results import (LEFT_OUT, CellRecord, Verdict, cell_results_path,
                               cell_results_text)
 from gridrail.views import sdf, sta
 from gridrail.views.library import merge_corner
+from test_verilog import written_by
 
 ROOT          = Path(__file__).resolve().parent.parent
 PDK_ROOT      = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -65,13 +66,6 @@ def without(build: Path, cell: str, verdict: bool) -> None:
         cell_results_path(build, CORNER.name, cell).write_text(
             cell_results_text(record, "test_sdf"))
     merge_corner(CORNER, build)
-
-
-def written_by(text: str) -> str:
-    """The command a committed header names, on the line after 'by the command'."""
-    lines = text.splitlines()
-    place = next(number for number, line in enumerate(lines) if line.endswith("by the command"))
-    return lines[place + 1].lstrip("/# ")
 
 
 def write(build: Path, design: Path = PATHS, libraries: tuple = (), slew: float = sdf.SLEW_NS,

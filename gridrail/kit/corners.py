@@ -31,11 +31,15 @@ def outside_models(temperature: float) -> bool:
     return not low <= temperature <= high
 
 
+def models_range() -> str:
+    low, high = MODEL_TEMPERATURE_RANGE
+    return f"{low:g} C to {high:g} C"
+
+
 def extrapolation_line(temperature: float) -> str:
     """The one line a view gives a temperature outside the models."""
-    low, high = MODEL_TEMPERATURE_RANGE
-    return (f"{temperature:g} C lies outside the models' {low:g} C to {high:g} C, so every "
-            "value here is extrapolated.")
+    return (f"{temperature:g} C lies outside the models' {models_range()}, so every value here "
+            "is extrapolated.")
 
 
 @dataclass(frozen=True)

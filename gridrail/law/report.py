@@ -9,7 +9,7 @@ from pathlib import Path
 from gridrail.errors import GridrailError
 from gridrail.files import check_targets, replace_files
 from gridrail.kit.cells import KIT_PREFIX, Arc, Cell
-from gridrail.kit.corners import MODEL_TEMPERATURE_RANGE, outside_models
+from gridrail.kit.corners import models_range, outside_models
 from gridrail.law.checklaw import LawFiles, arc_expectations, judge_law, read_floors, read_law
 from gridrail.law.fits import SLACK_V, at_or_above, held_out_place
 from gridrail.law.sweeps import STEP_CV, TOP_CV, ArcLaw, arc_laws, illegal_above
@@ -94,11 +94,6 @@ def short(name: str) -> str:
 def words(items: list[str]) -> str:
     """Items joined as in a sentence, the last after "and"."""
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
-
-
-def models_range() -> str:
-    low, high = MODEL_TEMPERATURE_RANGE
-    return f"{low:g} C to {high:g} C"
 
 
 def temperature_words(temperature: float) -> str:

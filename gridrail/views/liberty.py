@@ -8,7 +8,7 @@ import jinja2
 
 from gridrail.errors import GridrailError
 from gridrail.kit.cells import KIT_PREFIX, Cell
-from gridrail.kit.corners import Corner
+from gridrail.kit.corners import Corner, models_range
 from gridrail.kit.header import THRESHOLDS
 from gridrail.results import CellRecord
 
@@ -182,6 +182,7 @@ def render(records: list[CellRecord], cells: dict[str, Cell], name: str | None =
     context = {
         "library":     name or library_name(corner),
         "corner":      corner,
+        "models":      models_range(),
         "header":      header,
         "header_file": Path(header.path).name,
         "thresholds":  [(name, getattr(header, name)) for name in THRESHOLDS],

@@ -11,7 +11,7 @@ from gridrail import pending
 from gridrail.errors import GridrailError
 from gridrail.files import clear_dead_runs, held_lock, replace_files
 from gridrail.kit.cells import Cell
-from gridrail.kit.corners import MODEL_TEMPERATURE_RANGE, Corner
+from gridrail.kit.corners import Corner, models_range
 from gridrail.measure.characterise import characterise
 from gridrail.measure.tables import BOUND_NS, BOUND_PCT
 from gridrail.results import (LEFT_OUT, ArcRecord, CellRecord, CellResult, EdgeTable, Verdict,
@@ -59,9 +59,8 @@ def write_corner(cells: list[Cell], corner: Corner, pdk_root: Path, build: Path,
         raise GridrailError(f"corner {corner.name}: no cell lies inside its declared rail "
                             "ranges; " + "; ".join(f"{name}: {reason}" for name, reason in absent))
     if corner.extrapolated:
-        low, high = MODEL_TEMPERATURE_RANGE
         print(f"gridrail lib: {corner.name}: {corner.temperature:g} C lies outside the models' "
-              f"{low:g} C to {high:g} C; the library is marked extrapolated", file=sys.stderr)
+              f"{models_range()}; the library is marked extrapolated", file=sys.stderr)
 
     results = characterise(present, corner, pdk_root, build / "netlists", build, jobs)
     write_results(cells, results, corner, build, absent)
