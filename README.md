@@ -94,7 +94,7 @@ A run that is killed leaves its staged files behind. Once the next run of the co
 
 `gridrail lib` writes build/results/CORNER/CELL.json for every cell it characterises or leaves out, in the same replacement as the Liberty. The file holds the corner's process, temperature and rails, the kit header it read, each arc's tables of delay and transition by output edge with its reference point and the delay and transition there, the pin capacitances, and the verdict of the cell and of each arc, written or left out with its reason and measured error. A cell left out before any deck ran has no tables. The Liberty and the Verilog models render from these files alone, and the reader stops, naming the file and field, on a missing or truncated file, a missing or unknown field, a value that is not a finite number, an index out of order, a reference point off the grid or a stored reference value that differs from its table.
 
-`gridrail views --corner CORNER` writes build/views/CORNER/gridrail_cells.v from the corner's results. When any cell's results are missing it characterises the corner first, from the cache where it can. The models follow the kit's own Verilog in libs.ref/sky130_fd_sc_hd/verilog in module names, port order and timescale. Each cell is a module under the kit's name with the kit's port order, which the cell description gives as verilog_ports, under `` `timescale 1ns / 1ps``. The power pins are ports only under `` `ifdef USE_POWER_PINS``. These ports carry no function. A model drives its function with any of its rails at 0, where the kit's models drive x, so only the Liberty's power_down_function describes a rail that is off. The function comes from the cell description, and the specify block uses the kit's polarity operators, (A +=> X) and (SLEEP -=> X). Each path holds the arc's rise and fall delay at its reference point as min:typ:max with all three equal. The header comment names the generator, the corner, every rail's value, the reference point and delay of every arc and edge, and every cell and arc left out. A left-out arc has no path. A left-out cell is a module under the kit's name whose initial block calls $fatal at time 0 with the corner and the reason, so a design that uses it stops instead of running on zero delays.
+`gridrail views --corner CORNER` writes build/views/CORNER/gridrail_cells.v from the corner's results. When any cell's results are missing it characterises the corner first, from the cache where it can. The models follow the kit's own Verilog in libs.ref/sky130_fd_sc_hd/verilog in module names, port order and timescale, so each cell is a module under the kit's name with the kit's port order, which the cell description gives as verilog_ports, under `` `timescale 1ns / 1ps``. The power pins are ports only under `` `ifdef USE_POWER_PINS``. These ports carry no function. A model drives its function with any of its rails at 0, where the kit's models drive x, so only the Liberty's power_down_function describes a rail that is off. The function comes from the cell description, and the specify block uses the kit's polarity operators, (A +=> X) and (SLEEP -=> X). Each path holds the arc's rise and fall delay at its reference point as min:typ:max with all three equal. The header comment names the generator, the corner, every rail's value, the reference point and delay of every arc and edge, and every cell and arc left out. A left-out arc has no path. A left-out cell is a module under the kit's name whose initial block calls $fatal at time 0 with the corner and the reason, so a design that uses it stops instead of running on zero delays.
 
 The file defines the kit's include guard of each of its cells at its top, such as SKY130_FD_SC_HD__LPFLOW_ISOBUFSRC_4_V, and does not wrap its own modules in them. A design that holds other hd cells reads this file ahead of the kit's Verilog, so that its modules stand and the kit's are skipped. Read after the kit's file, Icarus stops on the duplicate modules. Icarus elaborates every module that nothing instantiates as a top, and the kit's Verilog does not elaborate that way, so compile with `-s` naming the design's top. A left-out cell's module would otherwise stop the run even when unused.
 
